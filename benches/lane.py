@@ -1,0 +1,284 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import readout  # noqa: E402
+import sources  # noqa: E402
+import spice  # noqa: E402
+from model import channel, link, measure, prbs, search  # noqa: E402
+
+UI = 1 / 1.2e9
+EDGE = 40e-12
+LANE_BITS = 400
+FIRST_EDGE = 2e-9
+CIRCUITS = [ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
+SHARED = ["v(xrx.sep)", "v(xrx.sen)", "v(xrx.sop)", "v(xrx.son)", "v(xrx.cke)", "v(xrx.cko)", "v(xrx.smp)"]
+WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
+CONTROL_LOAD = "1k"
+START_UP = 8  # bits after the transmitter starts, whose history is the idle line
+
+
+class Corner:
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        if missing:
+            sys.exit(f"lane: {', '.join(missing)} not set; run it through signoff (make lane)")
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.cpu = {}
+
+    def simulate(self, name, lines, vectors):
+        body = "\n".join(lines + save(vectors, f"{name}.txt"))
+        _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
+        return spice.read_table(self.folder / f"{name}.txt", ["time", *vectors])
+
+    def log(self, text):
+        with open(self.folder / "lane.log", "a") as handle:
+            handle.write(text + "\n")
+
+
+# BENCH PIECES
+
+def receiver(alpha, trims, cal=0, sel=0):
+    """The receiver and its static control inputs, driven as the logic would through 1 kohm.
+    alpha is a code or a list of (time, code) steps."""
+    schedule = alpha if isinstance(alpha, list) else [(0.0, alpha)]
+    ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal", "sel2", "sel1", "sel0"]
+    ports += [f"trim{bit}" for bit in range(69, -1, -1)] + [f"d{bit}" for bit in range(11, -1, -1)] + ["clk300", "vdd", "0"]
+    lines = ["vdd vdd 0 {vdd}", "xrx " + " ".join(ports) + " rx_top"]
+    static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3)}
+    static |= {f"trim{bit}": trims[bit // 5] >> (bit % 5) & 1 for bit in range(70)}
+    for at, (net, level) in enumerate(static.items()):
+        lines += [f"vctl{at} ctl{at} 0 {{{level}*vdd}}", f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
+    for bit in range(3):
+        points = [(0.0, schedule[0][1] >> bit & 1)]
+        for when, code in schedule[1:]:
+            points += [(when, points[-1][1]), (when + EDGE, code >> bit & 1)]
+        pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+        lines += [f"valpha{bit} alphae{bit} 0 PWL({pwl})", f"ralpha{bit} alphae{bit} alpha{bit} {CONTROL_LOAD}"]
+    lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
+    return lines
+
+
+def transmitter(bits=None, levels=None, start=0.0, through_channel=True):
+    """Bench transmitter EMFs: PRBS bits from time zero, or one differential level per UI from start."""
+    if bits is not None:
+        positive, negative = sources.tx_pwl(bits)
+    else:
+        times, values = [0.0], [0.0]
+        for at, level in enumerate(levels):
+            times += [start + at * UI, start + at * UI + EDGE]
+            values += [values[-1], level]
+        positive = "PWL(" + " ".join(f"{t:.6e} {v / 2:.6f}" for t, v in zip(times, values)) + ")"
+        negative = "PWL(" + " ".join(f"{t:.6e} {-v / 2:.6f}" for t, v in zip(times, values)) + ")"
+    lines = [f"vemfp emfp 0 {positive}", f"vemfn emfn 0 {negative}"]
+    if through_channel:
+        return lines + ["xtx emfp emfn txp txn bench_tx", "xch txp txn padp padn twinax10m"]
+    return lines + ["xtx emfp emfn padp padn bench_tx"]
+
+
+def save(vectors, file):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
+            f"wrdata {file} " + " ".join(vectors), ".endc"]
+
+
+# READING THE RUNS
+
+def master_instants(table, vdd):
+    return readout.crossings(table["time"], table["v(xrx.smp)"], vdd / 2, rising=False)
+
+
+def shared_samples(table, vdd, when):
+    """y(n) in V for each sampling instant in when: the shared node of its parity at the next edge of that
+    parity's comparator clock, or nan where none follows within 1.2 UI."""
+    found = np.full(len(when), np.nan)
+    for p, n, clock in (("v(xrx.sep)", "v(xrx.sen)", "v(xrx.cke)"), ("v(xrx.sop)", "v(xrx.son)", "v(xrx.cko)")):
+        edges = readout.crossings(table["time"], table[clock], vdd / 2, rising=True)
+        values = np.interp(edges, table["time"], table[p] - table[n])
+        mine = readout.next_edge_values(edges, values, when, 1.2 * UI)
+        found = np.where(np.isnan(found), mine, found)
+    return found
+
+
+def read_codes(table, vdd):
+    """The four codes of each 300 MHz word, oldest first, taken at the rising edges of clk300."""
+    edges = readout.crossings(table["time"], table["v(clk300)"], vdd / 2, rising=True)
+    bits = np.array([np.interp(edges, table["time"], table[f"v(d{bit})"]) > vdd / 2 for bit in range(12)]).astype(int)
+    return readout.word_codes(bits)
+
+
+def through_dfe(words, tap, folder):
+    codes, decided = folder / "codes.txt", folder / "decisions.txt"
+    codes.write_text("".join(" ".join(map(str, word)) + "\n" for word in words))
+    done = subprocess.run([sys.executable, str(ROOT / "benches/dfe_run.py"), "--codes", str(codes), "--tap", str(tap), "--out", str(decided)],
+                          capture_output=True, text=True)
+    (folder / "dfe.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise spice.SimulationError(f"the DFE RTL run failed; see {folder / 'dfe.log'}")
+    return np.array([int(line) for line in decided.read_text().split()])
+
+
+# BLOCK MEASUREMENTS AT THIS CORNER
+
+def clock_delay(corner):
+    """Delay in s from a ckp source edge to the master switch opening, which the model adds to its phase."""
+    stop = FIRST_EDGE + 12 * UI
+    lines = receiver(0, [0] * 14) + transmitter(levels=[0.0], start=1e-9, through_channel=False)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran 2p {stop}"]
+    table = corner.simulate("clock", lines, ["v(xrx.smp)"])
+    late = [(fall - FIRST_EDGE) % UI for fall in master_instants(table, corner.vdd) if fall > FIRST_EDGE + 4 * UI]
+    if len(late) < 4:
+        raise spice.SimulationError("the master switch opened fewer than four times in the clock run")
+    if np.ptp(late) > 20e-12:
+        raise spice.SimulationError(f"the master opening wanders by {np.ptp(late) * 1e12:.0f} ps between edges")
+    return float(np.median(late))
+
+
+def pattern_run(corner, name, levels, alpha, tck, probes=()):
+    """Receiver fed at its pads with one level per UI centred on each sampling instant, bit n on parity n % 2."""
+    instant = FIRST_EDGE + tck + 2 * UI
+    start = instant - UI / 2
+    stop = start + (len(levels) + 2) * UI
+    schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
+    lines = receiver(schedule, [0] * 14) + transmitter(levels=levels, start=start, through_channel=False)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran 2p {stop}"]
+    table = corner.simulate(name, lines, [*SHARED, *probes])
+    when = instant + UI * np.arange(len(levels))
+    return table, when, shared_samples(table, corner.vdd, when)
+
+
+ALPHA_STEP = 0.2  # V differential EMF, 100 mV at the pads
+ALPHA_SLOTS = [0, 0, 0, 1, 0, 0, 0, 1, 0, 0, 0, -1, 0, 0, 0, -1, 0, 0, 0, 0]
+
+
+def alpha_and_gain(corner, tck):
+    """Realised alpha and gain per [parity, code] from isolated pad steps held in one sample on each parity."""
+    levels, schedule = [], []
+    for code in range(8):
+        schedule.append((len(levels), code))
+        levels += [ALPHA_STEP * slot for slot in ALPHA_SLOTS]
+    _, _, y = pattern_run(corner, "alpha", levels, schedule, tck)
+    pad = np.array(levels) / 2
+    alpha, gain = np.zeros((2, 8)), np.zeros((2, 8))
+    for code in range(8):
+        steps = [code * len(ALPHA_SLOTS) + at for at, slot in enumerate(ALPHA_SLOTS) if slot]
+        for parity in (0, 1):
+            own = [n for n in steps if n % 2 == parity]
+            after = [n + 1 for n in steps if n % 2 != parity]
+            gain[parity, code] = np.mean(y[own] / pad[own])
+            alpha[parity, code] = measure.realised_alpha(y[after] / pad[np.array(after) - 1], y[own] / pad[own]).mean()
+    return alpha, gain
+
+
+def thresholds_in_place(corner, tck, gain, lsb, count=160):
+    """Each comparator's threshold in V at its shared node, alpha 0, with the ladder and its six neighbours."""
+    y_wanted = np.linspace(-4.5 * lsb, 4.5 * lsb, count)
+    levels = list(2 * y_wanted / gain[:, 0].mean())
+    probes = [f"v(xrx.q{bank}{k})" for bank in "eo" for k in range(1, 8)]
+    table, when, y = pattern_run(corner, "thresholds", levels, 0, tck, probes)
+    found = np.zeros((2, 7))
+    for parity, (bank, clock) in enumerate((("e", "v(xrx.cke)"), ("o", "v(xrx.cko)"))):
+        edges = readout.crossings(table["time"], table[clock], corner.vdd / 2, rising=True)
+        mine = [n for n in range(parity, count, 2) if not np.isnan(y[n])]
+        # q holds a decision until the next evaluation of its bank, so it is read just before that edge
+        reads = readout.next_edge_values(edges, edges, when[mine] + 1.2 * UI, 2 * UI) - 10e-12
+        keep = ~np.isnan(reads)
+        for k in range(1, 8):
+            q = np.interp(reads[keep], table["time"], table[f"v(xrx.q{bank}{k})"]) > corner.vdd / 2
+            found[parity, k - 1] = readout.threshold_from_decisions(y[mine][keep], q.astype(int))
+    return found
+
+
+def block_parameters(corner, tck):
+    alpha, gain = alpha_and_gain(corner, tck)
+    plan = link.Params()
+    thresholds = thresholds_in_place(corner, tck, gain, plan.lsb)
+    return link.Params(corner=corner.name, aperture=tck, alpha=alpha, gain=gain, thresholds=thresholds,
+                       measured=("aperture", "alpha", "gain", "thresholds"))
+
+
+def trim_codes(params):
+    """Sign-magnitude trim per comparator (even 1..7, then odd 1..7): the signed step nearest each ideal threshold."""
+    steps = np.round((link.plan_thresholds(params.lsb) - params.thresholds) / (params.trim_sign * params.trim_step))
+    steps = np.clip(steps, -15, 15).astype(int)
+    return [int(abs(step)) | (16 if step < 0 else 0) for step in steps.reshape(-1)], steps
+
+
+# LANE
+
+def first_bit_edge(phase):
+    """Number of UI, even so that bit n keeps the parity of n, from the first clock edge to bit 0's sampling edge."""
+    lead = int(np.floor((phase - FIRST_EDGE) / UI))
+    return lead - lead % 2
+
+
+def run_lane(corner):
+    tck = clock_delay(corner)
+    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[1:]], corner.folder / "channel")
+    pulse = channel.pulse_response(*response, UI, EDGE)
+    params = block_parameters(corner, tck)
+    trims, steps = trim_codes(params)
+    phase, alpha, tap, predicted = search.choose(pulse, params, trim=steps.reshape(2, 7))
+    corner.log(f"tck {tck * 1e12:.1f} ps, phase {phase * 1e12:.1f} ps, alpha {alpha}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
+    corner.log(f"alpha {np.round(params.alpha, 3).tolist()}\ngain {np.round(params.gain, 3).tolist()}")
+    corner.log(f"thresholds mV {np.round(params.thresholds * 1e3, 1).tolist()}\ntrim steps {steps.tolist()}")
+
+    # TRANSISTOR LANE
+    bits = prbs.prbs7(LANE_BITS)
+    lead = first_bit_edge(phase)
+    edge = phase - lead * UI
+    stop = LANE_BITS * UI + phase + 8 * UI
+    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran 2p {stop}"]
+    table = corner.simulate("lane", lines, ["i(vdd)", *SHARED, *WORD])
+
+    # BITS THROUGH THE DFE
+    decided = through_dfe(read_codes(table, corner.vdd), tap, corner.folder)
+    errors, compared, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=2 * prbs.PERIOD)
+    corner.log(f"{errors} errors in {compared} bits at decision offset {offset}")
+
+    # EYE AT THE EQUALISER OUTPUT
+    when = np.arange(LANE_BITS) * UI + phase + tck
+    measured = shared_samples(table, corner.vdd, when)
+    modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=steps.reshape(2, 7))
+    keep = np.flatnonzero(~np.isnan(measured))
+    keep = keep[keep >= 64]
+    eye_transistors = measure.vertical_opening(measured[keep], bits[keep], previous=bits[keep - 1])
+    eye_model = measure.vertical_opening(modelled.y[keep], bits[keep], previous=bits[keep - 1])
+
+    # ENERGY
+    window = table["time"] >= when[keep[0]]
+    charge = measure.supply_charge(table["time"][window], -table["i(vdd)"][window])
+    span = table["time"][window][-1] - table["time"][window][0]
+    return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
+            "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
+            "cpu_s_per_bit": corner.cpu["lane"] / LANE_BITS, "bits_simulated": LANE_BITS,
+            "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "alpha_code": alpha,
+            "dfe_tap": tap, "phase_ps": 1e12 * phase, "tck2smp_ps": 1e12 * tck, "cpu_s": sum(corner.cpu.values())}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["lane"])
+    parser.parse_args()
+    corner = Corner()
+    try:
+        figures = run_lane(corner)
+    except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, ValueError) as error:
+        sys.exit(f"lane: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
