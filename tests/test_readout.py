@@ -1,0 +1,107 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import readout  # noqa: E402
+import spice  # noqa: E402
+
+
+# EDGES
+
+def test_crossings_find_rising_and_falling_edges_apart():
+    time = np.linspace(0, 4e-9, 4001)
+    clock = np.where((time % 2e-9) < 1e-9, 0.0, 1.2)
+    rising = readout.crossings(time, clock, 0.6, rising=True)
+    falling = readout.crossings(time, clock, 0.6, rising=False)
+    assert rising == pytest.approx([1e-9, 3e-9], abs=2e-12)
+    assert falling == pytest.approx([2e-9, 4e-9], abs=2e-12)
+
+
+def test_crossings_interpolate_a_ramp():
+    time = np.array([0.0, 1e-9])
+    assert readout.crossings(time, np.array([0.0, 1.2]), 0.3)[0] == pytest.approx(0.25e-9)
+
+
+def test_crossings_refuse_garbled_input():
+    with pytest.raises(readout.ReadoutError):
+        readout.crossings(np.arange(3.0), np.arange(4.0), 0.5)
+    with pytest.raises(readout.ReadoutError):
+        readout.crossings(np.arange(3.0), np.array([0, np.nan, 1.0]), 0.5)
+
+
+# SAMPLES AT CLOCK EDGES
+
+def test_next_edge_values_pairs_each_instant_with_its_own_edge():
+    edges = np.array([1.4, 2.4, 3.4])
+    values = np.array([10.0, 20.0, 30.0])
+    found = readout.next_edge_values(edges, values, np.array([1.0, 2.0, 3.0, 5.0]), 0.5)
+    assert found[:3] == pytest.approx([10.0, 20.0, 30.0])
+    assert np.isnan(found[3])
+
+
+def test_next_edge_values_refuse_two_edges_in_the_window():
+    found = readout.next_edge_values(np.array([1.1, 1.2]), np.array([1.0, 2.0]), np.array([1.0]), 0.5)
+    assert np.isnan(found[0])
+
+
+# WORDS
+
+def test_word_codes_keep_bit_order_and_age_order():
+    word = np.zeros((12, 1), dtype=int)
+    word[0, 0] = 1           # code 0 = 1
+    word[4, 0] = 1           # code 1 = 2
+    word[6:9, 0] = 1         # code 2 = 7
+    word[11, 0] = 1          # code 3 = 4
+    assert readout.word_codes(word) == [[1, 2, 7, 4]]
+
+
+def test_word_codes_refuse_a_short_word():
+    with pytest.raises(readout.ReadoutError):
+        readout.word_codes(np.zeros((11, 2), dtype=int))
+
+
+# THRESHOLDS
+
+def test_threshold_sits_between_the_decisions():
+    level = np.linspace(-0.1, 0.1, 21)
+    assert readout.threshold_from_decisions(level, (level > 0.035).astype(int)) == pytest.approx(0.035)
+    assert readout.threshold_from_decisions(level, (level > -0.065).astype(int)) == pytest.approx(-0.065)
+
+
+def test_threshold_takes_the_middle_of_a_noisy_band():
+    level = np.array([-0.02, -0.01, 0.0, 0.01, 0.02, 0.03])
+    decided = np.array([0, 1, 0, 1, 1, 1])
+    assert readout.threshold_from_decisions(level, decided) == pytest.approx(-0.005)
+
+
+def test_threshold_refuses_an_inverted_comparator_and_a_sweep_that_never_crosses():
+    level = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(readout.ReadoutError, match="inverted"):
+        readout.threshold_from_decisions(level, (level < 0.0).astype(int))
+    with pytest.raises(readout.ReadoutError, match="never crossed"):
+        readout.threshold_from_decisions(level, np.ones(21, dtype=int))
+
+
+# WAVEFORM FILES
+
+def test_read_table_finds_columns_by_name(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a) v(b)\n0 1 2\n1e-9 3 4\n")
+    table = spice.read_table(path, ["time", "v(b)"])
+    assert table["v(b)"] == pytest.approx([2, 4])
+
+
+def test_read_table_fails_on_missing_file_vector_or_garble(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.read_table(tmp_path / "none.txt", ["time"])
+    path = tmp_path / "run.txt"
+    path.write_text("time v(a)\n0 1\n")
+    with pytest.raises(spice.SimulationError, match="lacks"):
+        spice.read_table(path, ["time", "v(b)"])
+    path.write_text("time v(a)\n0 1 5\n")
+    with pytest.raises((spice.SimulationError, ValueError)):
+        spice.read_table(path, ["time"])
