@@ -1,0 +1,98 @@
+* MAIN HOLD OF ONE PARITY
+.subckt rx_th_hold trkp trkn holdp holdn track reset vcm vdd vss
+
+* slave, drain on the hold node
+xmtp holdp track trkp vss sg13_lv_nmos w=20u l=0.13u ng=4 ; 81 ohm at slow, sizing/tables/switch_slow.csv vs 0.3 V
+xmtn holdn track trkn vss sg13_lv_nmos w=20u l=0.13u ng=4
+
+* reset to vcm
+* Kept small because its junction adds to C_P. The reset only needs to take most of the old sample
+* away, and the 650 ps of tracking that follows removes the rest.
+xmrp holdp reset vcm vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmrn holdn reset vcm vss sg13_lv_nmos w=3u l=0.13u ng=2
+
+* eight MIM units per side, the unit of the banks
+xcp1 holdp vss cap_cmim w=5u l=5u
+xcp2 holdp vss cap_cmim w=5u l=5u
+xcp3 holdp vss cap_cmim w=5u l=5u
+xcp4 holdp vss cap_cmim w=5u l=5u
+xcp5 holdp vss cap_cmim w=5u l=5u
+xcp6 holdp vss cap_cmim w=5u l=5u
+xcp7 holdp vss cap_cmim w=5u l=5u
+xcp8 holdp vss cap_cmim w=5u l=5u
+xcn1 holdn vss cap_cmim w=5u l=5u
+xcn2 holdn vss cap_cmim w=5u l=5u
+xcn3 holdn vss cap_cmim w=5u l=5u
+xcn4 holdn vss cap_cmim w=5u l=5u
+xcn5 holdn vss cap_cmim w=5u l=5u
+xcn6 holdn vss cap_cmim w=5u l=5u
+xcn7 holdn vss cap_cmim w=5u l=5u
+xcn8 holdn vss cap_cmim w=5u l=5u
+cwp holdp vss 4f ; estimated wire load
+cwn holdn vss 4f ; estimated wire load
+.ends rx_th_hold
+
+* BANK SLICE OF WEIGHT ONE
+* The plate that tracks trkp is shared onto sharen and the one that tracks trkn onto sharep, so the
+* slice subtracts its sample from the main hold that it is put across.
+.subckt rx_th_slice trkp trkn sharep sharen track reset share vcm vdd vss
+
+* track, w/C close to the slave's so that injection keeps the ratio
+xmtp platep track trkp vss sg13_lv_nmos w=3u l=0.13u ng=2
+xmtn platen track trkn vss sg13_lv_nmos w=3u l=0.13u ng=2
+
+* reset to vcm
+xmrp platep reset vcm vss sg13_lv_nmos w=2u l=0.13u ng=2
+xmrn platen reset vcm vss sg13_lv_nmos w=2u l=0.13u ng=2
+
+* share, crossed, drain on the main hold
+xmsp sharen share platep vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 24 ps for one slice into the main hold at slow
+xmsn sharep share platen vss sg13_lv_nmos w=3u l=0.13u ng=2
+
+* plates
+xcp platep vss cap_cmim w=5u l=5u
+xcn platen vss cap_cmim w=5u l=5u
+cwp platep vss 0.5f ; estimated wire load
+cwn platen vss 0.5f ; estimated wire load
+
+* device replica
+* One eighth of the main node's device capacitance that the slice's own switches do not already
+* copy, mostly the comparator gates and their wire. Trimmed so that code 7 falls at 7/8 midway
+* between the slow and fast corners, for seven 2u/0.13u PMOS gates and 6 fF of wire on each
+* shared node.
+xmgp vdd platep vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+xmgn vdd platen vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+.ends rx_th_slice
+
+* TRACK-AND-HOLD WITH ALPHA BANKS
+.subckt rx_th padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0>
++ rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss
+
+* master, drain on the track node
+xmmp trkp smp padp vss sg13_lv_nmos w=80u l=0.13u ng=20 ; 20 ohm at slow, sizing/tables/switch_slow.csv vs 0.3 V
+xmmn trkn smp padn vss sg13_lv_nmos w=80u l=0.13u ng=20
+cwtp trkp vss 8f ; estimated wire load
+cwtn trkn vss 8f ; estimated wire load
+
+* main holds
+xme trkp trkn sep sen tme rme vcm vdd vss rx_th_hold
+xmo trkp trkn sop son tmo rmo vcm vdd vss rx_th_hold
+
+* even bank, put across the odd main hold
+xbe0 trkp trkn sop son tbe<0> rbe sho<0> vcm vdd vss rx_th_slice
+xbe1a trkp trkn sop son tbe<1> rbe sho<1> vcm vdd vss rx_th_slice
+xbe1b trkp trkn sop son tbe<1> rbe sho<1> vcm vdd vss rx_th_slice
+xbe2a trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
+xbe2b trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
+xbe2c trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
+xbe2d trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
+
+* odd bank, put across the even main hold
+xbo0 trkp trkn sep sen tbo<0> rbo she<0> vcm vdd vss rx_th_slice
+xbo1a trkp trkn sep sen tbo<1> rbo she<1> vcm vdd vss rx_th_slice
+xbo1b trkp trkn sep sen tbo<1> rbo she<1> vcm vdd vss rx_th_slice
+xbo2a trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
+xbo2b trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
+xbo2c trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
+xbo2d trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
+.ends rx_th
