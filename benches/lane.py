@@ -19,10 +19,11 @@ UI = 1 / 1.2e9
 EDGE = 40e-12
 LANE_BITS = 400
 FIRST_EDGE = 2e-9
-CIRCUITS = [ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
-SHARED = ["v(xrx.sep)", "v(xrx.sen)", "v(xrx.sop)", "v(xrx.son)", "v(xrx.cke)", "v(xrx.cko)", "v(xrx.smp)"]
+CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
+SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
 WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
 CONTROL_LOAD = "1k"
+TSTEP = "20p"  # print step and largest time step; edges are resolved by the truncation-error control
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
 
 
@@ -38,10 +39,13 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.cpu = {}
 
-    def simulate(self, name, lines, vectors):
-        body = "\n".join(lines + save(vectors, f"{name}.txt"))
+    def simulate(self, name, lines, vectors, whole):
+        """Runs a deck and returns its waveforms, with the front end's nets under their own names."""
+        names = [probe(vector, whole) if vector in SHARED else vector for vector in vectors]
+        body = "\n".join(lines + save(names, f"{name}.txt", whole))
         _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
-        return spice.read_table(self.folder / f"{name}.txt", ["time", *vectors])
+        table = spice.read_table(self.folder / f"{name}.txt", ["time", *names])
+        return {vector: table[name] for vector, name in zip(["time", *vectors], ["time", *names])}
 
     def log(self, text):
         with open(self.folder / "lane.log", "a") as handle:
@@ -50,14 +54,18 @@ class Corner:
 
 # BENCH PIECES
 
-def receiver(alpha, trims, cal=0, sel=0):
-    """The receiver and its static control inputs, driven as the logic would through 1 kohm.
-    alpha is a code or a list of (time, code) steps."""
+def receiver(alpha, trims, cal=0, sel=0, whole=True):
+    """The receiver (whole, or its front end up to the comparator latches) and its static control inputs, driven
+    as the logic would through 1 kohm. alpha is a code or a list of (time, code) steps."""
     schedule = alpha if isinstance(alpha, list) else [(0.0, alpha)]
-    ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal", "sel2", "sel1", "sel0"]
-    ports += [f"trim{bit}" for bit in range(69, -1, -1)] + [f"d{bit}" for bit in range(11, -1, -1)] + ["clk300", "vdd", "0"]
-    lines = ["vdd vdd 0 {vdd}", "xrx " + " ".join(ports) + " rx_top"]
-    static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3)}
+    ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal"]
+    ports += ["sel2", "sel1", "sel0"] * whole + [f"trim{bit}" for bit in range(69, -1, -1)]
+    if whole:
+        ports += [f"d{bit}" for bit in range(11, -1, -1)] + ["clk300", "vdd", "0"]
+    else:
+        ports += [f"qe{k}" for k in range(7, 0, -1)] + [f"qo{k}" for k in range(7, 0, -1)] + ["cke", "cko", "vdd", "0"]
+    lines = ["vdd vdd 0 {vdd}", "xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
+    static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3) if whole}
     static |= {f"trim{bit}": trims[bit // 5] >> (bit % 5) & 1 for bit in range(70)}
     for at, (net, level) in enumerate(static.items()):
         lines += [f"vctl{at} ctl{at} 0 {{{level}*vdd}}", f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
@@ -67,12 +75,21 @@ def receiver(alpha, trims, cal=0, sel=0):
             points += [(when, points[-1][1]), (when + EDGE, code >> bit & 1)]
         pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
         lines += [f"valpha{bit} alphae{bit} 0 PWL({pwl})", f"ralpha{bit} alphae{bit} alpha{bit} {CONTROL_LOAD}"]
-    lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
+    if whole:
+        lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
+    else:
+        lines += [f"cq{bank}{k} q{bank}{k} 0 4f" for bank in "eo" for k in range(1, 8)]
+        lines += ["* the encoders' inputs stand in for their gates"] * 0
     return lines
 
 
-def transmitter(bits=None, levels=None, start=0.0, through_channel=True):
-    """Bench transmitter EMFs: PRBS bits from time zero, or one differential level per UI from start."""
+def probe(name, whole=True):
+    return f"v(xrx.{'xfe.' * whole}{name})"
+
+
+def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=0.0):
+    """Bench transmitter EMFs: PRBS bits from time zero, or one differential level per UI from start. Without
+    the channel's coupling capacitors the EMFs sit at the pads' common mode, so that the legs carry no DC."""
     if bits is not None:
         positive, negative = sources.tx_pwl(bits)
     else:
@@ -80,30 +97,36 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True):
         for at, level in enumerate(levels):
             times += [start + at * UI, start + at * UI + EDGE]
             values += [values[-1], level]
-        positive = "PWL(" + " ".join(f"{t:.6e} {v / 2:.6f}" for t, v in zip(times, values)) + ")"
-        negative = "PWL(" + " ".join(f"{t:.6e} {-v / 2:.6f}" for t, v in zip(times, values)) + ")"
+        positive = "PWL(" + " ".join(f"{t:.6e} {common + v / 2:.6f}" for t, v in zip(times, values)) + ")"
+        negative = "PWL(" + " ".join(f"{t:.6e} {common - v / 2:.6f}" for t, v in zip(times, values)) + ")"
     lines = [f"vemfp emfp 0 {positive}", f"vemfn emfn 0 {negative}"]
     if through_channel:
         return lines + ["xtx emfp emfn txp txn bench_tx", "xch txp txn padp padn twinax10m"]
     return lines + ["xtx emfp emfn padp padn bench_tx"]
 
 
-def save(vectors, file):
-    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "run",
-            f"wrdata {file} " + " ".join(vectors), ".endc"]
+def save(vectors, file, whole):
+    """Start-up and the waveforms to keep. The latches of the clock and demux blocks defeat ngspice's gmin and
+    source stepping, so the operating point comes from a short transient with the bias nodes set where the
+    ratiometric pad divider and ladder hold them: vcm at vdd/4 and 20 mV taps of vdd/60."""
+    inner = "xrx." + "xfe." * whole
+    bias = ["v(padp)={vdd/4}", "v(padn)={vdd/4}", f"v({inner}vcm)={{vdd/4}}"]
+    bias += [f"v({inner}t<{k}>)={{vdd/4+({k}-4)*vdd/60}}" for k in range(9)]
+    return [".ic " + " ".join(bias), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            "optran 0 0 0 10p 3n 0", "run", f"wrdata {file} " + " ".join(vectors), ".endc"]
 
 
 # READING THE RUNS
 
 def master_instants(table, vdd):
-    return readout.crossings(table["time"], table["v(xrx.smp)"], vdd / 2, rising=False)
+    return readout.crossings(table["time"], table["smp"], vdd / 2, rising=False)
 
 
 def shared_samples(table, vdd, when):
     """y(n) in V for each sampling instant in when: the shared node of its parity at the next edge of that
     parity's comparator clock, or nan where none follows within 1.2 UI."""
     found = np.full(len(when), np.nan)
-    for p, n, clock in (("v(xrx.sep)", "v(xrx.sen)", "v(xrx.cke)"), ("v(xrx.sop)", "v(xrx.son)", "v(xrx.cko)")):
+    for p, n, clock in (("sep", "sen", "cke"), ("sop", "son", "cko")):
         edges = readout.crossings(table["time"], table[clock], vdd / 2, rising=True)
         values = np.interp(edges, table["time"], table[p] - table[n])
         mine = readout.next_edge_values(edges, values, when, 1.2 * UI)
@@ -134,15 +157,20 @@ def through_dfe(words, tap, folder):
 def clock_delay(corner):
     """Delay in s from a ckp source edge to the master switch opening, which the model adds to its phase."""
     stop = FIRST_EDGE + 12 * UI
-    lines = receiver(0, [0] * 14) + transmitter(levels=[0.0], start=1e-9, through_channel=False)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran 2p {stop}"]
-    table = corner.simulate("clock", lines, ["v(xrx.smp)"])
-    late = [(fall - FIRST_EDGE) % UI for fall in master_instants(table, corner.vdd) if fall > FIRST_EDGE + 4 * UI]
-    if len(late) < 4:
+    lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
+    table = corner.simulate("clock", lines, ["smp"], whole=False)
+    falls = master_instants(table, corner.vdd)
+    edges = np.round((falls - FIRST_EDGE) / UI - 0.3).astype(int)
+    late = falls - FIRST_EDGE - edges * UI
+    settled = edges >= 4
+    even, odd = late[settled & (edges % 2 == 0)], late[settled & (edges % 2 == 1)]
+    if len(even) < 2 or len(odd) < 2:
         raise spice.SimulationError("the master switch opened fewer than four times in the clock run")
-    if np.ptp(late) > 20e-12:
-        raise spice.SimulationError(f"the master opening wanders by {np.ptp(late) * 1e12:.0f} ps between edges")
-    return float(np.median(late))
+    if max(np.ptp(even), np.ptp(odd)) > 5e-12 or abs(np.median(even) - np.median(odd)) > 0.1 * UI:
+        raise spice.SimulationError(f"the master opening wanders: even {even * 1e12} ps, odd {odd * 1e12} ps")
+    corner.log(f"ckp to master opening: even {np.median(even) * 1e12:.1f} ps, odd {np.median(odd) * 1e12:.1f} ps")
+    return float(0.5 * (np.median(even) + np.median(odd)))
 
 
 def pattern_run(corner, name, levels, alpha, tck, probes=()):
@@ -151,9 +179,9 @@ def pattern_run(corner, name, levels, alpha, tck, probes=()):
     start = instant - UI / 2
     stop = start + (len(levels) + 2) * UI
     schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
-    lines = receiver(schedule, [0] * 14) + transmitter(levels=levels, start=start, through_channel=False)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran 2p {stop}"]
-    table = corner.simulate(name, lines, [*SHARED, *probes])
+    lines = receiver(schedule, [0] * 14, whole=False) + transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
+    table = corner.simulate(name, lines, [*SHARED, *probes], whole=False)
     when = instant + UI * np.arange(len(levels))
     return table, when, shared_samples(table, corner.vdd, when)
 
@@ -185,17 +213,17 @@ def thresholds_in_place(corner, tck, gain, lsb, count=160):
     """Each comparator's threshold in V at its shared node, alpha 0, with the ladder and its six neighbours."""
     y_wanted = np.linspace(-4.5 * lsb, 4.5 * lsb, count)
     levels = list(2 * y_wanted / gain[:, 0].mean())
-    probes = [f"v(xrx.q{bank}{k})" for bank in "eo" for k in range(1, 8)]
+    probes = [f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)]
     table, when, y = pattern_run(corner, "thresholds", levels, 0, tck, probes)
     found = np.zeros((2, 7))
-    for parity, (bank, clock) in enumerate((("e", "v(xrx.cke)"), ("o", "v(xrx.cko)"))):
+    for parity, (bank, clock) in enumerate((("e", "cke"), ("o", "cko"))):
         edges = readout.crossings(table["time"], table[clock], corner.vdd / 2, rising=True)
         mine = [n for n in range(parity, count, 2) if not np.isnan(y[n])]
         # q holds a decision until the next evaluation of its bank, so it is read just before that edge
         reads = readout.next_edge_values(edges, edges, when[mine] + 1.2 * UI, 2 * UI) - 10e-12
         keep = ~np.isnan(reads)
         for k in range(1, 8):
-            q = np.interp(reads[keep], table["time"], table[f"v(xrx.q{bank}{k})"]) > corner.vdd / 2
+            q = np.interp(reads[keep], table["time"], table[f"v(q{bank}{k})"]) > corner.vdd / 2
             found[parity, k - 1] = readout.threshold_from_decisions(y[mine][keep], q.astype(int))
     return found
 
@@ -225,7 +253,7 @@ def first_bit_edge(phase):
 
 def run_lane(corner):
     tck = clock_delay(corner)
-    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[1:]], corner.folder / "channel")
+    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
     pulse = channel.pulse_response(*response, UI, EDGE)
     params = block_parameters(corner, tck)
     trims, steps = trim_codes(params)
@@ -239,8 +267,8 @@ def run_lane(corner):
     lead = first_bit_edge(phase)
     edge = phase - lead * UI
     stop = LANE_BITS * UI + phase + 8 * UI
-    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran 2p {stop}"]
-    table = corner.simulate("lane", lines, ["i(vdd)", *SHARED, *WORD])
+    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
+    table = corner.simulate("lane", lines, ["i(vdd)", *SHARED, *WORD], whole=True)
 
     # BITS THROUGH THE DFE
     decided = through_dfe(read_codes(table, corner.vdd), tap, corner.folder)

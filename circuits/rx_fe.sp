@@ -1,0 +1,78 @@
+.subckt rx_fe padp padn ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal trim<69> trim<68>
++ trim<67> trim<66> trim<65> trim<64> trim<63> trim<62> trim<61> trim<60> trim<59> trim<58> trim<57> trim<56> trim<55> trim<54>
++ trim<53> trim<52> trim<51> trim<50> trim<49> trim<48> trim<47> trim<46> trim<45> trim<44> trim<43> trim<42> trim<41> trim<40>
++ trim<39> trim<38> trim<37> trim<36> trim<35> trim<34> trim<33> trim<32> trim<31> trim<30> trim<29> trim<28> trim<27> trim<26>
++ trim<25> trim<24> trim<23> trim<22> trim<21> trim<20> trim<19> trim<18> trim<17> trim<16> trim<15> trim<14> trim<13> trim<12>
++ trim<11> trim<10> trim<9> trim<8> trim<7> trim<6> trim<5> trim<4> trim<3> trim<2> trim<1> trim<0> qe7 qe6
++ qe5 qe4 qe3 qe2 qe1 qo7 qo6 qo5 qo4 qo3 qo2 qo1 cke cko
++ vdd vss
+
+* PAD AND REFERENCES
+xpad padp padn vcm vdd vss rx_pad
+xladder vcm t<8> t<7> t<6> t<5> t<4> t<3> t<2> t<1> t<0> vdd vss rx_ladder
+
+* CLOCK PHASES
+xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss rx_clk
+
+* TRACK-AND-HOLD
+xth padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
+
+* EVEN COMPARATORS
+xcqe1 sep sen t<1> t<7> t<4> cke cal trim<4> trim<3> trim<2> trim<1> trim<0> qe1 qbe1 vdd vss rx_comp
+xcqe2 sep sen t<2> t<6> t<4> cke cal trim<9> trim<8> trim<7> trim<6> trim<5> qe2 qbe2 vdd vss rx_comp
+xcqe3 sep sen t<3> t<5> t<4> cke cal trim<14> trim<13> trim<12> trim<11> trim<10> qe3 qbe3 vdd vss rx_comp
+xcqe4 sep sen t<4> t<4> t<4> cke cal trim<19> trim<18> trim<17> trim<16> trim<15> qe4 qbe4 vdd vss rx_comp
+xcqe5 sep sen t<5> t<3> t<4> cke cal trim<24> trim<23> trim<22> trim<21> trim<20> qe5 qbe5 vdd vss rx_comp
+xcqe6 sep sen t<6> t<2> t<4> cke cal trim<29> trim<28> trim<27> trim<26> trim<25> qe6 qbe6 vdd vss rx_comp
+xcqe7 sep sen t<7> t<1> t<4> cke cal trim<34> trim<33> trim<32> trim<31> trim<30> qe7 qbe7 vdd vss rx_comp
+
+* ODD COMPARATORS
+xcqo1 sop son t<1> t<7> t<4> cko cal trim<39> trim<38> trim<37> trim<36> trim<35> qo1 qbo1 vdd vss rx_comp
+xcqo2 sop son t<2> t<6> t<4> cko cal trim<44> trim<43> trim<42> trim<41> trim<40> qo2 qbo2 vdd vss rx_comp
+xcqo3 sop son t<3> t<5> t<4> cko cal trim<49> trim<48> trim<47> trim<46> trim<45> qo3 qbo3 vdd vss rx_comp
+xcqo4 sop son t<4> t<4> t<4> cko cal trim<54> trim<53> trim<52> trim<51> trim<50> qo4 qbo4 vdd vss rx_comp
+xcqo5 sop son t<5> t<3> t<4> cko cal trim<59> trim<58> trim<57> trim<56> trim<55> qo5 qbo5 vdd vss rx_comp
+xcqo6 sop son t<6> t<2> t<4> cko cal trim<64> trim<63> trim<62> trim<61> trim<60> qo6 qbo6 vdd vss rx_comp
+xcqo7 sop son t<7> t<1> t<4> cko cal trim<69> trim<68> trim<67> trim<66> trim<65> qo7 qbo7 vdd vss rx_comp
+
+* ESTIMATED WIRE LOADS
+* Shared nodes run past seven comparators, about 60 um of Metal2 each
+cw_sep sep vss 6f
+cw_sen sen vss 6f
+cw_sop sop vss 6f
+cw_son son vss 6f
+* Ladder taps reach four comparator gates across both banks
+cw_t0 t<0> vss 8f
+cw_t1 t<1> vss 8f
+cw_t2 t<2> vss 8f
+cw_t3 t<3> vss 8f
+cw_t4 t<4> vss 8f
+cw_t5 t<5> vss 8f
+cw_t6 t<6> vss 8f
+cw_t7 t<7> vss 8f
+cw_t8 t<8> vss 8f
+* Phase nets from the clock block to the track-and-hold switches
+cw_smp smp vss 4f
+cw_tme tme vss 4f
+cw_tmo tmo vss 4f
+cw_tbe2 tbe<2> vss 4f
+cw_tbe1 tbe<1> vss 4f
+cw_tbe0 tbe<0> vss 4f
+cw_tbo2 tbo<2> vss 4f
+cw_tbo1 tbo<1> vss 4f
+cw_tbo0 tbo<0> vss 4f
+cw_rme rme vss 4f
+cw_rmo rmo vss 4f
+cw_rbe rbe vss 4f
+cw_rbo rbo vss 4f
+cw_she2 she<2> vss 4f
+cw_she1 she<1> vss 4f
+cw_she0 she<0> vss 4f
+cw_sho2 sho<2> vss 4f
+cw_sho1 sho<1> vss 4f
+cw_sho0 sho<0> vss 4f
+* Comparator clocks fan out to seven comparators
+cw_cke cke vss 12f
+cw_cko cko vss 12f
+
+.ends
