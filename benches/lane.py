@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -17,13 +18,14 @@ from model import channel, link, measure, prbs, search  # noqa: E402
 
 UI = 1 / 1.2e9
 EDGE = 40e-12
-LANE_BITS = 400
+LANE_BITS = 150  # per run; two runs start the PRBS on opposite paths
 FIRST_EDGE = 2e-9
+CLOCK_LEAD = 10  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
 WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
 CONTROL_LOAD = "1k"
-TSTEP = "20p"  # print step and largest time step; edges are resolved by the truncation-error control
+TSTEP = "50p"  # print step and largest time step; edges are resolved by the truncation-error control
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
 
 
@@ -50,6 +52,13 @@ class Corner:
     def log(self, text):
         with open(self.folder / "lane.log", "a") as handle:
             handle.write(text + "\n")
+
+
+def together(*calls):
+    """Runs independent simulations at once, one ngspice thread each, and returns their results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(calls)) as pool:
+        futures = [pool.submit(call) for call in calls]
+        return [future.result() for future in futures]
 
 
 # BENCH PIECES
@@ -156,7 +165,7 @@ def through_dfe(words, tap, folder):
 
 def clock_delay(corner):
     """Delay in s from a ckp source edge to the master switch opening, which the model adds to its phase."""
-    stop = FIRST_EDGE + 12 * UI
+    stop = FIRST_EDGE + 10 * UI
     lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
     lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
     table = corner.simulate("clock", lines, ["smp"], whole=False)
@@ -187,7 +196,8 @@ def pattern_run(corner, name, levels, alpha, tck, probes=()):
 
 
 ALPHA_STEP = 0.2  # V differential EMF, 100 mV at the pads
-ALPHA_SLOTS = [0, 0, 0, 1, 0, 0, 0, 1, 0, 0, 0, -1, 0, 0, 0, -1, 0, 0, 0, 0]
+ALPHA_SLOTS = [0, 0, 1, 0, 0, 1, 0, 0, 0, 0]  # a step on an even and on an odd sample for each code
+QUIET = [0, 1, 8, 9]  # slots with no step in the two samples before them
 
 
 def alpha_and_gain(corner, tck):
@@ -198,21 +208,21 @@ def alpha_and_gain(corner, tck):
         levels += [ALPHA_STEP * slot for slot in ALPHA_SLOTS]
     _, _, y = pattern_run(corner, "alpha", levels, schedule, tck)
     pad = np.array(levels) / 2
-    alpha, gain = np.zeros((2, 8)), np.zeros((2, 8))
+    gain, previous_only = np.zeros((2, 8)), np.zeros((2, 8))
     for code in range(8):
-        steps = [code * len(ALPHA_SLOTS) + at for at, slot in enumerate(ALPHA_SLOTS) if slot]
-        for parity in (0, 1):
-            own = [n for n in steps if n % 2 == parity]
-            after = [n + 1 for n in steps if n % 2 != parity]
-            gain[parity, code] = np.mean(y[own] / pad[own])
-            alpha[parity, code] = measure.realised_alpha(y[after] / pad[np.array(after) - 1], y[own] / pad[own]).mean()
-    return alpha, gain
+        first = code * len(ALPHA_SLOTS)
+        base = {parity: np.mean([y[first + at] for at in QUIET if (first + at) % 2 == parity]) for parity in (0, 1)}
+        for step in (first + at for at, slot in enumerate(ALPHA_SLOTS) if slot):
+            parity, after = step % 2, 1 - step % 2
+            gain[parity, code] = (y[step] - base[parity]) / pad[step]
+            previous_only[after, code] = (y[step + 1] - base[after]) / pad[step]
+    return measure.realised_alpha(previous_only, gain), gain
 
 
-def thresholds_in_place(corner, tck, gain, lsb, count=160):
+def thresholds_in_place(corner, tck, gain, lsb, count=80):
     """Each comparator's threshold in V at its shared node, alpha 0, with the ladder and its six neighbours."""
-    y_wanted = np.linspace(-4.5 * lsb, 4.5 * lsb, count)
-    levels = list(2 * y_wanted / gain[:, 0].mean())
+    y_wanted = np.linspace(-4 * lsb, 4 * lsb, count)
+    levels = list(2 * y_wanted / gain)
     probes = [f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)]
     table, when, y = pattern_run(corner, "thresholds", levels, 0, tck, probes)
     found = np.zeros((2, 7))
@@ -229,9 +239,10 @@ def thresholds_in_place(corner, tck, gain, lsb, count=160):
 
 
 def block_parameters(corner, tck):
-    alpha, gain = alpha_and_gain(corner, tck)
+    """The model's figures for this corner. The threshold sweep spans the plan's gain at alpha 0, and both runs go at once."""
     plan = link.Params()
-    thresholds = thresholds_in_place(corner, tck, gain, plan.lsb)
+    (alpha, gain), thresholds = together(lambda: alpha_and_gain(corner, tck),
+                                         lambda: thresholds_in_place(corner, tck, plan.gain[0, 0], plan.lsb))
     return link.Params(corner=corner.name, aperture=tck, alpha=alpha, gain=gain, thresholds=thresholds,
                        measured=("aperture", "alpha", "gain", "thresholds"))
 
@@ -245,10 +256,13 @@ def trim_codes(params):
 
 # LANE
 
-def first_bit_edge(phase):
-    """Number of UI, even so that bit n keeps the parity of n, from the first clock edge to bit 0's sampling edge."""
-    lead = int(np.floor((phase - FIRST_EDGE) / UI))
-    return lead - lead % 2
+def lane_run(corner, name, bits, phase, lead, alpha, trims):
+    """Whole transistor lane from the transmitter's first bit. The phases start lead UI before bit 0's sampling
+    edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
+    edge = phase - lead * UI
+    stop = phase + (len(bits) + 12) * UI
+    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
+    return corner.simulate(name, lines, ["i(vdd)", *SHARED, *WORD], whole=True)
 
 
 def run_lane(corner):
@@ -262,35 +276,39 @@ def run_lane(corner):
     corner.log(f"alpha {np.round(params.alpha, 3).tolist()}\ngain {np.round(params.gain, 3).tolist()}")
     corner.log(f"thresholds mV {np.round(params.thresholds * 1e3, 1).tolist()}\ntrim steps {steps.tolist()}")
 
-    # TRANSISTOR LANE
+    # TRANSISTOR LANE, PRBS STARTING ON EACH PATH
     bits = prbs.prbs7(LANE_BITS)
-    lead = first_bit_edge(phase)
-    edge = phase - lead * UI
-    stop = LANE_BITS * UI + phase + 8 * UI
-    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
-    table = corner.simulate("lane", lines, ["i(vdd)", *SHARED, *WORD], whole=True)
+    tables = together(lambda: lane_run(corner, "lane_even", bits, phase, CLOCK_LEAD, alpha, trims),
+                      lambda: lane_run(corner, "lane_odd", bits, phase, CLOCK_LEAD + 1, alpha, trims))
 
     # BITS THROUGH THE DFE
-    decided = through_dfe(read_codes(table, corner.vdd), tap, corner.folder)
-    errors, compared, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=2 * prbs.PERIOD)
-    corner.log(f"{errors} errors in {compared} bits at decision offset {offset}")
+    errors = compared = 0
+    for name, table in zip(("even", "odd"), tables):
+        folder = corner.folder / f"dfe_{name}"
+        folder.mkdir(exist_ok=True)
+        decided = through_dfe(read_codes(table, corner.vdd), tap, folder)
+        found, count, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=prbs.PERIOD)
+        corner.log(f"{name} start: {found} errors in {count} bits at decision offset {offset}")
+        errors, compared = errors + found, compared + count
 
-    # EYE AT THE EQUALISER OUTPUT
+    # EYE AT THE EQUALISER OUTPUT, EVEN START
+    table = tables[0]
     when = np.arange(LANE_BITS) * UI + phase + tck
     measured = shared_samples(table, corner.vdd, when)
     modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=steps.reshape(2, 7))
     keep = np.flatnonzero(~np.isnan(measured))
-    keep = keep[keep >= 64]
+    keep = keep[keep >= START_UP]
     eye_transistors = measure.vertical_opening(measured[keep], bits[keep], previous=bits[keep - 1])
     eye_model = measure.vertical_opening(modelled.y[keep], bits[keep], previous=bits[keep - 1])
 
-    # ENERGY
+    # ENERGY, EVEN START
     window = table["time"] >= when[keep[0]]
     charge = measure.supply_charge(table["time"][window], -table["i(vdd)"][window])
     span = table["time"][window][-1] - table["time"][window][0]
+    lane_cpu = corner.cpu["lane_even"] + corner.cpu["lane_odd"]
     return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
             "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
-            "cpu_s_per_bit": corner.cpu["lane"] / LANE_BITS, "bits_simulated": LANE_BITS,
+            "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + 12)), "bits_simulated": 2 * LANE_BITS,
             "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "alpha_code": alpha,
             "dfe_tap": tap, "phase_ps": 1e12 * phase, "tck2smp_ps": 1e12 * tck, "cpu_s": sum(corner.cpu.values())}
 

@@ -1,6 +1,7 @@
+import os
 import re
-import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -16,11 +17,6 @@ class SimulationError(RuntimeError):
     pass
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def run(name, body, folder, includes, minutes=60):
     """Runs one deck in folder and returns (log text, CPU seconds). Any ngspice error raises SimulationError."""
     folder = Path(folder)
@@ -28,19 +24,26 @@ def run(name, body, folder, includes, minutes=60):
     deck = folder / f"{name}.sp"
     lines = [f"* {name}"] + [f'.include "{Path(path).resolve()}"' for path in includes] + [body.strip(), ".end", ""]
     deck.write_text("\n".join(lines))
-    start = cpu_seconds()
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    # wait4 gives this run's own CPU time, which stays right when several runs go at once
+    with open(folder / f"{name}.log", "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        expired = threading.Event()
+        timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
+        timer.start()
+        _, status, usage = os.wait4(process.pid, 0)
+        timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"{name}: ngspice ran past {minutes} minutes")
+    returncode = process.returncode
+    log = (folder / f"{name}.log").read_text(errors="replace")
+    cpu = usage.ru_utime + usage.ru_stime
     fatal = FATAL.findall(log) and [line for line in log.splitlines() if FATAL.search(line)]
-    if done.returncode != 0 or fatal:
-        raise SimulationError(f"{name}: ngspice failed (exit {done.returncode}): {(fatal or ['no message'])[0][:200]}; see {folder / (name + '.log')}")
+    if returncode != 0 or fatal:
+        raise SimulationError(f"{name}: ngspice failed (exit {returncode}): {(fatal or ['no message'])[0][:200]}; see {folder / (name + '.log')}")
     if failed := MEASURE_FAILED.findall(log):
         raise SimulationError(f"{name}: measure {failed[0]} failed; see {folder / (name + '.log')}")
-    return log, cpu_seconds() - start
+    return log, cpu
 
 
 def measures(log):

@@ -105,3 +105,16 @@ def test_read_table_fails_on_missing_file_vector_or_garble(tmp_path):
     path.write_text("time v(a)\n0 1 5\n")
     with pytest.raises((spice.SimulationError, ValueError)):
         spice.read_table(path, ["time"])
+
+
+# NGSPICE RUNS
+
+def test_run_returns_the_log_and_its_own_cpu_time(tmp_path):
+    log, cpu = spice.run("divider", "v1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nprint v(b)\n.endc", tmp_path, [])
+    assert float(log.split("v(b) = ")[1].split()[0]) == pytest.approx(0.9)
+    assert cpu >= 0
+
+
+def test_run_fails_on_an_ngspice_error(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        spice.run("broken", "v1 a 0 1.2\nx1 a b nosuchcell\n.op", tmp_path, [])
