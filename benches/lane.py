@@ -165,7 +165,7 @@ def through_dfe(words, tap, folder):
 
 def clock_delay(corner):
     """Delay in s from a ckp source edge to the master switch opening, which the model adds to its phase."""
-    stop = FIRST_EDGE + 10 * UI
+    stop = FIRST_EDGE + 10.25 * UI  # off every edge: a breakpoint at the stop time stalls ngspice
     lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
     lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
     table = corner.simulate("clock", lines, ["smp"], whole=False)
@@ -260,7 +260,7 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     """Whole transistor lane from the transmitter's first bit. The phases start lead UI before bit 0's sampling
     edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
     edge = phase - lead * UI
-    stop = phase + (len(bits) + 12) * UI
+    stop = phase + (len(bits) + 12.25) * UI
     lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
     return corner.simulate(name, lines, ["i(vdd)", *SHARED, *WORD], whole=True)
 

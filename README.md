@@ -1,0 +1,55 @@
+# gompae
+
+gompae is the receive end of a 1.2 GBd NRZ lane that links accelerator cards over about 10 m of
+passive 30 AWG twinax. It is built on IHP SG13G2 with the 1.2 V sg13_lv devices, and it takes the
+lane from the pads to an 8-sample word of 3-bit codes at 150 MHz.
+
+The front end is a two-tap partial analog equaliser made by charge sharing between interleaved
+sampling capacitors, so that the shared node holds v(n) - alpha v(n-1) scaled by 1/(1+alpha). It
+follows Hadji-Abdolhamid, Partial Analog Equalization and ADC Requirements in Wired Communications
+(sections 3.7 and 4.2), in its charge-distribution form with a single master clock. A 3-bit flash
+ADC interleaved two ways digitises the shared nodes, and a one-tap look-ahead DFE in logic finishes
+the eye (Garg, A 1-Tap 40-Gbps Look-ahead Decision Feedback Equalizer in 0.18-um SiGe BiCMOS
+Technology, section 1.2).
+
+```
+                           +- main hold Me + bank Be -- sep/sen -- 7 x rx_comp -- rx_enc -+
+ bench TX -- channel -- rx_pad -- master --+                                                 +- rx_demux -- d[11:0] @ 300 MHz -- rx_dig
+ 800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE)
+            AC coupled   vcm 0.3 V    (smp)         rx_ladder references (LSB 40 mV)
+ bench phases ckp/ckn, ck2, ck4 -- rx_clk (master, slave, reset and share phases, comparator clocks)
+```
+
+## Results
+
+RESULTS
+
+## Using it
+
+Two commands do the whole set-up on a fresh machine of this kind:
+
+| Command | What it does |
+|---|---|
+| `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` and prints its figures |
+| `make check` | runs the unit tests, then `signoff run` on `signoff/gompae.toml`, and prints the open items |
+
+`.ci/run` installs the Python packages in `requirements.txt` and calls `make check`.
+
+The project needs these tools, which the machine provides: `signoff` (the project's sign-off
+command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, and Python 3 with
+numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
+`signoff/pending`, which is not a sign-off.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
+| `benches/` | ngspice bench decks, the channel and bench transmitter, and the lane bench script `lane.py` |
+| `model/` | the bit-by-bit link model in Python |
+| `rtl/` | SystemVerilog: the 2:1 gearbox and the look-ahead DFE |
+| `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |
+| `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
+| `tests/` | unit tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review, design failures met and plots |

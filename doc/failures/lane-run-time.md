@@ -1,0 +1,23 @@
+# Lane run time
+
+## What failed
+
+A first estimate from the front end alone (pad, ladder, rx_clk, rx_th and the fourteen
+comparators) gave about 14 s of CPU for each ns simulated at tt, and about 18 s once the encoders
+and demux are added. A single 400-bit lane would then take about two hours of CPU per corner, far
+beyond what CI can give.
+
+## Cause
+
+The PSP model dominates. In a run of rx_clk alone, 25 of 28 s went into loading the matrix, and the
+clock edges of the phases set about 78 time points per ns whatever the largest step is. Raising the
+step limit from 20 ps to 100 ps saved only 14% of the time points.
+
+## Fix
+
+- The bench phases stay idle until ten UI before bit 0 reaches the sampler, so the 54 UI of flight
+  through the channel cost almost nothing.
+- The lane runs twice at once, 150 bits each, with bit 0 on the even path in one run and on the odd
+  path in the other. Each run compares at least 127 consecutive bits, so every PRBS7 pattern is seen
+  by both paths, and the wall time is that of one run.
+- The alpha and threshold runs use the front end alone, and they run at the same time.
