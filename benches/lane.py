@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import concurrent.futures
+import json
 import os
 import subprocess
 import sys
@@ -93,6 +94,10 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
 
 
 def probe(name, whole=True):
+    """A front-end net as ngspice names it. The comparator clocks are ports of rx_fe, so they carry the name
+    of the net outside it."""
+    if name in ("cke", "cko"):
+        return f"v(xrx.{name})" if whole else f"v({name})"
     return f"v(xrx.{'xfe.' * whole}{name})"
 
 
@@ -267,9 +272,13 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
 
 def run_lane(corner):
     tck = clock_delay(corner)
+    return lane_figures(corner, tck, block_parameters(corner, tck))
+
+
+def lane_figures(corner, tck, params):
+    """The model's choice for this corner, then the transistor lane with it, and the figures of both."""
     response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
     pulse = channel.pulse_response(*response, UI, EDGE)
-    params = block_parameters(corner, tck)
     trims, steps = trim_codes(params)
     phase, alpha, tap, predicted = search.choose(pulse, params, trim=steps.reshape(2, 7))
     corner.log(f"tck {tck * 1e12:.1f} ps, phase {phase * 1e12:.1f} ps, alpha {alpha}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
@@ -300,6 +309,9 @@ def run_lane(corner):
     keep = keep[keep >= START_UP]
     eye_transistors = measure.vertical_opening(measured[keep], bits[keep], previous=bits[keep - 1])
     eye_model = measure.vertical_opening(modelled.y[keep], bits[keep], previous=bits[keep - 1])
+    (corner.folder / "eye.json").write_text(json.dumps({
+        "corner": corner.name, "bits": bits[keep].tolist(), "previous": bits[keep - 1].tolist(),
+        "transistors": measured[keep].tolist(), "model": modelled.y[keep].tolist(), "alpha": alpha, "tap": tap}))
 
     # ENERGY, EVEN START
     window = table["time"] >= when[keep[0]]

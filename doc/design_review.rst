@@ -24,106 +24,106 @@ First review
      - serious
      - C_P held to 15% of C_M, bank units carry a device replica of the main node's mix, units
        sized at the midpoint of slow and fast.
-     - PENDING
+     - th bench (row alpha_error, every corner, schematic); the lane bench's in-place alpha run at every corner; pending key alpha_error_extracted
    * - R2
      - Tracking settling was miscounted, so 2 to 10% of the previous shared value stayed in the
        next sample.
      - serious
      - Every hold is reset to vcm before it tracks, bank tracking is gated by alpha, and the
        budget counts master, slave, source and pad.
-     - PENDING
+     - benches/blocks/th_track.sp at slow, code 0 (residue of the previous sample 0.085%)
    * - R3
      - The timing inside one UI did not fit at slow.
      - serious
      - Every edge is one gate delay from the last, and the main hold is split into even and odd
        holds behind one full-rate master switch.
-     - PENDING
+     - benches/blocks/clk_timing.sp at tt, slow and fast against the plan's table; the lane bench at every corner
    * - R4
      - Bottom-plate sampling left the main hold floating through the share.
      - serious
      - Dropped. One series master switch per side sets every sampling instant.
-     - PENDING
+     - benches/blocks/th_hold.sp (even-to-odd skew of the held instants under 0.001 ps); the lane bench's clock run logs the smp edge of each parity
    * - R5
      - An operating point taken at the first bit charged the coupling capacitors one amplitude
        off, and about half the bits failed.
      - serious
      - The transmitter sits at differential zero for the operating point and starts PRBS7 at
        time zero, and the coupling is at least 10 nF.
-     - PENDING
+     - lane bench at every corner: the transmitter sits at differential zero for the operating point and starts PRBS7 at time zero
    * - R6
      - Offset calibration never finished, because comparator noise against a 4 mV step made an
        even split a matter of luck.
      - serious
      - The trim stops at the first reversal of the majority and keeps the code nearer an even
        split.
-     - PENDING
+     - pending key logic_training
    * - R7
      - A channel beyond reach ended with no time-out flag.
      - serious
      - A loop held at an end stop while still pushing outward counts as not settled, and the
        PRBS check has its own time-out.
-     - PENDING
+     - pending key logic_training
    * - R8
      - 180 lane bits could not give 127 compared bits after 54 UI of flight and the latency.
      - serious
      - About 250 bits a run (400 after the second review, case S2).
-     - PENDING
+     - rows prbs_bits_tt and prbs_bits
    * - R9
      - The model's sampling phase left out the clock path, so the lane sampled 0.2 to 0.4 UI
        late.
      - serious
      - The delay from ckp at the input of rx_clk to the opening of the master switch is measured
        at each corner and added to the model's phase.
-     - PENDING
+     - lane bench at every corner: the clock run measures ckp to master opening, and the model adds it to its phase
    * - R10
      - Alpha from the 150 MHz domain could change in mid-share.
      - minor
      - rx_clk retimes alpha at the end of a share.
-     - PENDING
+     - benches/blocks/clk_timing.sp, alpha changed in mid-run
    * - R11
      - During calibration a shorted shared node kept its power-up charge.
      - minor
      - cal holds the main holds in reset to vcm.
-     - PENDING
+     - benches/blocks/clk_timing.sp, cal held high
    * - R12
      - The plan contradicted itself on whether a comparator evaluates during a share.
      - minor
      - The share ends before the comparator pulse.
-     - PENDING
+     - benches/blocks/clk_timing.sp: the share ends before the cke pulse
    * - R13
      - Kickback from comparators that resolve together shifts the outer thresholds by up to
        about 15 mV, which a single-comparator bench never sees.
      - minor
      - Thresholds are measured in place on each bank and the model takes them.
-     - PENDING
+     - lane bench at every corner: thresholds measured in place on each bank with the ladder
    * - R14
      - The ideal 128-point SNDR of 3 bits dips to 16.7 dB at 0.75 full scale.
      - minor
      - Hold gain at 591 MHz of at least 0.97, and the SNDR from 0.75 to 0.9 full scale recorded
        beside the row.
-     - PENDING
+     - benches/blocks/th_hold.sp (hold gain 1.030 at slow); pending row gompae:spec:sndr
    * - R15
      - Trim codes found on the model fit the lane only if the model holds the lane's own
        comparators.
      - minor
      - In-place thresholds, trim step and trim sign are model parameters.
-     - PENDING
+     - lane bench: in-place thresholds are model parameters; trim step and sign wait for the offset bench (pending row gompae:spec:offset)
    * - R16
      - The LSB was to be set by the model, but rx_ladder has no control port.
      - minor
      - The model picks it once and it is fixed in rx_ladder.
-     - PENDING
+     - rx_ladder fixed at 40 mV; the model's LSB survey (model/search.py) finds no reason to move it
    * - R17
      - The data level of the sign-sign error was unstated, and at 2 LSB one channel gave no
        alpha gradient over codes 3 and 4.
      - minor
      - The model checks that the alpha gradient changes sign once over the codes.
-     - PENDING
+     - model/search.py checks the alpha gradient over the codes; pending key logic_training
    * - R18
      - The CPU budget left out the offset, sndr and th benches, the logic bench and the faults.
      - minor
      - The budget names them.
-     - PENDING
+     - doc/failures/lane-run-time.md; CI run time in the README
 
 Second review
 -------------
@@ -141,16 +141,16 @@ Second review
      - A freshly reset main hold joins the other parity's frozen sample on dies whose delays fall
        between tt and slow, and drains it.
      - serious
-     - PENDING
-     - PENDING
+     - rx_clk interlocks the phases in logic: tme rises only after tmo and every tbo have fallen, and tmo only after tme and every tbe.
+     - benches/blocks/clk_timing.sp at tt, slow and fast, which reports the interlock margins
    * - S2
      - 127 compared bits test each PRBS7 pattern on only one of the two interleaved paths.
      - serious
-     - PENDING
-     - PENDING
+     - The lane runs twice at every corner, with bit 0 on the even path in one run and on the odd path in the other, and each run compares at least 127 consecutive bits.
+     - lane bench, rows prbs_bits_tt and prbs_bits
    * - S3
      - Sign-off loads a different data level at each corner, but a part does not know its
        corner.
      - serious
-     - PENDING
-     - PENDING
+     - One data level of 2 LSB serves every corner in the model; the logic takes it as one reset value.
+     - pending key logic_data_level

@@ -9,7 +9,8 @@ from .prbs import PERIOD, prbs7
 
 DATA_LEVEL = 2       # LSB, the data level of the sign-sign error at every corner
 PHASE_STEPS = 64     # a UI
-TAPS = range(-3, 4)  # LSB
+TAPS = range(-3, 4)  # LSB, what the LMS surveys
+RTL_TAPS = range(0, 4)  # LSB, the unsigned two-bit tap of the DFE RTL
 FLAT = 0.02          # mean sign-sign update below which a loop is blind (PRBS7 alone gives 1/127)
 LSB_PLAN = 0.04      # V, rx_ladder
 LSB_CANDIDATES = (0.03, 0.035, 0.04, 0.045, 0.05)
@@ -93,14 +94,14 @@ def centre_of_eye(times, margins):
     return 0.5 * (times[low] + times[high])
 
 
-def choose(pulse, params, trim=None, survey=None):
+def choose(pulse, params, trim=None, survey=None, taps=RTL_TAPS):
     """Phase (s, transmitter bit start to ckp edge), alpha code, tap (LSB) and predicted vertical opening (V) at the equaliser output."""
     survey = survey or Survey(pulse, params)
     times = survey.sample_times()
     y = np.array([[survey.y(time, alpha_code) for time in times] for alpha_code in range(CODES)])
     best = None
     for alpha_code in range(CODES):
-        for tap in TAPS:
+        for tap in taps:
             margins = np.min(distances(y[alpha_code], survey.bits, params, tap, trim), axis=-1)
             centre = centre_of_eye(times, margins)
             score = margin(survey, centre, alpha_code, tap, trim)
