@@ -19,14 +19,14 @@ from model import channel, link, measure, prbs, search  # noqa: E402
 
 UI = 1 / 1.2e9
 EDGE = 40e-12
-LANE_BITS = 150  # per run; two runs start the PRBS on opposite paths
+LANE_BITS = 141  # per run; two runs start the PRBS on opposite paths
 FIRST_EDGE = 2e-9
-CLOCK_LEAD = 10  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
+CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
 WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
 CONTROL_LOAD = "1k"
-TSTEP = "50p"  # print step and largest time step; edges are resolved by the truncation-error control
+TSTEP = "100p"  # print step and largest time step; edges are resolved by the truncation-error control
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
 
 
@@ -201,8 +201,8 @@ def pattern_run(corner, name, levels, alpha, tck, probes=()):
 
 
 ALPHA_STEP = 0.2  # V differential EMF, 100 mV at the pads
-ALPHA_SLOTS = [0, 0, 1, 0, 0, 1, 0, 0, 0, 0]  # a step on an even and on an odd sample for each code
-QUIET = [0, 1, 8, 9]  # slots with no step in the two samples before them
+ALPHA_SLOTS = [0, 0, 1, 0, 0, 1, 0, 0]  # a step on an even and on an odd sample for each code
+QUIET = [0, 1, 7]  # slots with no step in the sample before them
 
 
 def alpha_and_gain(corner, tck):
@@ -224,7 +224,7 @@ def alpha_and_gain(corner, tck):
     return measure.realised_alpha(previous_only, gain), gain
 
 
-def thresholds_in_place(corner, tck, gain, lsb, count=80):
+def thresholds_in_place(corner, tck, gain, lsb, count=64):
     """Each comparator's threshold in V at its shared node, alpha 0, with the ladder and its six neighbours."""
     y_wanted = np.linspace(-4 * lsb, 4 * lsb, count)
     levels = list(2 * y_wanted / gain)
@@ -253,7 +253,11 @@ def block_parameters(corner, tck):
 
 
 def trim_codes(params):
-    """Sign-magnitude trim per comparator (even 1..7, then odd 1..7): the signed step nearest each ideal threshold."""
+    """Sign-magnitude trim per comparator (even 1..7, then odd 1..7): the signed step nearest each ideal threshold.
+    Until the trim step and sign are measured in place every trim stays at zero, since a guessed sign would push
+    the thresholds the wrong way."""
+    if not {"trim_step", "trim_sign"} <= set(params.measured):
+        return [0] * 14, np.zeros((2, 7), dtype=int)
     steps = np.round((link.plan_thresholds(params.lsb) - params.thresholds) / (params.trim_sign * params.trim_step))
     steps = np.clip(steps, -15, 15).astype(int)
     return [int(abs(step)) | (16 if step < 0 else 0) for step in steps.reshape(-1)], steps

@@ -17,7 +17,7 @@ class SimulationError(RuntimeError):
     pass
 
 
-def run(name, body, folder, includes, minutes=60):
+def run(name, body, folder, includes, minutes=110):
     """Runs one deck in folder and returns (log text, CPU seconds). Any ngspice error raises SimulationError."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -10,7 +10,7 @@ from .prbs import PERIOD, prbs7
 DATA_LEVEL = 2       # LSB, the data level of the sign-sign error at every corner
 PHASE_STEPS = 64     # a UI
 TAPS = range(-3, 4)  # LSB, what the LMS surveys
-RTL_TAPS = range(0, 4)  # LSB, the unsigned two-bit tap of the DFE RTL
+RTL_TAPS = range(-3, 4)  # LSB, the signed three-bit tap of the DFE RTL
 FLAT = 0.02          # mean sign-sign update below which a loop is blind (PRBS7 alone gives 1/127)
 LSB_PLAN = 0.04      # V, rx_ladder
 LSB_CANDIDATES = (0.03, 0.035, 0.04, 0.045, 0.05)

@@ -1,0 +1,289 @@
+* GATES
+* Transistor-level gates where the kit cells are too weak or too heavy. In every NAND the first
+* input sits next to the output, so it is the fastest one. Devices on an edge that no timing
+* depends on are kept small to spare the nets that drive them.
+
+.subckt rx_clk_nand3_sample y a b c vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpc y c vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xna y a mid1 vss sg13_lv_nmos w=18u l=0.13u ng=6
+xnb mid1 b mid2 vss sg13_lv_nmos w=18u l=0.13u ng=6
+xnc mid2 c vss vss sg13_lv_nmos w=18u l=0.13u ng=6
+.ends rx_clk_nand3_sample
+
+.subckt rx_clk_nand2_done y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xpb y b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xna y a mid vss sg13_lv_nmos w=6u l=0.13u ng=2
+xnb mid b vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+.ends rx_clk_nand2_done
+
+.subckt rx_clk_nand2_set y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid vss sg13_lv_nmos w=10u l=0.13u ng=4
+xnb mid b vss vss sg13_lv_nmos w=10u l=0.13u ng=4
+.ends rx_clk_nand2_set
+
+.subckt rx_clk_nand2_latch y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xpb y b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xna y a mid vss sg13_lv_nmos w=4u l=0.13u ng=2
+xnb mid b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+.ends rx_clk_nand2_latch
+
+.subckt rx_clk_nand2_pulse y a b vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpb y b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xna y a mid vss sg13_lv_nmos w=8u l=0.13u ng=2
+xnb mid b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+.ends rx_clk_nand2_pulse
+
+.subckt rx_clk_nand4_share_strong y a b c d vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=5u l=0.13u ng=2
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd y d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid1 vss sg13_lv_nmos w=9u l=0.13u ng=3
+xnb mid1 b mid2 vss sg13_lv_nmos w=9u l=0.13u ng=3
+xnc mid2 c mid3 vss sg13_lv_nmos w=9u l=0.13u ng=3
+xnd mid3 d vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+.ends rx_clk_nand4_share_strong
+
+.subckt rx_clk_nand4_share_wide y a b c d vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=7u l=0.13u ng=2
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd y d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid1 vss sg13_lv_nmos w=14u l=0.13u ng=4
+xnb mid1 b mid2 vss sg13_lv_nmos w=14u l=0.13u ng=4
+xnc mid2 c mid3 vss sg13_lv_nmos w=14u l=0.13u ng=4
+xnd mid3 d vss vss sg13_lv_nmos w=14u l=0.13u ng=4
+.ends rx_clk_nand4_share_wide
+
+.subckt rx_clk_nand4_track y a b c d vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpd y d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid1 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xnb mid1 b mid2 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xnc mid2 c mid3 vss sg13_lv_nmos w=16u l=0.13u ng=4
+xnd mid3 d vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+.ends rx_clk_nand4_track
+
+.subckt rx_clk_nand3_bank y a b c vdd vss
+xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xpb y b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid1 vss sg13_lv_nmos w=9u l=0.13u ng=3
+xnb mid1 b mid2 vss sg13_lv_nmos w=9u l=0.13u ng=3
+xnc mid2 c vss vss sg13_lv_nmos w=9u l=0.13u ng=3
+.ends rx_clk_nand3_bank
+
+* Senses that a hold and its bank units are all open. The PMOS stack is wide because its rising
+* edge releases the master and the other parity's track.
+.subckt rx_clk_nor4 y a b c d vdd vss
+xpa mid1 a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xpb mid2 b mid1 vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xpc mid3 c mid2 vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xpd y d mid3 vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xna y a vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnb y b vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnc y c vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xnd y d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends rx_clk_nor4
+
+.subckt rx_clk_inv24 y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
+xn y a vss vss sg13_lv_nmos w=16u l=0.13u ng=6
+.ends rx_clk_inv24
+
+.subckt rx_clk_inv32 y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=33u l=0.13u ng=11
+xn y a vss vss sg13_lv_nmos w=22u l=0.13u ng=8
+.ends rx_clk_inv32
+
+.subckt rx_clk_inv40 y a vdd vss
+xp y a vdd vdd sg13_lv_pmos w=42u l=0.13u ng=14
+xn y a vss vss sg13_lv_nmos w=28u l=0.13u ng=10
+.ends rx_clk_inv40
+
+* PARITY FLOP
+* Master-slave C2MOS flop clocked by the complementary input pins, so that no clock inverter adds
+* to its delay. It captures d on the falling edge of ckp and must settle within half a cycle.
+.subckt rx_clk_parity d ckp ckn q qn vdd vss
+xmp1 mp d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmp2 master_n ckn mp vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmn2 master_n ckp mn vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xmn1 mn d vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1
+xmi master master_n vdd vss sg13g2_inv_1
+xmkp1 mkp master vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmkp2 master_n ckp mkp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmkn2 master_n ckn mkn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xmkn1 mkn master vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xsp1 sp master_n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xsp2 slave ckp sp vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xsn2 slave ckn sn vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsn1 sn master_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xsi slave_n slave vdd vss sg13g2_inv_1
+xskp1 skp slave_n vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xskp2 slave ckn skp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xskn2 slave ckp skn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xskn1 skn slave_n vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xqn qn slave vdd vss sg13g2_inv_4
+xq q slave_n vdd vss sg13g2_inv_4
+.ends rx_clk_parity
+
+* DELAY LINE
+* Taps are picked by count, so every phase after the share start scales with one gate delay.
+* Stages grow toward the heavy taps: d3 ends the shares, d4 starts the bank reset and the
+* comparator pulse, and d12 starts the main hold reset.
+.subckt rx_clk_line in d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 vdd vss
+x1 d1 in vdd vss sg13g2_inv_1
+x2 d2 d1 vdd vss sg13g2_inv_4
+x3 d3 d2 vdd vss sg13g2_inv_8
+x4 d4 d3 vdd vss sg13g2_inv_8
+x5 d5 d4 vdd vss sg13g2_inv_1
+x6 d6 d5 vdd vss sg13g2_inv_2
+x7 d7 d6 vdd vss sg13g2_inv_2
+x8 d8 d7 vdd vss sg13g2_inv_2
+x9 d9 d8 vdd vss sg13g2_inv_2
+x10 d10 d9 vdd vss sg13g2_inv_2
+x11 d11 d10 vdd vss sg13g2_inv_4
+x12 d12 d11 vdd vss sg13g2_inv_2
+.ends rx_clk_line
+
+* Main hold reset gate: y = not (d or a and b and c). The a input ends the reset at the other
+* parity's sample, so its devices are the strong ones.
+.subckt rx_clk_aoi31 y a b c d vdd vss
+xpa mid a vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
+xpb mid b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpc mid c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xpd y d mid vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xna y a low1 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xnb low1 b low2 vss sg13_lv_nmos w=8u l=0.13u ng=2
+xnc low2 c vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+xnd y d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends rx_clk_aoi31
+
+* ONE PARITY OF THE SEQUENCE
+* Named for the even instance: track and reset drive Me, share puts Bo across Me, and the other
+* bank is Bo, which is reset and tracks while Me holds. The odd instance swaps the roles.
+.subckt rx_clk_side set_n set_other_n bank_set_other_n last line_start last_other_buf frozen_other
++ alpha_in<2> alpha_in<1> alpha_in<0> cal track reset share<2> share<1> share<0> other_track<2> other_track<1>
++ other_track<0> other_reset comp last_buf vdd vss
+
+* delay line from the hold state
+xline line_start d1 d2 share_end_n reset_start d5 d6 d7 d8 d9 d10 d11 late_start vdd vss
++ rx_clk_line
+
+* bank reset end, one loaded stage after its start, and the track start one stage later
+xrw reset_end_n reset_start vdd vss sg13g2_inv_2
+xtw track_start reset_end_n vdd vss sg13g2_inv_8
+
+xlb1 last_n last vdd vss sg13g2_inv_2
+xlb2 last_buf last_n vdd vss sg13g2_inv_8
+
+* main hold track, with the interlock on the other parity
+xrd reset_done reset vdd vss sg13g2_inv_4 ; cal holds the reset high, so it needs no term here
+xtp track_n frozen_other set_n reset_done last_other_buf vdd vss rx_clk_nand4_track
+xtd track track_n vdd vss rx_clk_inv32 ; 48 fF of slaves, 10 fF of sense gate and wire
+
+* alpha for the other bank
+* Captured at the other parity's sample, after this bank's share has ended. The first flop gates
+* the bank's next track and the second feeds the share that follows it, so a unit always tracks
+* and shares with the same code and neither changes while the bank is in use.
+xa2m alpha_d<2> cal alpha_in<2> vdd vss sg13g2_nor2b_1
+xa1m alpha_d<1> cal alpha_in<1> vdd vss sg13g2_nor2b_1
+xa0m alpha_d<0> cal alpha_in<0> vdd vss sg13g2_nor2b_1
+xa2t alpha_track<2> last_other_buf alpha_d<2> vdd vdd vss sg13g2_dfrbpq_1
+xa1t alpha_track<1> last_other_buf alpha_d<1> vdd vdd vss sg13g2_dfrbpq_1
+xa0t alpha_track<0> last_other_buf alpha_d<0> vdd vdd vss sg13g2_dfrbpq_1
+xa2s alpha_share<2> last_other_buf alpha_track<2> vdd vdd vss sg13g2_dfrbpq_1
+xa1s alpha_share<1> last_other_buf alpha_track<1> vdd vdd vss sg13g2_dfrbpq_1
+xa0s alpha_share<0> last_other_buf alpha_track<0> vdd vdd vss sg13g2_dfrbpq_1
+
+* share of the other bank across this hold
+* The share starts from the node that turns the track off, so it always follows tme by the
+* driver's own delay.
+xs2p share_n<2> track_n share_end_n last alpha_share<2> vdd vss rx_clk_nand4_share_wide
+xs1p share_n<1> track_n share_end_n last alpha_share<1> vdd vss rx_clk_nand4_share_strong
+xs0p share_n<0> track_n share_end_n last alpha_share<0> vdd vss rx_clk_nand4_share_strong
+xs2d share<2> share_n<2> vdd vss sg13g2_inv_16
+xs1d share<1> share_n<1> vdd vss sg13g2_inv_8
+xs0d share<0> share_n<0> vdd vss sg13g2_inv_8
+
+* reset of the other bank, then its track until the other parity samples
+xbrp other_reset_n reset_start reset_end_n vdd vss rx_clk_nand2_pulse
+xbrd other_reset other_reset_n vdd vss sg13g2_inv_16
+xbe2 bank_enable<2> alpha_track<2> last_buf vdd vss sg13g2_and2_1
+xbt2p other_track_n<2> track_start bank_set_other_n bank_enable<2> vdd vss rx_clk_nand3_bank
+xbe1 bank_enable<1> alpha_track<1> last_buf vdd vss sg13g2_and2_1
+xbt1p other_track_n<1> track_start bank_set_other_n bank_enable<1> vdd vss rx_clk_nand3_bank
+xbe0 bank_enable<0> alpha_track<0> last_buf vdd vss sg13g2_and2_1
+xbt0p other_track_n<0> track_start bank_set_other_n bank_enable<0> vdd vss rx_clk_nand3_bank
+xbt2d other_track<2> other_track_n<2> vdd vss sg13g2_inv_16
+xbt1d other_track<1> other_track_n<1> vdd vss sg13g2_inv_8
+xbt0d other_track<0> other_track_n<0> vdd vss sg13g2_inv_8
+
+* comparator evaluate pulse
+* It lasts until two gates after the other parity's sample, about 800 ps at slow, because the
+* comparator needs about 600 ps at slow to resolve 1 mV. Its input only has to hold while it
+* integrates, so the main hold reset below starts well before the pulse ends.
+xch1 comp_hold_n last vdd vss sg13g2_inv_1
+xch2 comp_hold comp_hold_n vdd vss sg13g2_inv_2
+xcp comp_n reset_start comp_hold vdd vss rx_clk_nand2_pulse
+xcd comp comp_n vdd vss rx_clk_inv24
+
+* main hold reset, from after the integration until the other parity samples, and throughout cal
+xrp reset_n set_other_n late_start last_buf cal vdd vss rx_clk_aoi31
+xrdv reset reset_n vdd vss sg13g2_inv_8
+.ends rx_clk_side
+
+* CLOCK BUFFERS AND PHASES
+.subckt rx_clk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0>
++ tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss
+
+* input buffers
+xib2 ck2_buf ck2 vdd vss sg13g2_buf_1
+xib4 ck4_buf ck4 vdd vss sg13g2_buf_1 ; nothing here runs at 300 MHz, so ck4 only sees a load like ck2
+
+* parity of the next ckp rising edge: ck2 sampled half a cycle early, high after an even sample
+xpar ck2_buf ckp ckn parity_odd parity_even vdd vss rx_clk_parity
+
+* master switch
+* smp falls three gates after ckp rises and rises again four gates after the hold-state latch
+* flips, which is three gates after tme and tbe have fallen.
+xsz sampling_n ckp done_even_n done_odd_n vdd vss rx_clk_nand3_sample
+xsy sampling sampling_n vdd vss rx_clk_inv24
+xsd smp sampling vdd vss rx_clk_inv40
+xde done_even_n last_even parity_even vdd vss rx_clk_nand2_done
+xdo done_odd_n last_odd parity_odd vdd vss rx_clk_nand2_done
+
+* sample starts, split by load: latch with the main hold, and the bank
+xset set_even_n sampling parity_even vdd vss rx_clk_nand2_set
+xsot set_odd_n sampling parity_odd vdd vss rx_clk_nand2_set
+xseb bank_set_even_n sampling parity_even vdd vss rx_clk_nand2_set
+xsob bank_set_odd_n sampling parity_odd vdd vss rx_clk_nand2_set
+
+* hold-state latch, last_even high from an even sample to the next odd one, and a lightly
+* loaded copy that starts the delay lines
+xle last_even set_even_n last_odd vdd vss rx_clk_nand2_latch
+xlo last_odd set_odd_n last_even vdd vss rx_clk_nand2_latch
+xcle line_even set_even_n line_odd vdd vss sg13g2_nand2_2
+xclo line_odd set_odd_n line_even vdd vss sg13g2_nand2_2
+
+* open-state sensing on the switch gates
+xfe frozen_even tme tbe<2> tbe<1> tbe<0> vdd vss rx_clk_nor4
+xfo frozen_odd tmo tbo<2> tbo<1> tbo<0> vdd vss rx_clk_nor4
+
+* even and odd sequences
+xeven set_even_n set_odd_n bank_set_odd_n last_even line_even last_odd_buf frozen_odd alpha<2> alpha<1>
++ alpha<0> cal tme rme she<2> she<1> she<0> tbo<2> tbo<1> tbo<0> rbo cke last_even_buf vdd vss
++ rx_clk_side
+xodd set_odd_n set_even_n bank_set_even_n last_odd line_odd last_even_buf frozen_even alpha<2> alpha<1>
++ alpha<0> cal tmo rmo sho<2> sho<1> sho<0> tbe<2> tbe<1> tbe<0> rbe cko last_odd_buf vdd vss
++ rx_clk_side
+.ends rx_clk

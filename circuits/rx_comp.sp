@@ -1,0 +1,82 @@
+.subckt rx_comp inp inn refp refn vmid clk cal trim<4> trim<3> trim<2> trim<1> trim<0> q qb vdd vss
+
+* CLOCK AND CAL INVERTERS
+XMCKP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMCKN clkb clk vss vss sg13_lv_nmos w=1.33u l=0.13u ng=1
+XMCLP calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMCLN calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* REFERENCE SWITCHES
+XMSP refp calb rp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSN refn calb rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCP vmid cal rp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMCN vmid cal rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* Each reference gate carries about 90 fF, like the signal gates on their hold, because the tail
+* step would otherwise lift the small gate nodes behind the switches and shrink the reference by 17%.
+XMHP vdd rp vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+XMHN vdd rn vdd vdd sg13_lv_pmos w=4u l=2u ng=1
+
+* INPUT STAGE
+* The signal and reference pairs integrate onto da and db, which are held at vss in reset, so q is
+* high when inp - inn exceeds refp - refn. Each pair has its own tail. On a shared tail the held
+* common mode, which sits up to 150 mV below the ladder, let the signal pair take most of the
+* current and shrank the thresholds to 0.65 of the reference for a 100 mV difference (0.93 now).
+XMTS tails clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMTR tailr clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM1 da inp tails vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gm/ID 11 at |VGS| 0.59 V, sizing/tables/pmos_pair_tt.csv L=0.13u
+XM2 db inn tails vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM3 db rp tailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM4 da rn tailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XMRA da clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMRB db clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+
+* LATCH
+* da and db switch the latch from its precharge to its pull-down, so it cannot start regenerating
+* before the input stage has integrated. A clocked NMOS tail here let the latch mismatch decide
+* and gave 25 mV of input offset sigma.
+XMPA oa da vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XMPB ob db vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+XM5 oa ob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM6 ob oa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XM7 oa ob sa vss sg13_lv_nmos w=2u l=0.13u ng=1
+XM8 ob oa sb vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIA sa da vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+XMIB sb db vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* TRIM GATING
+* trim<4> high puts the magnitude on db and raises the threshold.
+xgp0 tp0 trim<4> trim<0> vdd vss sg13g2_nor2b_1
+xgp1 tp1 trim<4> trim<1> vdd vss sg13g2_nor2b_1
+xgp2 tp2 trim<4> trim<2> vdd vss sg13g2_nor2b_1
+xgp3 tp3 trim<4> trim<3> vdd vss sg13g2_nor2b_1
+xgn0 tn0 trim<0> trim<4> vdd vss sg13g2_and2_1
+xgn1 tn1 trim<1> trim<4> vdd vss sg13g2_and2_1
+xgn2 tn2 trim<2> trim<4> vdd vss sg13g2_and2_1
+xgn3 tn3 trim<3> trim<4> vdd vss sg13g2_and2_1
+
+* TRIM CAPACITORS
+* A selected unit has its channel at vdd and stays inverted while its integrating node is low.
+* About 0.2 fF more than an idle unit, sizing/tables/caps_tt.csv.
+XCA0 tp0 da tp0 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+XCA1 tp1 da tp1 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
+XCA2 tp2 da tp2 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
+XCA3 tp3 da tp3 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
+XCB0 tn0 db tn0 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+XCB1 tn1 db tn1 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
+XCB2 tn2 db tn2 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
+XCB3 tn3 db tn3 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
+
+* OUTPUT SR LATCH
+* The first inverters keep the latch state off oa and ob, whose loads would otherwise favour the
+* last decision.
+XMBAP ia oa vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMBAN ia oa vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMBBP ib ob vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XMBBN ib ob vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+xia iab ia vdd vss sg13g2_inv_1
+xib ibb ib vdd vss sg13g2_inv_1
+xq q ibb qb vdd vss sg13g2_nand2_1
+xqb qb iab q vdd vss sg13g2_nand2_1
+
+.ends rx_comp

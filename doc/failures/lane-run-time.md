@@ -15,9 +15,9 @@ step limit from 20 ps to 100 ps saved only 14% of the time points.
 
 ## Fix
 
-- The bench phases stay idle until ten UI before bit 0 reaches the sampler, so the 54 UI of flight
+- The bench phases stay idle until six UI before bit 0 reaches the sampler, so the 54 UI of flight
   through the channel cost almost nothing.
-- The lane runs twice at once, 150 bits each, with bit 0 on the even path in one run and on the odd
+- The lane runs twice at once, 141 bits each, with bit 0 on the even path in one run and on the odd
   path in the other. Each run compares at least 127 consecutive bits, so every PRBS7 pattern is seen
   by both paths, and the wall time is that of one run.
 - The alpha and threshold runs use the front end alone, and they run at the same time.
