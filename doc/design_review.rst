@@ -79,12 +79,12 @@ First review
      - Alpha from the 150 MHz domain could change in mid-share.
      - minor
      - rx_clk retimes alpha at the end of a share.
-     - benches/blocks/clk_timing.sp, alpha changed in mid-run
+     - benches/blocks/clk_alpha.sp, alpha changed in mid-run
    * - R11
      - During calibration a shorted shared node kept its power-up charge.
      - minor
      - cal holds the main holds in reset to vcm.
-     - benches/blocks/clk_timing.sp, cal held high
+     - benches/blocks/clk_cal.sp, cal held high
    * - R12
      - The plan contradicted itself on whether a comparator evaluates during a share.
      - minor
