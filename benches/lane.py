@@ -74,7 +74,10 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
         ports += [f"d{bit}" for bit in range(11, -1, -1)] + ["clk300", "vdd", "0"]
     else:
         ports += [f"qe{k}" for k in range(7, 0, -1)] + [f"qo{k}" for k in range(7, 0, -1)] + ["cke", "cko", "vdd", "0"]
-    lines = ["vdd vdd 0 {vdd}", "xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
+    # The bench supply has 0.2 ohm and 100 pF of board decoupling. An ideal source stalled the fast corner
+    # with a zero time step on its own branch at a clock edge.
+    lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.2", "csupply vdd 0 100p"]
+    lines += ["xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
     static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3) if whole}
     static |= {f"trim{bit}": trims[bit // 5] >> (bit % 5) & 1 for bit in range(70)}
     for at, (net, level) in enumerate(static.items()):
@@ -271,7 +274,7 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     edge = phase - lead * UI
     stop = phase + (len(bits) + 12.25) * UI
     lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
-    return corner.simulate(name, lines, ["i(vdd)", *SHARED, *WORD], whole=True)
+    return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True)
 
 
 def run_lane(corner):
@@ -319,7 +322,7 @@ def lane_figures(corner, tck, params):
 
     # ENERGY, EVEN START
     window = table["time"] >= when[keep[0]]
-    charge = measure.supply_charge(table["time"][window], -table["i(vdd)"][window])
+    charge = measure.supply_charge(table["time"][window], -table["i(vsupply)"][window])
     span = table["time"][window][-1] - table["time"][window][0]
     lane_cpu = corner.cpu["lane_even"] + corner.cpu["lane_odd"]
     return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
