@@ -22,7 +22,29 @@ Technology, section 1.2).
 
 ## Results
 
-RESULTS
+Each figure names the run that made it and whether it comes from the model, the schematic or an
+extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The block rows come
+from the last whole `signoff run` (CI, commit f127a12). That run's lane bench had not finished when
+these notes were written, so the lane figures below come from an earlier 40-bit development run of
+the same bench at tt, on the first-cut comparator and clock generator; the lane rows are held by the
+sign-off run itself.
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | signoff run, channel bench | channel netlist |
+| return_loss | at least 14 dB to 600 MHz | 20.1 / 19.3 / 19.7 dB (tt / slow / fast) | signoff run, rl bench | schematic |
+| alpha_error | at most 0.04 | 0.0026 / 0.0063 / 0.0061 | signoff run, th bench | schematic (extracted bench still owed) |
+| ckp to master opening | (model input) | 125 / 161 / 102 ps | signoff run, lane bench clock run | schematic |
+| prbs_errors_tt | 0 errors | 0 errors in 32 compared bits | 40-bit development run at tt | schematic |
+| veye_agreement | at most 20% | 3.3% (189 mV transistors, 183 mV model) | 40-bit development run at tt | schematic and model |
+| energy | at most 16 pJ/bit | 5.1 pJ/bit (6.1 mW) | 40-bit development run at tt | schematic |
+| in-place alpha, worst of codes | (model input) | within 0.021 of code/8 | development block runs at tt | schematic |
+| horizontal opening at 1e-12 | at least 0.35 UI (stretch) | 0.81 UI, 2 ps rms jitter and 1 mV comparator noise assumed | model with plan block figures | model |
+| 20 dB cable, log10 BER estimate | at most -12 (stretch) | about -406, same assumptions | model with plan block figures | model |
+
+A short run proves no low error rate, and ngspice's devices are silent in transient: the error
+rates above are estimates from the model with the noise and jitter stated. The rows sndr, offset,
+settle and the logic's and flow's rows have no bench yet and stand in `signoff/pending`.
 
 ## Using it
 
@@ -53,3 +75,11 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
 | `tests/` | unit tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | design review, design failures met and plots |
+
+## Plots
+
+- `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
+- `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
+- `doc/img/eye_lane.png`: the shared-node samples of the 40-bit development lane run at tt, transistors
+  beside the model (`doc/img/eye_lane.py` reads the `eye.json` that the lane bench leaves in its run
+  folder).
