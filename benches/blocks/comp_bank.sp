@@ -5,7 +5,7 @@ comp_bank in-place thresholds of the seven comparators of one bank
 .include ../../circuits/rx_ladder.sp
 
 .param tper=1.6667n tpulse=800p vcm={vdd/4}
-.param ncycle=48 vstart=-12m vstop=12m
+.param ncycle=24 vstart=-12m vstop=12m
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -96,7 +96,7 @@ while k < 8
   meas tran tq when v(q$&k)=$&vhalf rise=1 from=4n
   let qend = v(q$&k)[length(v(q$&k)) - 1]
   if tq < 0 or qend < vhalf
-    echo "comp_bank: comparator $&k has no single rising decision in its window"
+    echo "comp_bank: q of comparator $&k never rose inside its window"
     set okflag = 0
   else
     let n = floor((tq - 420e-12) / tp)

@@ -69,7 +69,6 @@ cwqb qb vss 4f ; estimated wire load
 
 .control
 let tp = 1.6667e-9
-let nc = 80
 set okflag = 1
 let codes = vector(5)
 let codes[0] = 0
@@ -106,7 +105,7 @@ while k < 5
   meas tran tq when v(q)=$&vhalf rise=1 from=4n
   let qend = v(q)[length(v(q)) - 1]
   if tq < 0 or qend < vhalf
-    echo "comp_threshold: no single rising decision for trim code $&c"
+    echo "comp_threshold: q never rose inside the window for trim code $&c"
     set okflag = 0
   else
     let n = floor((tq - 420e-12) / tp)
