@@ -35,10 +35,12 @@ sign-off run itself.
 | return_loss | at least 14 dB to 600 MHz | 20.1 / 19.3 / 19.7 dB (tt / slow / fast) | signoff run, rl bench | schematic |
 | alpha_error | at most 0.04 | 0.0026 / 0.0063 / 0.0061 | signoff run, th bench | schematic (extracted bench still owed) |
 | ckp to master opening | (model input) | 125 / 161 / 102 ps | signoff run, lane bench clock run | schematic |
+| middle comparator threshold in place | (model input) | -2.6 / -2.9 / -2.5 mV even, +2.6 / +2.7 / +2.5 mV odd; outer thresholds at 0.7 to 0.9 of their reference | signoff run, lane bench threshold run | schematic |
 | prbs_errors_tt | 0 errors | 0 errors in 32 compared bits | 40-bit development run at tt | schematic |
 | veye_agreement | at most 20% | 3.3% (189 mV transistors, 183 mV model) | 40-bit development run at tt | schematic and model |
 | energy | at most 16 pJ/bit | 5.1 pJ/bit (6.1 mW) | 40-bit development run at tt | schematic |
-| in-place alpha, worst of codes | (model input) | within 0.021 of code/8 | development block runs at tt | schematic |
+| in-place alpha with rx_clk's phases, worst of codes | (the specification's 0.04 applies to the th bench) | 0.063 / 0.068 / 0.084 from code/8, even parity low | signoff run, lane bench alpha run | schematic |
+| model's choice | | alpha code 4, tap 0 at every corner; predicted opening 171 / 180 / 155 mV | signoff run, lane bench | model with in-place block figures |
 | horizontal opening at 1e-12 | at least 0.35 UI (stretch) | 0.81 UI, 2 ps rms jitter and 1 mV comparator noise assumed | model with plan block figures | model |
 | 20 dB cable, log10 BER estimate | at most -12 (stretch) | about -406, same assumptions | model with plan block figures | model |
 
