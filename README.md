@@ -76,7 +76,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
 | `tests/` | unit tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design failures met and plots |
+| `doc/` | datasheet, design review, design failures met and plots |
 
 ## Plots
 
