@@ -21,6 +21,7 @@ UI = 1 / 1.2e9
 EDGE = 40e-12
 LANE_BITS = 141  # per run; two runs start the PRBS on opposite paths
 FIRST_EDGE = 2e-9
+TAIL = 12  # UI after the last bit for the demux and word latency
 CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
@@ -272,7 +273,7 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     """Whole transistor lane from the transmitter's first bit. The phases start lead UI before bit 0's sampling
     edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
     edge = phase - lead * UI
-    stop = phase + (len(bits) + 12.25) * UI
+    stop = phase + (len(bits) + TAIL + 0.25) * UI
     lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
     return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True)
 
@@ -327,7 +328,7 @@ def lane_figures(corner, tck, params):
     lane_cpu = corner.cpu["lane_even"] + corner.cpu["lane_odd"]
     return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
             "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
-            "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + 12)), "bits_simulated": 2 * LANE_BITS,
+            "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
             "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "alpha_code": alpha,
             "dfe_tap": tap, "phase_ps": 1e12 * phase, "tck2smp_ps": 1e12 * tck, "cpu_s": sum(corner.cpu.values())}
 

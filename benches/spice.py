@@ -46,14 +46,6 @@ def run(name, body, folder, includes, minutes=110):
     return log, cpu
 
 
-def measures(log):
-    """{name: value} of the lines 'name = number' in an ngspice log."""
-    found = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b", log):
-        found[name.lower()] = float(value)
-    return found
-
-
 def read_table(path, names):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames, by the names asked for."""
     path = Path(path)
