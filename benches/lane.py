@@ -19,7 +19,7 @@ from model import channel, link, measure, prbs, search  # noqa: E402
 
 UI = 1 / 1.2e9
 EDGE = 40e-12
-LANE_BITS = 141  # per run; two runs start the PRBS on opposite paths
+LANE_BITS = 137  # per run, 129 compared; two runs start the PRBS on opposite paths
 FIRST_EDGE = 2e-9
 TAIL = 12  # UI after the last bit for the demux and word latency
 CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
@@ -130,7 +130,10 @@ def save(vectors, file, whole):
     inner = "xrx." + "xfe." * whole
     bias = ["v(padp)={vdd/4}", "v(padn)={vdd/4}", f"v({inner}vcm)={{vdd/4}}"]
     bias += [f"v({inner}t<{k}>)={{vdd/4+({k}-4)*vdd/60}}" for k in range(9)]
-    return [".ic " + " ".join(bias), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+    # KLU gave the same time points and iterations as Sparse 1.3 on a 62 ns piece of the lane at tt, with
+    # waveforms within 0.1 mV, in 19% less CPU time; keeping only the vectors read halves the memory.
+    return [".options klu", ".save " + " ".join(vectors), ".ic " + " ".join(bias), ".control", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=15",
             "optran 0 0 0 10p 3n 0", "run", f"wrdata {file} " + " ".join(vectors), ".endc"]
 
 

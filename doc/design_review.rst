@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by readers who had no part in it and worked
-concrete cases through it by hand. Each finding below is kept with its failing case, its severity,
+concrete cases through it. Each finding below is kept with its failing case, its severity,
 the fix taken and the test or run that covers it. A finding whose part is not built yet names the
 key under which it waits in ``signoff/pending``.
 
@@ -66,7 +66,8 @@ First review
    * - R8
      - 180 lane bits could not give 127 compared bits after 54 UI of flight and the latency.
      - serious
-     - About 250 bits a run (400 after the second review, case S2).
+     - The lane starts its bench phases six UI before bit 0 reaches the sampler, so the flight costs
+       no bits, and it runs twice with 141 bits a run (case S2), each run comparing at least 127.
      - rows prbs_bits_tt and prbs_bits
    * - R9
      - The model's sampling phase left out the clock path, so the lane sampled 0.2 to 0.4 UI

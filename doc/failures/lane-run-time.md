@@ -21,3 +21,25 @@ step limit from 20 ps to 100 ps saved only 14% of the time points.
   path in the other. Each run compares at least 127 consecutive bits, so every PRBS7 pattern is seen
   by both paths, and the wall time is that of one run.
 - The alpha and threshold runs use the front end alone, and they run at the same time.
+
+## Second failure: CI near its limit
+
+### What failed
+
+With all three corners, CI's whole run took 108 minutes against a limit of 120, because each
+corner's lane bench runs a clock run, then its alpha and threshold runs, then its two lane runs, one
+after the other.
+
+### Cause
+
+A 62 ns piece of the lane at tt (the last 26 UI of it clocked) spent 630 of 750 s of analysis in loading
+the matrix: the front end alone holds about 2,300 PSP instances, among them 48 transistors of static trim gates in each
+comparator, and each clocked UI takes about 110 time points and 420 Newton iterations. The sparse solver's
+factor and solve steps took the rest.
+
+### Fix
+
+The lane bench's decks select the KLU solver and save only the vectors that they read. On the same
+piece KLU gave the same 3528 time points and 12543 iterations (12544 with Sparse 1.3), waveforms
+within 0.11 mV, and 19% less CPU time; the saved vectors cut the memory of a lane run by about half.
+The trim gating in the comparators is the next place to look if CI needs more room.
