@@ -67,7 +67,7 @@ First review
      - 180 lane bits could not give 127 compared bits after 54 UI of flight and the latency.
      - serious
      - The lane starts its bench phases six UI before bit 0 reaches the sampler, so the flight costs
-       no bits, and it runs twice with 141 bits a run (case S2), each run comparing at least 127.
+       no bits, and it runs twice with 137 bits a run (case S2), each run comparing 129.
      - rows prbs_bits_tt and prbs_bits
    * - R9
      - The model's sampling phase left out the clock path, so the lane sampled 0.2 to 0.4 UI

@@ -17,7 +17,7 @@ step limit from 20 ps to 100 ps saved only 14% of the time points.
 
 - The bench phases stay idle until six UI before bit 0 reaches the sampler, so the 54 UI of flight
   through the channel cost almost nothing.
-- The lane runs twice at once, 141 bits each, with bit 0 on the even path in one run and on the odd
+- The lane runs twice at once, 137 bits each (141 before the second failure below), with bit 0 on the even path in one run and on the odd
   path in the other. Each run compares at least 127 consecutive bits, so every PRBS7 pattern is seen
   by both paths, and the wall time is that of one run.
 - The alpha and threshold runs use the front end alone, and they run at the same time.
@@ -43,3 +43,4 @@ The lane bench's decks select the KLU solver and save only the vectors that they
 piece KLU gave the same 3528 time points and 12543 iterations (12544 with Sparse 1.3), waveforms
 within 0.11 mV, and 19% less CPU time; the saved vectors cut the memory of a lane run by about half.
 The trim gating in the comparators is the next place to look if CI needs more room.
+Each run now sends 137 bits instead of 141 and compares 129 of them, still at least 127 on each path.
