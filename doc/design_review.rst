@@ -143,7 +143,7 @@ Second review
        between tt and slow, and drains it.
      - serious
      - rx_clk interlocks the phases in logic: tme rises only after tmo and every tbo have fallen, and tmo only after tme and every tbe.
-     - benches/blocks/clk_timing.sp at tt, slow and fast, which reports the interlock margins
+     - benches/blocks/clk_timing.sp at tt, slow and fast, which reports the interlock margins (outside CI: pending key clk_interlock_row); the lane bench at every corner
    * - S2
      - 127 compared bits test each PRBS7 pattern on only one of the two interleaved paths.
      - serious

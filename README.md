@@ -23,24 +23,24 @@ Technology, section 1.2).
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The block rows come
-from the last whole `signoff run` (CI, commit f127a12). That run's lane bench had not finished when
-these notes were written, so the lane figures below come from an earlier 40-bit development run of
-the same bench at tt, on the first-cut comparator and clock generator; the lane rows are held by the
-sign-off run itself.
+extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Every row below
+except the last two comes from the whole `.ci/run` on a clean clone of commit f1dda5d (2026-12-20),
+which ended SIGNOFF OPEN in 106 minutes: every row with a bench met, the rest open in `signoff/pending`.
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | signoff run, channel bench | channel netlist |
-| return_loss | at least 14 dB to 600 MHz | 20.1 / 19.3 / 19.7 dB (tt / slow / fast) | signoff run, rl bench | schematic |
-| alpha_error | at most 0.04 | 0.0026 / 0.0063 / 0.0061 | signoff run, th bench | schematic (extracted bench still owed) |
-| ckp to master opening | (model input) | 125 / 161 / 102 ps | signoff run, lane bench clock run | schematic |
-| middle comparator threshold in place | (model input) | -2.6 / -2.9 / -2.5 mV even, +2.6 / +2.7 / +2.5 mV odd; outer thresholds at 0.7 to 0.9 of their reference | signoff run, lane bench threshold run | schematic |
-| prbs_errors_tt | 0 errors | 0 errors in 32 compared bits | 40-bit development run at tt | schematic |
-| veye_agreement | at most 20% | 3.3% (189 mV transistors, 183 mV model) | 40-bit development run at tt | schematic and model |
-| energy | at most 16 pJ/bit | 5.1 pJ/bit (6.1 mW) | 40-bit development run at tt | schematic |
-| in-place alpha with rx_clk's phases, worst of codes | (the specification's 0.04 applies to the th bench) | 0.063 / 0.068 / 0.084 from code/8, even parity low | signoff run, lane bench alpha run | schematic |
-| model's choice | | alpha code 4, tap 0 at every corner; predicted opening 171 / 180 / 155 mV | signoff run, lane bench | model with in-place block figures |
+| channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
+| return_loss | at least 14 dB to 600 MHz | 20.1 / 19.3 / 19.7 dB (tt / slow / fast) | rl bench | schematic |
+| alpha_error | at most 0.04 | 0.0026 / 0.0063 / 0.0061 | th bench | schematic (extracted bench still owed) |
+| prbs_errors_tt, prbs_errors | 0 errors | 0 / 0 / 0 (tt / slow / fast), each from two runs with bit 0 on opposite paths | lane bench, two runs a corner | schematic |
+| prbs_bits_tt, prbs_bits | at least 127 bits | 258 / 258 / 258, 129 a run | lane bench | schematic |
+| veye_agreement | at most 20% | 5.7% / 0.3% / 11.0% (transistors 176.5 / 177.7 / 170.7 mV, model 166.4 / 177.2 / 151.9 mV) | lane bench, even-start run | schematic and model |
+| energy | at most 16 pJ/bit at tt | 5.82 pJ/bit (slow 5.07, fast 6.69) | lane bench, even-start run | schematic |
+| lane CPU | (CI time) | 27.8 / 25.0 / 31.3 CPU s a simulated UI; the fast corner's lane bench sets CI's length | lane bench | schematic |
+| ckp to master opening | (model input) | 125 / 161 / 102 ps | lane bench clock run | schematic |
+| middle comparator threshold in place | (model input) | -2.6 / -2.9 / -2.5 mV even, +2.6 / +2.7 / +2.5 mV odd; outer thresholds at 0.7 to 0.9 of their reference | lane bench threshold run | schematic |
+| in-place alpha with rx_clk's phases, worst of codes | (the specification's 0.04 applies to the th bench) | 0.063 / 0.068 / 0.084 from code/8, even parity low | lane bench alpha run | schematic |
+| model's choice | | alpha code 4, tap 0 at every corner; predicted opening 171 / 180 / 155 mV | lane bench | model with in-place block figures |
 | horizontal opening at 1e-12 | at least 0.35 UI (stretch) | 0.81 UI, 2 ps rms jitter and 1 mV comparator noise assumed | model with plan block figures | model |
 | 20 dB cable, log10 BER estimate | at most -12 (stretch) | about -406, same assumptions | model with plan block figures | model |
 
@@ -82,6 +82,6 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
-- `doc/img/eye_lane.png`: the shared-node samples of the 40-bit development lane run at tt, transistors
-  beside the model (`doc/img/eye_lane.py` reads the `eye.json` that the lane bench leaves in its run
-  folder).
+- `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
+  `.ci/run` of commit f1dda5d, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
+  that the lane bench leaves in its run folder).

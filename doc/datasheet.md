@@ -39,8 +39,8 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off run is CI's whole `signoff run` on commit f127a12; the development run is a 40-bit lane
-run at tt on the first-cut comparator and clock generator.
+The sign-off run is the whole `.ci/run` on a clean clone of commit f1dda5d, started on 2026-12-20.
+The block benches are single runs outside the configuration.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ run at tt on the first-cut comparator and clock generator.
 | Comparator resolution, 1 mV | 483 ps | 658 ps | 344 ps | comp_dynamics block bench | schematic |
 | rx_clk power | 5.7 mW | 5.0 mW | 6.6 mW | clk_timing block bench | schematic |
 | Hold gain at 591 MHz | 1.052 | 1.030 | 1.069 | th_hold block bench | schematic |
-| Errors, lane | 0 in 32 bits | | | development run | schematic |
-| Vertical opening, transistors / model | 189 / 183 mV | | | development run | schematic and model |
-| Energy | 5.1 pJ/bit | | | development run | schematic |
+| Errors, lane (two runs, bit 0 on each path) | 0 in 258 bits | 0 in 258 bits | 0 in 258 bits | sign-off, lane bench | schematic |
+| Vertical opening, transistors / model | 176.5 / 166.4 mV | 177.7 / 177.2 mV | 170.7 / 151.9 mV | sign-off, lane bench | schematic and model |
+| Energy | 5.82 pJ/bit | 5.07 pJ/bit | 6.69 pJ/bit | sign-off, lane bench | schematic |
 | Horizontal opening at 1e-12 | 0.81 UI | | | model, plan block figures, 2 ps rms jitter, 1 mV noise | model |
 
 A short run proves no low error rate, and the error rates of the model are estimates with the noise
