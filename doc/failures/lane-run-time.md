@@ -44,3 +44,7 @@ piece KLU gave the same 3528 time points and 12543 iterations (12544 with Sparse
 within 0.11 mV, and 19% less CPU time; the saved vectors cut the memory of a lane run by about half.
 The trim gating in the comparators is the next place to look if CI needs more room.
 Each run now sends 137 bits instead of 141 and compares 129 of them, still at least 127 on each path.
+With these changes the whole `.ci/run` on a clean clone took 106 minutes, still close to the limit:
+the fast corner's lane bench, at 31 CPU s a simulated UI, sets it. Tried and not taken: reltol 2e-3
+(21% faster on a fast-corner piece, but shared-node samples moved by up to 11 mV) and itl4 of 30 and
+100 (slower).
