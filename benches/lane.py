@@ -131,7 +131,8 @@ def save(vectors, file, whole):
     bias = ["v(padp)={vdd/4}", "v(padn)={vdd/4}", f"v({inner}vcm)={{vdd/4}}"]
     bias += [f"v({inner}t<{k}>)={{vdd/4+({k}-4)*vdd/60}}" for k in range(9)]
     # KLU gave the same time points and iterations as Sparse 1.3 on a 62 ns piece of the lane at tt, with
-    # waveforms within 0.1 mV, in 19% less CPU time; keeping only the vectors read halves the memory.
+    # waveforms within 0.11 mV, in 19% less CPU time; with only the vectors read saved, that piece took
+    # 327 MB against 720 MB. Fifteen digits keep the time column rising through ngspice's shortest steps.
     return [".options klu", ".save " + " ".join(vectors), ".ic " + " ".join(bias), ".control", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=15",
             "optran 0 0 0 10p 3n 0", "run", f"wrdata {file} " + " ".join(vectors), ".endc"]

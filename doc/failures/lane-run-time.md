@@ -41,10 +41,11 @@ factor and solve steps took the rest.
 
 The lane bench's decks select the KLU solver and save only the vectors that they read. On the same
 piece KLU gave the same 3528 time points and 12543 iterations (12544 with Sparse 1.3), waveforms
-within 0.11 mV, and 19% less CPU time; the saved vectors cut the memory of a lane run by about half.
+within 0.11 mV, and 19% less CPU time; with only the read vectors saved it took 327 MB against
+720 MB with Sparse 1.3 and every vector.
 The trim gating in the comparators is the next place to look if CI needs more room.
 Each run now sends 137 bits instead of 141 and compares 129 of them, still at least 127 on each path.
 With these changes the whole `.ci/run` on a clean clone took 106 minutes, still close to the limit:
 the fast corner's lane bench, at 31 CPU s a simulated UI, sets it. Tried and not taken: reltol 2e-3
-(21% faster on a fast-corner piece, but shared-node samples moved by up to 11 mV) and itl4 of 30 and
+(18% less CPU on a fast-corner piece, but shared-node samples moved by up to 11 mV) and itl4 of 30 and
 100 (slower).
