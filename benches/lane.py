@@ -70,7 +70,7 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
     as the logic would through 1 kohm. alpha is a code or a list of (time, code) steps."""
     schedule = alpha if isinstance(alpha, list) else [(0.0, alpha)]
     ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal"]
-    ports += ["sel2", "sel1", "sel0"] * whole + [f"trim{bit}" for bit in range(69, -1, -1)]
+    ports += ["sel2", "sel1", "sel0"] * whole + [f"trim{bit}" for bit in range(111, -1, -1)]
     if whole:
         ports += [f"d{bit}" for bit in range(11, -1, -1)] + ["clk300", "vdd", "0"]
     else:
@@ -80,20 +80,34 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
     lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.2", "csupply vdd 0 100p"]
     lines += ["xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
     static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3) if whole}
-    static |= {f"trim{bit}": trims[bit // 5] >> (bit % 5) & 1 for bit in range(70)}
+    static |= {f"trim{bit}": level for bit, level in enumerate(trim_lines(trims))}
     for at, (net, level) in enumerate(static.items()):
         lines += [f"vctl{at} ctl{at} 0 {{{level}*vdd}}", f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
     for bit in range(3):
         points = [(0.0, schedule[0][1] >> bit & 1)]
         for when, code in schedule[1:]:
             points += [(when, points[-1][1]), (when + EDGE, code >> bit & 1)]
-        pwl = " ".join(f"{time:.6e} {{{level}*vdd}}" for time, level in points)
+        pwl = " ".join(f"{time!r} {{{level}*vdd}}" for time, level in points)
         lines += [f"valpha{bit} alphae{bit} 0 PWL({pwl})", f"ralpha{bit} alphae{bit} alpha{bit} {CONTROL_LOAD}"]
     if whole:
         lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
     else:
         lines += [f"cq{bank}{k} q{bank}{k} 0 4f" for bank in "eo" for k in range(1, 8)]
         lines += ["* the encoders' inputs stand in for their gates"] * 0
+    return lines
+
+
+def trim_lines(codes):
+    """The 112 trim lines of the front end from 5-bit sign-magnitude codes (even 1..7, then odd 1..7), as
+    the logic decodes them: comparator c has ta<3:0> on lines 8c+3..8c and tb<3:0> on 8c+7..8c+4, and a set
+    sign bit puts the magnitude on tb, which raises the threshold."""
+    if len(codes) != 14 or any(not 0 <= code < 32 for code in codes):
+        raise ValueError(f"need fourteen 5-bit trim codes, not {codes}")
+    lines = []
+    for code in codes:
+        magnitude, raise_ = code & 15, code >> 4 & 1
+        lines += [0 if raise_ else magnitude >> bit & 1 for bit in range(4)]
+        lines += [magnitude >> bit & 1 if raise_ else 0 for bit in range(4)]
     return lines
 
 
@@ -115,8 +129,8 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=
         for at, level in enumerate(levels):
             times += [start + at * UI, start + at * UI + EDGE]
             values += [values[-1], level]
-        positive = "PWL(" + " ".join(f"{t:.6e} {common + v / 2:.6f}" for t, v in zip(times, values)) + ")"
-        negative = "PWL(" + " ".join(f"{t:.6e} {common - v / 2:.6f}" for t, v in zip(times, values)) + ")"
+        positive = "PWL(" + " ".join(f"{t!r} {common + v / 2!r}" for t, v in zip(times, values)) + ")"
+        negative = "PWL(" + " ".join(f"{t!r} {common - v / 2!r}" for t, v in zip(times, values)) + ")"
     lines = [f"vemfp emfp 0 {positive}", f"vemfn emfn 0 {negative}"]
     if through_channel:
         return lines + ["xtx emfp emfn txp txn bench_tx", "xch txp txn padp padn twinax10m"]

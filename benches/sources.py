@@ -3,7 +3,9 @@ EDGE = 40e-12
 
 
 def _number(value):
-    return f"{value:.12g}"
+    # Full precision: a rounded period puts one phase's edge zeptoseconds from another's, and ngspice
+    # then steps through the gap at about 1e-21 s.
+    return repr(float(value))
 
 
 def tx_pwl(bits, ui=UI, edge=EDGE, swing=0.8, start=0.0):

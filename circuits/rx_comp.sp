@@ -1,4 +1,4 @@
-.subckt rx_comp inp inn refp refn vmid clk cal trim<4> trim<3> trim<2> trim<1> trim<0> q qb vdd vss
+.subckt rx_comp inp inn refp refn vmid clk cal ta<3> ta<2> ta<1> ta<0> tb<3> tb<2> tb<1> tb<0> q qb vdd vss
 
 * CLOCK AND CAL INVERTERS
 XMCKP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -44,28 +44,18 @@ XM8 ob oa sb vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMIA sa da vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMIB sb db vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
-* TRIM GATING
-* trim<4> high puts the magnitude on db and raises the threshold.
-xgp0 tp0 trim<4> trim<0> vdd vss sg13g2_nor2b_1
-xgp1 tp1 trim<4> trim<1> vdd vss sg13g2_nor2b_1
-xgp2 tp2 trim<4> trim<2> vdd vss sg13g2_nor2b_1
-xgp3 tp3 trim<4> trim<3> vdd vss sg13g2_nor2b_1
-xgn0 tn0 trim<0> trim<4> vdd vss sg13g2_and2_1
-xgn1 tn1 trim<1> trim<4> vdd vss sg13g2_and2_1
-xgn2 tn2 trim<2> trim<4> vdd vss sg13g2_and2_1
-xgn3 tn3 trim<3> trim<4> vdd vss sg13g2_and2_1
-
 * TRIM CAPACITORS
-* A selected unit has its channel at vdd and stays inverted while its integrating node is low.
-* About 0.2 fF more than an idle unit, sizing/tables/caps_tt.csv.
-XCA0 tp0 da tp0 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
-XCA1 tp1 da tp1 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
-XCA2 tp2 da tp2 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
-XCA3 tp3 da tp3 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
-XCB0 tn0 db tn0 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
-XCB1 tn1 db tn1 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
-XCB2 tn2 db tn2 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
-XCB3 tn3 db tn3 vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
+* Driven directly by the logic's decoded trim lines, ta on da and tb on db, never both. A unit on db
+* raises the threshold. A selected unit has its channel at vdd and stays inverted while its
+* integrating node is low, about 0.2 fF more than an idle unit (sizing/tables/caps_tt.csv).
+XCA0 ta<0> da ta<0> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+XCA1 ta<1> da ta<1> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
+XCA2 ta<2> da ta<2> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
+XCA3 ta<3> da ta<3> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
+XCB0 tb<0> db tb<0> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=1
+XCB1 tb<1> db tb<1> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=2
+XCB2 tb<2> db tb<2> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=4
+XCB3 tb<3> db tb<3> vdd sg13_lv_pmos w=0.34u l=0.13u ng=1 m=8
 
 * OUTPUT SR LATCH
 * The first inverters keep the latch state off oa and ob, whose loads would otherwise favour the
