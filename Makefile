@@ -1,14 +1,18 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: lane check test signoff tables plots clean
+.PHONY: deps lane check test signoff tables plots clean
 
-lane:
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# The lane bench writes each step to stderr and to build/lane-tt/.../lane.log as it goes.
+lane: deps
 	signoff sim signoff/gompae.toml lane --corner tt --out build/lane-tt
 
-check: test signoff
+check: deps test signoff
 
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff:
