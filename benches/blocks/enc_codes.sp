@@ -1,4 +1,4 @@
-rx_enc every thermometer code, single bubbles and calibration select
+rx_enc every thermometer code, single bubbles, calibration select and settling time
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_enc.sp
 
@@ -31,57 +31,116 @@ vtb7 s7 sa7 pulse(0 {vdd} 160.8n 40p 40p 4.76n 9.6n 7)
 vs0 s8 0 pulse(0 {vdd} 153.6n 40p 40p 9.56n 19.2n 4)
 vs1 s9 0 pulse(0 {vdd} 163.2n 40p 40p 19.16n 38.4n 2)
 vs2 s10 0 pulse(0 {vdd} 182.4n 40p 40p 38.36n 76.8n 1)
-rt1 s1 t1 50
-rt2 s2 t2 50
-rt3 s3 t3 50
-rt4 s4 t4 50
-rt5 s5 t5 50
-rt6 s6 t6 50
-rt7 s7 t7 50
+rt1 s1 x1 50
+rt2 s2 x2 50
+rt3 s3 x3 50
+rt4 s4 x4 50
+rt5 s5 x5 50
+rt6 s6 x6 50
+rt7 s7 x7 50
 rs0 s8 sel0 50
 rs1 s9 sel1 50
 rs2 s10 sel2 50
 
+* COMPARATOR OUTPUT LATCHES
+* The output stage of rx_comp, with its decision inputs driven to the tap's
+* level, so that each tap has the edges and drive of the kit nand2_1.
+.subckt comp_out x q vdd vss
+xa ia x vdd vss sg13g2_inv_1
+xia iab ia vdd vss sg13g2_inv_1
+xib ibb x vdd vss sg13g2_inv_1
+xq q ibb qb vdd vss sg13g2_nand2_1
+xqb qb iab q vdd vss sg13g2_nand2_1
+.ends comp_out
+xl1 x1 t1 vdd vss comp_out
+xl2 x2 t2 vdd vss comp_out
+xl3 x3 t3 vdd vss comp_out
+xl4 x4 t4 vdd vss comp_out
+xl5 x5 t5 vdd vss comp_out
+xl6 x6 t6 vdd vss comp_out
+xl7 x7 t7 vdd vss comp_out
+* estimated wire loads
+cwt1 t1 0 4f
+cwt2 t2 0 4f
+cwt3 t3 0 4f
+cwt4 t4 0 4f
+cwt5 t5 0 4f
+cwt6 t6 0 4f
+cwt7 t7 0 4f
+
 * DEVICE
 xdut t7 t6 t5 t4 t3 t2 t1 sel2 sel1 sel0 b2 b1 b0 vdd vss rx_enc
 
-* DEMUX FLOP INPUT REPLICA
-xn2 vss b2 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xp2 vdd b2 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xn1 vss b1 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xp1 vdd b1 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
-xn0 vss b0 vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
-xp0 vdd b0 vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+* DEMUX INPUT REPLICA
+* Each output drives two pass gates of rx_demux, one of them open onto the
+* gates of a word latch.
+.subckt demux_in b vdd vss
+xon held vdd b vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xonp held vss b vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xoff idle vss b vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xoffp idle vdd b vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xgn vss held vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xgp vdd held vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+.ends demux_in
+xr2 b2 vdd vss demux_in
+xr1 b1 vdd vss demux_in
+xr0 b0 vdd vss demux_in
 * estimated wire load
 cw2 b2 0 5f
 cw1 b1 0 5f
 cw0 b0 0 5f
 
 .save v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(sel0) v(sel1) v(sel2) v(b2) v(b1) v(b0) v(vdd)
-.tran 50p 220.8n
+.tran 5p 220.8n 0 50p
 
 .control
 run
 linearize v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(sel0) v(sel1) v(sel2) v(b2) v(b1) v(b0) v(vdd)
 let half = v(vdd)[0] / 2
-let dt = 50p
+let dt = 5p
 let period = 1.2n
-* The demux takes a code about half a 600 MHz cycle after the comparator
-* pulse ends, so the outputs must settle within 0.7 ns of the last tap.
-let deadline = 0.7n
+let points = floor(period / dt + 0.5)
+let npoints = length(v(b0))
+
+* LAST EDGE IN EACH VECTOR
+* index + 1 of every point at which a signal has just crossed half supply, else 0
+let index = vector(npoints - 1) + 1
+let last_in = vector(npoints - 1) * 0
+let last_out = vector(npoints - 1) * 0
+foreach tap v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7)
+  let high = $tap gt half
+  let moved = abs(high[1, npoints - 1] - high[0, npoints - 2]) * index
+  let last_in = last_in + (moved - last_in) * (moved gt last_in)
+end
+foreach out v(b2) v(b1) v(b0)
+  let high = $out gt half
+  let moved = abs(high[1, npoints - 1] - high[0, npoints - 2]) * index
+  let last_out = last_out + (moved - last_out) * (moved gt last_out)
+end
 
 let therm = 0
 let bubble = 0
 let selected = 0
 let failed = 0
-let late = 0
+let slowest = 0
 let worst = 0
 let tk = vector(8)
 let dist = vector(8)
 let i = 0
 while i lt 184
   let settle = floor(((i + 1) * period - 0.1n) / dt + 0.5)
-  let early = floor((i * period + deadline) / dt + 0.5)
+
+  * settling: last output edge after the last tap edge of the vector
+  let first = i * points
+  let final = first + points - 1
+  let tin = vecmax(last_in[first, final])
+  let tout = vecmax(last_out[first, final])
+  if (tin gt 0) and (tout gt tin)
+    let delay = (tout - tin) * dt
+    if delay gt slowest
+      let slowest = delay
+    end
+  end
 
   * inputs as applied
   let tk[1] = v(t1)[settle] gt half
@@ -98,10 +157,6 @@ while i lt 184
   let o1 = v(b1)[settle] gt half
   let o0 = v(b0)[settle] gt half
   let code = 4 * o2 + 2 * o1 + o0
-  let e2 = v(b2)[early] gt half
-  let e1 = v(b1)[early] gt half
-  let e0 = v(b0)[early] gt half
-  let late = late + ((e2 ne o2) or (e1 ne o1) or (e0 ne o0))
 
   if sel gt 0
     let want = tk[sel]
@@ -152,12 +207,13 @@ while i lt 184
   let i = i + 1
 end
 
+let delay_ps = slowest * 1e12
 echo "enc_therm_checked = $&therm"
 echo "enc_bubble_checked = $&bubble"
 echo "enc_sel_checked = $&selected"
 echo "enc_fail = $&failed"
-echo "enc_late = $&late"
 echo "enc_bubble_error_lsb = $&worst"
+echo "enc_settle_ps = $&delay_ps"
 .endc
 
 .end
