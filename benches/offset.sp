@@ -4,8 +4,8 @@ offset residual comparator offset after the trim search, one mismatch sample
 .include ../circuits/rx_comp.sp
 
 .param tper=1.6667n tpulse=800p vcm={vdd/4}
-.param ncycle=48 vstart=-12m vstop=12m
-.param trimsign=0 b3=0 b2=0 b1=0 b0=0
+.param ncycle=17 xstart=0 xstop=0
+.param trim=0 walkup=0 walkdown=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -18,9 +18,9 @@ rtrk trksrc trk 50
 
 * HELD INPUTS
 * During calibration the main holds sit at vcm. The bench moves them apart by a slow ramp only to
-* read how far the threshold lies from zero.
-vsp srcp 0 pwl(0 {vcm+vstart/2} {ncycle*tper} {vcm+vstop/2})
-vsn srcn 0 pwl(0 {vcm-vstart/2} {ncycle*tper} {vcm-vstop/2})
+* read where the threshold lies.
+vsp srcp 0 pwl(0 {vcm+xstart/2} {ncycle*tper} {vcm+xstop/2})
+vsn srcn 0 pwl(0 {vcm-xstart/2} {ncycle*tper} {vcm-xstop/2})
 rsp srcp trkp 50
 rsn srcn trkn 50
 XMTP holdp trk trkp vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -60,12 +60,34 @@ XCT7 t7 vss cap_cmim w=40u l=40u
 * COMPARATOR IN CALIBRATION
 * Comparator 1 of a bank, whose reference pair is tied to vmid through its cal switches.
 vcal cal 0 {vdd}
-vt4 trim4 0 {trimsign*vdd}
-vt3 trim3 0 {b3*vdd}
-vt2 trim2 0 {b2*vdd}
-vt1 trim1 0 {b1*vdd}
-vt0 trim0 0 {b0*vdd}
-xdut holdp holdn t1 t7 t4 clk cal trim4 trim3 trim2 trim1 trim0 q qb vdd vss rx_comp
+xdut holdp holdn t1 t7 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+
+* TRIM LINES
+* The signed code is decoded as the logic does it: the magnitude goes on ta for a negative code and
+* on tb for a positive one, which raises the threshold. Each line is driven through 1 kohm.
+* For the walk the magnitude on one side counts up by one every cycle from code 0 in cycle 0. It
+* changes 1080 ps after the clock edge, in reset and clear of the other edges, and each bit is
+* 10 ps later than the one below so that no two edges fall a rounding error apart.
+.param mag={abs(trim)}
+.param m3={floor(mag/8)} m2={floor(mag/4)-2*floor(mag/8)}
+.param m1={floor(mag/2)-2*floor(mag/4)} m0={mag-2*floor(mag/2)}
+.param lowered={trim<0 ? 1 : 0} raised={trim>0 ? 1 : 0}
+vta3 tasrc3 0 pulse({lowered*m3*vdd} {(lowered*m3+walkdown)*vdd} {7*tper+1530p} 40p 40p {8*tper-40p} {16*tper})
+vta2 tasrc2 0 pulse({lowered*m2*vdd} {(lowered*m2+walkdown)*vdd} {3*tper+1520p} 40p 40p {4*tper-40p} {8*tper})
+vta1 tasrc1 0 pulse({lowered*m1*vdd} {(lowered*m1+walkdown)*vdd} {tper+1510p} 40p 40p {2*tper-40p} {4*tper})
+vta0 tasrc0 0 pulse({lowered*m0*vdd} {(lowered*m0+walkdown)*vdd} 1500p 40p 40p {tper-40p} {2*tper})
+vtb3 tbsrc3 0 pulse({raised*m3*vdd} {(raised*m3+walkup)*vdd} {7*tper+1530p} 40p 40p {8*tper-40p} {16*tper})
+vtb2 tbsrc2 0 pulse({raised*m2*vdd} {(raised*m2+walkup)*vdd} {3*tper+1520p} 40p 40p {4*tper-40p} {8*tper})
+vtb1 tbsrc1 0 pulse({raised*m1*vdd} {(raised*m1+walkup)*vdd} {tper+1510p} 40p 40p {2*tper-40p} {4*tper})
+vtb0 tbsrc0 0 pulse({raised*m0*vdd} {(raised*m0+walkup)*vdd} 1500p 40p 40p {tper-40p} {2*tper})
+rta3 tasrc3 ta3 1k
+rta2 tasrc2 ta2 1k
+rta1 tasrc1 ta1 1k
+rta0 tasrc0 ta0 1k
+rtb3 tbsrc3 tb3 1k
+rtb2 tbsrc2 tb2 1k
+rtb1 tbsrc1 tb1 1k
+rtb0 tbsrc0 tb0 1k
 
 * encoder input and wire
 xlq lq q vdd vss sg13g2_inv_1
@@ -76,93 +98,214 @@ cwqb qb vss 4f ; estimated wire load
 .tran 10p {ncycle*tper}
 
 .control
-* A positive code raises the threshold by about 3.5 mV a step. The search ends at the code whose
-* threshold lies nearest zero, which is where the majority of decisions at zero input reverses.
+* Every run stops at the first decision that differs from the one of cycle 0, so its length follows
+* the distance to the threshold. q swings rail to rail, so a fixed 0.6 V finds its edge at every
+* corner, and cycle 0 has decided by 2 ns. Vectors made after the first run would belong to that
+* run's plot and vanish with it, so every one is made here.
 let tp = 1.6667e-9
-let nominal_step = 3.5
-set okflag = 1
-set best = 1000
+let tfirst = 420e-12
+let resolution = 0.25e-3
+let tstop = 0
+let direction = 1
+let reversal = 0
+let walked = 0
+let side = 0
 let code = 0
-let window = 70
-let pass = 0
-while pass < 4
-  let c = code
-  let m = abs(c)
-  let sg = 0
-  if c > 0
-    let sg = 1
-  end
-  let x3 = floor(m / 8)
-  let x2 = floor((m - 8 * x3) / 4)
-  let x1 = floor((m - 8 * x3 - 4 * x2) / 2)
-  let x0 = m - 8 * x3 - 4 * x2 - 2 * x1
-  let lo = -window * 1e-3
-  let hi = window * 1e-3
-  let cycles = 48
-  if pass = 0
-    let cycles = 2 * window / 4
-  end
-  alterparam trimsign = $&sg
-  alterparam b3 = $&x3
-  alterparam b2 = $&x2
-  alterparam b1 = $&x1
-  alterparam b0 = $&x0
-  alterparam vstart = $&lo
-  alterparam vstop = $&hi
-  alterparam ncycle = $&cycles
-  reset
-  run
-  let vhalf = v(vdd)[0] / 2
-  let tq = -1
-  meas tran tq when v(q)=$&vhalf rise=1 from=4n
-  let qend = v(q)[length(v(q)) - 1]
-  if tq < 0 or qend < vhalf
-    echo "offset: the threshold at trim code $&c lies outside +/- $&window mV"
-    set okflag = 0
-    break
-  end
-  let n = floor((tq - 420e-12) / tp)
-  let thi = 420e-12 + n * tp - 5e-12
-  let tlo = thi - tp
-  let vheld = v(holdp) - v(holdn)
-  meas tran vhi find vheld at=$&thi
-  meas tran vlo find vheld at=$&tlo
-  let thr = 1e3 * (vhi + vlo) / 2
-  echo "trim code $&c threshold $&thr mV"
-  let athr = abs(thr)
-  if athr < $best
-    set best = $&athr
-  end
+let sense = 0
+let margin = 0
+let found = 0
+let cycles = 0
+let x0 = 0
+let x1 = 0
+let flip = 0
+let last = 0
+let settled = 0
+let n = 0
+let nend = 0
+let tnow = 0
+let tlast = 0
+let thr = 0
+let band = 0
+let widest = 0
+let below = 0
+let above = 0
+let thrbelow = 0
+let thrabove = 0
+let kept = 0
+let residual = 0
+let step = 0
+let previous = 0
+let next = 0
 
-  * next code, towards zero and inside the trim range
-  let move = floor(-thr / nominal_step + 0.5)
-  if pass > 0
-    let move = 1
-    if thr > 0
-      let move = -1
-    end
-    if abs(thr) < nominal_step / 2
-      let move = 0
-    end
-  end
-  let next = code + move
-  if next > 15
-    let next = 15
-  end
-  if next < -15
-    let next = -15
-  end
-  if next = code
-    break
-  end
-  let code = next
-  let window = 12
-  let pass = pass + 1
+* WALK
+* From code 0 the magnitude grows by one a cycle on the side that moves the threshold towards zero
+* input, until the decision at zero input reverses. Without a reversal by code 15 the offset is out
+* of range.
+alterparam walkup = 1
+reset
+stop when v(q) < 0.6 when time > 2e-9
+run
+let tstop = time[length(time) - 1]
+delete all
+if tstop < tfirst + tp
+  let direction = -1
+  alterparam walkup = 0
+  alterparam walkdown = 1
+  reset
+  stop when v(q) > 0.6 when time > 2e-9
+  run
+  let tstop = time[length(time) - 1]
+  delete all
 end
-if $okflag = 0
+let reversal = floor((tstop - tfirst) / tp)
+if reversal > 15 or reversal < 1
+  echo "offset: no reversal of the decision at zero input between trim codes 0 and $&direction x 15"
   quit 1
 end
-echo "offset_mv = $best"
+let walked = direction * reversal
+echo "offset: the decision reverses at trim code $&walked"
+alterparam walkup = 0
+alterparam walkdown = 0
+
+* THRESHOLDS OF TWO ADJACENT CODES
+* A comparator that remembers its last decision alternates across a band of input on a slow ramp
+* before its decisions settle (1.5 mV wide at tt and up to 3.8 mV at slow while sa and sb floated in
+* reset). The threshold is the middle of that band, where the decisions split evenly. The walk
+* reverses where zero input enters a band, which can be a code before or after the middle is
+* crossed. So the code where it reversed is measured first, and then its neighbours towards zero
+* input until two adjacent codes straddle it.
+* Each ramp of 0.25 mV a cycle starts 1 or 2 mV from zero input on the side away from the expected
+* threshold, stops at the first changed decision, and goes on until five decisions in a row have
+* changed. A ramp that starts beyond the threshold is taken again from further out.
+let code = walked
+let sense = direction
+let margin = 2e-3
+let side = 1
+while side > 0
+  let found = 0
+  while found = 0
+    let cycles = floor((margin + 20e-3) / resolution)
+    let x0 = -sense * margin
+    let x1 = x0 + sense * resolution * cycles
+    alterparam trim = $&code
+    alterparam xstart = $&x0
+    alterparam xstop = $&x1
+    alterparam ncycle = $&cycles
+    reset
+    if sense > 0
+      stop when v(q) > 0.6 when time > 2e-9
+    else
+      stop when v(q) < 0.6 when time > 2e-9
+    end
+    run
+    let tstop = time[length(time) - 1]
+    delete all
+    let flip = floor((tstop - tfirst) / tp)
+    if flip > cycles - 8
+      echo "offset: no threshold within 20 mV of zero input at trim code $&code"
+      quit 1
+    end
+    if flip > 0
+      let found = 1
+    else
+      if margin > 5e-3
+        echo "offset: the threshold at trim code $&code lies on the wrong side of zero input"
+        quit 1
+      end
+      let margin = 8 * margin
+    end
+  end
+
+  let last = flip - 1
+  let settled = 0
+  while settled = 0
+    let tnow = tfirst + (last + 6) * tp
+    if tnow > cycles * tp - 1e-12
+      echo "offset: the decisions at trim code $&code never settle"
+      quit 1
+    end
+    stop when time > $&tnow
+    resume
+    delete all
+    let settled = 1
+    let n = last + 1
+    let nend = last + 6
+    while n < nend
+      let tnow = tfirst + (n + 1) * tp - 30e-12
+      meas tran decision find v(q) at=$&tnow
+      if (decision - 0.6) * sense < 0
+        let last = n
+        let settled = 0
+      end
+      let n = n + 1
+    end
+  end
+
+  * band edges from the held inputs on either side of the first and the last reversal
+  let vheld = v(holdp) - v(holdn)
+  let tnow = tfirst + flip * tp - 5e-12
+  let tlast = tnow - tp
+  meas tran heldfirst find vheld at=$&tnow
+  meas tran heldbefore find vheld at=$&tlast
+  let tnow = tfirst + (last + 1) * tp - 5e-12
+  let tlast = tnow - tp
+  meas tran heldsettled find vheld at=$&tnow
+  meas tran heldlast find vheld at=$&tlast
+  let thr = 1e3 * (heldfirst + heldbefore + heldsettled + heldlast) / 4
+  let band = 1e3 * abs(heldsettled + heldlast - heldfirst - heldbefore) / 2
+  if band > widest
+    let widest = band
+  end
+
+  * the next code towards zero input, until two adjacent codes straddle it
+  if side > 1
+    if thr * previous < 0
+      let side = 0
+    end
+  end
+  if side > 0
+    let below = code
+    let above = code + 1
+    let next = code + 1
+    let sense = 1
+    if thr > 0
+      let below = code - 1
+      let above = code
+      let next = code - 1
+      let sense = -1
+    end
+    if next > 15 or next < -15
+      echo "offset: the threshold lies outside the trim range"
+      quit 1
+    end
+    let previous = thr
+    let code = next
+    let margin = 1e-3
+    let side = side + 1
+  end
+end
+let thrbelow = previous
+let thrabove = thr
+if thr < previous
+  let thrbelow = thr
+  let thrabove = previous
+end
+
+* KEPT CODE
+* The code nearer an even split of decisions is the one whose threshold lies nearer zero input.
+let kept = below
+let residual = abs(thrbelow)
+if abs(thrabove) < abs(thrbelow)
+  let kept = above
+  let residual = abs(thrabove)
+end
+let step = thrabove - thrbelow
+echo "trim_code = $&kept"
+echo "trim_step_mv = $&step"
+echo "threshold_below_mv = $&thrbelow"
+echo "threshold_above_mv = $&thrabove"
+echo "memory_band_mv = $&widest"
+echo "offset_mv = $&residual"
 .endc
 
 .end

@@ -44,6 +44,11 @@ XM8 ob oa sb vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMIA sa da vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 XMIB sb db vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 
+* sa and sb float in reset and recharge only in subthreshold, so they kept 7 mV of the last
+* decision and moved the next threshold by 0.75 mV at tt and up to 1.9 mV at slow. XMEQ shorts
+* them in reset. At ss and -40 C it is barely on with sa near 0.6 V, and up to 0.75 mV remains.
+XMEQ sa clk sb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+
 * TRIM CAPACITORS
 * Driven directly by the logic's decoded trim lines, ta on da and tb on db, never both. A unit on db
 * raises the threshold. A selected unit has its channel at vdd and stays inverted while its

@@ -29,12 +29,28 @@ rlb rdb vintn 1k noisy=0
 vclk clksrc 0 pulse(0 {vdd} 100p 40p 40p 800p 1.6667n)
 rclk clksrc clk 50
 vcal cal 0 0
-xdut vcm vcm vcm vcm vcm clk cal vss vss vss vss vss q qb vdd vss rx_comp
+xdut vcm vcm vcm vcm vcm clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+rta3 ta3 vss 1k
+rta2 ta2 vss 1k
+rta1 ta1 vss 1k
+rta0 ta0 vss 1k
+rtb3 tb3 vss 1k
+rtb2 tb2 vss 1k
+rtb1 tb1 vss 1k
+rtb0 tb0 vss 1k
 
 * INPUT CAPACITANCE
 * Another copy in reset, as its gate sits on the shared node while the bank shares.
 vcin cin vcm dc 0 ac 1
-xcin cin vcm vcm vcm vcm vss cal vss vss vss vss vss cq cqb vdd vss rx_comp
+xcin cin vcm vcm vcm vcm vss cal cta3 cta2 cta1 cta0 ctb3 ctb2 ctb1 ctb0 cq cqb vdd vss rx_comp
+rcta3 cta3 vss 1k
+rcta2 cta2 vss 1k
+rcta1 cta1 vss 1k
+rcta0 cta0 vss 1k
+rctb3 ctb3 vss 1k
+rctb2 ctb2 vss 1k
+rctb1 ctb1 vss 1k
+rctb0 ctb0 vss 1k
 
 .control
 tran 2p 1.2n

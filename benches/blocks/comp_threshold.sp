@@ -6,7 +6,7 @@ comp_threshold threshold and trim step of one rx_comp on held inputs
 
 .param tper=1.6667n tpulse=800p vcm={vdd/4}
 .param ncycle=80 vstart=-20m vstop=20m
-.param trimsign=0 b3=0 b2=0 b1=0 b0=0
+.param trim=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,12 +52,31 @@ xladder vcm t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss rx_ladder
 
 * DEVICE UNDER TEST
 vcal cal 0 0
-vt4 trim4 0 {trimsign*vdd}
-vt3 trim3 0 {b3*vdd}
-vt2 trim2 0 {b2*vdd}
-vt1 trim1 0 {b1*vdd}
-vt0 trim0 0 {b0*vdd}
-xdut holdp holdn t4 t4 t4 clk cal trim4 trim3 trim2 trim1 trim0 q qb vdd vss rx_comp
+xdut holdp holdn t4 t4 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+
+* TRIM LINES
+* Decoded from the signed code as the logic does it: the magnitude goes on ta for a negative code and
+* on tb for a positive one, which raises the threshold. Each line is driven through 1 kohm.
+.param mag={abs(trim)}
+.param m3={floor(mag/8)} m2={floor(mag/4)-2*floor(mag/8)}
+.param m1={floor(mag/2)-2*floor(mag/4)} m0={mag-2*floor(mag/2)}
+.param lowered={trim<0 ? 1 : 0} raised={trim>0 ? 1 : 0}
+vta3 tasrc3 0 {lowered*m3*vdd}
+vta2 tasrc2 0 {lowered*m2*vdd}
+vta1 tasrc1 0 {lowered*m1*vdd}
+vta0 tasrc0 0 {lowered*m0*vdd}
+vtb3 tbsrc3 0 {raised*m3*vdd}
+vtb2 tbsrc2 0 {raised*m2*vdd}
+vtb1 tbsrc1 0 {raised*m1*vdd}
+vtb0 tbsrc0 0 {raised*m0*vdd}
+rta3 tasrc3 ta3 1k
+rta2 tasrc2 ta2 1k
+rta1 tasrc1 ta1 1k
+rta0 tasrc0 ta0 1k
+rtb3 tbsrc3 tb3 1k
+rtb2 tbsrc2 tb2 1k
+rtb1 tbsrc1 tb1 1k
+rtb0 tbsrc0 tb0 1k
 
 * encoder input and wire
 xlq lq q vdd vss sg13g2_inv_1
@@ -76,26 +95,21 @@ let codes[1] = 8
 let codes[2] = -8
 let codes[3] = 15
 let codes[4] = -15
+let thresholds = vector(5)
+let centre = 0
 let k = 0
 while k < 5
   let c = codes[k]
-  let m = abs(c)
-  let sg = 0
-  if c > 0
-    let sg = 1
+  * window of 40 mV around 4 mV a code, or for codes 15 and -15 around the line through code 8 or -8
+  * A rising ramp reads the lower edge of any band in which the decisions alternate. The offset
+  * bench prints that band's width as memory_band_mv.
+  let centre = c * 4e-3
+  if k > 2
+    let centre = thresholds[k - 2] * 1e-3 * 15 / 8
   end
-  let x3 = floor(m / 8)
-  let x2 = floor((m - 8 * x3) / 4)
-  let x1 = floor((m - 8 * x3 - 4 * x2) / 2)
-  let x0 = m - 8 * x3 - 4 * x2 - 2 * x1
-  * window of 40 mV around 4 mV a code
-  let lo = c * 4e-3 - 20e-3
-  let hi = c * 4e-3 + 20e-3
-  alterparam trimsign = $&sg
-  alterparam b3 = $&x3
-  alterparam b2 = $&x2
-  alterparam b1 = $&x1
-  alterparam b0 = $&x0
+  let lo = centre - 20e-3
+  let hi = centre + 20e-3
+  alterparam trim = $&c
   alterparam vstart = $&lo
   alterparam vstop = $&hi
   reset
@@ -116,6 +130,7 @@ while k < 5
     meas tran vlo find vheld at=$&tlo
     let thr = 1e3 * (vhi + vlo) / 2
     set thr$&k = $&thr
+    let thresholds[k] = thr
   end
   let k = k + 1
 end

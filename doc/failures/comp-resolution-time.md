@@ -9,3 +9,5 @@ At 1.14 V, ss and 125 C a cross-coupled latch of sg13_lv devices regenerates wit
 ## What was done
 
 The input only needs to hold for the integration. Once da and db are high, the decision no longer depends on it. The comparator pulse can therefore be longer than the hold time of the main hold, and the block benches use an 800 ps pulse. rx_clk must keep cke and cko high for at least 600 ps at slow, and the retiming in rx_demux must sample q no earlier than 600 ps after the rising edge of the comparator clock at slow. A shorter pulse leaves inputs within a few millivolts of a threshold unresolved, and the SR latch then keeps the previous decision.
+
+With the trim lines driven straight from the logic and sa and sb shorted in reset, the comparator dynamics bench gives 703 ps for 1 mV and 609 ps for 10 mV at slow, and 811 ps and 653 ps at the crossed corner slow_cold (ss, 1.14 V, -40 C), schematic. The 600 ps above is therefore not enough at either, and an input of 1 mV at slow_cold resolves only just before the 800 ps pulse ends.
