@@ -1,6 +1,7 @@
-rl differential return loss of rx_pad with the track-and-hold tracking
+rl differential return loss of rx_pad with rx_th tracking behind it
 
 .include ../circuits/rx_pad.sp
+.include ../circuits/rx_th.sp
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -15,26 +16,24 @@ rsn sn padn 50
 xdut padp padn vcm vdd vss rx_pad
 
 * TRACKING LOAD
-* Kit-device replica of rx_th in its heaviest tracking state: master on, Me and all seven
-* units of Be (code 7) tracking, Mo and Bo holding behind switches that are off.
-vsmp smp 0 {vdd}
+* rx_th in its heaviest tracking state, gates static: the master on and its dummies off, Me and all
+* seven units of Be (code 7) tracking, Mo and Bo holding, no reset and no share.
+von on 0 {vdd}
 voff off 0 0
-xrepp trkp padp smp off vss th_replica
-xrepn trkn padn smp off vss th_replica
+xth padp padn sep sen sop son on off on off on on on off off off off off off off off off off off
++ vcm vdd vss rx_th
 
-.subckt th_replica trk pad on off vss
-xmaster trk on pad vss sg13_lv_nmos w=64u l=0.13u ng=16
-cwire trk vss 8f ; estimated wire load
-xslave hold on trk vss sg13_lv_nmos w=14u l=0.13u ng=4
-xhold hold vss cap_cmim w=14u l=14u ; 296 fF
-xpara hold vss cap_cmim w=5.4u l=5.4u ; 45 fF for C_P
-xbank units on trk vss sg13_lv_nmos w=14u l=0.13u ng=14 ; seven 2u unit switches
-xunits units vss cap_cmim w=13.1u l=13.1u ; seven 37.5 fF units
-xslaveoff heldhold off trk vss sg13_lv_nmos w=14u l=0.13u ng=4
-xheld heldhold vss cap_cmim w=14u l=14u
-xbankoff heldunits off trk vss sg13_lv_nmos w=14u l=0.13u ng=14
-xheldunits heldunits vss cap_cmim w=13.1u l=13.1u
-.ends th_replica
+* COMPARATOR INPUTS
+* Seven PMOS input gates per shared node, drain and source where the off-state pair sits, and the wire
+vcs cs 0 {vdd-0.4}
+xcep sep cs vdd comp_gates
+xcen sen cs vdd comp_gates
+xcop sop cs vdd comp_gates
+xcon son cs vdd comp_gates
+.subckt comp_gates in cs vdd
+xgate cs in cs vdd sg13_lv_pmos w=2u l=0.13u m=7
+cwire in 0 6f ; estimated wire to the comparators
+.ends comp_gates
 
 * REFLECTION
 * With EMF 2 across 100 ohm, Sdd11 = v(padp) - v(padn) - v(sp)

@@ -64,23 +64,22 @@ xnd mid3 d vss vss sg13_lv_nmos w=14u l=0.13u ng=4
 
 .subckt rx_clk_nand4_track y a b c d vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xpb y b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=8 ; freezes the hold and its bank units
 xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xpd y d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xna y a mid1 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xnb mid1 b mid2 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xnc mid2 c mid3 vss sg13_lv_nmos w=16u l=0.13u ng=4
-xnd mid3 d vss vss sg13_lv_nmos w=16u l=0.13u ng=4
+xna y a mid1 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xnb mid1 b mid2 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xnc mid2 c mid3 vss sg13_lv_nmos w=24u l=0.13u ng=6
+xnd mid3 d vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 .ends rx_clk_nand4_track
 
-.subckt rx_clk_nand3_bank y a b c vdd vss
+* Enables a bank's track once its share is over. Only its falling edge sets a time.
+.subckt rx_clk_nand2_enable y a b vdd vss
 xpa y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xpb y b vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2
-xpc y c vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xna y a mid1 vss sg13_lv_nmos w=9u l=0.13u ng=3
-xnb mid1 b mid2 vss sg13_lv_nmos w=9u l=0.13u ng=3
-xnc mid2 c vss vss sg13_lv_nmos w=9u l=0.13u ng=3
-.ends rx_clk_nand3_bank
+xpb y b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xna y a mid vss sg13_lv_nmos w=8u l=0.13u ng=2
+xnb mid b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
+.ends rx_clk_nand2_enable
 
 * Senses that a hold and its bank units are all open. The PMOS stack is wide because its rising
 * edge releases the master and the other parity's track.
@@ -138,8 +137,8 @@ xq q slave_n vdd vss sg13g2_inv_4
 
 * DELAY LINE
 * Taps are picked by count, so every phase after the share start scales with one gate delay.
-* Stages grow toward the heavy taps: d3 ends the shares, d4 starts the bank reset and the
-* comparator pulse, and d12 starts the main hold reset.
+* Stages grow toward the heavy taps: d3 ends the shares, d4 lets the shared bank track and starts
+* the comparator pulse, and d12 starts the main hold reset.
 .subckt rx_clk_line in d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 vdd vss
 x1 d1 in vdd vss sg13g2_inv_1
 x2 d2 d1 vdd vss sg13g2_inv_4
@@ -171,17 +170,13 @@ xnd y d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * ONE PARITY OF THE SEQUENCE
 * Named for the even instance: track and reset drive Me, share puts Bo across Me, and the other
 * bank is Bo, which is reset and tracks while Me holds. The odd instance swaps the roles.
-.subckt rx_clk_side set_n set_other_n bank_set_other_n last line_start last_other_buf frozen_other
-+ alpha_in<2> alpha_in<1> alpha_in<0> cal track reset share<2> share<1> share<0> other_track<2> other_track<1>
-+ other_track<0> other_reset comp last_buf vdd vss
+.subckt rx_clk_side set_n set_other_n last line_start last_other_buf frozen_other track_other_n
++ alpha_in<2> alpha_in<1> alpha_in<0> cal track track_n reset share<2> share<1> share<0> other_track<2>
++ other_track<1> other_track<0> comp last_buf vdd vss
 
 * delay line from the hold state
-xline line_start d1 d2 share_end_n reset_start d5 d6 d7 d8 d9 d10 d11 late_start vdd vss
+xline line_start d1 d2 share_end_n share_done d5 d6 d7 d8 d9 d10 d11 late_start vdd vss
 + rx_clk_line
-
-* bank reset end, one loaded stage after its start, and the track start one stage later
-xrw reset_end_n reset_start vdd vss sg13g2_inv_2
-xtw track_start reset_end_n vdd vss sg13g2_inv_8
 
 xlb1 last_n last vdd vss sg13g2_inv_2
 xlb2 last_buf last_n vdd vss sg13g2_inv_8
@@ -215,18 +210,25 @@ xs2d share<2> share_n<2> vdd vss sg13g2_inv_16
 xs1d share<1> share_n<1> vdd vss sg13g2_inv_8
 xs0d share<0> share_n<0> vdd vss sg13g2_inv_8
 
-* reset of the other bank, then its track until the other parity samples
-xbrp other_reset_n reset_start reset_end_n vdd vss rx_clk_nand2_pulse
-xbrd other_reset other_reset_n vdd vss sg13g2_inv_16
-xbe2 bank_enable<2> alpha_track<2> last_buf vdd vss sg13g2_and2_1
-xbt2p other_track_n<2> track_start bank_set_other_n bank_enable<2> vdd vss rx_clk_nand3_bank
-xbe1 bank_enable<1> alpha_track<1> last_buf vdd vss sg13g2_and2_1
-xbt1p other_track_n<1> track_start bank_set_other_n bank_enable<1> vdd vss rx_clk_nand3_bank
-xbe0 bank_enable<0> alpha_track<0> last_buf vdd vss sg13g2_and2_1
-xbt0p other_track_n<0> track_start bank_set_other_n bank_enable<0> vdd vss rx_clk_nand3_bank
-xbt2d other_track<2> other_track_n<2> vdd vss sg13g2_inv_16
-xbt1d other_track<1> other_track_n<1> vdd vss sg13g2_inv_8
-xbt0d other_track<0> other_track_n<0> vdd vss sg13g2_inv_8
+* track of the other bank
+* It has no reset and tracks from the end of its share, so that it tracks in the other main hold's
+* window. Each gate falls on the other hold's own track pre-driver, with its NMOS sized to its
+* load like that hold's driver, so that the hold and its units freeze on one edge.
+xbo2 bank_off<2> share_done alpha_track<2> vdd vss rx_clk_nand2_enable
+xbo1 bank_off<1> share_done alpha_track<1> vdd vss rx_clk_nand2_enable
+xbo0 bank_off<0> share_done alpha_track<0> vdd vss rx_clk_nand2_enable
+xbt2pb bank_mid<2> bank_off<2> vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xbt2pa other_track<2> track_other_n bank_mid<2> vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xbt2na other_track<2> track_other_n vss vss sg13_lv_nmos w=14u l=0.13u ng=4
+xbt2nb other_track<2> bank_off<2> vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbt1pb bank_mid<1> bank_off<1> vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xbt1pa other_track<1> track_other_n bank_mid<1> vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xbt1na other_track<1> track_other_n vss vss sg13_lv_nmos w=10.5u l=0.13u ng=3
+xbt1nb other_track<1> bank_off<1> vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xbt0pb bank_mid<0> bank_off<0> vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xbt0pa other_track<0> track_other_n bank_mid<0> vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xbt0na other_track<0> track_other_n vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2
+xbt0nb other_track<0> bank_off<0> vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * comparator evaluate pulse
 * It lasts until two gates after the other parity's sample, about 800 ps at slow, because the
@@ -234,7 +236,7 @@ xbt0d other_track<0> other_track_n<0> vdd vss sg13g2_inv_8
 * integrates, so the main hold reset below starts well before the pulse ends.
 xch1 comp_hold_n last vdd vss sg13g2_inv_1
 xch2 comp_hold comp_hold_n vdd vss sg13g2_inv_2
-xcp comp_n reset_start comp_hold vdd vss rx_clk_nand2_pulse
+xcp comp_n share_done comp_hold vdd vss rx_clk_nand2_pulse
 xcd comp comp_n vdd vss rx_clk_inv24
 
 * main hold reset, from after the integration until the other parity samples, and throughout cal
@@ -243,8 +245,8 @@ xrdv reset reset_n vdd vss sg13g2_inv_8
 .ends rx_clk_side
 
 * CLOCK BUFFERS AND PHASES
-.subckt rx_clk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0>
-+ tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss
+.subckt rx_clk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0>
++ tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss
 
 * input buffers
 xib2 ck2_buf ck2 vdd vss sg13g2_buf_1
@@ -259,14 +261,13 @@ xpar ck2_buf ckp ckn parity_odd parity_even vdd vss rx_clk_parity
 xsz sampling_n ckp done_even_n done_odd_n vdd vss rx_clk_nand3_sample
 xsy sampling sampling_n vdd vss rx_clk_inv24
 xsd smp sampling vdd vss rx_clk_inv40
+xsn smpn smp vdd vss rx_clk_inv24 ; master dummies, turned on only once the master is off
 xde done_even_n last_even parity_even vdd vss rx_clk_nand2_done
 xdo done_odd_n last_odd parity_odd vdd vss rx_clk_nand2_done
 
-* sample starts, split by load: latch with the main hold, and the bank
+* sample starts
 xset set_even_n sampling parity_even vdd vss rx_clk_nand2_set
 xsot set_odd_n sampling parity_odd vdd vss rx_clk_nand2_set
-xseb bank_set_even_n sampling parity_even vdd vss rx_clk_nand2_set
-xsob bank_set_odd_n sampling parity_odd vdd vss rx_clk_nand2_set
 
 * hold-state latch, last_even high from an even sample to the next odd one, and a lightly
 * loaded copy that starts the delay lines
@@ -280,10 +281,10 @@ xfe frozen_even tme tbe<2> tbe<1> tbe<0> vdd vss rx_clk_nor4
 xfo frozen_odd tmo tbo<2> tbo<1> tbo<0> vdd vss rx_clk_nor4
 
 * even and odd sequences
-xeven set_even_n set_odd_n bank_set_odd_n last_even line_even last_odd_buf frozen_odd alpha<2> alpha<1>
-+ alpha<0> cal tme rme she<2> she<1> she<0> tbo<2> tbo<1> tbo<0> rbo cke last_even_buf vdd vss
+xeven set_even_n set_odd_n last_even line_even last_odd_buf frozen_odd track_odd_n alpha<2> alpha<1>
++ alpha<0> cal tme track_even_n rme she<2> she<1> she<0> tbo<2> tbo<1> tbo<0> cke last_even_buf vdd vss
 + rx_clk_side
-xodd set_odd_n set_even_n bank_set_even_n last_odd line_odd last_even_buf frozen_even alpha<2> alpha<1>
-+ alpha<0> cal tmo rmo sho<2> sho<1> sho<0> tbe<2> tbe<1> tbe<0> rbe cko last_odd_buf vdd vss
+xodd set_odd_n set_even_n last_odd line_odd last_even_buf frozen_even track_even_n alpha<2> alpha<1>
++ alpha<0> cal tmo track_odd_n rmo sho<2> sho<1> sho<0> tbe<2> tbe<1> tbe<0> cko last_odd_buf vdd vss
 + rx_clk_side
 .ends rx_clk

@@ -16,10 +16,10 @@ xpad padp padn vcm vdd vss rx_pad
 xladder vcm t<8> t<7> t<6> t<5> t<4> t<3> t<2> t<1> t<0> vdd vss rx_ladder
 
 * CLOCK PHASES
-xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss rx_clk
+xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss rx_clk
 
 * TRACK-AND-HOLD
-xth padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
+xth padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
 
 * EVEN COMPARATORS
 * Comparator c (even k = c + 1, odd k = c - 6) takes ta<3:0> from trim<8c+3:8c> and tb<3:0> from
@@ -60,6 +60,7 @@ cw_t7 t<7> vss 8f
 cw_t8 t<8> vss 8f
 * Phase nets from the clock block to the track-and-hold switches
 cw_smp smp vss 4f
+cw_smpn smpn vss 4f
 cw_tme tme vss 4f
 cw_tmo tmo vss 4f
 cw_tbe2 tbe<2> vss 4f
@@ -70,8 +71,6 @@ cw_tbo1 tbo<1> vss 4f
 cw_tbo0 tbo<0> vss 4f
 cw_rme rme vss 4f
 cw_rmo rmo vss 4f
-cw_rbe rbe vss 4f
-cw_rbo rbo vss 4f
 cw_she2 she<2> vss 4f
 cw_she1 she<1> vss 4f
 cw_she0 she<0> vss 4f

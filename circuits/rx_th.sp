@@ -7,7 +7,7 @@ xmtn holdn track trkn vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * reset to vcm
 * Kept small because its junction adds to C_P. The reset only needs to take most of the old sample
-* away, and the 650 ps of tracking that follows removes the rest.
+* away, and the tracking that follows removes the rest.
 xmrp holdp reset vcm vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmrn holdn reset vcm vss sg13_lv_nmos w=3u l=0.13u ng=2
 
@@ -35,15 +35,11 @@ cwn holdn vss 4f ; estimated wire load
 * BANK SLICE OF WEIGHT ONE
 * The plate that tracks trkp is shared onto sharen and the one that tracks trkn onto sharep, so the
 * slice subtracts its sample from the main hold that it is put across.
-.subckt rx_th_slice trkp trkn sharep sharen track reset share vcm vdd vss
+.subckt rx_th_slice trkp trkn sharep sharen track share vdd vss
 
 * track, w/C close to the slave's so that injection keeps the ratio
 xmtp platep track trkp vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmtn platen track trkn vss sg13_lv_nmos w=3u l=0.13u ng=2
-
-* reset to vcm
-xmrp platep reset vcm vss sg13_lv_nmos w=2u l=0.13u ng=2
-xmrn platen reset vcm vss sg13_lv_nmos w=2u l=0.13u ng=2
 
 * share, crossed, drain on the main hold
 xmsp sharen share platep vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 24 ps for one slice into the main hold at slow
@@ -57,16 +53,16 @@ cwn platen vss 0.5f ; estimated wire load
 
 * device replica
 * One eighth of the main node's device capacitance that the slice's own switches do not already
-* copy, mostly the comparator gates and their wire. Trimmed so that code 7 falls at 7/8 midway
-* between the slow and fast corners, for seven 2u/0.13u PMOS gates and 6 fF of wire on each
-* shared node.
-xmgp vdd platep vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
-xmgn vdd platen vdd vdd sg13_lv_pmos w=0.72u l=0.13u ng=1
+* copy, mostly the comparator gates and their wire. Trimmed in place, behind the pad with rx_clk
+* and the fourteen comparators, so that alpha falls on the code midway between the slow and fast
+* corners (th bench, schematic).
+xmgp vdd platep vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
+xmgn vdd platen vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
 .ends rx_th_slice
 
 * TRACK-AND-HOLD WITH ALPHA BANKS
-.subckt rx_th padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0>
-+ rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss
+.subckt rx_th padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0>
++ rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss
 
 * master, drain on the track node
 xmmp trkp smp padp vss sg13_lv_nmos w=80u l=0.13u ng=20 ; 20 ohm at slow, sizing/tables/switch_slow.csv vs 0.3 V
@@ -74,25 +70,31 @@ xmmn trkn smp padn vss sg13_lv_nmos w=80u l=0.13u ng=20
 cwtp trkp vss 8f ; estimated wire load
 cwtn trkn vss 8f ; estimated wire load
 
+* master dummies
+* smpn rises once the master is off, so each dummy takes back from the track node, the main hold and
+* its bank units about the charge that the master left there.
+xmdp trkp smpn trkp vss sg13_lv_nmos w=40u l=0.13u ng=10
+xmdn trkn smpn trkn vss sg13_lv_nmos w=40u l=0.13u ng=10
+
 * main holds
 xme trkp trkn sep sen tme rme vcm vdd vss rx_th_hold
 xmo trkp trkn sop son tmo rmo vcm vdd vss rx_th_hold
 
 * even bank, put across the odd main hold
-xbe0 trkp trkn sop son tbe<0> rbe sho<0> vcm vdd vss rx_th_slice
-xbe1a trkp trkn sop son tbe<1> rbe sho<1> vcm vdd vss rx_th_slice
-xbe1b trkp trkn sop son tbe<1> rbe sho<1> vcm vdd vss rx_th_slice
-xbe2a trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
-xbe2b trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
-xbe2c trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
-xbe2d trkp trkn sop son tbe<2> rbe sho<2> vcm vdd vss rx_th_slice
+xbe0 trkp trkn sop son tbe<0> sho<0> vdd vss rx_th_slice
+xbe1a trkp trkn sop son tbe<1> sho<1> vdd vss rx_th_slice
+xbe1b trkp trkn sop son tbe<1> sho<1> vdd vss rx_th_slice
+xbe2a trkp trkn sop son tbe<2> sho<2> vdd vss rx_th_slice
+xbe2b trkp trkn sop son tbe<2> sho<2> vdd vss rx_th_slice
+xbe2c trkp trkn sop son tbe<2> sho<2> vdd vss rx_th_slice
+xbe2d trkp trkn sop son tbe<2> sho<2> vdd vss rx_th_slice
 
 * odd bank, put across the even main hold
-xbo0 trkp trkn sep sen tbo<0> rbo she<0> vcm vdd vss rx_th_slice
-xbo1a trkp trkn sep sen tbo<1> rbo she<1> vcm vdd vss rx_th_slice
-xbo1b trkp trkn sep sen tbo<1> rbo she<1> vcm vdd vss rx_th_slice
-xbo2a trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
-xbo2b trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
-xbo2c trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
-xbo2d trkp trkn sep sen tbo<2> rbo she<2> vcm vdd vss rx_th_slice
+xbo0 trkp trkn sep sen tbo<0> she<0> vdd vss rx_th_slice
+xbo1a trkp trkn sep sen tbo<1> she<1> vdd vss rx_th_slice
+xbo1b trkp trkn sep sen tbo<1> she<1> vdd vss rx_th_slice
+xbo2a trkp trkn sep sen tbo<2> she<2> vdd vss rx_th_slice
+xbo2b trkp trkn sep sen tbo<2> she<2> vdd vss rx_th_slice
+xbo2c trkp trkn sep sen tbo<2> she<2> vdd vss rx_th_slice
+xbo2d trkp trkn sep sen tbo<2> she<2> vdd vss rx_th_slice
 .ends rx_th

@@ -31,10 +31,10 @@ vclk vdd_clk 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0.3
 
-xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0>
-+ tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd_clk vss
+xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0>
++ tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd_clk vss
 + rx_clk
-xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0>
+xload smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0>
 + sho<2> sho<1> sho<0> cke cko vcm vss clk_loads
 
 .tran 5p {t_back + 2*per}

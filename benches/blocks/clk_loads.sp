@@ -1,13 +1,17 @@
 * ESTIMATED SWITCH-GATE LOADS OF RX_TH AND THE COMPARATORS
 * Each switch is a replica NMOS with drain and source at vcm. Widths are estimates until rx_th's
 * gate capacitances are final: the larger of the planned switch and rx_th's present one (80u
-* masters, 20u slaves, 3u track and share switches per slice). Every C is an estimated load.
-.subckt clk_loads smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo
+* masters, 40u master dummies, 20u slaves, 3u track and share switches per slice). Every C is an estimated load.
+.subckt clk_loads smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo
 + she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vcm vss
 
 * master
 xsmp vcm smp vcm vss sg13_lv_nmos w=160u l=0.13u ng=40
 csmp smp vss 20f ; estimated wire load
+
+* master dummies, both sides
+xsmpn vcm smpn vcm vss sg13_lv_nmos w=80u l=0.13u ng=20
+csmpn smpn vss 10f ; estimated wire load
 
 * main hold tracks
 xtme vcm tme vcm vss sg13_lv_nmos w=40u l=0.13u ng=8
@@ -32,12 +36,8 @@ ctbo0 tbo<0> vss 10f ; estimated wire load
 * resets
 xrme vcm rme vcm vss sg13_lv_nmos w=13u l=0.13u ng=4
 xrmo vcm rmo vcm vss sg13_lv_nmos w=13u l=0.13u ng=4
-xrbe vcm rbe vcm vss sg13_lv_nmos w=28u l=0.13u ng=14
-xrbo vcm rbo vcm vss sg13_lv_nmos w=28u l=0.13u ng=14
 crme rme vss 10f ; estimated wire load
 crmo rmo vss 10f ; estimated wire load
-crbe rbe vss 10f ; estimated wire load
-crbo rbo vss 10f ; estimated wire load
 
 * shares, four switches a unit
 xshe2 vcm she<2> vcm vss sg13_lv_nmos w=24u l=0.13u ng=8

@@ -33,10 +33,10 @@ vclk vdd_clk 0 {vdd}
 vss vss 0 0
 vcm vcm 0 0.3
 
-xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp tme tmo tbe<2> tbe<1> tbe<0>
-+ tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd_clk vss
+xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0>
++ tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd_clk vss
 + rx_clk
-xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<2> she<1> she<0>
+xload smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0>
 + sho<2> sho<1> sho<0> cke cko vcm vss clk_loads
 
 .tran 5p {t_even + 3*per}
@@ -47,6 +47,7 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran t0 when v(smp)=half fall=1 td={t_even-100p}
 .meas tran ck_odd when v(ckp)=half rise=1 td={t_odd-100p}
 .meas tran t0_odd when v(smp)=half fall=1 td={t_odd-100p}
+.meas tran t0_next when v(smp)=half fall=1 td={t_odd+per-100p}
 .meas tran tck2smp param='t0-ck_even'
 .meas tran tck2smp_odd param='t0_odd-ck_odd'
 
@@ -64,8 +65,6 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran at_she2_fall when v(she<2>)=half fall=1 td={t_even}
 .meas tran at_she1_fall when v(she<1>)=half fall=1 td={t_even}
 .meas tran at_she0_fall when v(she<0>)=half fall=1 td={t_even}
-.meas tran at_rbo_rise when v(rbo)=half rise=1 td={t_even}
-.meas tran at_rbo_fall when v(rbo)=half fall=1 td={t_even}
 .meas tran at_cke_rise when v(cke)=half rise=1 td={t_even}
 .meas tran at_cke_fall when v(cke)=half fall=1 td={t_even}
 .meas tran at_tbo2_rise when v(tbo<2>)=half rise=1 td={t_even}
@@ -85,8 +84,6 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran at_sho2_fall when v(sho<2>)=half fall=1 td={t_odd}
 .meas tran at_sho1_fall when v(sho<1>)=half fall=1 td={t_odd}
 .meas tran at_sho0_fall when v(sho<0>)=half fall=1 td={t_odd}
-.meas tran at_rbe_rise when v(rbe)=half rise=1 td={t_odd}
-.meas tran at_rbe_fall when v(rbe)=half fall=1 td={t_odd}
 .meas tran at_cko_rise when v(cko)=half rise=1 td={t_odd}
 .meas tran at_cko_fall when v(cko)=half fall=1 td={t_odd}
 .meas tran at_tbe2_rise when v(tbe<2>)=half rise=1 td={t_odd}
@@ -108,8 +105,6 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran she2_fall param='at_she2_fall-t0'
 .meas tran she1_fall param='at_she1_fall-t0'
 .meas tran she0_fall param='at_she0_fall-t0'
-.meas tran rbo_rise param='at_rbo_rise-t0'
-.meas tran rbo_fall param='at_rbo_fall-t0'
 .meas tran cke_rise param='at_cke_rise-t0'
 .meas tran cke_fall param='at_cke_fall-t0'
 .meas tran tbo2_rise param='at_tbo2_rise-t0'
@@ -129,8 +124,6 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran sho2_fall param='at_sho2_fall-t0'
 .meas tran sho1_fall param='at_sho1_fall-t0'
 .meas tran sho0_fall param='at_sho0_fall-t0'
-.meas tran rbe_rise param='at_rbe_rise-t0'
-.meas tran rbe_fall param='at_rbe_fall-t0'
 .meas tran cko_rise param='at_cko_rise-t0'
 .meas tran cko_fall param='at_cko_fall-t0'
 .meas tran tbe2_rise param='at_tbe2_rise-t0'
@@ -144,18 +137,22 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 * Interlock: a main hold starts tracking after the other hold and all its bank units stopped.
 .meas tran interlock_tmo param='at_tmo_rise-max(max(at_tme_fall,at_tbe2_fall),max(at_tbe1_fall,at_tbe0_fall))'
 .meas tran interlock_tme param='at_tme_rise-max(max(at_tmo_fall,at_tbo2_fall),max(at_tbo1_fall,at_tbo0_fall))'
-* reset ends before track starts, on each node
+* reset ends before track starts, on each main hold
 .meas tran reset_track_me param='at_tme_rise-at_rme_fall'
 .meas tran reset_track_mo param='at_tmo_rise-at_rmo_fall'
-.meas tran reset_track_bo param='min(min(at_tbo2_rise,at_tbo1_rise),at_tbo0_rise)-at_rbo_fall'
-.meas tran reset_track_be param='min(min(at_tbe2_rise,at_tbe1_rise),at_tbe0_rise)-at_rbe_fall'
+* a bank freezes with its main hold, and the dummies turn on after the master is off
+.meas tran freeze_skew_even param='max(max(abs(at_tbe2_fall-at_tme_fall),abs(at_tbe1_fall-at_tme_fall)),abs(at_tbe0_fall-at_tme_fall))'
+.meas tran freeze_skew_odd param='max(max(abs(at_tbo2_fall-at_tmo_fall),abs(at_tbo1_fall-at_tmo_fall)),abs(at_tbo0_fall-at_tmo_fall))'
+.meas tran at_smpn_rise when v(smpn)=half rise=1 td={t_even-100p}
+.meas tran smpn_rise param='at_smpn_rise-t0'
 * the master opens before the holds, and the holds before a share
 .meas tran sample_freeze param='min(min(at_tme_fall,at_tbe2_fall),min(at_tbe1_fall,at_tbe0_fall))-t0'
 .meas tran freeze_share param='min(min(at_she2_rise,at_she1_rise),at_she0_rise)-at_tme_fall'
 .meas tran freeze_master param='at_smp_rise-max(max(at_tme_fall,at_tbe2_fall),max(at_tbe1_fall,at_tbe0_fall))'
-* a share ends before its bank is reset and before the comparators fire, and the main hold
+* a share ends before its bank tracks and before the comparators fire, and the main hold
 * holds while the comparators integrate
-.meas tran share_reset param='at_rbo_rise-max(max(at_she2_fall,at_she1_fall),at_she0_fall)'
+.meas tran share_track param='min(min(at_tbo2_rise,at_tbo1_rise),at_tbo0_rise)-max(max(at_she2_fall,at_she1_fall),at_she0_fall)'
+.meas tran share_track_odd param='min(min(at_tbe2_rise,at_tbe1_rise),at_tbe0_rise)-max(max(at_sho2_fall,at_sho1_fall),at_sho0_fall)'
 .meas tran share_comp param='at_cke_rise-max(max(at_she2_fall,at_she1_fall),at_she0_fall)'
 .meas tran comp_hold param='at_rme_rise-at_cke_rise'
 .meas tran share_window param='min(min(at_she2_fall-at_she2_rise,at_she1_fall-at_she1_rise),at_she0_fall-at_she0_rise)'
@@ -164,6 +161,8 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran cko_width param='at_cko_fall-at_cko_rise'
 * time left to track before the next sampling instant
 .meas tran track_bank param='t0_odd-max(max(at_tbo2_rise,at_tbo1_rise),at_tbo0_rise)'
+.meas tran track_bank_even param='t0_next-max(max(at_tbe2_rise,at_tbe1_rise),at_tbe0_rise)'
+.meas tran track_main_even param='t0_next-max(at_tme_rise,at_smp_rise_odd)'
 .meas tran track_main param='t0_odd-max(at_tmo_rise,at_smp_rise)'
 
 * EDGE RATES
@@ -200,15 +199,11 @@ xload smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo she<
 .meas tran edge_sho0_rise trig v(sho<0>) val=low rise=1 td={t_odd} targ v(sho<0>) val=high rise=1 td={t_odd}
 .meas tran edge_sho0_fall trig v(sho<0>) val=high fall=1 td={t_odd} targ v(sho<0>) val=low fall=1 td={t_odd}
 .meas tran edge_share_worst param='max(max(max(max(max(max(max(max(max(max(max(edge_she2_rise,edge_she2_fall),edge_she1_rise),edge_she1_fall),edge_she0_rise),edge_she0_fall),edge_sho2_rise),edge_sho2_fall),edge_sho1_rise),edge_sho1_fall),edge_sho0_rise),edge_sho0_fall)'
-.meas tran edge_rbo_rise trig v(rbo) val=low rise=1 td={t_even} targ v(rbo) val=high rise=1 td={t_even}
-.meas tran edge_rbo_fall trig v(rbo) val=high fall=1 td={t_even} targ v(rbo) val=low fall=1 td={t_even}
-.meas tran edge_rbe_rise trig v(rbe) val=low rise=1 td={t_odd} targ v(rbe) val=high rise=1 td={t_odd}
-.meas tran edge_rbe_fall trig v(rbe) val=high fall=1 td={t_odd} targ v(rbe) val=low fall=1 td={t_odd}
 .meas tran edge_rme_rise trig v(rme) val=low rise=1 td={t_even} targ v(rme) val=high rise=1 td={t_even}
 .meas tran edge_rme_fall trig v(rme) val=high fall=1 td={t_odd} targ v(rme) val=low fall=1 td={t_odd}
 .meas tran edge_rmo_fall trig v(rmo) val=high fall=1 td={t_even} targ v(rmo) val=low fall=1 td={t_even}
 .meas tran edge_rmo_rise trig v(rmo) val=low rise=1 td={t_odd+100p} targ v(rmo) val=high rise=1 td={t_odd+100p}
-.meas tran edge_reset_worst param='max(max(max(max(max(max(max(edge_rbo_rise,edge_rbo_fall),edge_rbe_rise),edge_rbe_fall),edge_rme_rise),edge_rme_fall),edge_rmo_fall),edge_rmo_rise)'
+.meas tran edge_reset_worst param='max(max(max(edge_rme_rise,edge_rme_fall),edge_rmo_fall),edge_rmo_rise)'
 .meas tran edge_cke_rise trig v(cke) val=low rise=1 td={t_even} targ v(cke) val=high rise=1 td={t_even}
 .meas tran edge_cke_fall trig v(cke) val=high fall=1 td={t_even} targ v(cke) val=low fall=1 td={t_even}
 .meas tran edge_cko_rise trig v(cko) val=low rise=1 td={t_odd} targ v(cko) val=high rise=1 td={t_odd}

@@ -4,7 +4,9 @@
 .param edge=40p step=1n
 
 * SUPPLIES AND INPUT
-vdd vdd 0 {vdd}
+* The node is not called vdd: with a .param in the deck, ngspice turns a subcircuit node named
+* like a parameter into a new node of its own.
+vdd supply 0 {vdd}
 vss vss 0 0
 vref vref 0 0.3
 rvcm vref vcm 25
@@ -40,10 +42,8 @@ vrme rmeg 0 pwl(0 {vdd} {10*step} {vdd} {10*step+edge} 0)
 rrme rmeg rme 50
 vrmo rmog 0 pwl(0 {vdd} {11*step} {vdd} {11*step+edge} 0)
 rrmo rmog rmo 50
-vrbe rbeg 0 pwl(0 {vdd} {12*step} {vdd} {12*step+edge} 0)
-rrbe rbeg rbe 50
-vrbo rbog 0 pwl(0 {vdd} {13*step} {vdd} {13*step+edge} 0)
-rrbo rbog rbo 50
+vsmpn smpng 0 pwl(0 0 {12*step} 0 {12*step+edge} {vdd})
+rsmpn smpng smpn 50
 vshe2 she2g 0 pwl(0 0 {14*step} 0 {14*step+edge} {vdd})
 rshe2 she2g she<2> 50
 vshe1 she1g 0 pwl(0 0 {15*step} 0 {15*step+edge} {vdd})
@@ -58,16 +58,16 @@ vsho0 sho0g 0 pwl(0 0 {19*step} 0 {19*step+edge} {vdd})
 rsho0 sho0g sho<0> 50
 
 * TRACK-AND-HOLD
-xth padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo
-+ she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
+xth padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo
++ she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm supply vss rx_th
 
 * COMPARATOR INPUT REPLICA
 * Seven PMOS input gates per node, drain and source held where the comparator's off-state pair sits.
 vcs cs 0 {vdd-0.4}
-xcsep cs sep cs vdd sg13_lv_pmos w=2u l=0.13u m=7
-xcsen cs sen cs vdd sg13_lv_pmos w=2u l=0.13u m=7
-xcsop cs sop cs vdd sg13_lv_pmos w=2u l=0.13u m=7
-xcson cs son cs vdd sg13_lv_pmos w=2u l=0.13u m=7
+xcsep cs sep cs supply sg13_lv_pmos w=2u l=0.13u m=7
+xcsen cs sen cs supply sg13_lv_pmos w=2u l=0.13u m=7
+xcsop cs sop cs supply sg13_lv_pmos w=2u l=0.13u m=7
+xcson cs son cs supply sg13_lv_pmos w=2u l=0.13u m=7
 cwsep sep 0 6f ; estimated wire to the comparators, as in the lane top
 cwsen sen 0 6f ; estimated wire to the comparators
 cwsop sop 0 6f ; estimated wire to the comparators
@@ -98,10 +98,8 @@ cwson son 0 6f ; estimated wire to the comparators
 .meas tran c_rme param='abs(q_rme)/vdd'
 .meas tran q_rmo integ i(vrmo) from={11*step-1p} to={11*step+600p}
 .meas tran c_rmo param='abs(q_rmo)/vdd'
-.meas tran q_rbe integ i(vrbe) from={12*step-1p} to={12*step+600p}
-.meas tran c_rbe param='abs(q_rbe)/vdd'
-.meas tran q_rbo integ i(vrbo) from={13*step-1p} to={13*step+600p}
-.meas tran c_rbo param='abs(q_rbo)/vdd'
+.meas tran q_smpn integ i(vsmpn) from={12*step-1p} to={12*step+600p}
+.meas tran c_smpn param='abs(q_smpn)/vdd'
 .meas tran q_she2 integ i(vshe2) from={14*step-1p} to={14*step+600p}
 .meas tran c_she2 param='abs(q_she2)/vdd'
 .meas tran q_she1 integ i(vshe1) from={15*step-1p} to={15*step+600p}

@@ -14,11 +14,13 @@
 .param bit2={floor(code/4)}
 .param tfreeze={90p*scale} tsmp={135p*scale}
 .param tshare={180p*scale} tshared={330p*scale}
-.param tbreset={355p*scale} tbfree={395p*scale} tbtrack={420p*scale}
+.param tbtrack={355p*scale} tsmpn={30p*scale}
 .param tmreset={760p*scale} tmfree={135p*scale} tmtrack={180p*scale}
 
 * SUPPLIES
-vdd vdd 0 {vdd}
+* The node is not called vdd: with a .param in the deck, ngspice turns a subcircuit node named
+* like a parameter into a new node of its own.
+vdd supply 0 {vdd}
 vss vss 0 0
 vref vref 0 0.3
 rvcm vref vcm 25
@@ -40,6 +42,7 @@ cpadn padn 0 200f
 * Every source starts one period early so that the first even sample at t0 is a steady one.
 * Delays are the 50 % points less half an edge.
 vsmp smpg 0 pulse({vdd} 0 {t0-per-edge/2} edge edge {tsmp-edge} ui)
+vsmpn smpng 0 pulse(0 {vdd} {t0-per-edge/2+tsmpn} edge edge {tsmp-edge} ui)
 vtme tmeg 0 pulse(0 {vdd} {t0-per+ui+tmtrack-edge/2} edge edge {per-ui-tmtrack+tfreeze-edge} per)
 vtmo tmog 0 pulse(0 {vdd} {t0-per+2*ui+tmtrack-edge/2} edge edge {per-ui-tmtrack+tfreeze-edge} per)
 vrme rmeg 0 pulse(0 {vdd} {t0-per+tmreset-edge/2} edge edge {ui+tmfree-tmreset-edge} per)
@@ -50,8 +53,6 @@ vtbe0 tbe0g 0 pulse(0 {vdd*bit0} {t0-ui+tbtrack-edge/2} edge edge {ui-tbtrack+tf
 vtbo2 tbo2g 0 pulse(0 {vdd*bit2} {t0-per+tbtrack-edge/2} edge edge {ui-tbtrack+tfreeze-edge} per)
 vtbo1 tbo1g 0 pulse(0 {vdd*bit1} {t0-per+tbtrack-edge/2} edge edge {ui-tbtrack+tfreeze-edge} per)
 vtbo0 tbo0g 0 pulse(0 {vdd*bit0} {t0-per+tbtrack-edge/2} edge edge {ui-tbtrack+tfreeze-edge} per)
-vrbe rbeg 0 pulse(0 {vdd} {t0-ui+tbreset-edge/2} edge edge {tbfree-tbreset-edge} per)
-vrbo rbog 0 pulse(0 {vdd} {t0-per+tbreset-edge/2} edge edge {tbfree-tbreset-edge} per)
 vshe2 she2g 0 pulse(0 {vdd*bit2} {t0-per+tshare-edge/2} edge edge {tshared-tshare-edge} per)
 vshe1 she1g 0 pulse(0 {vdd*bit1} {t0-per+tshare-edge/2} edge edge {tshared-tshare-edge} per)
 vshe0 she0g 0 pulse(0 {vdd*bit0} {t0-per+tshare-edge/2} edge edge {tshared-tshare-edge} per)
@@ -59,6 +60,7 @@ vsho2 sho2g 0 pulse(0 {vdd*bit2} {t0-ui+tshare-edge/2} edge edge {tshared-tshare
 vsho1 sho1g 0 pulse(0 {vdd*bit1} {t0-ui+tshare-edge/2} edge edge {tshared-tshare-edge} per)
 vsho0 sho0g 0 pulse(0 {vdd*bit0} {t0-ui+tshare-edge/2} edge edge {tshared-tshare-edge} per)
 rsmp smpg smp 50
+rsmpn smpng smpn 50
 rtme tmeg tme 50
 rtmo tmog tmo 50
 rrme rmeg rme 50
@@ -69,8 +71,6 @@ rtbe0 tbe0g tbe<0> 50
 rtbo2 tbo2g tbo<2> 50
 rtbo1 tbo1g tbo<1> 50
 rtbo0 tbo0g tbo<0> 50
-rrbe rbeg rbe 50
-rrbo rbog rbo 50
 rshe2 she2g she<2> 50
 rshe1 she1g she<1> 50
 rshe0 she0g she<0> 50
@@ -79,40 +79,40 @@ rsho1 sho1g sho<1> 50
 rsho0 sho0g sho<0> 50
 
 * TRACK-AND-HOLD
-xth padp padn sep sen sop son smp tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo rbe rbo
-+ she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
+xth padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo
++ she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm supply vss rx_th
 
 * COMPARATOR INPUT REPLICA
 * Seven PMOS input gates per node, drain and source held where the comparator's off-state pair sits.
 vcs cs 0 {vdd-0.4}
-xcep1 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep2 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep3 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep4 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep5 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep6 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcep7 cs sep cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen1 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen2 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen3 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen4 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen5 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen6 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcen7 cs sen cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop1 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop2 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop3 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop4 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop5 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop6 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcop7 cs sop cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon1 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon2 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon3 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon4 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon5 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon6 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
-xcon7 cs son cs vdd sg13_lv_pmos w=2u l=0.13u
+xcep1 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep2 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep3 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep4 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep5 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep6 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcep7 cs sep cs supply sg13_lv_pmos w=2u l=0.13u
+xcen1 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen2 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen3 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen4 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen5 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen6 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcen7 cs sen cs supply sg13_lv_pmos w=2u l=0.13u
+xcop1 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop2 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop3 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop4 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop5 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop6 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcop7 cs sop cs supply sg13_lv_pmos w=2u l=0.13u
+xcon1 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon2 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon3 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon4 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon5 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon6 cs son cs supply sg13_lv_pmos w=2u l=0.13u
+xcon7 cs son cs supply sg13_lv_pmos w=2u l=0.13u
 cwsep sep 0 6f ; estimated wire to the comparators, as in the lane top
 cwsen sen 0 6f ; estimated wire to the comparators
 cwsop sop 0 6f ; estimated wire to the comparators
@@ -128,7 +128,7 @@ foreach code 0 7
   alterparam level = 0
   reset
   tran 2p 13.5n 0 10p
-  let supply = v(vdd)[0]
+  let supply = v(supply)[0]
   let scale = 1
   if supply > 1.17
     let scale = 0.75

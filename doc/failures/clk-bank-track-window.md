@@ -2,12 +2,28 @@
 
 ## What failed
 
-The architecture gives a bank about 410 ps to track at slow, and rx_th's settling budget (75 ps time constant, 0.3% error) assumes it. The bank track gate of rx_clk rises 588 ps after the sampling instant at slow, which leaves 244 ps before the next sample. At tt and fast the windows are 404 ps and 514 ps (`benches/blocks/clk_timing.sp`, track_bank).
+The architecture gave a bank about 410 ps to track at slow. In the first rx_clk the bank track gate
+rose 588 ps after the sampling instant at slow, which left 244 ps before the next sample, against
+416 ps for the main hold (`benches/blocks/clk_timing.sp`, track_bank and track_main). With a bank
+time constant of 72 to 76 ps that is 3.3 time constants, and six would have needed switches so wide
+that C_P and the held common-mode drop could not be kept.
 
 ## Cause
 
-After the sample, each bank goes through its own sequence: the hold opens, the share is made, then the reset, then the track. Every step costs a pre-driver and a driver sized for the switch load, about 110 ps at slow, and the steps follow one another. The architecture's table puts the reset and the track start in the same slot as the share end. Even so, with a 140 ps share, a 130 ps reset and two gaps of one delay-line stage, the track starts about 590 ps after the sample at slow.
+After the sample each bank went through its own sequence: the hold opens, the share is made, then
+the reset, then the track. Every step costs a pre-driver and a driver sized for the switch load,
+about 110 ps at slow, and the steps follow one another.
 
-## Status
+## Fix
 
-Not fixed. The gaps are already one stage (19 to 44 ps between 50% points), below the one-gate spacing that the plan asks for. A shorter share costs rx_th's share settling. A bank time constant of 75 ps leaves about 4% of the step untracked in 244 ps. The main hold does the same in 416 ps, so part of the error cancels in alpha. rx_th should measure realised alpha and gain with these phases at slow.
+The bank reset is gone (the `rbe` and `rbo` phases and the slice reset switches). A bank now tracks
+from the end of its own share, enabled one delay-line stage after the share ends, and its gate
+follows the main hold's track pre-driver, so the bank and the main hold start and stop together
+within that window. What is left in a bank from its share, about 0.4% of the shared value after
+five time constants, is memory of the sample before last, and the th bench keeps its pulses five
+samples apart so that it reads none of it.
+
+In `benches/blocks/clk_timing.sp` (schematic) the bank now tracks for 466 / 336 / 557 ps at tt /
+slow / fast, the main hold for 497 / 379 / 580 ps. The bank start still waits on its enable at slow, 108 ps
+after the last share gate has fallen (share_track), which is the margin that keeps a bank from
+tracking while it is still across the other main hold.
