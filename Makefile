@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps lane check test signoff tables plots clean
+.PHONY: deps lane check test signoff reference sndr-sweep tables plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -19,6 +19,14 @@ signoff:
 	signoff run signoff/gompae.toml -j $(JOBS)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Every solver candidate against the tight reference at every corner; several CPU hours, outside CI
+reference: deps
+	$(PYTHON) benches/reference.py all --out build/reference
+
+# SNDR from 0.75 to 0.9 full scale at slow, beside the sndr row; about 20 CPU minutes a point
+sndr-sweep:
+	signoff sim signoff/gompae.toml sndr --corner slow --at fs=0.75,0.8,0.85,0.9 --out build/sndr-sweep
 
 tables:
 	$(PYTHON) sizing/sweep.py

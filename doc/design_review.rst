@@ -155,3 +155,125 @@ Second review
      - serious
      - One data level of 2 LSB serves every corner in the model; the logic takes it as one reset value.
      - pending key logic_data_level
+
+Review after the first lane
+---------------------------
+
+The first transistor lane was reviewed against its netlists, benches, waveforms and figures, and the
+changed plan was read once more by a reader with no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - The lane cost 25 to 31 CPU s a simulated UI and CI 80 to 106 of its 120 minutes, with half
+       the rows still to come.
+     - serious
+     - Full-precision deck times, the trim decode moved into the logic, encoders and demux cut from
+       1,544 to 464 transistors, and the decks' steps chosen against a tight reference.
+     - the lane bench's cpu_s_per_bit at every corner; CI's wall time printed by .ci/run; pending key ci_time
+   * - R20
+     - The th bench drove ideal phases at the plan's times, so the bank tracked 413 ps at slow where
+       rx_clk gives 244 ps, and a comparator replica stood in.
+     - serious
+     - The th bench drives rx_th from rx_clk through the bench phases, with the transmitter, the
+       pad and the real comparators, and reads at the comparator edge.
+     - th bench, row alpha_error at tt, slow and fast
+   * - R21
+     - The lane's alpha run changed the code half a UI before its block, so the even gain sample
+       used the previous code.
+     - serious
+     - Each code starts three and a half UI before the first sample read under it, and the run
+       fails unless the share pulses after every sample read match the code.
+     - the lane bench's alpha run at every corner
+   * - R22
+     - The bank units froze 5 to 25 ps before the main hold.
+     - serious
+     - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge.
+     - benches/blocks/clk_timing.sp (freeze_skew_even and freeze_skew_odd); th bench
+   * - R23
+     - Six time constants cannot be had in the realised windows at slow.
+     - serious
+     - The bank has no separate reset and tracks in the main hold's window with a matched time
+       constant, so the shortfall cancels in alpha.
+     - th bench at slow; benches/blocks/th_track.sp
+   * - R24
+     - The master's charge lowered the held common mode by 100 to 170 mV, and the outer comparators
+       switched at 0.7 to 0.9 of their reference.
+     - serious
+     - A dummy on the complementary phase takes the master's charge.
+     - the th bench's held common mode; the lane bench's threshold runs and the goal on row threshold_in_operation
+   * - R25
+     - The 100 ps maximum step scattered the sampling pedestal by 2.7 to 10.6 mV.
+     - serious
+     - Block-measurement decks at 10 ps and lane decks at 20 ps, chosen against a reltol 1e-4
+       reference.
+     - doc/solver_reference.md and make reference (tt and fast run; slow not yet run)
+   * - R26
+     - The rl bench carried a stale replica of rx_th.
+     - serious
+     - The real rx_th sits behind the pad in its heaviest tracking state.
+     - rl bench, row return_loss, and the termination-width fault
+   * - R27
+     - Gains were divided by half the EMF, not by the pad voltage.
+     - serious
+     - The alpha run refers each gain to the simulated pad voltage.
+     - the lane bench's alpha run; row veye_agreement
+   * - R28
+     - In-place thresholds were read on a 10 mV grid at code 0.
+     - serious
+     - Bracketing runs to 1.5 mV or better at the lane's code.
+     - the lane bench's threshold runs at every corner
+   * - R29
+     - The DFE never acts in transistors, because tap 0 is chosen at every corner.
+     - serious
+     - The lane's codes also go through the DFE RTL at a tap one step away.
+     - pending key dfe_neighbour_tap
+   * - R30
+     - Two published figures (0.81 UI and log10 BER -406) came from no run.
+     - serious
+     - Removed from the README and the datasheet until the model bench prints them.
+     - pending key model_bench
+   * - R31
+     - Model inputs stood at plan defaults without saying so.
+     - minor
+     - The lane log lists every model input still at its plan default.
+     - lane.log of every lane run; pending key model_bench
+   * - R32
+     - make check stopped on a fresh machine at "No module named pytest".
+     - minor
+     - make check and make lane install requirements.txt first.
+     - .ci/run on a clean clone with an empty HOME
+   * - R33
+     - Two pending reasons were untrue, and CI's time was not listed.
+     - minor
+     - Reasons rewritten, and a project row for CI's time.
+     - signoff/pending, key ci_time
+   * - R34
+     - Encoders and demux could not reach 700 transistors in kit cells with bubble correction.
+     - minor
+     - Custom gates, pass-gate stores and latches: 144 transistors an encoder and 176 for the demux.
+     - benches/blocks/enc_codes.sp and demux_order.sp at tt, slow and fast; the lane bench
+   * - R35
+     - Calibration trims where the comparator is not used, and the model held only thresholds in
+       operation.
+     - serious
+     - The model holds each comparator's threshold in calibration as well, calibrates on it, and
+       decides on the threshold in operation.
+     - the lane bench's calibration and threshold runs at every corner
+   * - R36
+     - The RTL's trim decode could differ from the bench's.
+     - serious
+     - The lane's ta and tb lines will come from the logic's own trim port.
+     - pending key lane_trim_from_logic
+   * - R37
+     - A clocked comparator has no small-signal gain at its operating point.
+     - minor
+     - The comparator noise comes from a .noise run of the input stage at mid-integration.
+     - benches/blocks/comp_noise.sp (1.09 mV at tt); pending key model_bench
