@@ -20,14 +20,17 @@ from model import channel, link, measure, prbs, search  # noqa: E402
 UI = 1 / 1.2e9
 EDGE = 40e-12
 LANE_BITS = 137  # per run, 129 compared; two runs start the PRBS on opposite paths
-FIRST_EDGE = 2e-9
+FIRST_EDGE = 150e-9  # first phase edge of a front-end deck; the ladder taps settle to 0.1 mV in that time
 TAIL = 12  # UI after the last bit for the demux and word latency
 CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
 WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
 CONTROL_LOAD = "1k"
-TSTEP = "100p"  # print step and largest time step; edges are resolved by the truncation-error control
+# Print step and largest time step, chosen against a reltol 1e-4, 2 ps reference (doc/solver_reference.md): the
+# block-measurement decks sit within 0.43 mV of it at 10 ps and the lane decks within 3.6 mV at 20 ps.
+TSTEP_BLOCKS = "10p"
+TSTEP_LANE = "20p"
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
 
 
@@ -43,17 +46,25 @@ class Corner:
         self.name = os.environ.get("SIGNOFF_CORNER", "tt")
         self.cpu = {}
 
-    def simulate(self, name, lines, vectors, whole):
-        """Runs a deck and returns its waveforms, with the front end's nets under their own names."""
+    def simulate(self, name, lines, vectors, whole, span):
+        """Runs a deck of span UI and returns its waveforms by the names asked for, with the front end's nets
+        under their own names."""
         names = [probe(vector, whole) if vector in SHARED else vector for vector in vectors]
+        self.step(f"{name}: {span:.0f} UI of the {'whole lane' if whole else 'front end'}")
         body = "\n".join(lines + save(names, f"{name}.txt", whole))
         _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
-        table = spice.read_table(self.folder / f"{name}.txt", ["time", *names])
-        return {vector: table[name] for vector, name in zip(["time", *vectors], ["time", *names])}
+        self.step(f"{name}: done in {self.cpu[name]:.0f} CPU s")
+        table = spice.read_table(self.folder / f"{name}.txt", ["time", *map(column, names)])
+        return {vector: table[column(name)] for vector, name in zip(["time", *vectors], ["time", *names])}
 
     def log(self, text):
         with open(self.folder / "lane.log", "a") as handle:
             handle.write(text + "\n")
+
+    def step(self, text):
+        """A progress line on stderr and in lane.log; stdout carries only the figures."""
+        print(f"lane {self.name}: {text}", file=sys.stderr, flush=True)
+        self.log(text)
 
 
 def together(*calls):
@@ -66,8 +77,9 @@ def together(*calls):
 # BENCH PIECES
 
 def receiver(alpha, trims, cal=0, sel=0, whole=True):
-    """The receiver (whole, or its front end up to the comparator latches) and its static control inputs, driven
-    as the logic would through 1 kohm. alpha is a code or a list of (time, code) steps."""
+    """The receiver (whole, or its front end up to the comparator latches) and its control inputs, driven as the
+    logic would through 1 kohm. alpha is a code or a list of (time, code) steps, and trims holds a 5-bit code or a
+    list of (time, code) steps for each comparator."""
     schedule = alpha if isinstance(alpha, list) else [(0.0, alpha)]
     ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal"]
     ports += ["sel2", "sel1", "sel0"] * whole + [f"trim{bit}" for bit in range(111, -1, -1)]
@@ -79,21 +91,22 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
     # with a zero time step on its own branch at a clock edge.
     lines = ["vsupply supply 0 {vdd}", "rsupply supply vdd 0.2", "csupply vdd 0 100p"]
     lines += ["xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
-    static = {"cal": cal} | {f"sel{bit}": sel >> bit & 1 for bit in range(3) if whole}
-    static |= {f"trim{bit}": level for bit, level in enumerate(trim_lines(trims))}
-    for at, (net, level) in enumerate(static.items()):
-        lines += [f"vctl{at} ctl{at} 0 {{{level}*vdd}}", f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
-    for bit in range(3):
-        points = [(0.0, schedule[0][1] >> bit & 1)]
-        for when, code in schedule[1:]:
-            points += [(when, points[-1][1]), (when + EDGE, code >> bit & 1)]
-        pwl = " ".join(f"{time!r} {{{level}*vdd}}" for time, level in points)
-        lines += [f"valpha{bit} alphae{bit} 0 PWL({pwl})", f"ralpha{bit} alphae{bit} alpha{bit} {CONTROL_LOAD}"]
+    static = {"cal": [(0.0, cal)]} | {f"sel{bit}": [(0.0, sel >> bit & 1)] for bit in range(3) if whole}
+    static |= {f"alpha{bit}": [(when, code >> bit & 1) for when, code in schedule] for bit in range(3)}
+    static |= trim_schedules(trims)
+    for at, (net, steps) in enumerate(static.items()):
+        if len({level for _, level in steps}) == 1:
+            lines += [f"vctl{at} ctl{at} 0 {{{steps[0][1]}*vdd}}"]
+        else:
+            points = [(0.0, steps[0][1])]
+            for when, level in steps[1:]:
+                points += [(when, points[-1][1]), (when + EDGE, level)]
+            lines += [f"vctl{at} ctl{at} 0 PWL(" + " ".join(f"{time!r} {{{level}*vdd}}" for time, level in points) + ")"]
+        lines += [f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
     if whole:
         lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
     else:
         lines += [f"cq{bank}{k} q{bank}{k} 0 4f" for bank in "eo" for k in range(1, 8)]
-        lines += ["* the encoders' inputs stand in for their gates"] * 0
     return lines
 
 
@@ -111,12 +124,35 @@ def trim_lines(codes):
     return lines
 
 
+def trim_schedules(trims):
+    """Level steps of each trim line, {name: [(time, 0 or 1), ...]}, from fourteen codes or fourteen code schedules."""
+    if len(trims) != 14:
+        raise ValueError(f"need fourteen trim codes or schedules, not {len(trims)}")
+    schedules = [entry if isinstance(entry, list) else [(0.0, entry)] for entry in trims]
+    if any(not schedule or schedule[0][0] != 0.0 for schedule in schedules):
+        raise ValueError("a trim schedule must start at time zero")
+    lines = {}
+    for comparator, schedule in enumerate(schedules):
+        decoded = [(when, trim_lines([code] + [0] * 13)[:8]) for when, code in schedule]
+        for bit in range(8):
+            lines[f"trim{8 * comparator + bit}"] = [(when, levels[bit]) for when, levels in decoded]
+    return lines
+
+
 def probe(name, whole=True):
     """A front-end net as ngspice names it. The comparator clocks are ports of rx_fe, so they carry the name
     of the net outside it."""
     if name in ("cke", "cko"):
         return f"v(xrx.{name})" if whole else f"v({name})"
     return f"v(xrx.{'xfe.' * whole}{name})"
+
+
+def column(vector):
+    """The column that wrdata gives a saved vector: a node voltage under the node's name, a source's current as
+    its branch."""
+    if vector.startswith("i("):
+        return vector[2:-1] + "#branch"
+    return vector[2:-1] if vector.startswith("v(") else vector
 
 
 def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=0.0):
@@ -138,18 +174,22 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=
 
 
 def save(vectors, file, whole):
-    """Start-up and the waveforms to keep. The latches of the clock and demux blocks defeat ngspice's gmin and
-    source stepping, so the operating point comes from a short transient with the bias nodes set where the
-    ratiometric pad divider and ladder hold them: vcm at vdd/4 and 20 mV taps of vdd/60."""
+    """Start-up and the waveforms to keep. The bias nodes start where the ratiometric pad divider and ladder hold
+    them: vcm at vdd/4 and 20 mV taps of vdd/60. The latches of the clock and demux blocks defeat ngspice's gmin
+    and source stepping, so the whole lane takes its operating point from a short transient, which does not keep
+    those starting values. The front-end decks skip the operating point (uic on their .tran line) and start from
+    them, with every other node at zero before the first clock edge."""
     inner = "xrx." + "xfe." * whole
     bias = ["v(padp)={vdd/4}", "v(padn)={vdd/4}", f"v({inner}vcm)={{vdd/4}}"]
     bias += [f"v({inner}t<{k}>)={{vdd/4+({k}-4)*vdd/60}}" for k in range(9)]
     # KLU gave the same time points and iterations as Sparse 1.3 on a 62 ns piece of the lane at tt, with
     # waveforms within 0.11 mV, in 19% less CPU time; with only the vectors read saved, that piece took
     # 327 MB against 720 MB. Fifteen digits keep the time column rising through ngspice's shortest steps.
+    # wrdata takes every saved vector as "all", because the control language reads the angle brackets of a
+    # bus net as redirections.
     return [".options klu", ".save " + " ".join(vectors), ".ic " + " ".join(bias), ".control", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=15",
-            "optran 0 0 0 10p 3n 0", "run", f"wrdata {file} " + " ".join(vectors), ".endc"]
+            *["optran 0 0 0 10p 3n 0"] * whole, "run", f"wrdata {file} all", ".endc"]
 
 
 # READING THE RUNS
@@ -188,14 +228,61 @@ def through_dfe(words, tap, folder):
     return np.array([int(line) for line in decided.read_text().split()])
 
 
+class Pattern:
+    """A front-end run fed one level per UI: for sample n, its master opening, the bank that reads it (n % 2,
+    checked), the comparator edge, y(n) there, the pad voltage at the opening and the decisions of its bank."""
+
+    def __init__(self, table, when, vdd):
+        self.table, self.when, self.vdd = table, when, vdd
+        time = table["time"]
+        openings = master_instants(table, vdd)
+        self.opening = readout.next_edge_values(openings, openings, when - 0.3 * UI, 0.6 * UI)
+        self.edge = np.full(len(when), np.nan)
+        self.next_edge = np.full(len(when), np.nan)
+        for bank, clock in enumerate(("cke", "cko")):
+            rising = readout.crossings(time, table[clock], vdd / 2, rising=True)
+            mine = readout.next_edge_values(rising, rising, self.opening, 1.2 * UI)
+            owned = ~np.isnan(mine)
+            if np.any(owned & (np.arange(len(when)) % 2 != bank)):
+                raise readout.ReadoutError(f"a sample of the other parity is read by {clock}; the bench's parity is wrong")
+            self.edge[owned] = mine[owned]
+            self.next_edge[owned] = readout.next_edge_values(rising, rising, mine[owned] + 0.5 * UI, 2 * UI)
+        self.y = np.interp(self.edge, time, table["sep"] - table["sen"])
+        odd = np.arange(len(when)) % 2 == 1
+        self.y[odd] = np.interp(self.edge[odd], time, table["sop"] - table["son"])
+        self.y[np.isnan(self.edge)] = np.nan
+        self.pad = np.interp(self.opening, time, table["v(padp)"] - table["v(padn)"])
+        self.pad[np.isnan(self.opening)] = np.nan
+
+    def decisions(self, n):
+        """The seven decisions of sample n's bank, read just before that bank's next evaluation."""
+        if np.isnan(self.next_edge[n]):
+            raise readout.ReadoutError(f"sample {n} has no later evaluation to read its decisions before")
+        bank = "eo"[n % 2]
+        moment = self.next_edge[n] - 10e-12
+        return np.array([np.interp(moment, self.table["time"], self.table[f"v(q{bank}{k})"]) > self.vdd / 2
+                         for k in range(1, 8)]).astype(int)
+
+
 # BLOCK MEASUREMENTS AT THIS CORNER
 
-def clock_delay(corner):
-    """Delay in s from a ckp source edge to the master switch opening, which the model adds to its phase."""
+class Timing:
+    """Delays in s from the master opening for a sample to its bank's comparator clock rising and falling, and
+    from a ckp source edge to the master opening, which the model adds to its phase."""
+
+    def __init__(self, aperture, rise, fall):
+        self.aperture, self.rise, self.fall = aperture, rise, fall
+
+    def quiet(self, bank):
+        """Delay from a sample's opening to the middle of its bank's next reset, where its trims may change."""
+        return 0.5 * (self.fall[bank] + 2 * UI + self.rise[bank])
+
+
+def clock_timing(corner):
     stop = FIRST_EDGE + 10.25 * UI  # off every edge: a breakpoint at the stop time stalls ngspice
     lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
-    table = corner.simulate("clock", lines, ["smp"], whole=False)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r} uic"]
+    table = corner.simulate("clock", lines, ["smp", "cke", "cko"], whole=False, span=(stop - FIRST_EDGE) / UI)
     falls = master_instants(table, corner.vdd)
     edges = np.round((falls - FIRST_EDGE) / UI - 0.3).astype(int)
     late = falls - FIRST_EDGE - edges * UI
@@ -205,86 +292,401 @@ def clock_delay(corner):
         raise spice.SimulationError("the master switch opened fewer than four times in the clock run")
     if max(np.ptp(even), np.ptp(odd)) > 5e-12 or abs(np.median(even) - np.median(odd)) > 0.1 * UI:
         raise spice.SimulationError(f"the master opening wanders: even {even * 1e12} ps, odd {odd * 1e12} ps")
-    corner.log(f"ckp to master opening: even {np.median(even) * 1e12:.1f} ps, odd {np.median(odd) * 1e12:.1f} ps")
-    return float(0.5 * (np.median(even) + np.median(odd)))
+    rise, fall = [], []
+    for bank, clock in enumerate(("cke", "cko")):
+        opened = falls[settled & (edges % 2 == bank)]
+        rising = readout.crossings(table["time"], table[clock], corner.vdd / 2, rising=True)
+        falling = readout.crossings(table["time"], table[clock], corner.vdd / 2, rising=False)
+        up = readout.next_edge_values(rising, rising, opened, 1.2 * UI)
+        down = readout.next_edge_values(falling, falling, up, 2 * UI)
+        if np.any(np.isnan(up[:-1])) or np.any(np.isnan(down[:-1])):
+            raise spice.SimulationError(f"{clock} does not pulse once after each opening of its parity")
+        rise.append(float(np.nanmedian(up - opened)))
+        fall.append(float(np.nanmedian(down - opened)))
+    aperture = float(0.5 * (np.median(even) + np.median(odd)))
+    corner.step(f"ckp to master opening: even {np.median(even) * 1e12:.1f} ps, odd {np.median(odd) * 1e12:.1f} ps; "
+                f"comparator clock from the opening: even {rise[0] * 1e12:.0f} to {fall[0] * 1e12:.0f} ps, "
+                f"odd {rise[1] * 1e12:.0f} to {fall[1] * 1e12:.0f} ps")
+    return Timing(aperture, rise, fall)
 
 
-def pattern_run(corner, name, levels, alpha, tck, probes=()):
-    """Receiver fed at its pads with one level per UI centred on each sampling instant, bit n on parity n % 2."""
-    instant = FIRST_EDGE + tck + 2 * UI
+def pattern_run(corner, name, levels, timing, alpha=0, trims=None, cal=0, vectors=()):
+    """Front end fed at its pads with one EMF level per UI centred on each sampling instant, bit n on parity
+    n % 2. A list for alpha holds (slot, code) steps, each taking effect half a UI before its slot's sample."""
+    instant = FIRST_EDGE + timing.aperture + 2 * UI
     start = instant - UI / 2
-    stop = start + (len(levels) + 2) * UI
+    stop = start + (len(levels) + 3) * UI
     schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
-    lines = receiver(schedule, [0] * 14, whole=False) + transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP} {stop}"]
-    table = corner.simulate(name, lines, [*SHARED, *probes], whole=False)
-    when = instant + UI * np.arange(len(levels))
-    return table, when, shared_samples(table, corner.vdd, when)
+    lines = receiver(schedule, trims or [0] * 14, cal=cal, whole=False)
+    lines += transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r} uic"]
+    quantities = [*SHARED, "v(padp)", "v(padn)", *(f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)), *vectors]
+    table = corner.simulate(name, lines, quantities, whole=False, span=(stop - FIRST_EDGE) / UI)
+    return Pattern(table, instant + UI * np.arange(len(levels)), corner.vdd)
 
 
-ALPHA_STEP = 0.2  # V differential EMF, 100 mV at the pads
-ALPHA_SLOTS = [0, 0, 1, 0, 0, 1, 0, 0]  # a step on an even and on an odd sample for each code
-QUIET = [0, 1, 7]  # slots with no step in the sample before them
+# ALPHA AND GAIN
+
+ALPHA_STEP = 0.2  # V differential EMF, about 100 mV at the pads
+ALPHA_BLOCK = [0, 0, 0, 0, 0, 1, 0, 0, 1, 0]  # a step on an odd and on an even sample for each code
+ALPHA_SETTLE = 3  # slots after a code change that no figure uses; the change leads slot 3 by 3.5 UI
+SHARES = [f"v(xrx.{bank}<{bit}>)" for bank in ("she", "sho") for bit in range(3)]
 
 
-def alpha_and_gain(corner, tck):
-    """Realised alpha and gain per [parity, code] from isolated pad steps held in one sample on each parity."""
-    levels, schedule = [], []
+def alpha_and_gain(corner, timing):
+    """Realised alpha, gain from the pad voltage, and the zero-input shared node, each [parity, code], and the pad
+    voltage per EMF volt, from isolated pad steps held in one sample on each parity. rx_clk retimes alpha through
+    two captures, so each code starts three and a half UI before the first sample read under it, and the run
+    fails unless the share pulses after every sample read match the code in force."""
+    levels, schedule, used = [], [], []
     for code in range(8):
         schedule.append((len(levels), code))
-        levels += [ALPHA_STEP * slot for slot in ALPHA_SLOTS]
-    _, _, y = pattern_run(corner, "alpha", levels, schedule, tck)
-    pad = np.array(levels) / 2
-    gain, previous_only = np.zeros((2, 8)), np.zeros((2, 8))
+        used += [(len(levels) + slot, code) for slot in range(ALPHA_SETTLE, len(ALPHA_BLOCK))]
+        levels += [ALPHA_STEP * slot for slot in ALPHA_BLOCK]
+    run = pattern_run(corner, "alpha", levels, timing, alpha=schedule, vectors=SHARES)
+    check_shares(run, used)
+    return alpha_figures(run, levels)
+
+
+def alpha_figures(run, levels):
+    """Alpha, gain, zero-input shared node and pad per EMF volt from a run of ALPHA_BLOCK for each code in turn."""
+    emf = np.array(levels)
+    gain, previous_only, base = np.zeros((2, 8)), np.zeros((2, 8)), np.zeros((2, 8))
+    ratio = []
     for code in range(8):
-        first = code * len(ALPHA_SLOTS)
-        base = {parity: np.mean([y[first + at] for at in QUIET if (first + at) % 2 == parity]) for parity in (0, 1)}
-        for step in (first + at for at, slot in enumerate(ALPHA_SLOTS) if slot):
+        first = code * len(ALPHA_BLOCK)
+        quiet = [first + at for at in range(ALPHA_SETTLE, len(ALPHA_BLOCK)) if not ALPHA_BLOCK[at] and not ALPHA_BLOCK[at - 1]]
+        for parity in (0, 1):
+            base[parity, code] = np.mean([run.y[n] for n in quiet if n % 2 == parity])
+        pad_zero = np.mean(run.pad[quiet])
+        for step in (first + at for at, slot in enumerate(ALPHA_BLOCK) if slot):
             parity, after = step % 2, 1 - step % 2
-            gain[parity, code] = (y[step] - base[parity]) / pad[step]
-            previous_only[after, code] = (y[step + 1] - base[after]) / pad[step]
-    return measure.realised_alpha(previous_only, gain), gain
+            pad = run.pad[step] - pad_zero
+            gain[parity, code] = (run.y[step] - base[parity, code]) / pad
+            previous_only[after, code] = (run.y[step + 1] - base[after, code]) / pad
+            ratio.append(pad / emf[step])
+    if not np.all(np.isfinite(gain)) or not np.all(np.isfinite(previous_only)):
+        raise readout.ReadoutError("a sample of the alpha run has no comparator edge or master opening")
+    return measure.realised_alpha(previous_only, gain), gain, base, float(np.mean(ratio))
 
 
-def thresholds_in_place(corner, tck, gain, lsb, count=64):
-    """Each comparator's threshold in V at its shared node, alpha 0, with the ladder and its six neighbours."""
-    y_wanted = np.linspace(-4 * lsb, 4 * lsb, count)
-    levels = list(2 * y_wanted / gain)
-    probes = [f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)]
-    table, when, y = pattern_run(corner, "thresholds", levels, 0, tck, probes)
-    found = np.zeros((2, 7))
-    for parity, (bank, clock) in enumerate((("e", "cke"), ("o", "cko"))):
-        edges = readout.crossings(table["time"], table[clock], corner.vdd / 2, rising=True)
-        mine = [n for n in range(parity, count, 2) if not np.isnan(y[n])]
-        # q holds a decision until the next evaluation of its bank, so it is read just before that edge
-        reads = readout.next_edge_values(edges, edges, when[mine] + 1.2 * UI, 2 * UI) - 10e-12
-        keep = ~np.isnan(reads)
-        for k in range(1, 8):
-            q = np.interp(reads[keep], table["time"], table[f"v(q{bank}{k})"]) > corner.vdd / 2
-            found[parity, k - 1] = readout.threshold_from_decisions(y[mine][keep], q.astype(int))
-    return found
+def check_shares(run, used):
+    """Fails unless, after each sample n read under code c, the share gates of its parity pulse exactly on c's bits
+    between the master opening and the comparator edge."""
+    wrong = []
+    for n, code in used:
+        starts, stops = [run.opening[n]], [run.edge[n]]
+        if np.isnan(starts[0]) or np.isnan(stops[0]):
+            raise readout.ReadoutError(f"sample {n} of the alpha run has no opening or comparator edge")
+        bank = ("she", "sho")[n % 2]
+        seen = [readout.pulsed(run.table["time"], run.table[f"v(xrx.{bank}<{bit}>)"], starts, stops, run.vdd / 2)[0]
+                for bit in range(3)]
+        if seen != [bool(code >> bit & 1) for bit in range(3)]:
+            wrong.append(f"sample {n} code {code}: {bank} {''.join(str(int(level)) for level in reversed(seen))}")
+    if wrong:
+        raise readout.ReadoutError("share pulses differ from the code in force: " + "; ".join(wrong[:6]))
 
 
-def block_parameters(corner, tck):
-    """The model's figures for this corner. The threshold sweep spans the plan's gain at alpha 0, and both runs go at once."""
-    plan = link.Params()
-    (alpha, gain), thresholds = together(lambda: alpha_and_gain(corner, tck),
-                                         lambda: thresholds_in_place(corner, tck, plan.gain[0, 0], plan.lsb))
-    return link.Params(corner=corner.name, aperture=tck, alpha=alpha, gain=gain, thresholds=thresholds,
-                       measured=("aperture", "alpha", "gain", "thresholds"))
+# THRESHOLDS IN OPERATION
+
+COARSE = 14  # levels a parity in a first threshold run
+SPAN = 0.18  # V either side of zero at the shared node
+LEAD = 2  # samples before the first one read
+RESOLUTION = 2e-3  # V, widest bracket of a threshold in operation, so its middle lies within 1 mV
+STEP_RESOLUTION = 4e-3  # V, widest bracket in the trim step runs, 4% of the shift
+STAGES = 3  # bracketing runs planned after the first
+SPARE = 4  # runs allowed beyond those, short ones for the last few edges
+EMF_LIMIT = 1.6  # V, largest EMF level of a threshold run
+BAND = 6e-3  # V, widest gap expected between the thresholds after a 0 and after a 1
+STEP_TRIM = np.array([[1, -1, 1, -1, 1, -1, 1], [-1, 1, -1, 1, -1, 1, -1]]) * 12  # signed steps of the step runs
 
 
-def trim_codes(params):
-    """Sign-magnitude trim per comparator (even 1..7, then odd 1..7): the signed step nearest each ideal threshold.
-    Until the trim step and sign are measured in place every trim stays at zero, since a guessed sign would push
-    the thresholds the wrong way."""
-    if not {"trim_step", "trim_sign"} <= set(params.measured):
-        return [0] * 14, np.zeros((2, 7), dtype=int)
-    steps = np.round((link.plan_thresholds(params.lsb) - params.thresholds) / (params.trim_sign * params.trim_step))
-    steps = np.clip(steps, -15, 15).astype(int)
-    return [int(abs(step)) | (16 if step < 0 else 0) for step in steps.reshape(-1)], steps
+class Sweep:
+    """Threshold search on both banks at one alpha code and one set of trims.
+
+    Each decision can move the comparator's next threshold a little, so a threshold is searched as the edge after a
+    decision of 0, after a 1, or both, each a clean step, and the threshold is the middle of those searched. The shared node
+    follows the EMF as y(n) = a e(n) + b e(n-1) + c on each parity, fitted to every run to aim the next one."""
+
+    def __init__(self, name, code, trim, resolution, fit, starts=None, afters=(0, 1)):
+        self.name, self.code, self.trim, self.resolution, self.fit = name, code, np.asarray(trim), resolution, dict(fit)
+        self.afters = afters  # edges searched: after a decision of 0, of 1, or both
+        self.starts = starts or {}  # (parity, k): (low, high) expected, or a coarse first run without them
+        self.planned = STAGES + (not self.starts)
+        self.samples = {0: [], 1: []}  # (emf, previous emf, y, decisions, decisions of the bank's previous sample)
+        self.ladder = []  # LSB of each run, from the taps of comparator 7 at the comparator edges
+        self.runs = 0
+
+    def bracket(self, parity, k, after):
+        """The bracket of comparator k's threshold after a decision of after on its previous sample."""
+        mine = [sample for sample in self.samples[parity] if sample[4][k - 1] == after]
+        if not mine:
+            return np.nan, np.nan
+        return readout.decision_bracket([sample[2] for sample in mine], [sample[3][k - 1] for sample in mine])
+
+    def open(self):
+        """Edges still wider than the resolution, {(parity, k, after): (low, high)}, where a missing side is taken
+        from the other edge, which lies at most BAND away (a decision of 1 lowers the next threshold)."""
+        found = {}
+        for parity in (0, 1):
+            for k in range(1, 8):
+                edges = [self.bracket(parity, k, after) for after in (0, 1)]
+                for after in self.afters:
+                    low, high = edges[after]
+                    if not (np.isnan(low) or np.isnan(high) or abs(high - low) > self.resolution):
+                        continue
+                    other_low, other_high = edges[1 - after]
+                    shift = BAND if after == 0 else -BAND
+                    if np.isnan(low):
+                        low = min(other_low, other_low + shift) if not np.isnan(other_low) else np.nan
+                    if np.isnan(high):
+                        high = max(other_high, other_high + shift) if not np.isnan(other_high) else np.nan
+                    if np.isnan(low) and np.isnan(high):
+                        low, high = self.starts.get((parity, k), (np.nan, np.nan))
+                        low, high = low - BAND / 2, high + BAND / 2
+                    found[parity, k, after] = (low, high)
+        return found
+
+    def targets(self):
+        """Levels of the next run on each bank, in order. The probes of edges after a 1 fall from the top of the span
+        and those of edges after a 0 rise from its bottom, in passes that take one probe of each comparator, so that
+        every probe follows another comparator's probe or the end of the span and its own comparator's previous
+        decision is the one its edge needs. A first run without expected brackets rises through the span, which
+        brackets the edges after a 0."""
+        if self.runs == 0 and not self.starts:
+            rising = list(np.linspace(-SPAN, SPAN, COARSE))
+            return {0: rising, 1: rising} if 0 in self.afters else {0: rising[::-1], 1: rising[::-1]}
+        wanted = {(parity, after): [] for parity in (0, 1) for after in (0, 1)}
+        for (parity, k, after), (low, high) in self.open().items():
+            levels = readout.probe_levels(low, high, max(1, self.planned - self.runs), self.resolution)
+            wanted[parity, after].append(sorted(levels, reverse=bool(after)))
+        sequence = {}
+        for parity in (0, 1):
+            sequence[parity] = []
+            for after, end in ((1, SPAN), (0, -SPAN)):
+                probes = wanted[parity, after]
+                for rank in range(max(map(len, probes), default=0)):
+                    sequence[parity] += [end] + sorted((levels[rank] for levels in probes if rank < len(levels)), reverse=bool(after))
+        return sequence
+
+    def levels(self, wanted):
+        """EMF levels that aim sample LEAD + 2i of the even bank and LEAD + 2i + 1 of the odd bank at their targets
+        in order. Once samples have been taken, each level steps along the fit from the sample that needs the
+        smallest step, since the hold bends a little over the whole span."""
+        even, odd = list(wanted[0]), list(wanted[1])
+        count = max(len(even), len(odd))
+        even += [0.0] * (count - len(even))
+        odd += [0.0] * (count - len(odd))
+        targets = [0.0] * LEAD + [value for pair in zip(even, odd) for value in pair]
+        emf, previous = [], 0.0
+        for n, target in enumerate(targets):
+            a, b, c = self.fit[n % 2]
+            if self.samples[n % 2]:
+                near, near_previous, y, *_ = min(self.samples[n % 2],
+                                                 key=lambda sample: abs(target - sample[2] - b * (previous - sample[1])))
+                level = near + (target - y - b * (previous - near_previous)) / a
+            else:
+                level = (target - c - b * previous) / a
+            level = float(np.clip(level, -EMF_LIMIT, EMF_LIMIT))
+            emf.append(level)
+            previous = level
+        return emf
+
+    def take(self, run, emf):
+        for n in range(LEAD, len(emf)):
+            if np.isnan(run.y[n]):
+                raise readout.ReadoutError(f"sample {n} of {self.name} has no comparator edge")
+            self.samples[n % 2].append((emf[n], emf[n - 1], run.y[n], run.decisions(n), run.decisions(n - 2)))
+        for parity in (0, 1):
+            rows = np.array([sample[:3] for sample in self.samples[parity]])
+            if len(rows) >= 6:
+                basis = np.column_stack((rows[:, 0], rows[:, 1], np.ones(len(rows))))
+                solution, *_ = np.linalg.lstsq(basis, rows[:, 2], rcond=None)
+                self.fit[parity] = tuple(solution)
+        self.runs += 1
+
+    def edges(self):
+        """Thresholds in V after a decision of 0 and after a 1, [after, parity, k-1], nan for an edge not searched."""
+        found = np.full((2, 2, 7), np.nan)
+        for parity in (0, 1):
+            for k in range(1, 8):
+                for after in self.afters:
+                    mine = [sample for sample in self.samples[parity] if sample[4][k - 1] == after]
+                    found[after, parity, k - 1] = readout.threshold_from_decisions(
+                        [sample[2] for sample in mine], [sample[3][k - 1] for sample in mine])
+        return found
+
+    def thresholds(self):
+        """The middle of the two edges, or the one edge searched."""
+        return np.nanmean(self.edges(), axis=0)
 
 
+def search_thresholds(corner, timing, sweeps):
+    """Runs the sweeps side by side, one ngspice run each a stage, until every edge is within its resolution."""
+    for stage in range(STAGES + SPARE + 1):
+        pending = [sweep for sweep in sweeps if sweep.open() or sweep.runs == 0]
+        if not pending:
+            break
+        calls = []
+        for sweep in pending:
+            emf = sweep.levels(sweep.targets())
+            taps = ["v(xrx.t<1>)", "v(xrx.t<7>)"]
+            calls.append(lambda sweep=sweep, emf=emf: (sweep, emf, pattern_run(
+                corner, f"{sweep.name}{sweep.runs}", emf, timing, alpha=sweep.code, trims=link.trim_codes(sweep.trim), vectors=taps)))
+        for sweep, emf, run in together(*calls):
+            sweep.take(run, emf)
+            # The taps are read where the comparators start to integrate: the kickback of their decisions pulls the
+            # outer taps inward by a few mV between edges, which the time average would count.
+            edges = run.edge[~np.isnan(run.edge)]
+            span = np.interp(edges, run.table["time"], run.table["v(xrx.t<7>)"] - run.table["v(xrx.t<1>)"])
+            sweep.ladder.append(float(np.mean(span)) / 3)
+            corner.step(f"{sweep.name}: {len(sweep.open())} of {14 * len(sweep.afters)} threshold edges wider than {sweep.resolution * 1e3:g} mV after {sweep.runs} runs")
+    for sweep in sweeps:
+        if sweep.open():
+            brackets = "; ".join(f"{'eo'[p]}{k} after {after}: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
+                                 for (p, k, after), (low, high) in sweep.open().items())
+            raise readout.ReadoutError(f"{sweep.name}: thresholds not within {sweep.resolution * 1e3:g} mV after {sweep.runs} runs: {brackets}")
+        if len(sweep.afters) == 2:
+            band = sweep.edges()
+            corner.step(f"{sweep.name}: gap between the thresholds after a 0 and after a 1, mV {np.round((band[0] - band[1]) * 1e3, 2).tolist()}")
+    return sweeps
+
+
+def first_fit(alpha, gain, base, ratio, code):
+    """The map from EMF levels to the shared node that the alpha run gives, per parity."""
+    return {parity: (gain[parity, code] * ratio, -alpha[parity, code] * gain[parity, code] * ratio, base[parity, code])
+            for parity in (0, 1)}
+
+
+# THRESHOLDS IN CALIBRATION
+
+WALK = list(range(-link.TRIM_RANGE, link.TRIM_RANGE + 1))  # signed trim steps, one a comparator clock
+
+
+def calibration_walk(corner, timing):
+    """With cal high, every comparator's decision at each signed trim step of a walk over the whole range, all
+    fourteen at once, [parity, k-1, step]. Each bank's trims change in the middle of its comparators' reset."""
+    levels = [0.0] * (LEAD + 2 * len(WALK) + 4)
+    instant = FIRST_EDGE + timing.aperture + 2 * UI
+    changes = {bank: [instant + (LEAD + bank + 2 * at) * UI + timing.quiet(bank) for at in range(1, len(WALK))] for bank in (0, 1)}
+    trims = []
+    for bank in (0, 1):
+        trims += [[(0.0, signed_code(WALK[0]))] + [(when, signed_code(step)) for when, step in zip(changes[bank], WALK[1:])]] * 7
+    run = pattern_run(corner, "calibration", levels, timing, cal=1, trims=trims)
+    return walk_decisions(run, changes)
+
+
+def walk_decisions(run, changes):
+    """Decisions [bank, k-1, step] of a trim walk whose steps start at changes[bank], each the last evaluation before
+    the next step, read before the evaluation after it. Fails where a change meets an evaluation."""
+    time = run.table["time"]
+    decided = np.zeros((2, 7, len(changes[0]) + 1), dtype=int)
+    for bank, clock in enumerate(("cke", "cko")):
+        rising = readout.crossings(time, run.table[clock], run.vdd / 2, rising=True)
+        for when in changes[bank]:
+            if np.interp(when, time, run.table[clock]) > run.vdd / 2 or np.any(np.abs(rising - when) < 50e-12):
+                raise readout.ReadoutError(f"a trim change at {when * 1e9:.3f} ns meets a {clock} evaluation")
+        ends = list(changes[bank]) + [run.when[-1] + UI]
+        for at, end in enumerate(ends):
+            before = rising[rising < end]
+            if len(before) == 0 or (at and before[-1] < changes[bank][at - 1]):
+                raise readout.ReadoutError(f"step {at} of the trim walk saw no {clock} evaluation")
+            after = rising[rising > before[-1]]
+            if len(after) == 0:
+                raise readout.ReadoutError(f"the trim walk ends before the last decision of {clock} is read")
+            moment = after[0] - 10e-12
+            decided[bank, :, at] = [np.interp(moment, time, run.table[f"v(q{'eo'[bank]}{k})"]) > run.vdd / 2 for k in range(1, 8)]
+    return decided
+
+
+def signed_code(step):
+    return int(abs(step)) | (16 if step < 0 else 0)
+# MODEL FIGURES FROM THE BLOCKS
+
+def channel_pulse(corner):
+    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
+    return channel.pulse_response(*response, UI, EDGE)
+
+
+def block_parameters(corner, pulse):
+    """The model's figures for this corner and the alpha code they were taken at. The thresholds in operation are
+    read at the code of a first choice on the measured alpha and gain, at trim 0 and at a trim of twelve steps either
+    way, which gives each comparator's trim step and sign. The calibration
+    walk gives the thresholds in calibration."""
+    timing = clock_timing(corner)
+    (alpha, gain, base, ratio), walk = together(lambda: alpha_and_gain(corner, timing), lambda: calibration_walk(corner, timing))
+    corner.step(f"alpha {np.round(alpha, 4).tolist()}")
+    corner.step(f"gain from the pads {np.round(gain, 4).tolist()}, pad per EMF volt {ratio:.4f}")
+    corner.step(f"shared node at zero input mV {np.round(base * 1e3, 2).tolist()}")
+    first = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, measured=("aperture", "alpha", "gain"))
+    _, code, _, _ = search.choose(pulse, first)
+    corner.step(f"first choice on the measured alpha and gain: alpha code {code}")
+
+    fit = first_fit(alpha, gain, base, ratio, code)
+    # Since the latch sources are shorted in reset a decision moves the next threshold by 0.25 mV at most, so one
+    # edge, after a decision of 0, is searched.
+    untrimmed = Sweep("thresholds", code, np.zeros((2, 7), dtype=int), RESOLUTION, fit, afters=(0,))
+    stepped = Sweep("trim_steps", code, STEP_TRIM, STEP_RESOLUTION, fit, afters=(0,))
+    search_thresholds(corner, timing, [untrimmed, stepped])
+    on_node = untrimmed.thresholds()
+    trim_step, trim_sign = measure.trim_slope(untrimmed.edges()[0], stepped.edges()[0], STEP_TRIM)
+    lsb = float(np.mean(untrimmed.ladder))
+    corner.step(f"thresholds at the shared node, trim 0, mV {np.round(on_node * 1e3, 2).tolist()}; ladder LSB {lsb * 1e3:.2f} mV")
+    corner.step(f"trim step mV {np.round(trim_step * 1e3, 2).tolist()}, sign {trim_sign.astype(int).tolist()}")
+    for side, name in ((1, "ta"), (-1, "tb")):
+        chosen = np.sign(STEP_TRIM) == side
+        corner.step(f"mean trim step on {name}: {np.mean(trim_step[chosen]) * 1e3:.2f} mV")
+
+    middle = np.zeros((2, 7))
+    for parity in (0, 1):
+        for at in range(7):
+            middle[parity, at], direction = readout.flip_point(WALK, walk[parity, at])
+            if direction != -trim_sign[parity, at]:
+                raise readout.ReadoutError(f"comparator {'eo'[parity]}{at + 1}: the trim moves its decision one way with "
+                                           "cal high and its threshold the other way in operation")
+    corner.step(f"calibration flips between trim steps {middle.tolist()}")
+    params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=lsb,
+                         thresholds=on_node - base[:, [code]], cal_thresholds=-trim_sign * trim_step * middle,
+                         trim_step=trim_step, trim_sign=trim_sign,
+                         measured=("aperture", "alpha", "gain", "lsb", "thresholds", "cal_thresholds", "trim_step", "trim_sign"))
+    return params, code, untrimmed, base, timing, (alpha, gain, base, ratio)
+
+
+def trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures):
+    """Thresholds in operation, referred to zero input, with trim applied at the lane's alpha code, and the largest
+    distance in V of any from (k-4) LSB. Untrimmed thresholds at the same code serve as they are."""
+    if code == untrimmed.code and not np.any(trim):
+        found = untrimmed.thresholds() - base[:, [code]]
+    else:
+        expected = params.threshold(trim) + base[:, [code]]
+        margin = 2e-3 + 0.25 * params.trim_step * np.abs(trim) + 4e-3 * (code != untrimmed.code)
+        starts = {(parity, k): (expected[parity, k - 1] - margin[parity, k - 1], expected[parity, k - 1] + margin[parity, k - 1])
+                  for parity in (0, 1) for k in range(1, 8)}
+        sweep = Sweep("trimmed", code, trim, RESOLUTION, first_fit(*figures, code), starts, afters=(0,))
+        search_thresholds(corner, timing, [sweep])
+        found = sweep.thresholds() - base[:, [code]]
+    error = measure.threshold_error(found, params.lsb)
+    corner.step(f"thresholds in operation after trim, mV {np.round(found * 1e3, 2).tolist()}; worst distance from "
+                f"(k-4) LSB {error * 1e3:.2f} mV with the ladder's LSB, {measure.threshold_error(found, link.Params().lsb) * 1e3:.2f} mV with 40 mV")
+    return found, error
+
+
+def run_blocks(corner):
+    """Block measurements, the model's calibration and choice, and the thresholds with the lane's trims."""
+    pulse = channel_pulse(corner)
+    params, first_code, untrimmed, base, timing, figures = block_parameters(corner, pulse)
+    trim, failed = link.calibrate(params)
+    if failed:
+        raise measure.MeasureError(f"calibration reaches the end of the trim range on {failed}")
+    phase, code, tap, predicted = search.choose(pulse, params, trim=trim)
+    corner.step(f"calibration trims {trim.tolist()}; phase {phase * 1e12:.1f} ps, alpha {code}, tap {tap}, "
+                f"predicted opening {predicted * 1e3:.1f} mV")
+    if code != first_code:
+        corner.step(f"the final choice, alpha code {code}, differs from the first, {first_code}, at which the thresholds were read")
+    corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
+    found, error = trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures)
+    return {"pulse": pulse, "params": params, "trim": trim, "phase": phase, "alpha": code, "tap": tap, "predicted": predicted,
+            "timing": timing, "threshold_error": error}
 # LANE
 
 def lane_run(corner, name, bits, phase, lead, alpha, trims):
@@ -292,24 +694,20 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
     edge = phase - lead * UI
     stop = phase + (len(bits) + TAIL + 0.25) * UI
-    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP} {stop}"]
-    return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True)
+    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP_LANE} {stop!r}"]
+    return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True, span=(stop - edge) / UI)
 
 
-def run_lane(corner):
-    tck = clock_delay(corner)
-    return lane_figures(corner, tck, block_parameters(corner, tck))
+def block_figures(corner, blocks):
+    return {"threshold_error_mv": 1e3 * blocks["threshold_error"], "alpha_code": blocks["alpha"], "dfe_tap": blocks["tap"],
+            "tck2smp_ps": 1e12 * blocks["timing"].aperture, "cpu_s_blocks": sum(corner.cpu.values())}
 
 
-def lane_figures(corner, tck, params):
-    """The model's choice for this corner, then the transistor lane with it, and the figures of both."""
-    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
-    pulse = channel.pulse_response(*response, UI, EDGE)
-    trims, steps = trim_codes(params)
-    phase, alpha, tap, predicted = search.choose(pulse, params, trim=steps.reshape(2, 7))
-    corner.log(f"tck {tck * 1e12:.1f} ps, phase {phase * 1e12:.1f} ps, alpha {alpha}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
-    corner.log(f"alpha {np.round(params.alpha, 3).tolist()}\ngain {np.round(params.gain, 3).tolist()}")
-    corner.log(f"thresholds mV {np.round(params.thresholds * 1e3, 1).tolist()}\ntrim steps {steps.tolist()}")
+def lane_figures(corner, blocks):
+    """The transistor lane with the model's choice and calibration trims, and the figures of both."""
+    params, trim, phase, alpha, tap = (blocks[name] for name in ("params", "trim", "phase", "alpha", "tap"))
+    pulse, tck = blocks["pulse"], blocks["timing"].aperture
+    trims = link.trim_codes(trim)
 
     # TRANSISTOR LANE, PRBS STARTING ON EACH PATH
     bits = prbs.prbs7(LANE_BITS)
@@ -323,14 +721,14 @@ def lane_figures(corner, tck, params):
         folder.mkdir(exist_ok=True)
         decided = through_dfe(read_codes(table, corner.vdd), tap, folder)
         found, count, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=prbs.PERIOD)
-        corner.log(f"{name} start: {found} errors in {count} bits at decision offset {offset}")
+        corner.step(f"{name} start: {found} errors in {count} bits at decision offset {offset}")
         errors, compared = errors + found, compared + count
 
     # EYE AT THE EQUALISER OUTPUT, EVEN START
     table = tables[0]
     when = np.arange(LANE_BITS) * UI + phase + tck
     measured = shared_samples(table, corner.vdd, when)
-    modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=steps.reshape(2, 7))
+    modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=trim)
     keep = np.flatnonzero(~np.isnan(measured))
     keep = keep[keep >= START_UP]
     eye_transistors = measure.vertical_opening(measured[keep], bits[keep], previous=bits[keep - 1])
@@ -347,19 +745,22 @@ def lane_figures(corner, tck, params):
     return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
             "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
             "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
-            "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "alpha_code": alpha,
-            "dfe_tap": tap, "phase_ps": 1e12 * phase, "tck2smp_ps": 1e12 * tck, "cpu_s": sum(corner.cpu.values())}
+            "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase}
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["lane"])
-    parser.parse_args()
+    parser.add_argument("mode", choices=["lane", "blocks"], help="blocks stops after the block measurements and the model")
+    mode = parser.parse_args().mode
     corner = Corner()
     try:
-        figures = run_lane(corner)
-    except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, ValueError) as error:
+        blocks = run_blocks(corner)
+        figures = block_figures(corner, blocks)
+        if mode == "lane":
+            figures = lane_figures(corner, blocks) | figures | {"cpu_s": sum(corner.cpu.values())}
+    except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, channel.ResponseError, ValueError) as error:
         sys.exit(f"lane: {error}")
+    corner.log("CPU s by run: " + ", ".join(f"{name} {cpu:.0f}" for name, cpu in corner.cpu.items()))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

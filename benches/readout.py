@@ -55,3 +55,67 @@ def threshold_from_decisions(level, decided):
     if high.mean() <= low.mean():
         raise ReadoutError("decisions fall as the level rises, so the comparator or its probe is inverted")
     return 0.5 * (low.max() + high.min())
+
+
+def decision_bracket(level, decided):
+    """(highest level decided low, lowest level decided high) in V, nan for a side with no decision yet."""
+    level = np.asarray(level, dtype=float)
+    decided = np.asarray(decided)
+    if level.ndim != 1 or level.shape != decided.shape:
+        raise ReadoutError("levels and decisions must be matching 1-D arrays")
+    if not np.all(np.isfinite(level)) or not np.all((decided == 0) | (decided == 1)):
+        raise ReadoutError("levels must be finite and decisions 0 or 1")
+    low, high = level[decided == 0], level[decided == 1]
+    return (low.max() if len(low) else np.nan), (high.min() if len(high) else np.nan)
+
+
+def probe_levels(low, high, stages, resolution, reach=0.02, extra=1):
+    """Levels to try next inside a threshold bracket, so that stages more runs of the same kind bring it to
+    resolution: evenly inside it, one more than an exact aim would need so that a level landing a little off
+    still splits it, or reach beyond the known side where one side is still missing."""
+    if stages < 1 or resolution <= 0:
+        raise ReadoutError("need a stage and a positive resolution")
+    if np.isnan(low) and np.isnan(high):
+        raise ReadoutError("a bracket needs at least one decided side")
+    if np.isnan(low):
+        return [high - reach]
+    if np.isnan(high):
+        return [low + reach]
+    width = abs(high - low)
+    if width <= resolution:
+        return []
+    count = int(np.clip(np.ceil((width / resolution) ** (1 / stages)) - 1 + extra, 1, 3))
+    lower = min(low, high)
+    return [lower + width * (at + 1) / (count + 1) for at in range(count)]
+
+
+def flip_point(codes, decided):
+    """Where a comparator's decision reverses along a walk of trim codes: the code midway between the last code
+    of one decision and the first of the other (the middle of any band where both occur), and +1 where the
+    decision rises with the code or -1 where it falls."""
+    codes = np.asarray(codes, dtype=float)
+    decided = np.asarray(decided)
+    if codes.ndim != 1 or codes.shape != decided.shape or len(codes) < 2:
+        raise ReadoutError("codes and decisions must be matching 1-D arrays of two points or more")
+    if not np.all((decided == 0) | (decided == 1)):
+        raise ReadoutError("decisions must be 0 or 1")
+    if np.all(decided == decided[0]):
+        raise ReadoutError(f"the decision stays {int(decided[0])} over codes {codes.min():g} to {codes.max():g}")
+    direction = 1 if codes[decided == 1].mean() > codes[decided == 0].mean() else -1
+    return direction * threshold_from_decisions(direction * codes, decided), direction
+
+
+def pulsed(time, signal, starts, stops, level):
+    """For each window [start, stop] in s, whether signal rises above level inside it."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise ReadoutError("time and signal must be matching 1-D arrays of two points or more")
+    found = []
+    for start, stop in zip(starts, stops):
+        if not start < stop:
+            raise ReadoutError(f"window {start} to {stop} is empty")
+        inside = (time >= start) & (time <= stop)
+        edges = np.interp([start, stop], time, signal)
+        found.append(bool(max(signal[inside].max(initial=-np.inf), edges.max()) > level))
+    return np.array(found)

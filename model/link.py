@@ -5,6 +5,7 @@ from scipy.signal import fftconvolve
 
 CODES = 8
 COMPARATORS = 7
+TRIM_RANGE = 15  # signed steps; the code is 5-bit sign-magnitude
 
 
 def plan_alpha():
@@ -36,18 +37,22 @@ class Params:
     track_bank: float = 410e-12
     aperture: float = 200e-12  # ckp at rx_clk input to master opening
     thresholds: np.ndarray = field(default_factory=plan_thresholds)  # in place, trim code 0
+    cal_thresholds: np.ndarray = field(default_factory=lambda: np.zeros((2, COMPARATORS)))  # cal high, trim code 0
     trim_step: np.ndarray = field(default_factory=lambda: np.full((2, COMPARATORS), 4e-3))
     trim_sign: np.ndarray = field(default_factory=lambda: np.ones((2, COMPARATORS)))
     noise_rms: np.ndarray = field(default_factory=lambda: np.full((2, COMPARATORS), 1e-3))
 
     def __post_init__(self):
         for name, shape in (("alpha", (2, CODES)), ("gain", (2, CODES)),
-                            ("thresholds", (2, COMPARATORS)), ("trim_step", (2, COMPARATORS)),
+                            ("thresholds", (2, COMPARATORS)), ("cal_thresholds", (2, COMPARATORS)),
+                            ("trim_step", (2, COMPARATORS)),
                             ("trim_sign", (2, COMPARATORS)), ("noise_rms", (2, COMPARATORS))):
             value = np.array(getattr(self, name), dtype=float)
             if value.shape != shape or not np.all(np.isfinite(value)):
                 raise ValueError(f"Params.{name} must be finite with shape {shape}")
             setattr(self, name, value)
+        if np.any(self.trim_step <= 0):
+            raise ValueError("Params.trim_step must be positive")
         if not np.all(np.isin(self.trim_sign, (-1.0, 1.0))):
             raise ValueError("Params.trim_sign must be +1 or -1")
         if np.any(self.noise_rms < 0):
@@ -61,14 +66,15 @@ class Params:
         return [item.name for item in fields(self)
                 if item.name not in ("corner", "measured") and item.name not in self.measured]
 
-    def threshold(self, trim=None):
-        """Comparator thresholds in V, [parity, k-1], with trim in signed steps."""
+    def threshold(self, trim=None, cal=False):
+        """Comparator thresholds in V, [parity, k-1], with trim in signed steps, in operation or with cal high."""
+        base = self.cal_thresholds if cal else self.thresholds
         if trim is None:
-            return self.thresholds.copy()
+            return base.copy()
         trim = np.asarray(trim)
-        if trim.shape != (2, COMPARATORS) or np.any(np.abs(trim) > 15):
+        if trim.shape != (2, COMPARATORS) or np.any(np.abs(trim) > TRIM_RANGE):
             raise ValueError("trim must be signed steps of -15..15 with shape (2, 7)")
-        return self.thresholds + self.trim_sign * self.trim_step * trim
+        return base + self.trim_sign * self.trim_step * trim
 
 
 @dataclass
@@ -135,6 +141,51 @@ def dfe(codes, tap, previous=0):
         previous = int(code > (3.5 + tap if previous else 3.5 - tap))
         decisions[n] = previous
     return decisions
+
+
+def calibrate(params):
+    """Signed trim steps [parity, k-1] that offset calibration settles on, and the comparators it fails on.
+
+    With cal high every comparator sees zero against its threshold in calibration, and the walk starts at
+    trim 0 and steps the way the majority of decisions pushes until the majority reverses between two
+    adjacent codes. It keeps the code whose threshold lies nearer zero, which is the code nearer an even split
+    whatever the noise. A tie keeps the code reached first, the one of smaller magnitude; a noiseless
+    transient only finds the code where the decision flips, so its threshold lies midway and always ties.
+    A walk that reaches either end with the majority still pushing outward is a failure, as cal_fail."""
+    trim = np.zeros((2, COMPARATORS), dtype=int)
+    failed = []
+    for parity in range(2):
+        for at in range(COMPARATORS):
+            slope = params.trim_sign[parity, at] * params.trim_step[parity, at]
+
+            def level(code):
+                return params.cal_thresholds[parity, at] + slope * code
+
+            code = 0
+            if level(code) == 0:
+                continue
+            high = level(code) < 0
+            step = 1 if high == (slope > 0) else -1
+            while True:
+                following = code + step
+                if abs(following) > TRIM_RANGE:
+                    failed.append((parity, at + 1))
+                    break
+                if level(following) == 0 or (level(following) < 0) != high:
+                    nearer = abs(level(following)) < abs(level(code)) - 1e-9 * abs(slope)
+                    code = following if nearer else code
+                    break
+                code = following
+            trim[parity, at] = code
+    return trim, failed
+
+
+def trim_codes(trim):
+    """5-bit sign-magnitude codes (even 1..7, then odd 1..7) from signed steps; the sign bit marks a negative step."""
+    trim = np.asarray(trim)
+    if trim.shape != (2, COMPARATORS) or np.any(np.abs(trim) > TRIM_RANGE) or np.any(trim != np.round(trim)):
+        raise ValueError("trim must be whole signed steps of -15..15 with shape (2, 7)")
+    return [int(abs(step)) | (16 if step < 0 else 0) for step in trim.reshape(-1).astype(int)]
 
 
 def simulate(bits, pulse, params, phase, alpha_code, tap, seed, trim=None, previous=0):

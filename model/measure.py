@@ -169,3 +169,32 @@ def agreement_pct(model_value, transistor_value):
     if transistor_value == 0:
         raise MeasureError("transistor figure is zero, so no relative agreement")
     return 100.0 * abs(model_value - transistor_value) / abs(transistor_value)
+
+
+# THRESHOLDS AND TRIM
+
+def threshold_error(thresholds, lsb):
+    """Worst |threshold - (k-4) lsb| in V over comparators k = 1..7 of every bank, thresholds[bank, k-1] in V."""
+    thresholds = as_finite("thresholds", thresholds)
+    lsb = as_scalar("lsb", lsb)
+    if thresholds.ndim != 2 or thresholds.shape[1] != 7 or thresholds.size == 0:
+        raise MeasureError("thresholds must be [bank, k-1] with seven comparators a bank")
+    if lsb <= 0:
+        raise MeasureError("lsb must be positive")
+    return float(np.max(np.abs(thresholds - (np.arange(1, 8) - 4) * lsb)))
+
+
+def trim_slope(untrimmed, trimmed, trim):
+    """Trim step in V and sign (+1 where a positive step raises the threshold) of each comparator, from its
+    thresholds at trim 0 and at a signed trim of whole steps, all arrays alike in shape."""
+    untrimmed = as_finite("untrimmed", untrimmed)
+    trimmed = as_finite("trimmed", trimmed)
+    trim = as_finite("trim", trim)
+    if not untrimmed.shape == trimmed.shape == trim.shape:
+        raise MeasureError("thresholds and trims must have the same shape")
+    if np.any(trim == 0) or np.any(trim != np.round(trim)):
+        raise MeasureError("every comparator needs a whole, non-zero trim")
+    slope = (trimmed - untrimmed) / trim
+    if np.any(slope == 0):
+        raise MeasureError("a trim left its threshold where it was")
+    return np.abs(slope), np.sign(slope)

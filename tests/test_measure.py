@@ -6,7 +6,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import (MeasureError, agreement_pct, align_and_count, energy_pj_per_bit,  # noqa: E402
-                           realised_alpha, supply_charge, vertical_gaps, vertical_opening)
+                           realised_alpha, supply_charge, threshold_error, trim_slope, vertical_gaps,
+                           vertical_opening)
 from model.prbs import prbs7  # noqa: E402
 
 
@@ -186,3 +187,41 @@ def test_agreement_known_answer_in_both_orders():
 def test_agreement_refuses_bad_input(model_value, transistor_value):
     with pytest.raises(MeasureError):
         agreement_pct(model_value, transistor_value)
+
+
+# THRESHOLDS AND TRIM
+
+def test_threshold_error_is_the_worst_comparator_in_both_orders():
+    ideal = (np.arange(1, 8) - 4) * 0.04
+    thresholds = np.tile(ideal, (2, 1))
+    thresholds[0, 6] -= 0.012
+    thresholds[1, 0] += 0.007
+    assert threshold_error(thresholds, 0.04) == pytest.approx(0.012)
+    assert threshold_error(thresholds[::-1], 0.04) == pytest.approx(0.012)
+    thresholds[1, 0] += 0.01
+    assert threshold_error(thresholds, 0.04) == pytest.approx(0.017)
+
+
+@pytest.mark.parametrize("thresholds, lsb", [
+    (np.zeros((2, 6)), 0.04), (np.zeros((2, 7)), 0.0), (np.full((2, 7), np.nan), 0.04), ("x", 0.04),
+])
+def test_threshold_error_refuses_bad_input(thresholds, lsb):
+    with pytest.raises(MeasureError):
+        threshold_error(thresholds, lsb)
+
+
+def test_trim_slope_gives_step_and_sign():
+    untrimmed = np.array([[0.010, -0.020]])
+    trimmed = np.array([[0.010 - 8 * 0.004, -0.020 - 8 * 0.003]])
+    step, sign = trim_slope(untrimmed, trimmed, np.array([[8, -8]]))
+    assert step[0] == pytest.approx([0.004, 0.003])
+    assert list(sign[0]) == [-1, 1]
+
+
+def test_trim_slope_refuses_a_zero_trim_or_no_movement():
+    with pytest.raises(MeasureError):
+        trim_slope(np.zeros((1, 2)), np.ones((1, 2)), np.array([[8, 0]]))
+    with pytest.raises(MeasureError):
+        trim_slope(np.zeros((1, 2)), np.zeros((1, 2)), np.array([[8, 8]]))
+    with pytest.raises(MeasureError):
+        trim_slope(np.zeros((1, 2)), np.ones((1, 3)), np.array([[8, 8]]))

@@ -10,7 +10,7 @@ CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT))
 from model import search  # noqa: E402
 from model.channel import Pulse, ResponseError, frequency_response, pulse_response, read_response  # noqa: E402
-from model.link import Params, dfe, plan_thresholds, simulate  # noqa: E402
+from model.link import Params, calibrate, dfe, plan_thresholds, simulate, trim_codes  # noqa: E402
 from model.prbs import prbs7  # noqa: E402
 
 UI = 1 / 1.2e9
@@ -216,3 +216,56 @@ def test_settled_walks_from_its_start():
     assert search.settled([0.3, 0.2, -0.1, -0.3], 3) == 2
     assert search.settled([0.3, 0.2], 0) == 1
     assert search.settled([-0.3, -0.2], 1) == 0
+
+
+# CALIBRATION
+
+def test_calibration_walks_to_the_flip_and_keeps_the_nearer_code():
+    params = Params(trim_sign=-np.ones((2, 7)))
+    params.cal_thresholds[0, :4] = [0.0061, 0.0059, -0.0013, 0.0]
+    trim, failed = calibrate(params)
+    # threshold - 4 mV a step: 6.1 mV lands at 2 (-1.9), 5.9 mV at 1 (1.9), -1.3 mV stays at 0
+    assert list(trim[0, :4]) == [2, 1, 0, 0] and failed == []
+
+
+def test_calibration_follows_the_trim_sign():
+    params = Params()
+    params.cal_thresholds[1, 2] = 0.0061
+    params.trim_step[1, 2] = 0.003
+    trim, _ = calibrate(params)
+    assert trim[1, 2] == -2
+
+
+def test_calibration_tie_keeps_the_code_reached_first():
+    params = Params(trim_sign=-np.ones((2, 7)))
+    params.cal_thresholds[0, 0] = 0.006   # midway between steps 1 and 2
+    params.cal_thresholds[0, 1] = -0.002  # midway between steps 0 and -1
+    trim, _ = calibrate(params)
+    assert trim[0, 0] == 1 and trim[0, 1] == 0
+
+
+def test_calibration_reports_a_walk_off_the_end():
+    params = Params()
+    params.cal_thresholds[0, 6] = 0.07
+    trim, failed = calibrate(params)
+    assert trim[0, 6] == -15 and failed == [(0, 7)]
+
+
+def test_trim_codes_are_sign_magnitude():
+    trim = np.zeros((2, 7), dtype=int)
+    trim[0, 0], trim[1, 6] = 5, -12
+    codes = trim_codes(trim)
+    assert codes[0] == 5 and codes[13] == 16 + 12 and codes[1:13] == [0] * 12
+    with pytest.raises(ValueError):
+        trim_codes(np.full((2, 7), 16))
+
+
+def test_cal_thresholds_take_the_trim_in_calibration():
+    params = Params(trim_sign=-np.ones((2, 7)))
+    params.cal_thresholds[0, 3] = 0.005
+    trim = np.zeros((2, 7), dtype=int)
+    trim[0, 3] = 2
+    assert params.threshold(trim, cal=True)[0, 3] == pytest.approx(-0.003)
+    assert params.threshold(trim)[0, 3] == pytest.approx(-0.008)
+    with pytest.raises(ValueError):
+        Params(cal_thresholds=np.zeros((2, 6)))

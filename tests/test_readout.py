@@ -118,3 +118,42 @@ def test_run_returns_the_log_and_its_own_cpu_time(tmp_path):
 def test_run_fails_on_an_ngspice_error(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("broken", "v1 a 0 1.2\nx1 a b nosuchcell\n.op", tmp_path, [])
+
+
+# BRACKETS AND TRIM WALKS
+
+def test_decision_bracket_reads_both_sides_and_marks_a_missing_one():
+    level = np.array([0.01, -0.02, 0.004, 0.002, -0.001])
+    assert readout.decision_bracket(level, (level > 0.003).astype(int)) == pytest.approx((0.002, 0.004))
+    low, high = readout.decision_bracket(level, np.zeros(5, dtype=int))
+    assert low == pytest.approx(0.01) and np.isnan(high)
+    with pytest.raises(readout.ReadoutError):
+        readout.decision_bracket(level, np.array([0, 1, 2, 0, 1]))
+
+
+def test_probe_levels_split_a_bracket_to_reach_the_resolution():
+    # one probe more than an exact aim would need, so that a level landing a little off still splits it
+    assert readout.probe_levels(0.0, 0.016, 3, 1e-3) == pytest.approx([0.004, 0.008, 0.012])
+    assert readout.probe_levels(0.0, 0.004, 2, 1e-3) == pytest.approx([0.0013333, 0.0026667], abs=1e-7)
+    assert readout.probe_levels(0.003, 0.0015, 1, 1e-3) == pytest.approx([0.002, 0.0025])
+    assert readout.probe_levels(0.0, 0.0009, 3, 1e-3) == []
+    assert readout.probe_levels(np.nan, 0.01, 2, 1e-3) == pytest.approx([-0.01])
+    assert readout.probe_levels(0.01, np.nan, 2, 1e-3) == pytest.approx([0.03])
+    with pytest.raises(readout.ReadoutError):
+        readout.probe_levels(np.nan, np.nan, 2, 1e-3)
+
+
+def test_flip_point_gives_the_middle_and_the_direction():
+    codes = np.arange(-15, 16)
+    assert readout.flip_point(codes, (codes >= 3).astype(int)) == (pytest.approx(2.5), 1)
+    assert readout.flip_point(codes, (codes <= -4).astype(int)) == (pytest.approx(-3.5), -1)
+    with pytest.raises(readout.ReadoutError, match="stays"):
+        readout.flip_point(codes, np.ones(31, dtype=int))
+
+
+def test_pulsed_sees_a_pulse_only_inside_its_window():
+    time = np.linspace(0, 10e-9, 1001)
+    gate = np.where((time > 2e-9) & (time < 2.3e-9), 1.2, 0.0)
+    assert list(readout.pulsed(time, gate, [1.5e-9, 3e-9], [2.5e-9, 4e-9], 0.6)) == [True, False]
+    with pytest.raises(readout.ReadoutError):
+        readout.pulsed(time, gate, [3e-9], [2e-9], 0.6)

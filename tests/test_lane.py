@@ -1,0 +1,245 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
+
+import lane  # noqa: E402
+import readout  # noqa: E402
+
+UI = lane.UI
+VDD = 1.2
+
+
+# TRIM LINES
+
+def test_trim_lines_follow_the_logic_decode():
+    codes = [0] * 14
+    codes[0] = 5            # ta<2> and ta<0> of even comparator 1
+    codes[13] = 16 + 9      # tb<3> and tb<0> of odd comparator 7
+    lines = lane.trim_lines(codes)
+    assert [bit for bit, level in enumerate(lines) if level] == [0, 2, 108 + 0, 108 + 3]
+
+
+def test_trim_lines_refuse_a_short_or_wide_code():
+    with pytest.raises(ValueError):
+        lane.trim_lines([0] * 13)
+    with pytest.raises(ValueError):
+        lane.trim_lines([32] + [0] * 13)
+
+
+def test_trim_schedules_step_each_line_at_its_comparator_times():
+    trims = [0] * 14
+    trims[1] = [(0.0, 16 + 1), (5e-9, 2)]
+    lines = lane.trim_schedules(trims)
+    assert lines["trim12"] == [(0.0, 1), (5e-9, 0)]   # tb<0> of even comparator 2
+    assert lines["trim9"] == [(0.0, 0), (5e-9, 1)]    # ta<1>
+    assert lines["trim0"] == [(0.0, 0)]
+    with pytest.raises(ValueError):
+        lane.trim_schedules([[(1e-9, 3)]] + [0] * 13)
+
+
+def test_receiver_drives_a_changing_line_by_pwl_and_a_fixed_one_by_dc():
+    trims = [0] * 14
+    trims[1] = [(0.0, 0), (5e-9, 2)]
+    lines = lane.receiver(3, trims, whole=False)
+    source = {line.split()[1]: line for line in lines if line.startswith("vctl")}
+    wired = {line.split()[2]: line.split()[1] for line in lines if line.startswith("rctl")}
+    assert "PWL(0.0 {0*vdd} 5e-09 {0*vdd} 5.04e-09 {1*vdd})" in source[wired["trim9"]]
+    assert source[wired["trim8"]].endswith("{0*vdd}")
+    assert source[wired["alpha1"]].endswith("{1*vdd}") and source[wired["alpha2"]].endswith("{0*vdd}")
+
+
+def test_columns_of_saved_vectors():
+    assert lane.column("v(xrx.she<0>)") == "xrx.she<0>"
+    assert lane.column("i(vsupply)") == "vsupply#branch"
+    assert lane.column("time") == "time"
+
+
+# PATTERN RUNS
+
+def synthetic_run(samples=6, swap=False, shares=None):
+    """A front-end table with openings at 1 ns + n UI, each bank's clock rising 0.4 UI after its samples and
+    falling 0.9 UI later, y(n) = 10 (n + 1) mV held on its bank, pad 20 (n + 1) mV, and q of comparator k high
+    where y exceeds (k - 4) 10 mV."""
+    time = np.arange(0, 1e-9 + (samples + 3) * UI, 1e-12)
+    when = 1e-9 + UI * np.arange(samples)
+    table = {"time": time, "smp": np.full(len(time), VDD)}
+    for instant in when:
+        table["smp"][(time >= instant) & (time < instant + 0.3 * UI)] = 0.0
+    for name in ("sep", "sen", "sop", "son", "v(padn)", "cke", "cko"):
+        table[name] = np.zeros(len(time))
+    table["v(padp)"] = np.zeros(len(time))
+    for k in range(1, 8):
+        table[f"v(qe{k})"] = np.zeros(len(time))
+        table[f"v(qo{k})"] = np.zeros(len(time))
+    for n, instant in enumerate(list(when) + [when[-1] + UI, when[-1] + 2 * UI]):
+        bank = (n + swap) % 2
+        clock, node, q = ("cke", "sep", "qe") if bank == 0 else ("cko", "sop", "qo")
+        table[clock][(time >= instant + 0.4 * UI) & (time < instant + 1.3 * UI)] = VDD
+        if n < samples:
+            level = 0.01 * (n + 1)
+            table[node][time >= instant] = level
+            table["v(padp)"][time >= instant - 0.5 * UI] = 0.02 * (n + 1)
+            for k in range(1, 8):
+                table[f"v({q}{k})"][time >= instant + 0.5 * UI] = VDD * (level > (k - 4) * 0.01)
+    for bank, code in enumerate(shares or []):
+        for n in range(bank, samples, 2):
+            for bit in range(3):
+                name = f"v(xrx.{('she', 'sho')[bank]}<{bit}>)"
+                table.setdefault(name, np.zeros(len(time)))
+                pulse = (time > when[n] + 0.1 * UI) & (time < when[n] + 0.3 * UI)
+                table[name][pulse] = VDD * (code[n // 2] >> bit & 1 if isinstance(code, list) else code >> bit & 1)
+    return table, when
+
+
+def test_pattern_reads_each_sample_on_its_own_bank():
+    table, when = synthetic_run()
+    run = lane.Pattern(table, when, VDD)
+    assert run.y == pytest.approx(0.01 * np.arange(1, 7), abs=1e-9)
+    assert run.pad == pytest.approx(0.02 * np.arange(1, 7), abs=1e-9)
+    assert run.edge - run.opening == pytest.approx(np.full(6, 0.4 * UI), abs=2e-12)
+    assert list(run.decisions(1)) == [1, 1, 1, 1, 1, 0, 0]   # 20 mV against thresholds -30 to +30 mV
+    assert list(run.decisions(5)) == [1] * 7
+
+
+def test_pattern_refuses_swapped_parities():
+    table, when = synthetic_run(swap=True)
+    with pytest.raises(readout.ReadoutError, match="parity"):
+        lane.Pattern(table, when, VDD)
+
+
+def test_share_check_passes_the_code_in_force_and_fails_a_stale_one():
+    table, when = synthetic_run(shares=[5, 3])
+    run = lane.Pattern(table, when, VDD)
+    lane.check_shares(run, [(n, 5 if n % 2 == 0 else 3) for n in range(6)])
+    with pytest.raises(readout.ReadoutError, match="sample 1 code 5"):
+        lane.check_shares(run, [(n, 5) for n in range(6)])
+
+
+# THRESHOLD SEARCH
+
+class FakeRun:
+    """Shared node a e(n) + b e(n-1) + c with a small bend, seven comparators a bank at known thresholds, each
+    decision of 1 lowering the comparator's next threshold by memory and each 0 raising it as much."""
+
+    def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0):
+        self.y = np.array([a[n % 2] * emf[n] + b[n % 2] * (emf[n - 1] if n else 0.0) + c[n % 2] + 0.01 * emf[n] ** 3
+                           for n in range(len(emf))])
+        self.decided = []
+        for n, y in enumerate(self.y):
+            previous = self.decided[n - 2] if n >= 2 else np.zeros(7, dtype=int)
+            self.decided.append((y > thresholds[n % 2] + memory * (1 - 2 * previous)).astype(int))
+
+    def decisions(self, n):
+        return self.decided[n]
+
+
+@pytest.mark.parametrize("memory", [0.0, 0.75e-3, 1.9e-3])
+def test_sweep_finds_the_middle_of_every_threshold(memory):
+    rng = np.random.default_rng(4)
+    thresholds = np.tile((np.arange(1, 8) - 4) * 0.04 * 0.8, (2, 1)) + rng.uniform(-0.004, 0.004, (2, 7))
+    fit = {0: (0.3, -0.15, 0.0), 1: (0.3, -0.15, 0.0)}
+    sweep = lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), 1.5e-3, fit)
+    while sweep.open() or sweep.runs == 0:
+        assert sweep.runs <= lane.STAGES + lane.SPARE
+        emf = sweep.levels(sweep.targets())
+        sweep.take(FakeRun(emf, thresholds, memory=memory), emf)
+    assert np.abs(sweep.thresholds() - thresholds).max() < 0.75e-3
+    edges = sweep.edges()
+    assert np.abs(edges[0] - edges[1] - 2 * memory).max() < 1.5e-3
+    assert sweep.fit[0][0] == pytest.approx(0.33, rel=0.1)
+
+
+def test_sweep_from_expected_brackets_reaches_a_threshold_outside_them():
+    thresholds = np.tile((np.arange(1, 8) - 4) * 0.04, (2, 1))
+    thresholds[1, 6] += 0.006
+    starts = {(parity, k): ((k - 4) * 0.04 - 0.003, (k - 4) * 0.04 + 0.003) for parity in (0, 1) for k in range(1, 8)}
+    sweep = lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), 1.5e-3, {0: (0.33, -0.16, 0.002), 1: (0.31, -0.15, -0.001)}, starts)
+    while sweep.open() or sweep.runs == 0:
+        assert sweep.runs <= lane.STAGES + lane.SPARE
+        emf = sweep.levels(sweep.targets())
+        sweep.take(FakeRun(emf, thresholds, memory=0.75e-3), emf)
+    assert np.abs(sweep.thresholds() - thresholds).max() < 0.75e-3
+
+
+def test_sweep_refuses_a_sample_without_a_comparator_edge():
+    sweep = lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), 1e-3, {0: (0.3, 0.0, 0.0), 1: (0.3, 0.0, 0.0)})
+    emf = sweep.levels(sweep.targets())
+    run = FakeRun(emf, np.zeros((2, 7)))
+    run.y[5] = np.nan
+    with pytest.raises(readout.ReadoutError):
+        sweep.take(run, emf)
+
+
+# ALPHA RUN
+
+class Samples:
+    def __init__(self, y, pad):
+        self.y, self.pad = np.asarray(y), np.asarray(pad)
+
+
+def test_alpha_figures_recover_unequal_parities_from_the_pad_voltage():
+    alpha = np.array([np.arange(8) / 8 - 0.01, np.arange(8) / 8 + 0.02])
+    gain = 1 / (1 + alpha) * np.array([[0.98], [0.95]])
+    base = np.array([[0.001], [-0.002]]) * np.ones((1, 8))
+    levels = [lane.ALPHA_STEP * slot for code in range(8) for slot in lane.ALPHA_BLOCK]
+    pad = 0.52 * np.array(levels)
+    codes = np.repeat(np.arange(8), len(lane.ALPHA_BLOCK))
+    parity = np.arange(len(levels)) % 2
+    previous = np.concatenate(([0.0], pad[:-1]))
+    y = gain[parity, codes] * (pad - alpha[parity, codes] * previous) + base[parity, codes]
+    found_alpha, found_gain, found_base, ratio = lane.alpha_figures(Samples(y, pad), levels)
+    assert found_alpha == pytest.approx(alpha, abs=1e-9)
+    assert found_gain == pytest.approx(gain, abs=1e-9)
+    assert found_base == pytest.approx(base, abs=1e-12)
+    assert ratio == pytest.approx(0.52)
+
+
+def test_alpha_figures_refuse_a_missing_sample():
+    levels = [lane.ALPHA_STEP * slot for code in range(8) for slot in lane.ALPHA_BLOCK]
+    y = np.array(levels) * 0.5
+    y[5] = np.nan
+    with pytest.raises(readout.ReadoutError):
+        lane.alpha_figures(Samples(y, np.array(levels) * 0.5), levels)
+
+
+# CALIBRATION WALK
+
+def walk_run(flips, steps=5, clash=False):
+    """Two banks clocked every 2 UI (even rising 0.4 UI after even openings, odd 1 UI later), trims changing
+    1.5 UI after each opening of their bank, and comparator k deciding high from walk step flips[bank][k-1] on."""
+    time = np.arange(0, 1e-9 + (2 * steps + 8) * UI, 1e-12)
+    when = 1e-9 + UI * np.arange(2 * steps + 4)
+    table = {"time": time, "cke": np.zeros(len(time)), "cko": np.zeros(len(time))}
+    changes = {bank: [when[bank + 2 * at] + (0.4 if clash and bank == 1 else 1.5) * UI for at in range(1, steps)] for bank in (0, 1)}
+    for bank, clock in enumerate(("cke", "cko")):
+        for n in range(bank, len(when) + 2, 2):
+            rise = 1e-9 + n * UI + 0.4 * UI
+            table[clock][(time >= rise) & (time < rise + 0.9 * UI)] = VDD
+            step = int(np.searchsorted(changes[bank], rise))  # step in force at this evaluation
+            for k in range(1, 8):
+                name = f"v(q{'eo'[bank]}{k})"
+                table.setdefault(name, np.zeros(len(time)))
+                table[name][time >= rise + 0.1 * UI] = VDD * (step >= flips[bank][k - 1])
+    run = Samples(None, None)
+    run.table, run.when, run.vdd = table, when, VDD
+    return run, changes
+
+
+def test_walk_decisions_follow_each_comparator_in_its_own_bank():
+    flips = [[1, 2, 3, 4, 0, 1, 2], [4, 3, 2, 1, 1, 2, 3]]
+    run, changes = walk_run(flips)
+    decided = lane.walk_decisions(run, changes)
+    for bank in (0, 1):
+        for k in range(7):
+            assert list(decided[bank, k]) == [int(step >= flips[bank][k]) for step in range(5)]
+
+
+def test_walk_decisions_refuse_a_change_during_an_evaluation():
+    run, changes = walk_run([[1] * 7, [1] * 7], clash=True)
+    with pytest.raises(readout.ReadoutError, match="meets"):
+        lane.walk_decisions(run, changes)
