@@ -20,7 +20,7 @@ from model import channel, link, measure, prbs, search  # noqa: E402
 UI = 1 / 1.2e9
 EDGE = 40e-12
 LANE_BITS = 137  # per run, 129 compared; two runs start the PRBS on opposite paths
-FIRST_EDGE = 150e-9  # first phase edge of a front-end deck; the ladder taps settle to 0.1 mV in that time
+FIRST_EDGE = 2e-9  # first phase edge of a front-end deck
 TAIL = 12  # UI after the last bit for the demux and word latency
 CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
@@ -174,11 +174,12 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=
 
 
 def save(vectors, file, whole):
-    """Start-up and the waveforms to keep. The bias nodes start where the ratiometric pad divider and ladder hold
-    them: vcm at vdd/4 and 20 mV taps of vdd/60. The latches of the clock and demux blocks defeat ngspice's gmin
-    and source stepping, so the whole lane takes its operating point from a short transient, which does not keep
-    those starting values. The front-end decks skip the operating point (uic on their .tran line) and start from
-    them, with every other node at zero before the first clock edge."""
+    """Start-up and the waveforms to keep. The latches of the clock and demux blocks defeat ngspice's gmin and
+    source stepping, so the operating point comes from a transient. The whole lane's is 3 ns long, with the bias
+    nodes set where the ratiometric pad divider and ladder hold them (vcm at vdd/4 and 20 mV taps of vdd/60),
+    although that transient does not keep them. The front-end decks take 300 ns in 1 ns steps, which settles the
+    ladder taps and vcm to within 1 mV (the sndr bench found the same on rx_fe); waiting for them inside the
+    analysis instead would step that wait at the decks' 10 ps."""
     inner = "xrx." + "xfe." * whole
     bias = ["v(padp)={vdd/4}", "v(padn)={vdd/4}", f"v({inner}vcm)={{vdd/4}}"]
     bias += [f"v({inner}t<{k}>)={{vdd/4+({k}-4)*vdd/60}}" for k in range(9)]
@@ -189,7 +190,7 @@ def save(vectors, file, whole):
     # bus net as redirections.
     return [".options klu", ".save " + " ".join(vectors), ".ic " + " ".join(bias), ".control", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=15",
-            *["optran 0 0 0 10p 3n 0"] * whole, "run", f"wrdata {file} all", ".endc"]
+            "optran 0 0 0 10p 3n 0" if whole else "optran 0 0 0 1n 300n 0", "run", f"wrdata {file} all", ".endc"]
 
 
 # READING THE RUNS
@@ -281,7 +282,7 @@ class Timing:
 def clock_timing(corner):
     stop = FIRST_EDGE + 10.25 * UI  # off every edge: a breakpoint at the stop time stalls ngspice
     lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r} uic"]
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r}"]
     table = corner.simulate("clock", lines, ["smp", "cke", "cko"], whole=False, span=(stop - FIRST_EDGE) / UI)
     falls = master_instants(table, corner.vdd)
     edges = np.round((falls - FIRST_EDGE) / UI - 0.3).astype(int)
@@ -319,7 +320,7 @@ def pattern_run(corner, name, levels, timing, alpha=0, trims=None, cal=0, vector
     schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
     lines = receiver(schedule, trims or [0] * 14, cal=cal, whole=False)
     lines += transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r} uic"]
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r}"]
     quantities = [*SHARED, "v(padp)", "v(padn)", *(f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)), *vectors]
     table = corner.simulate(name, lines, quantities, whole=False, span=(stop - FIRST_EDGE) / UI)
     return Pattern(table, instant + UI * np.arange(len(levels)), corner.vdd)

@@ -25,5 +25,11 @@ transient operating point) although the threshold deck converged. With the 150 n
 (schematic) the taps stood at 239.95 and 359.93 mV and vcm at 299.99 mV at the first edge, the
 master opening stayed at 121.2 ps after ckp, and the wait cost about 57 CPU s a deck.
 
-The whole-lane deck still takes its operating point from `optran` and so starts with the same low
-taps. It has not been checked how far into the lane they settle.
+That wait was later replaced. Once the decks stepped at 10 ps, 150 ns of waiting inside the analysis
+cost about 600 CPU s a deck, so the front-end decks now take their operating point from a 300 ns
+`optran` in 1 ns steps (about 30 CPU s), which the sndr bench had shown to settle the ladder and vcm
+on rx_fe to within 1 mV, and their first phase edge is back at 2 ns. The clock deck at tt then took
+102 CPU s and put the master opening 121.4 ps after ckp, as with the wait.
+
+The whole-lane deck still takes its operating point from a 3 ns `optran` and so starts with the
+same low taps. It has not been checked how far into the lane they settle.
