@@ -391,7 +391,10 @@ def check_shares(run, used):
 # THRESHOLDS IN OPERATION
 
 COARSE = 14  # levels a parity in a first threshold run
-SPAN = 0.18  # V either side of zero at the shared node
+# V either side of zero at the shared node. Each pass of probes starts at an end of the span, which must clear
+# every threshold it serves: at 0.18 V the outer comparators' thresholds in the trim-step run (about 0.175 V at
+# tt) sat too close to it, and one edge never closed.
+SPAN = 0.21
 LEAD = 2  # samples before the first one read
 RESOLUTION = 2e-3  # V, widest bracket of a threshold in operation, so its middle lies within 1 mV
 STEP_RESOLUTION = 4e-3  # V, widest bracket in the trim step runs, 4% of the shift
