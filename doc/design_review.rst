@@ -31,7 +31,7 @@ First review
      - serious
      - Every hold is reset to vcm before it tracks, bank tracking is gated by alpha, and the
        budget counts master, slave, source and pad.
-     - benches/blocks/th_track.sp at slow, code 0 (residue of the previous sample 0.085%)
+     - benches/blocks/th_track.sp at slow (main hold and bank time constants 70.2 and 69.0 ps, tracking errors 0.131% and 0.130%); th bench
    * - R3
      - The timing inside one UI did not fit at slow.
      - serious
@@ -80,7 +80,7 @@ First review
      - Alpha from the 150 MHz domain could change in mid-share.
      - minor
      - rx_clk retimes alpha at the end of a share.
-     - benches/blocks/clk_alpha.sp, alpha changed in mid-run
+     - benches/blocks/clk_alpha.sp, alpha changed in mid-run; the lane bench's alpha run checks the share pulses against the code
    * - R11
      - During calibration a shorted shared node kept its power-up charge.
      - minor
@@ -96,19 +96,19 @@ First review
        about 15 mV, which a single-comparator bench never sees.
      - minor
      - Thresholds are measured in place on each bank and the model takes them.
-     - lane bench at every corner: thresholds measured in place on each bank with the ladder
+     - the lane bench's threshold runs at every corner, on each bank with the ladder and all seven comparators
    * - R14
      - The ideal 128-point SNDR of 3 bits dips to 16.7 dB at 0.75 full scale.
      - minor
      - Hold gain at 591 MHz of at least 0.97, and the SNDR from 0.75 to 0.9 full scale recorded
        beside the row.
-     - benches/blocks/th_hold.sp (hold gain 1.030 at slow); pending row gompae:spec:sndr
+     - sndr bench at slow (row sndr), make sndr-sweep from 0.75 to 0.9 full scale; benches/blocks/th_hold.sp gives a hold gain of 0.955 at slow, below the 0.97 (pending key hold_gain_591mhz)
    * - R15
      - Trim codes found on the model fit the lane only if the model holds the lane's own
        comparators.
      - minor
      - In-place thresholds, trim step and trim sign are model parameters.
-     - lane bench: in-place thresholds are model parameters; trim step and sign wait for the offset bench (pending row gompae:spec:offset)
+     - the lane bench's threshold, trim-step and calibration runs at every corner, which the model takes
    * - R16
      - The LSB was to be set by the model, but rx_ladder has no control port.
      - minor
@@ -124,7 +124,7 @@ First review
      - The CPU budget left out the offset, sndr and th benches, the logic bench and the faults.
      - minor
      - The budget names them.
-     - doc/failures/lane-run-time.md; CI run time in the README
+     - the lane bench's CPU figures; CI's wall time printed by .ci/run (pending key ci_time)
 
 Second review
 -------------
@@ -228,7 +228,7 @@ changed plan was read once more by a reader with no part in it.
    * - R28
      - In-place thresholds were read on a 10 mV grid at code 0.
      - serious
-     - Bracketing runs to 1.5 mV or better at the lane's code.
+     - Bracketing runs at the lane's code until every threshold lies in a 2 mV bracket, whose middle is then within 1 mV.
      - the lane bench's threshold runs at every corner
    * - R29
      - The DFE never acts in transistors, because tap 0 is chosen at every corner.

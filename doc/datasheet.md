@@ -21,6 +21,10 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 | Subtraction | two transconductors (V/I stage) and a current-to-voltage stage | charge sharing between capacitors | the charge-distribution form needs no linear transconductor at 1.2 V, so the V/I stage and the VGA are dropped and the loss of gain from sharing is taken up by the ADC reference span |
 | ADC | 6-bit flash at 400 MHz | 3-bit flash, two ways at 600 MHz each | a NRZ eye after the partial equaliser and a one-tap DFE needs about 3 bits |
 | Back end | off-chip adaptive digital equaliser | one-tap look-ahead DFE in logic | the residual ISI after alpha is mostly the first post-cursor |
+| Comparator | | StrongARM-type with a PMOS signal pair and a PMOS reference pair, capacitive trim on the integrating nodes | a 0.30 V input common mode is below an NMOS pair's threshold, and the reference pair takes the ladder taps without a resistive input network |
+| Trim decode | | in the logic, which drives each comparator's ta<3:0> and tb<3:0> directly | the 16 decode gates a comparator cost 12.5% of the lane's simulation time and hold no analog function |
+| Bank tracking | separately reset subtracting node | each bank unit freezes on its main hold's own edge and tracks in the main hold's window, with no reset of its own | the main hold and its bank then take the same switch charge and the same tracking shortfall, which cancel in alpha |
+| Master switch charge | | a half-size dummy on the complementary phase at each track node | the master's channel charge lowered the held common mode by 100 to 170 mV and compressed the outer comparators' thresholds |
 
 ## Ports of rx_top
 
@@ -31,7 +35,7 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 | alpha<2:0> | in | equaliser code, alpha = code/8 |
 | cal | in | holds the main holds in reset and ties the reference pairs to the middle tap |
 | sel<2:0> | in | puts one comparator of each bank on the encoder outputs |
-| trim<69:0> | in | five bits for each of the 14 comparators (sign in the top bit, trim<4> = 1 raises the threshold) |
+| trim<111:0> | in | comparator c (even k = c + 1, odd k = c - 6) takes ta<3:0> on trim<8c+3:8c> and tb<3:0> on trim<8c+7:8c+4>; a unit on tb raises the threshold, one on ta lowers it, and the logic never sets both |
 | d<11:0> | out | four codes a 300 MHz word, oldest even code in d<2:0> |
 | clk300 | out | word clock; d changes on its falling edge |
 | vdd, vss | supply | 1.2 V +/- 5% |
@@ -39,24 +43,32 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off run is the whole `.ci/run` on a clean clone of commit f1dda5d, started on 2026-12-20.
-The block benches are single runs outside the configuration.
+The sign-off figures come from the whole `.ci/run` on a clean clone of commit 5f0a2a3, started on
+2026-12-20, in which the lane bench stopped at tt and fast after its block measurements (see the
+README). The block benches are single runs outside the configuration.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
-| Return loss, worst to 600 MHz | 20.1 dB | 19.3 dB | 19.7 dB | sign-off, rl bench | schematic |
-| Realised alpha error, plan phases | 0.0026 | 0.0063 | 0.0061 | sign-off, th bench | schematic |
-| Realised alpha error, rx_clk phases | 0.063 | 0.068 | 0.084 | sign-off, lane bench | schematic |
-| ckp to master opening | 125 ps | 161 ps | 102 ps | sign-off, lane bench | schematic |
-| Comparator offset, trim 0, no mismatch | -0.7 mV | -1.7 mV | -0.7 mV | comp_threshold block bench | schematic |
-| Comparator resolution, 1 mV | 483 ps | 658 ps | 344 ps | comp_dynamics block bench | schematic |
-| rx_clk power | 5.7 mW | 5.0 mW | 6.6 mW | clk_timing block bench | schematic |
-| Hold gain at 591 MHz | 1.052 | 1.030 | 1.069 | th_hold block bench | schematic |
-| Errors, lane (two runs, bit 0 on each path) | 0 in 258 bits | 0 in 258 bits | 0 in 258 bits | sign-off, lane bench | schematic |
-| Vertical opening, transistors / model | 176.5 / 166.4 mV | 177.7 / 177.2 mV | 170.7 / 151.9 mV | sign-off, lane bench | schematic and model |
-| Energy | 5.82 pJ/bit | 5.07 pJ/bit | 6.69 pJ/bit | sign-off, lane bench | schematic |
-| Horizontal opening at 1e-12 | 0.81 UI | | | model, plan block figures, 2 ps rms jitter, 1 mV noise | model |
+| Return loss, worst to 600 MHz | 18.71 dB | 17.93 dB | 18.57 dB | sign-off, rl bench | schematic |
+| Realised alpha error, rx_clk phases behind the pad | 0.0034 | 0.0096 | 0.0039 | sign-off, th bench | schematic |
+| Held common mode below vcm | 11 to 27 mV | 10 to 22 mV | 17 to 37 mV | sign-off, th bench | schematic |
+| Realised alpha error in the lane bench | 0.0015 | 0.0223 | 0.0041 | sign-off, lane bench alpha run | schematic |
+| ckp to master opening | 121.4 ps | 156.0 ps | 99.6 ps | sign-off, lane bench | schematic |
+| Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
+| SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.99 dB | | sign-off, sndr bench | schematic |
+| SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep | schematic |
+| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
+| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |
+| Comparator input noise | 1.09 mV | | | comp_noise block bench | schematic |
+| Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench | schematic |
+| Tracking window, bank / main hold | 466 / 497 ps | 336 / 379 ps | 557 / 580 ps | clk_timing block bench | schematic |
+| rx_clk power | 5.60 mW | 4.82 mW | 6.48 mW | clk_timing block bench | schematic |
+| Hold gain at 591 MHz | 0.955 | 0.955 | 0.962 | th_hold block bench | schematic |
+| Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench | schematic |
+| Transistors: rx_comp, rx_enc, rx_demux | 73 each, 144 each, 176 | | | counted from the netlists | schematic |
 
-A short run proves no low error rate, and the error rates of the model are estimates with the noise
-and jitter stated. The rows still open, and the reason for each, are listed in `signoff/pending`.
+Lane error counts, the vertical-opening agreement and the energy per bit of this design have not come
+from a whole sign-off run yet (see the README for the run made). A short run proves no low error rate,
+and the error rates of the model are estimates with the noise and jitter stated. The rows still open,
+and the reason for each, are listed in `signoff/pending`.
