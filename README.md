@@ -17,36 +17,43 @@ Technology, section 1.2).
  bench TX -- channel -- rx_pad -- master --+                                                 +- rx_demux -- d[11:0] @ 300 MHz -- rx_dig
  800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE)
             AC coupled   vcm 0.3 V    (smp)         rx_ladder references (LSB 40 mV)
- bench phases ckp/ckn, ck2, ck4 -- rx_clk (master, slave, reset and share phases, comparator clocks)
+ bench phases ckp/ckn, ck2, ck4 -- rx_clk (master and its dummy, slave, reset and share phases, comparator clocks)
 ```
 
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Every row below
-except the last two comes from the whole `.ci/run` on a clean clone of commit f1dda5d (2026-12-20),
-which ended SIGNOFF OPEN in 106 minutes: every row with a bench met, the rest open in `signoff/pending`.
+extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The block rows
+below come from the whole `.ci/run` on a clean clone of commit 5f0a2a3 (2026-12-20), with shared/
+beside it and an empty HOME. That run did not end in a verdict of its own worth quoting: the lane
+bench stopped at tt and at fast after its block measurements, because one threshold edge of the
+trim-step run sat at the end of the search span (doc/failures/lane-threshold-span.md), so
+`signoff run` ends SIGNOFF FAIL there. The whole run took 61 minutes to that verdict, with the lane runs
+themselves still ahead. Commit 2c5b677 widens the span; a whole CI run of it has not been made here,
+and the lane rows below come from the two runs named in them.
 
-| Row | Limit | Figure | Run | Source |
+| Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
 | channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
-| return_loss | at least 14 dB to 600 MHz | 20.1 / 19.3 / 19.7 dB (tt / slow / fast) | rl bench | schematic |
-| alpha_error | at most 0.04 | 0.0026 / 0.0063 / 0.0061 | th bench | schematic (extracted bench still owed) |
-| prbs_errors_tt, prbs_errors | 0 errors | 0 / 0 / 0 (tt / slow / fast), each from two runs with bit 0 on opposite paths | lane bench, two runs a corner | schematic |
-| prbs_bits_tt, prbs_bits | at least 127 bits | 258 / 258 / 258, 129 a run | lane bench | schematic |
-| veye_agreement | at most 20% | 5.7% / 0.3% / 11.0% (transistors 176.5 / 177.7 / 170.7 mV, model 166.4 / 177.2 / 151.9 mV) | lane bench, even-start run | schematic and model |
-| energy | at most 16 pJ/bit at tt | 5.82 pJ/bit (slow 5.07, fast 6.69) | lane bench, even-start run | schematic |
-| lane CPU | (CI time) | 27.8 / 25.0 / 31.3 CPU s a simulated UI; the fast corner's lane bench sets CI's length | lane bench | schematic |
-| ckp to master opening | (model input) | 125 / 161 / 102 ps | lane bench clock run | schematic |
-| middle comparator threshold in place | (model input) | -2.6 / -2.9 / -2.5 mV even, +2.6 / +2.7 / +2.5 mV odd; outer thresholds at 0.7 to 0.9 of their reference | lane bench threshold run | schematic |
-| in-place alpha with rx_clk's phases, worst of codes | (the specification's 0.04 applies to the th bench) | 0.063 / 0.068 / 0.084 from code/8, even parity low | lane bench alpha run | schematic |
-| model's choice | | alpha code 4, tap 0 at every corner; predicted opening 171 / 180 / 155 mV | lane bench | model with in-place block figures |
-| horizontal opening at 1e-12 | at least 0.35 UI (stretch) | 0.81 UI, 2 ps rms jitter and 1 mV comparator noise assumed | model with plan block figures | model |
-| 20 dB cable, log10 BER estimate | at most -12 (stretch) | about -406, same assumptions | model with plan block figures | model |
-
-A short run proves no low error rate, and ngspice's devices are silent in transient: the error
-rates above are estimates from the model with the noise and jitter stated. The rows sndr, offset,
-settle and the logic's and flow's rows have no bench yet and stand in `signoff/pending`.
+| return_loss | at least 14 dB to 600 MHz | 18.71 / 17.93 / 18.57 dB | rl bench, real rx_th at code 7 tracking | schematic |
+| alpha_error | at most 0.04 | 0.0034 / 0.0096 / 0.0039 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic (extracted bench still owed) |
+| offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
+| sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale (pad 143.9 mV) | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
+| sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic |
+| held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 22 / 17 to 37 mV below | th bench | schematic |
+| ckp to master opening | (model input) | 121.4 / 156.0 / 99.6 ps | lane bench clock run | schematic |
+| in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0015 / 0.0223 / 0.0041 from code/8, with the code held 3.5 UI ahead and the share pulses checked | lane bench alpha run | schematic |
+| gain from the pad at codes 0 and 7 | (model input) | 0.937, 0.531 / 0.933, 0.514 / 0.938, 0.539 | lane bench alpha run | schematic |
+| thresholds in operation at the lane's code 4 | goal: within 10 mV of (k-4) LSB | slow: worst 1.52 mV from the ladder's own LSB (37.99 mV), outer comparators at -113.3 and +113.9 mV | lane bench threshold runs | schematic |
+| calibration | | every comparator flips between trim 0 and +1 at slow, so calibration keeps trim 0; trim step 3.4 to 4.1 mV, a step on ta lowers the threshold | lane bench calibration walk and trim-step runs | schematic |
+| block measurements of the lane bench | (CI time) | 4,394 / 4,376 / 5,147 CPU s a corner | lane bench | schematic |
+| thresholds in operation, tt, after the span fix | goal: within 10 mV of (k-4) LSB | 1.78 mV from the ladder's LSB (39.99 mV); trim step 3.9 to 4.5 mV; every trim edge closed in four runs | `signoff sim` of `lane.py blocks` at tt on commit 2c5b677 (4,438 CPU s) | schematic |
+| prbs_errors, prbs_bits at slow | 0 errors, at least 127 bits | 0 errors in 129 + 129 compared bits (137 + 137 simulated, bit 0 on each path) | the whole transistor lane at slow on commit 2c5b677, with the block figures and choice of the clean-clone run (alpha 4, tap 0, trims 0, phase 45,306 ps), run outside `signoff run` | schematic |
+| eye and energy at slow | | transistors 168.6 mV vertical opening, 4.51 pJ/bit | the same slow lane, even start | schematic |
+| lane CPU | at most 10 CPU s a simulated UI | 8.26 CPU s a UI at slow (1,287 and 1,275 CPU s for 155 and 156 UI); tt and fast not yet measured on this design | the same slow lane | schematic |
+A short run proves no low error rate, and ngspice's devices are silent in transient. The rows settle,
+heye and ber_20db come from the model bench, which is not written yet, and the logic's and flow's rows
+have no bench yet: they stand in `signoff/pending`, with everything else not built.
 
 ## Using it
 
@@ -57,7 +64,13 @@ Two commands do the whole set-up on a fresh machine of this kind:
 | `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` and prints its figures |
 | `make check` | runs the unit tests, then `signoff run` on `signoff/gompae.toml`, and prints the open items |
 
-`.ci/run` installs the Python packages in `requirements.txt` and calls `make check`.
+Both install the Python packages in `requirements.txt` first, and `.ci/run` checks the tools and calls
+`make check`. Two sweeps stay outside CI, and their results are kept in the documents:
+
+| Command | What it does |
+|---|---|
+| `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
+| `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
 command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, and Python 3 with
@@ -70,7 +83,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
-| `benches/` | ngspice bench decks, the channel and bench transmitter, and the lane bench script `lane.py` |
+| `benches/` | ngspice bench decks, the channel and bench transmitter, the lane bench script `lane.py`, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python |
 | `rtl/` | SystemVerilog: the 2:1 gearbox and the look-ahead DFE |
 | `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |

@@ -69,6 +69,7 @@ README). The block benches are single runs outside the configuration.
 | Transistors: rx_comp, rx_enc, rx_demux | 73 each, 144 each, 176 | | | counted from the netlists | schematic |
 
 Lane error counts, the vertical-opening agreement and the energy per bit of this design have not come
-from a whole sign-off run yet (see the README for the run made). A short run proves no low error rate,
+from a whole sign-off run yet. One whole transistor lane at slow on commit 2c5b677, outside the sign-off
+run, gave 0 errors in 129 + 129 compared bits, a 168.6 mV vertical opening and 4.51 pJ/bit. A short run proves no low error rate,
 and the error rates of the model are estimates with the noise and jitter stated. The rows still open,
 and the reason for each, are listed in `signoff/pending`.

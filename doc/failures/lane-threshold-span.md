@@ -19,5 +19,5 @@ whatever the number of runs.
 ## Fix
 
 The span is 0.21 V either side of zero, about 35 mV beyond the outer thresholds of the trim-step
-run at tt and fast. A tt run of the block measurements on commit 2c5b677 was started to confirm it
-(see the closing figures in the README).
+run at tt and fast. The block measurements at tt on commit 2c5b677 (`lane.py blocks` through
+`signoff sim`) then closed every trim-step edge in four runs and every threshold in four.
