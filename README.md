@@ -50,7 +50,7 @@ and the lane rows below come from the two runs named in them.
 | thresholds in operation, tt, after the span fix | goal: within 10 mV of (k-4) LSB | 1.78 mV from the ladder's LSB (39.99 mV); trim step 3.9 to 4.5 mV; every trim edge closed in four runs | `signoff sim` of `lane.py blocks` at tt on commit 2c5b677 (4,438 CPU s) | schematic |
 | prbs_errors, prbs_bits at slow | 0 errors, at least 127 bits | 0 errors in 129 + 129 compared bits (137 + 137 simulated, bit 0 on each path) | the whole transistor lane at slow on commit 2c5b677, with the block figures and choice of the clean-clone run (alpha 4, tap 0, trims 0, phase 45,306 ps), run outside `signoff run` | schematic |
 | eye and energy at slow | | transistors 168.6 mV vertical opening, 4.51 pJ/bit | the same slow lane, even start | schematic |
-| lane CPU | at most 10 CPU s a simulated UI | 8.26 CPU s a UI at slow (1,287 and 1,275 CPU s for 155 and 156 UI); tt and fast not yet measured on this design | the same slow lane | schematic |
+| lane CPU | at most 10 CPU s a simulated UI | 8.26 CPU s a UI at slow (1,287 and 1,275 CPU s for 155 and 156 UI); at tt the same lane (alpha 4, tap 0, trims 0, phase 45,341 ps from the tt block run) had used 1,760 CPU s a run, over 11 CPU s a UI, and had not finished when this was written; fast not measured on this design | the slow lane, and the tt lane on commit 2c5b677 outside `signoff run` | schematic |
 A short run proves no low error rate, and ngspice's devices are silent in transient. The rows settle,
 heye and ber_20db come from the model bench, which is not written yet, and the logic's and flow's rows
 have no bench yet: they stand in `signoff/pending`, with everything else not built.
