@@ -575,7 +575,7 @@ def calibration_walk(corner, timing):
     changes = {bank: [instant + (LEAD + bank + 2 * at) * UI + timing.quiet(bank) for at in range(1, len(WALK))] for bank in (0, 1)}
     trims = []
     for bank in (0, 1):
-        trims += [[(0.0, signed_code(WALK[0]))] + [(when, signed_code(step)) for when, step in zip(changes[bank], WALK[1:])]] * 7
+        trims += [[(0.0, link.sign_magnitude(WALK[0]))] + [(when, link.sign_magnitude(step)) for when, step in zip(changes[bank], WALK[1:])]] * 7
     run = pattern_run(corner, "calibration", levels, timing, cal=1, trims=trims)
     return walk_decisions(run, changes)
 
@@ -601,15 +601,6 @@ def walk_decisions(run, changes):
             moment = after[0] - 10e-12
             decided[bank, :, at] = [np.interp(moment, time, run.table[f"v(q{'eo'[bank]}{k})"]) > run.vdd / 2 for k in range(1, 8)]
     return decided
-
-
-def signed_code(step):
-    return int(abs(step)) | (16 if step < 0 else 0)
-# MODEL FIGURES FROM THE BLOCKS
-
-def channel_pulse(corner):
-    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
-    return channel.pulse_response(*response, UI, EDGE)
 
 
 def block_parameters(corner, pulse):

@@ -180,12 +180,17 @@ def calibrate(params):
     return trim, failed
 
 
+def sign_magnitude(step):
+    """The 5-bit trim code of one signed step; the sign bit marks a negative step."""
+    return int(abs(step)) | (16 if step < 0 else 0)
+
+
 def trim_codes(trim):
     """5-bit sign-magnitude codes (even 1..7, then odd 1..7) from signed steps; the sign bit marks a negative step."""
     trim = np.asarray(trim)
     if trim.shape != (2, COMPARATORS) or np.any(np.abs(trim) > TRIM_RANGE) or np.any(trim != np.round(trim)):
         raise ValueError("trim must be whole signed steps of -15..15 with shape (2, 7)")
-    return [int(abs(step)) | (16 if step < 0 else 0) for step in trim.reshape(-1).astype(int)]
+    return [sign_magnitude(step) for step in trim.reshape(-1).astype(int)]
 
 
 def simulate(bits, pulse, params, phase, alpha_code, tap, seed, trim=None, previous=0):
