@@ -603,6 +603,13 @@ def walk_decisions(run, changes):
     return decided
 
 
+# MODEL FIGURES FROM THE BLOCKS
+
+def channel_pulse(corner):
+    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
+    return channel.pulse_response(*response, UI, EDGE)
+
+
 def block_parameters(corner, pulse):
     """The model's figures for this corner and the alpha code they were taken at. The thresholds in operation are
     read at the code of a first choice on the measured alpha and gain, at trim 0 and at a trim of twelve steps either
