@@ -101,7 +101,7 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
             points = [(0.0, steps[0][1])]
             for when, level in steps[1:]:
                 points += [(when, points[-1][1]), (when + EDGE, level)]
-            lines += [f"vctl{at} ctl{at} 0 PWL(" + " ".join(f"{time!r} {{{level}*vdd}}" for time, level in points) + ")"]
+            lines += [f"vctl{at} ctl{at} 0 PWL(" + " ".join(f"{sources.number(time)} {{{level}*vdd}}" for time, level in points) + ")"]
         lines += [f"rctl{at} ctl{at} {net} {CONTROL_LOAD}"]
     if whole:
         lines += [f"cout{bit} d{bit} 0 5f" for bit in range(12)] + ["cout12 clk300 0 5f"]
@@ -165,8 +165,8 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=
         for at, level in enumerate(levels):
             times += [start + at * UI, start + at * UI + EDGE]
             values += [values[-1], level]
-        positive = "PWL(" + " ".join(f"{t!r} {common + v / 2!r}" for t, v in zip(times, values)) + ")"
-        negative = "PWL(" + " ".join(f"{t!r} {common - v / 2!r}" for t, v in zip(times, values)) + ")"
+        positive = "PWL(" + " ".join(f"{sources.number(t)} {sources.number(common + v / 2)}" for t, v in zip(times, values)) + ")"
+        negative = "PWL(" + " ".join(f"{sources.number(t)} {sources.number(common - v / 2)}" for t, v in zip(times, values)) + ")"
     lines = [f"vemfp emfp 0 {positive}", f"vemfn emfn 0 {negative}"]
     if through_channel:
         return lines + ["xtx emfp emfn txp txn bench_tx", "xch txp txn padp padn twinax10m"]
@@ -282,7 +282,7 @@ class Timing:
 def clock_timing(corner):
     stop = FIRST_EDGE + 10.25 * UI  # off every edge: a breakpoint at the stop time stalls ngspice
     lines = receiver(0, [0] * 14, whole=False) + transmitter(levels=[0.0], start=1e-9, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r}"]
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {sources.number(stop)}"]
     table = corner.simulate("clock", lines, ["smp", "cke", "cko"], whole=False, span=(stop - FIRST_EDGE) / UI)
     falls = master_instants(table, corner.vdd)
     edges = np.round((falls - FIRST_EDGE) / UI - 0.3).astype(int)
@@ -320,7 +320,7 @@ def pattern_run(corner, name, levels, timing, alpha=0, trims=None, cal=0, vector
     schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
     lines = receiver(schedule, trims or [0] * 14, cal=cal, whole=False)
     lines += transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {stop!r}"]
+    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {sources.number(stop)}"]
     quantities = [*SHARED, "v(padp)", "v(padn)", *(f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)), *vectors]
     table = corner.simulate(name, lines, quantities, whole=False, span=(stop - FIRST_EDGE) / UI)
     return Pattern(table, instant + UI * np.arange(len(levels)), corner.vdd)
@@ -696,7 +696,7 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
     edge = phase - lead * UI
     stop = phase + (len(bits) + TAIL + 0.25) * UI
-    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP_LANE} {stop!r}"]
+    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP_LANE} {sources.number(stop)}"]
     return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True, span=(stop - edge) / UI)
 
 

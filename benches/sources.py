@@ -2,7 +2,7 @@ UI = 1 / 1.2e9
 EDGE = 40e-12
 
 
-def _number(value):
+def number(value):
     # Full precision: a rounded period puts one phase's edge zeptoseconds from another's, and ngspice
     # then steps through the gap at about 1e-21 s.
     return repr(float(value))
@@ -39,8 +39,8 @@ def tx_pwl(bits, ui=UI, edge=EDGE, swing=0.8, start=0.0):
         points.append((begin + edge, target))
         level = target
 
-    positive = " ".join(f"{_number(time)} {_number(value)}" for time, value in points)
-    negative = " ".join(f"{_number(time)} {_number(-value)}" for time, value in points)
+    positive = " ".join(f"{number(time)} {number(value)}" for time, value in points)
+    negative = " ".join(f"{number(time)} {number(-value)}" for time, value in points)
     return f"PWL({positive})", f"PWL({negative})"
 
 
@@ -66,8 +66,8 @@ def phase_sources(delay, stop, vdd_param="vdd"):
     ):
         width = period / 2 - EDGE
         lines.append(
-            f"Vemf_{name} emf_{name} 0 PULSE({first} {second} {_number(delay)} {_number(EDGE)} "
-            f"{_number(EDGE)} {_number(width)} {_number(period)})"
+            f"Vemf_{name} emf_{name} 0 PULSE({first} {second} {number(delay)} {number(EDGE)} "
+            f"{number(EDGE)} {number(width)} {number(period)})"
         )
     for name in ("ckp", "ckn", "ck2", "ck4"):
         lines.append(f"Xsrc_{name} emf_{name} {name} bench_clk")

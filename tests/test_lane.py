@@ -53,6 +53,23 @@ def test_receiver_drives_a_changing_line_by_pwl_and_a_fixed_one_by_dc():
     assert source[wired["alpha1"]].endswith("{1*vdd}") and source[wired["alpha2"]].endswith("{0*vdd}")
 
 
+def test_lane_deck_writes_plain_numbers_from_numpy_choices():
+    # search.choose returns numpy scalars; a deck line such as ".tran 20p np.float64(1.4e-07)" stops ngspice.
+    class Deck:
+        name, folder = "tt", Path(".")
+
+        def simulate(self, name, lines, vectors, whole, span):
+            self.lines = lines
+            return {}
+
+    deck = Deck()
+    phase, alpha = np.float64(12.1e-9), np.int64(4)
+    lane.lane_run(deck, "lane_even", lane.prbs.prbs7(20), phase, lane.CLOCK_LEAD, alpha, [np.int64(3)] + [17] * 13)
+    assert not [line for line in deck.lines if "np." in line]
+    stop = float(next(line for line in deck.lines if line.startswith(".tran")).split()[2])
+    assert stop == pytest.approx(phase + (20 + lane.TAIL + 0.25) * UI, rel=1e-12)
+
+
 def test_columns_of_saved_vectors():
     assert lane.column("v(xrx.she<0>)") == "xrx.she<0>"
     assert lane.column("i(vsupply)") == "vsupply#branch"
