@@ -398,8 +398,11 @@ SPAN = 0.21
 LEAD = 2  # samples before the first one read
 RESOLUTION = 2e-3  # V, widest bracket of a threshold in operation, so its middle lies within 1 mV
 STEP_RESOLUTION = 4e-3  # V, widest bracket in the trim step runs, 4% of the shift
-STAGES = 3  # bracketing runs planned after the first
+STAGES = 2  # bracketing runs planned after the first, or in all where the runs start from expected brackets
 SPARE = 4  # runs allowed beyond those, short ones for the last few edges
+PLAN_WIDTH = 6e-3  # V either side of the plan's threshold where a threshold run first looks
+NOMINAL_STEP = 4e-3  # V, the plan's trim step, to aim the trim step runs
+STEP_SPREAD = 0.3  # the plan's tolerance on the trim step
 EMF_LIMIT = 1.6  # V, largest EMF level of a threshold run
 BAND = 6e-3  # V, widest gap expected between the thresholds after a 0 and after a 1
 STEP_TRIM = np.array([[1, -1, 1, -1, 1, -1, 1], [-1, 1, -1, 1, -1, 1, -1]]) * 12  # signed steps of the step runs
@@ -565,18 +568,19 @@ def first_fit(alpha, gain, base, ratio, code):
 # THRESHOLDS IN CALIBRATION
 
 WALK = list(range(-link.TRIM_RANGE, link.TRIM_RANGE + 1))  # signed trim steps, one a comparator clock
+NEAR_WALK = list(range(-7, 8))  # walked first; the whole range only where a comparator does not flip inside it
 
 
-def calibration_walk(corner, timing):
-    """With cal high, every comparator's decision at each signed trim step of a walk over the whole range, all
-    fourteen at once, [parity, k-1, step]. Each bank's trims change in the middle of its comparators' reset."""
-    levels = [0.0] * (LEAD + 2 * len(WALK) + 4)
+def calibration_walk(corner, timing, walk=WALK, name="calibration"):
+    """With cal high, every comparator's decision at each signed trim step of a walk, all fourteen at once,
+    [parity, k-1, step]. Each bank's trims change in the middle of its comparators' reset."""
+    levels = [0.0] * (LEAD + 2 * len(walk) + 4)
     instant = FIRST_EDGE + timing.aperture + 2 * UI
-    changes = {bank: [instant + (LEAD + bank + 2 * at) * UI + timing.quiet(bank) for at in range(1, len(WALK))] for bank in (0, 1)}
+    changes = {bank: [instant + (LEAD + bank + 2 * at) * UI + timing.quiet(bank) for at in range(1, len(walk))] for bank in (0, 1)}
     trims = []
     for bank in (0, 1):
-        trims += [[(0.0, link.sign_magnitude(WALK[0]))] + [(when, link.sign_magnitude(step)) for when, step in zip(changes[bank], WALK[1:])]] * 7
-    run = pattern_run(corner, "calibration", levels, timing, cal=1, trims=trims)
+        trims += [[(0.0, link.sign_magnitude(walk[0]))] + [(when, link.sign_magnitude(step)) for when, step in zip(changes[bank], walk[1:])]] * 7
+    run = pattern_run(corner, name, levels, timing, cal=1, trims=trims)
     return walk_decisions(run, changes)
 
 
@@ -610,25 +614,71 @@ def channel_pulse(corner):
     return channel.pulse_response(*response, UI, EDGE)
 
 
-def block_parameters(corner, pulse):
-    """The model's figures for this corner and the alpha code they were taken at. The thresholds in operation are
-    read at the code of a first choice on the measured alpha and gain, at trim 0 and at a trim of twelve steps either
-    way, which gives each comparator's trim step and sign. The calibration
-    walk gives the thresholds in calibration."""
+def walk_flips(walk, codes=WALK):
+    """Calibration flip points in trim steps and the trim sign of each comparator, [parity, k-1]. With cal high a
+    comparator's decision falls as its threshold rises, so a walk whose decision falls with the code marks a trim
+    that raises the threshold."""
+    middle, sign = np.zeros((2, 7)), np.zeros((2, 7), dtype=int)
+    for parity in (0, 1):
+        for at in range(7):
+            middle[parity, at], direction = readout.flip_point(codes, walk[parity, at])
+            sign[parity, at] = -direction
+    return middle, sign
+
+
+def plan_starts(corner, base, code, shift=0.0, spread=0.0):
+    """Where the threshold runs first look, {(parity, k): (low, high)} at the shared node: the ladder's (k-4) LSB
+    of vdd/30 on the zero-input level, moved by shift and widened by PLAN_WIDTH and spread."""
+    expected = base[:, [code]] + link.plan_thresholds(corner.vdd / 30) + shift
+    width = PLAN_WIDTH + spread * np.abs(np.broadcast_to(shift, (2, 7)))
+    return {(parity, k): (expected[parity, k - 1] - width[parity, k - 1], expected[parity, k - 1] + width[parity, k - 1])
+            for parity in (0, 1) for k in range(1, 8)}
+
+
+def calibration_flips(corner, timing):
+    """Flip points and trim signs from a walk over the middle of the range, or over the whole range where a
+    comparator does not flip inside the middle."""
+    near = calibration_walk(corner, timing, NEAR_WALK, "calibration")
+    try:
+        return walk_flips(near, NEAR_WALK)
+    except readout.ReadoutError as error:
+        corner.step(f"calibration: {error}; walking the whole trim range")
+    return walk_flips(calibration_walk(corner, timing, WALK, "calibration_whole"), WALK)
+
+
+def first_blocks(corner, pulse):
+    """Clock timing, alpha and gain, the calibration walk, and the choice that the lane runs on. The calibration
+    trims depend only on where each walk flips and on the trim sign, so they and the choice are known before the
+    thresholds in operation are read; the choice takes the plan's thresholds."""
     timing = clock_timing(corner)
-    (alpha, gain, base, ratio), walk = together(lambda: alpha_and_gain(corner, timing), lambda: calibration_walk(corner, timing))
+    (alpha, gain, base, ratio), (middle, trim_sign) = together(lambda: alpha_and_gain(corner, timing), lambda: calibration_flips(corner, timing))
     corner.step(f"alpha {np.round(alpha, 4).tolist()}")
     corner.step(f"gain from the pads {np.round(gain, 4).tolist()}, pad per EMF volt {ratio:.4f}")
     corner.step(f"shared node at zero input mV {np.round(base * 1e3, 2).tolist()}")
-    first = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, measured=("aperture", "alpha", "gain"))
-    _, code, _, _ = search.choose(pulse, first)
-    corner.step(f"first choice on the measured alpha and gain: alpha code {code}")
+    corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
+    params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=corner.vdd / 30,
+                         thresholds=link.plan_thresholds(corner.vdd / 30), cal_thresholds=-trim_sign * NOMINAL_STEP * middle,
+                         trim_step=np.full((2, 7), NOMINAL_STEP), trim_sign=trim_sign, measured=("aperture", "alpha", "gain"))
+    trim, failed = link.calibrate(params)
+    if failed:
+        raise measure.MeasureError(f"calibration reaches the end of the trim range on {failed}")
+    phase, code, tap, predicted = search.choose(pulse, params, trim=trim)
+    corner.step(f"calibration trims {trim.tolist()}; choice on the plan's thresholds: phase {phase * 1e12:.1f} ps, "
+                f"alpha {code}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
+    return {"pulse": pulse, "timing": timing, "figures": (alpha, gain, base, ratio), "middle": middle, "trim_sign": trim_sign,
+            "trim": trim, "phase": phase, "alpha": code, "tap": tap, "predicted": predicted}
 
+
+def thresholds_in_place(corner, first):
+    """Thresholds in operation at trim 0 and the trim step of each comparator, both at the lane's alpha code, then the
+    model on every measured figure, its choice, and the thresholds in operation with the calibration trims."""
+    timing, (alpha, gain, base, ratio), code = first["timing"], first["figures"], first["alpha"]
     fit = first_fit(alpha, gain, base, ratio, code)
     # Since the latch sources are shorted in reset a decision moves the next threshold by 0.25 mV at most, so one
     # edge, after a decision of 0, is searched.
-    untrimmed = Sweep("thresholds", code, np.zeros((2, 7), dtype=int), RESOLUTION, fit, afters=(0,))
-    stepped = Sweep("trim_steps", code, STEP_TRIM, STEP_RESOLUTION, fit, afters=(0,))
+    shift = first["trim_sign"] * NOMINAL_STEP * STEP_TRIM
+    untrimmed = Sweep("thresholds", code, np.zeros((2, 7), dtype=int), RESOLUTION, fit, plan_starts(corner, base, code), afters=(0,))
+    stepped = Sweep("trim_steps", code, STEP_TRIM, STEP_RESOLUTION, fit, plan_starts(corner, base, code, shift, STEP_SPREAD), afters=(0,))
     search_thresholds(corner, timing, [untrimmed, stepped])
     on_node = untrimmed.thresholds()
     trim_step, trim_sign = measure.trim_slope(untrimmed.edges()[0], stepped.edges()[0], STEP_TRIM)
@@ -638,20 +688,24 @@ def block_parameters(corner, pulse):
     for side, name in ((1, "ta"), (-1, "tb")):
         chosen = np.sign(STEP_TRIM) == side
         corner.step(f"mean trim step on {name}: {np.mean(trim_step[chosen]) * 1e3:.2f} mV")
+    if np.any(trim_sign != first["trim_sign"]):
+        raise readout.ReadoutError("the trim moves a comparator's decision one way with cal high and its threshold the "
+                                   f"other way in operation: walk {first['trim_sign'].tolist()}, runs {trim_sign.astype(int).tolist()}")
 
-    middle = np.zeros((2, 7))
-    for parity in (0, 1):
-        for at in range(7):
-            middle[parity, at], direction = readout.flip_point(WALK, walk[parity, at])
-            if direction != -trim_sign[parity, at]:
-                raise readout.ReadoutError(f"comparator {'eo'[parity]}{at + 1}: the trim moves its decision one way with "
-                                           "cal high and its threshold the other way in operation")
-    corner.step(f"calibration flips between trim steps {middle.tolist()}")
     params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=lsb,
-                         thresholds=on_node - base[:, [code]], cal_thresholds=-trim_sign * trim_step * middle,
+                         thresholds=on_node - base[:, [code]], cal_thresholds=-trim_sign * trim_step * first["middle"],
                          trim_step=trim_step, trim_sign=trim_sign,
                          measured=("aperture", "alpha", "gain", "lsb", "thresholds", "cal_thresholds", "trim_step", "trim_sign"))
-    return params, code, untrimmed, base, timing, (alpha, gain, base, ratio)
+    trim, failed = link.calibrate(params)
+    if failed or np.any(trim != first["trim"]):
+        raise measure.MeasureError(f"calibration on the measured trim steps gives {trim.tolist()} (failing on {failed}), "
+                                   f"not the {first['trim'].tolist()} the lane runs with")
+    phase, final, tap, predicted = search.choose(pulse=first["pulse"], params=params, trim=trim)
+    corner.step(f"choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {final}, tap {tap}, "
+                f"predicted opening {predicted * 1e3:.1f} mV")
+    corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
+    found, error = trimmed_thresholds(corner, timing, params, final, trim, untrimmed, base, first["figures"])
+    return {"params": params, "phase": phase, "alpha": final, "tap": tap, "predicted": predicted, "threshold_error": error}
 
 
 def trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures):
@@ -673,22 +727,6 @@ def trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figu
     return found, error
 
 
-def run_blocks(corner):
-    """Block measurements, the model's calibration and choice, and the thresholds with the lane's trims."""
-    pulse = channel_pulse(corner)
-    params, first_code, untrimmed, base, timing, figures = block_parameters(corner, pulse)
-    trim, failed = link.calibrate(params)
-    if failed:
-        raise measure.MeasureError(f"calibration reaches the end of the trim range on {failed}")
-    phase, code, tap, predicted = search.choose(pulse, params, trim=trim)
-    corner.step(f"calibration trims {trim.tolist()}; phase {phase * 1e12:.1f} ps, alpha {code}, tap {tap}, "
-                f"predicted opening {predicted * 1e3:.1f} mV")
-    if code != first_code:
-        corner.step(f"the final choice, alpha code {code}, differs from the first, {first_code}, at which the thresholds were read")
-    corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
-    found, error = trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures)
-    return {"pulse": pulse, "params": params, "trim": trim, "phase": phase, "alpha": code, "tap": tap, "predicted": predicted,
-            "timing": timing, "threshold_error": error}
 # LANE
 
 def lane_run(corner, name, bits, phase, lead, alpha, trims):
@@ -700,21 +738,20 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
     return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True, span=(stop - edge) / UI)
 
 
-def block_figures(corner, blocks):
-    return {"threshold_error_mv": 1e3 * blocks["threshold_error"], "alpha_code": blocks["alpha"], "dfe_tap": blocks["tap"],
-            "tck2smp_ps": 1e12 * blocks["timing"].aperture, "cpu_s_blocks": sum(corner.cpu.values())}
-
-
-def lane_figures(corner, blocks):
-    """The transistor lane with the model's choice and calibration trims, and the figures of both."""
-    params, trim, phase, alpha, tap = (blocks[name] for name in ("params", "trim", "phase", "alpha", "tap"))
-    pulse, tck = blocks["pulse"], blocks["timing"].aperture
-    trims = link.trim_codes(trim)
-
-    # TRANSISTOR LANE, PRBS STARTING ON EACH PATH
+def lane_runs(corner, first):
+    """Both transistor lane runs on a choice, PRBS starting on each path."""
     bits = prbs.prbs7(LANE_BITS)
-    tables = together(lambda: lane_run(corner, "lane_even", bits, phase, CLOCK_LEAD, alpha, trims),
-                      lambda: lane_run(corner, "lane_odd", bits, phase, CLOCK_LEAD + 1, alpha, trims))
+    trims = link.trim_codes(first["trim"])
+    args = (first["phase"], first["alpha"], trims)
+    tables = together(lambda: lane_run(corner, "lane_even", bits, args[0], CLOCK_LEAD, args[1], args[2]),
+                      lambda: lane_run(corner, "lane_odd", bits, args[0], CLOCK_LEAD + 1, args[1], args[2]))
+    return bits, tables
+
+
+def lane_figures(corner, first, measured, bits, tables):
+    """Errors through the DFE, the eye against the model's, and the energy of the lane runs."""
+    params, trim, phase, alpha, tap = measured["params"], first["trim"], first["phase"], first["alpha"], first["tap"]
+    pulse, tck = first["pulse"], first["timing"].aperture
 
     # BITS THROUGH THE DFE
     errors = compared = 0
@@ -729,15 +766,15 @@ def lane_figures(corner, blocks):
     # EYE AT THE EQUALISER OUTPUT, EVEN START
     table = tables[0]
     when = np.arange(LANE_BITS) * UI + phase + tck
-    measured = shared_samples(table, corner.vdd, when)
+    measured_y = shared_samples(table, corner.vdd, when)
     modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=trim)
-    keep = np.flatnonzero(~np.isnan(measured))
+    keep = np.flatnonzero(~np.isnan(measured_y))
     keep = keep[keep >= START_UP]
-    eye_transistors = measure.vertical_opening(measured[keep], bits[keep], previous=bits[keep - 1])
+    eye_transistors = measure.vertical_opening(measured_y[keep], bits[keep], previous=bits[keep - 1])
     eye_model = measure.vertical_opening(modelled.y[keep], bits[keep], previous=bits[keep - 1])
     (corner.folder / "eye.json").write_text(json.dumps({
         "corner": corner.name, "bits": bits[keep].tolist(), "previous": bits[keep - 1].tolist(),
-        "transistors": measured[keep].tolist(), "model": modelled.y[keep].tolist(), "alpha": alpha, "tap": tap}))
+        "transistors": measured_y[keep].tolist(), "model": modelled.y[keep].tolist(), "alpha": alpha, "tap": tap}))
 
     # ENERGY, EVEN START
     window = table["time"] >= when[keep[0]]
@@ -750,16 +787,38 @@ def lane_figures(corner, blocks):
             "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase}
 
 
+def run(corner, mode):
+    """Block measurements and the model, and in lane mode both lane runs. The lane runs start on the choice made
+    before the thresholds are read and go on while they are read. If the model on the measured thresholds chooses
+    another alpha code or tap, the lane runs again on that choice."""
+    first = first_blocks(corner, channel_pulse(corner))
+    if mode == "blocks":
+        measured = thresholds_in_place(corner, first)
+    else:
+        measured, (bits, tables) = together(lambda: thresholds_in_place(corner, first), lambda: lane_runs(corner, first))
+        if (measured["alpha"], measured["tap"]) != (first["alpha"], first["tap"]):
+            corner.step(f"the lane ran on alpha {first['alpha']} and tap {first['tap']}; it runs again on the measured "
+                        f"thresholds' choice, alpha {measured['alpha']} and tap {measured['tap']}")
+            first = first | {key: measured[key] for key in ("phase", "alpha", "tap")}
+            corner.cpu["lane_first"] = corner.cpu.pop("lane_even") + corner.cpu.pop("lane_odd")
+            bits, tables = lane_runs(corner, first)
+    figures = {"threshold_error_mv": 1e3 * measured["threshold_error"], "alpha_code": first["alpha"], "dfe_tap": first["tap"],
+               "tck2smp_ps": 1e12 * first["timing"].aperture, "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"])}
+    if mode == "lane":
+        figures |= lane_figures(corner, first, measured, bits, tables)
+    lanes = ("lane_even", "lane_odd", "lane_first")
+    figures["cpu_s_blocks"] = sum(cpu for name, cpu in corner.cpu.items() if name not in lanes)
+    figures["cpu_s"] = sum(corner.cpu.values())
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["lane", "blocks"], help="blocks stops after the block measurements and the model")
     mode = parser.parse_args().mode
     corner = Corner()
     try:
-        blocks = run_blocks(corner)
-        figures = block_figures(corner, blocks)
-        if mode == "lane":
-            figures = lane_figures(corner, blocks) | figures | {"cpu_s": sum(corner.cpu.values())}
+        figures = run(corner, mode)
     except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, channel.ResponseError, ValueError) as error:
         sys.exit(f"lane: {error}")
     corner.log("CPU s by run: " + ", ".join(f"{name} {cpu:.0f}" for name, cpu in corner.cpu.items()))

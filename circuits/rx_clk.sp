@@ -135,6 +135,25 @@ xqn qn slave vdd vss sg13g2_inv_4
 xq q slave_n vdd vss sg13g2_inv_4
 .ends rx_clk_parity
 
+* ALPHA FLOP
+* Static master-slave flop with a clocked feedback on the master and a weak keeper on the slave.
+* It runs on two phases that never overlap (see the capture phases in rx_clk_side), so that no
+* change of d can pass straight through to q on either clock edge.
+.subckt rx_clk_alpha_flop d master_on master_off slave_on slave_off q vdd vss
+xmn master master_on d vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xmp master master_off d vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xmi master_n master vdd vss sg13g2_inv_1
+xfp1 fp master_n vdd vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xfp2 master master_on fp vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
+xfn2 master master_off fn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xfn1 fn master_n vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
+xsn slave slave_on master_n vss sg13_lv_nmos w=0.64u l=0.13u ng=1
+xsp slave slave_off master_n vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xsi q slave vdd vss sg13g2_inv_2 ; drives the 8 to 14u NMOS of an enable or share gate
+xkp slave q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; keeper, overdriven through the slave gate
+xkn slave q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+.ends rx_clk_alpha_flop
+
 * DELAY LINE
 * Taps are picked by count, so every phase after the share start scales with one gate delay.
 * Stages grow toward the heavy taps: d3 ends the shares, d4 lets the shared bank track and starts
@@ -193,12 +212,20 @@ xtd track track_n vdd vss rx_clk_inv32 ; 48 fF of slaves, 10 fF of sense gate an
 xa2m alpha_d<2> cal alpha_in<2> vdd vss sg13g2_nor2b_1
 xa1m alpha_d<1> cal alpha_in<1> vdd vss sg13g2_nor2b_1
 xa0m alpha_d<0> cal alpha_in<0> vdd vss sg13g2_nor2b_1
-xa2t alpha_track<2> last_other_buf alpha_d<2> vdd vdd vss sg13g2_dfrbpq_1
-xa1t alpha_track<1> last_other_buf alpha_d<1> vdd vdd vss sg13g2_dfrbpq_1
-xa0t alpha_track<0> last_other_buf alpha_d<0> vdd vdd vss sg13g2_dfrbpq_1
-xa2s alpha_share<2> last_other_buf alpha_track<2> vdd vdd vss sg13g2_dfrbpq_1
-xa1s alpha_share<1> last_other_buf alpha_track<1> vdd vdd vss sg13g2_dfrbpq_1
-xa0s alpha_share<0> last_other_buf alpha_track<0> vdd vdd vss sg13g2_dfrbpq_1
+* capture phases
+* The master runs while last_other_buf is low and the slave while it is high. Each phase waits for
+* the last gate of the other to turn off (slave_off high, master_on low), so they never overlap.
+xack capture_n last_other_buf vdd vss sg13g2_inv_2
+xamo master_off capture_n slave_off vdd vss sg13g2_nand2_1
+xamn master_on master_off vdd vss sg13g2_inv_2
+xasn slave_on capture_n master_on vdd vss sg13g2_nor2_1
+xaso slave_off slave_on vdd vss sg13g2_inv_2
+xa2t alpha_d<2> master_on master_off slave_on slave_off alpha_track<2> vdd vss rx_clk_alpha_flop
+xa1t alpha_d<1> master_on master_off slave_on slave_off alpha_track<1> vdd vss rx_clk_alpha_flop
+xa0t alpha_d<0> master_on master_off slave_on slave_off alpha_track<0> vdd vss rx_clk_alpha_flop
+xa2s alpha_track<2> master_on master_off slave_on slave_off alpha_share<2> vdd vss rx_clk_alpha_flop
+xa1s alpha_track<1> master_on master_off slave_on slave_off alpha_share<1> vdd vss rx_clk_alpha_flop
+xa0s alpha_track<0> master_on master_off slave_on slave_off alpha_share<0> vdd vss rx_clk_alpha_flop
 
 * share of the other bank across this hold
 * The share starts from the node that turns the track off, so it always follows tme by the

@@ -176,7 +176,9 @@ changed plan was read once more by a reader with no part in it.
        the rows still to come.
      - serious
      - Full-precision deck times, the trim decode moved into the logic, encoders and demux cut from
-       1,544 to 464 transistors, and the decks' steps chosen against a tight reference.
+       1,544 to 464 transistors, rx_clk's twelve kit flops replaced by a 14-transistor flop on two
+       non-overlapping phases (740 to 552 instances), the decks' steps chosen against a tight reference,
+       threshold runs aimed from the plan's ladder, and the lane runs started beside the threshold runs.
      - the lane bench's cpu_s_per_bit at every corner; CI's wall time printed by .ci/run; pending key ci_time
    * - R20
      - The th bench drove ideal phases at the plan's times, so the bank tracked 413 ps at slow where
@@ -228,7 +230,7 @@ changed plan was read once more by a reader with no part in it.
    * - R28
      - In-place thresholds were read on a 10 mV grid at code 0.
      - serious
-     - Bracketing runs at the lane's code until every threshold lies in a 2 mV bracket, whose middle is then within 1 mV.
+     - Bracketing runs at the lane's code, first aimed at (k-4) LSB of the ladder, until every threshold lies in a 2 mV bracket, whose middle is then within 1 mV.
      - the lane bench's threshold runs at every corner
    * - R29
      - The DFE never acts in transistors, because tap 0 is chosen at every corner.

@@ -143,8 +143,8 @@ class FakeRun:
     """Shared node a e(n) + b e(n-1) + c with a small bend, seven comparators a bank at known thresholds, each
     decision of 1 lowering the comparator's next threshold by memory and each 0 raising it as much."""
 
-    def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0):
-        self.y = np.array([a[n % 2] * emf[n] + b[n % 2] * (emf[n - 1] if n else 0.0) + c[n % 2] + 0.01 * emf[n] ** 3
+    def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0, bend=0.01):
+        self.y = np.array([a[n % 2] * emf[n] + b[n % 2] * (emf[n - 1] if n else 0.0) + c[n % 2] + bend * emf[n] ** 3
                            for n in range(len(emf))])
         self.decided = []
         for n, y in enumerate(self.y):
@@ -260,3 +260,97 @@ def test_walk_decisions_refuse_a_change_during_an_evaluation():
     run, changes = walk_run([[1] * 7, [1] * 7], clash=True)
     with pytest.raises(readout.ReadoutError, match="meets"):
         lane.walk_decisions(run, changes)
+
+
+# PLAN BRACKETS AND CALIBRATION FLIPS
+
+class Supply:
+    vdd = 1.2
+
+
+def test_plan_starts_centre_on_the_ladder_and_widen_with_the_shift():
+    base = np.zeros((2, 8))
+    base[1, 4] = 0.002
+    starts = lane.plan_starts(Supply(), base, 4)
+    assert starts[0, 1] == pytest.approx((-0.12 - lane.PLAN_WIDTH, -0.12 + lane.PLAN_WIDTH))
+    assert starts[1, 7] == pytest.approx((0.122 - lane.PLAN_WIDTH, 0.122 + lane.PLAN_WIDTH))
+    shift = np.zeros((2, 7))
+    shift[0, 2], shift[1, 3] = 0.048, -0.048
+    stepped = lane.plan_starts(Supply(), base, 4, shift, 0.3)
+    width = lane.PLAN_WIDTH + 0.3 * 0.048
+    assert stepped[0, 3] == pytest.approx((-0.04 + 0.048 - width, -0.04 + 0.048 + width))
+    assert stepped[1, 4] == pytest.approx((0.002 - 0.048 - width, 0.002 - 0.048 + width))
+    assert stepped[0, 1] == starts[0, 1]
+
+
+def run_sweep(sweep, thresholds, bend):
+    while sweep.open() or sweep.runs == 0:
+        assert sweep.runs <= lane.STAGES + lane.SPARE
+        emf = sweep.levels(sweep.targets())
+        sweep.take(FakeRun(emf, thresholds, memory=0.25e-3, bend=bend), emf)
+    return sweep
+
+
+# The alpha run's fit aimed the first threshold run at tt within 1.3 mV inside +-0.13 V at the shared node and
+# missed by 8.8 mV at the span's end (schematic), about half the bend of the fake's default.
+@pytest.mark.parametrize("bend", [0.005, 0.01])
+def test_sweep_from_the_plan_closes_within_two_spare_runs(bend):
+    rng = np.random.default_rng(7)
+    base = np.zeros((2, 8))
+    thresholds = link_plan(0.04) + rng.uniform(-0.004, 0.004, (2, 7))
+    fit = {0: (0.33, -0.16, 0.002), 1: (0.31, -0.15, -0.001)}
+    sweep = run_sweep(lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), lane.RESOLUTION, fit,
+                                 lane.plan_starts(Supply(), base, 4), afters=(0,)), thresholds, bend)
+    assert sweep.runs <= lane.STAGES + 2
+    assert np.abs(sweep.thresholds() - thresholds).max() < 1e-3
+
+
+def test_sweep_from_the_plan_reaches_a_threshold_well_outside_it():
+    base = np.zeros((2, 8))
+    thresholds = link_plan(0.04)
+    thresholds[0, 0] -= 0.02
+    thresholds[1, 5] += 0.015
+    fit = {0: (0.33, -0.16, 0.002), 1: (0.31, -0.15, -0.001)}
+    sweep = run_sweep(lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), lane.RESOLUTION, fit,
+                                 lane.plan_starts(Supply(), base, 4), afters=(0,)), thresholds, 0.005)
+    assert sweep.runs > lane.STAGES
+    assert np.abs(sweep.thresholds() - thresholds).max() < 1e-3
+
+
+def link_plan(lsb):
+    return np.tile((np.arange(1, 8) - 4) * lsb, (2, 1))
+
+
+def test_walk_flips_give_the_middle_and_the_trim_sign():
+    walk = np.zeros((2, 7, len(lane.WALK)), dtype=int)
+    codes = np.array(lane.WALK)
+    walk[:, :, :] = (codes < 3)              # decision falls with the code: the trim raises the threshold
+    walk[1, 6] = (codes > -5)                # rises with the code: the trim lowers it
+    middle, sign = lane.walk_flips(walk)
+    assert middle[0, 0] == pytest.approx(2.5) and sign[0, 0] == 1
+    assert middle[1, 6] == pytest.approx(-4.5) and sign[1, 6] == -1
+    walk[0, 3] = 1
+    with pytest.raises(readout.ReadoutError, match="stays 1"):
+        lane.walk_flips(walk)
+
+
+def test_calibration_walks_the_whole_range_only_where_the_middle_has_no_flip(monkeypatch):
+    flips = np.full((2, 7), 0.5)
+    walked = []
+
+    def walk(corner, timing, codes, name):
+        walked.append(name)
+        codes = np.array(codes)
+        return (codes[None, None, :] < flips[:, :, None]).astype(int)
+
+    class Steps:
+        def step(self, text):
+            pass
+
+    monkeypatch.setattr(lane, "calibration_walk", walk)
+    middle, sign = lane.calibration_flips(Steps(), None)
+    assert walked == ["calibration"] and np.all(middle == 0.5) and np.all(sign == 1)
+    flips[1, 2] = -10.5
+    walked.clear()
+    middle, sign = lane.calibration_flips(Steps(), None)
+    assert walked == ["calibration", "calibration_whole"] and middle[1, 2] == -10.5

@@ -6,8 +6,11 @@ rx_clk edge timing, interlock margins and energy at alpha 7
 * PHASES
 * ckp rises at 50 % on t_even, an even sample because ck2 rises with it. Sources start half an
 * edge early so that the 50 % points fall on the nominal times.
+* The alpha flops have no reset, so the operating point picks their start-up code. t_even comes
+* late enough for at least three captures on each side, so that the shares before it carry the
+* code and the loads have the history of normal operation.
 .param per=833.333p edge=40p t_first=1n
-.param t_even={t_first + 6*per} t_odd={t_even + per}
+.param t_even={t_first + 10*per} t_odd={t_even + per}
 vckp ckp_src 0 pulse(0 {vdd} {t_first-edge/2} {edge} {edge} {per/2-edge} {per})
 vckn ckn_src 0 pulse({vdd} 0 {t_first-edge/2} {edge} {edge} {per/2-edge} {per})
 vck2 ck2_src 0 pulse(0 {vdd} {t_first-edge/2} {edge} {edge} {per-edge} {2*per})
