@@ -334,27 +334,39 @@ ALPHA_SETTLE = 3  # slots after a code change that no figure uses; the change le
 SHARES = [f"v(xrx.{bank}<{bit}>)" for bank in ("she", "sho") for bit in range(3)]
 
 
+ALPHA_RUNS = ((0, 1, 2, 3), (4, 5, 6, 7))  # codes of the two alpha decks, run side by side
+
+
 def alpha_and_gain(corner, timing):
     """Realised alpha, gain from the pad voltage, and the zero-input shared node, each [parity, code], and the pad
     voltage per EMF volt, from isolated pad steps held in one sample on each parity. rx_clk retimes alpha through
-    two captures, so each code starts three and a half UI before the first sample read under it, and the run
+    two captures, so each code starts three and a half UI before the first sample read under it, and a run
     fails unless the share pulses after every sample read match the code in force."""
+    runs = together(*(lambda codes=codes: alpha_run(corner, timing, codes) for codes in ALPHA_RUNS))
+    alpha, gain, base = np.zeros((2, 8)), np.zeros((2, 8)), np.zeros((2, 8))
+    for codes, (found_alpha, found_gain, found_base, _) in zip(ALPHA_RUNS, runs):
+        alpha[:, codes], gain[:, codes], base[:, codes] = found_alpha, found_gain, found_base
+    return alpha, gain, base, float(np.mean([run[3] for run in runs]))
+
+
+def alpha_run(corner, timing, codes):
     levels, schedule, used = [], [], []
-    for code in range(8):
+    for code in codes:
         schedule.append((len(levels), code))
         used += [(len(levels) + slot, code) for slot in range(ALPHA_SETTLE, len(ALPHA_BLOCK))]
         levels += [ALPHA_STEP * slot for slot in ALPHA_BLOCK]
-    run = pattern_run(corner, "alpha", levels, timing, alpha=schedule, vectors=SHARES)
+    run = pattern_run(corner, f"alpha{codes[0]}", levels, timing, alpha=schedule, vectors=SHARES)
     check_shares(run, used)
-    return alpha_figures(run, levels)
+    return alpha_figures(run, levels, len(codes))
 
 
-def alpha_figures(run, levels):
-    """Alpha, gain, zero-input shared node and pad per EMF volt from a run of ALPHA_BLOCK for each code in turn."""
+def alpha_figures(run, levels, codes=8):
+    """Alpha, gain, zero-input shared node, each [parity, code in the run], and pad per EMF volt, from a run of
+    ALPHA_BLOCK for each of its codes in turn."""
     emf = np.array(levels)
-    gain, previous_only, base = np.zeros((2, 8)), np.zeros((2, 8)), np.zeros((2, 8))
+    gain, previous_only, base = np.zeros((2, codes)), np.zeros((2, codes)), np.zeros((2, codes))
     ratio = []
-    for code in range(8):
+    for code in range(codes):
         first = code * len(ALPHA_BLOCK)
         quiet = [first + at for at in range(ALPHA_SETTLE, len(ALPHA_BLOCK)) if not ALPHA_BLOCK[at] and not ALPHA_BLOCK[at - 1]]
         for parity in (0, 1):

@@ -127,13 +127,20 @@ def piece(corner, kind, name, options, step, phase):
             "samples": lane.shared_samples(table, corner.vdd, when).tolist()}
 
 
-def run_corner(kinds, names):
+def reference_for(kind, lane_step):
+    """The reference setting of a kind of piece. The lane piece's reference may take a longer step for time."""
+    name, options, step = REFERENCE
+    return (name, options, lane_step) if kind == "lane" else (name, options, step)
+
+
+def run_corner(kinds, names, lane_step=REFERENCE[2], at_once=RUNS_AT_ONCE):
     corner = lane.Corner()
     phase = lane_phase(corner) if "lane" in kinds else None
-    settings = [REFERENCE] + [setting for setting in CANDIDATES if setting[0] in names]
+    candidates = [setting for setting in CANDIDATES if setting[0] in names]
     # Lane pieces go first because they are the longest
-    jobs = [(kind, *setting) for kind in sorted(kinds, key=lambda kind: kind != "lane") for setting in settings]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=RUNS_AT_ONCE) as pool:
+    jobs = [(kind, *setting) for kind in sorted(kinds, key=lambda kind: kind != "lane")
+            for setting in [reference_for(kind, lane_step)] + candidates]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=at_once) as pool:
         results = list(pool.map(lambda job: piece(corner, *job, phase), jobs))
     (corner.folder / "pieces.json").write_text(json.dumps(results))
     for row in comparison(results):
@@ -161,11 +168,12 @@ def comparison(results):
 
 # ALL CORNERS THROUGH SIGNOFF
 
-def run_all(folder, corners, kinds, names):
+def run_all(folder, corners, kinds, names, lane_step=REFERENCE[2], at_once=RUNS_AT_ONCE):
     folder = folder.resolve()
     folder.mkdir(parents=True, exist_ok=True)
     configuration = folder / "reference.toml"
-    command = f"python3 benches/reference.py corner --kinds {' '.join(kinds)} --settings {' '.join(names)}"
+    command = (f"python3 benches/reference.py corner --kinds {' '.join(kinds)} --settings {' '.join(names)} "
+               f"--lane-reference-step {lane_step} --runs-at-once {at_once}")
     configuration.write_text(f'include = "signoff/gompae.toml"\nname = "gompae"\n\n[[bench]]\nname = "reference"\n'
                              f'command = "{command}"\n'
                              'cell = ["rx_pad", "rx_th", "rx_ladder", "rx_comp", "rx_enc", "rx_demux", "rx_clk"]\nminutes = 600\n')
@@ -191,12 +199,16 @@ def main():
     parser.add_argument("--corners", nargs="+", choices=CORNERS, default=CORNERS)
     parser.add_argument("--kinds", nargs="+", choices=KINDS, default=KINDS)
     parser.add_argument("--settings", nargs="+", choices=[name for name, _, _ in CANDIDATES], default=[name for name, _, _ in CANDIDATES])
+    parser.add_argument("--lane-reference-step", choices=["2p", "5p"], default=REFERENCE[2],
+                        help="step of the lane piece's reference; 5p is within 0.02 mV of 2p on the block piece at tt")
+    parser.add_argument("--runs-at-once", type=int, choices=range(1, 9), default=RUNS_AT_ONCE)
     arguments = parser.parse_args()
     try:
         if arguments.mode == "corner":
-            run_corner(arguments.kinds, arguments.settings)
+            run_corner(arguments.kinds, arguments.settings, arguments.lane_reference_step, arguments.runs_at_once)
         else:
-            run_all(arguments.out, arguments.corners, arguments.kinds, arguments.settings)
+            run_all(arguments.out, arguments.corners, arguments.kinds, arguments.settings,
+                    arguments.lane_reference_step, arguments.runs_at_once)
     except (spice.SimulationError, channel.ResponseError, ValueError) as error:
         sys.exit(f"reference: {error}")
 

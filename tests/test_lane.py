@@ -354,3 +354,16 @@ def test_calibration_walks_the_whole_range_only_where_the_middle_has_no_flip(mon
     walked.clear()
     middle, sign = lane.calibration_flips(Steps(), None)
     assert walked == ["calibration", "calibration_whole"] and middle[1, 2] == -10.5
+
+
+def test_alpha_decks_merge_by_code(monkeypatch):
+    def run(corner, timing, codes):
+        codes = np.array(codes)
+        return np.vstack((codes / 8, codes / 8 + 0.01)), np.vstack((1 - codes / 16, 1 - codes / 20)), \
+            np.vstack((codes * 1e-4, -codes * 1e-4)), 0.5 + codes[0] / 100
+
+    monkeypatch.setattr(lane, "alpha_run", run)
+    alpha, gain, base, ratio = lane.alpha_and_gain(None, None)
+    assert alpha[0] == pytest.approx(np.arange(8) / 8) and alpha[1] == pytest.approx(np.arange(8) / 8 + 0.01)
+    assert gain[1, 6] == pytest.approx(1 - 6 / 20) and base[1, 7] == pytest.approx(-7e-4)
+    assert ratio == pytest.approx(0.52)

@@ -90,3 +90,8 @@ def test_comparison_holds_each_kind_to_its_own_reference():
 def test_comparison_refuses_a_kind_without_its_reference():
     with pytest.raises(ValueError):
         reference.comparison([result("lane", "step100p", [0.0] * 4)])
+
+
+def test_reference_step_is_the_lanes_own_and_the_patterns_stays():
+    assert reference.reference_for("lane", "5p") == ("reference", ".options klu reltol=1e-4", "5p")
+    assert reference.reference_for("pattern", "5p") == ("reference", ".options klu reltol=1e-4", "2p")

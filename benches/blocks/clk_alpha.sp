@@ -4,8 +4,9 @@ rx_clk alpha change in the middle of a share
 .include clk_loads.sp
 
 * PHASES
+* The alpha flops have no reset, so t_even comes after at least three captures on each side.
 .param per=833.333p edge=40p t_first=1n
-.param t_even={t_first + 6*per} t_odd={t_even + per} t_next={t_even + 2*per}
+.param t_even={t_first + 10*per} t_odd={t_even + per} t_next={t_even + 2*per}
 vckp ckp_src 0 pulse(0 {vdd} {t_first-edge/2} {edge} {edge} {per/2-edge} {per})
 vckn ckn_src 0 pulse({vdd} 0 {t_first-edge/2} {edge} {edge} {per/2-edge} {per})
 vck2 ck2_src 0 pulse(0 {vdd} {t_first-edge/2} {edge} {edge} {per-edge} {2*per})
@@ -19,7 +20,7 @@ rck4 ck4_src ck4 50
 * alpha steps from 7 to 2 while the even share of t_even is on, with bit 0 late by 40 ps to stand
 * in for skew between the bits. The share moves with the corner, and the supply tells the corners
 * apart because the header sets nothing else that a deck can read.
-.param t_change={t_even + (vdd < 1.17 ? 380p : (vdd < 1.23 ? 280p : 215p))}
+.param t_change={t_even + (vdd < 1.17 ? 445p : (vdd < 1.23 ? 330p : 240p))}
 va2 a2_src 0 pwl(0 {vdd} {t_change} {vdd} {t_change+edge} 0)
 va1 a1_src 0 {vdd}
 va0 a0_src 0 pwl(0 {vdd} {t_change+40p} {vdd} {t_change+40p+edge} 0)

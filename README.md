@@ -23,37 +23,62 @@ Technology, section 1.2).
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. The block rows
-below come from the whole `.ci/run` on a clean clone of commit 5f0a2a3 (2026-12-20), with shared/
-beside it and an empty HOME. That run did not end in a verdict of its own worth quoting: the lane
-bench stopped at tt and at fast after its block measurements, because one threshold edge of the
-trim-step run sat at the end of the search span (doc/failures/lane-threshold-span.md), so
-`signoff run` ends SIGNOFF FAIL there. The whole run took 61 minutes to that verdict, with the lane runs
-themselves still ahead. Commit 2c5b677 widens the span; a whole CI run of it has not been made here,
-and the lane rows below come from the two runs named in them.
+extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Unless a row says
+otherwise, the figures come from the whole `.ci/run` on a clean clone of commit d43ea79 (2026-12-20), with
+shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 59 minutes of CI wall time: every row
+with a bench was met at every corner it holds, and what stays open is listed in `signoff/pending`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
 | channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
 | return_loss | at least 14 dB to 600 MHz | 18.71 / 17.93 / 18.57 dB | rl bench, real rx_th at code 7 tracking | schematic |
-| alpha_error | at most 0.04 | 0.0034 / 0.0096 / 0.0039 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic (extracted bench still owed) |
+| alpha_error | at most 0.04 | 0.0034 / 0.0092 / 0.0039 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic (extracted bench still owed) |
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
-| sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale (pad 143.9 mV) | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
+| sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
+| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane, codes through the DFE RTL | schematic |
+| veye_agreement | at most 20% | 9.28 / 7.03 / 10.84 % (model 151.7 / 156.9 / 146.1 mV, transistors 167.2 / 168.7 / 163.9 mV) | lane bench, even start | schematic and model |
+| energy | at most 16 pJ/bit at tt | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | lane bench, even start | schematic |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 1.43 / 1.13 / 2.34 mV | lane bench threshold runs at the lane's code 4, trims 0 | schematic |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic |
-| held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 22 / 17 to 37 mV below | th bench | schematic |
-| ckp to master opening | (model input) | 121.4 / 156.0 / 99.6 ps | lane bench clock run | schematic |
-| in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0015 / 0.0223 / 0.0041 from code/8, with the code held 3.5 UI ahead and the share pulses checked | lane bench alpha run | schematic |
-| gain from the pad at codes 0 and 7 | (model input) | 0.937, 0.531 / 0.933, 0.514 / 0.938, 0.539 | lane bench alpha run | schematic |
-| thresholds in operation at the lane's code 4 | goal: within 10 mV of (k-4) LSB | slow: worst 1.52 mV from the ladder's own LSB (37.99 mV), outer comparators at -113.3 and +113.9 mV | lane bench threshold runs | schematic |
-| calibration | | every comparator flips between trim 0 and +1 at slow, so calibration keeps trim 0; trim step 3.4 to 4.1 mV, a step on ta lowers the threshold | lane bench calibration walk and trim-step runs | schematic |
-| block measurements of the lane bench | (CI time) | 4,394 / 4,376 / 5,147 CPU s a corner | lane bench | schematic |
-| thresholds in operation, tt, after the span fix | goal: within 10 mV of (k-4) LSB | 1.78 mV from the ladder's LSB (39.99 mV); trim step 3.9 to 4.5 mV; every trim edge closed in four runs | `signoff sim` of `lane.py blocks` at tt on commit 2c5b677 (4,438 CPU s) | schematic |
-| prbs_errors, prbs_bits at slow | 0 errors, at least 127 bits | 0 errors in 129 + 129 compared bits (137 + 137 simulated, bit 0 on each path) | the whole transistor lane at slow on commit 2c5b677, with the block figures and choice of the clean-clone run (alpha 4, tap 0, trims 0, phase 45,306 ps), run outside `signoff run` | schematic |
-| eye and energy at slow | | transistors 168.6 mV vertical opening, 4.51 pJ/bit | the same slow lane, even start | schematic |
-| lane CPU | at most 10 CPU s a simulated UI | 8.26 CPU s a UI at slow (1,287 and 1,275 CPU s for 155 and 156 UI); at tt the same lane (alpha 4, tap 0, trims 0, phase 45,341 ps from the tt block run) had used 1,760 CPU s a run, over 11 CPU s a UI, and had not finished when this was written; fast not measured on this design | the slow lane, and the tt lane on commit 2c5b677 outside `signoff run` | schematic |
+| held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 23 / 17 to 37 mV below | th bench | schematic |
+| ckp to master opening | (model input) | 121.4 / 156.0 / 99.5 ps | lane bench clock run | schematic |
+| in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0033 / 0.0212 / 0.0042 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic |
+| gain from the pad at codes 0 and 7 | (model input) | 0.937, 0.531 / 0.930, 0.514 / 0.938, 0.539 | lane bench alpha run | schematic |
+| trim step | (model input) | 3.82 to 4.46 / 3.38 to 3.98 / 4.58 to 5.18 mV; every comparator flips between trim 0 and +1 in calibration, so the lane runs with trims 0 | lane bench trim-step runs and calibration walk | schematic |
+| lane CPU | at most 10 CPU s a simulated UI | 9.89 / 8.38 / 11.26 CPU s a UI | lane bench, both lane runs | schematic |
+| lane bench CPU, block measurements and whole | | 3,144 / 3,073 / 3,651 and 6,210 / 5,671 / 7,141 CPU s | lane bench | schematic |
+
+The lane at fast misses the plan's 10 CPU s a UI, and it stands in `signoff/pending` with the cuts tried.
 A short run proves no low error rate, and ngspice's devices are silent in transient. The rows settle,
 heye and ber_20db come from the model bench, which is not written yet, and the logic's and flow's rows
 have no bench yet: they stand in `signoff/pending`, with everything else not built.
+
+## Crossed corners
+
+Each block's shortest bench was also run once outside CI, through `signoff sim` from a scratch
+configuration, at the crossings that the specification's ranges allow: slow and cold (ss, 1.14 V,
+-40 C, wcs), fast and hot at low supply (ff, 1.14 V, 125 C, bcs), and the passives against the
+transistors (ss with bcs at 1.14 V and 125 C, ff with wcs at 1.26 V and -40 C). The locked corners are
+unchanged. No specification row failed at any crossing. All figures are schematic.
+
+| Bench | Worst figure at the crossings | Limit or plan |
+|---|---|---|
+| th, alpha_error | 0.0078 at slow and cold on all codes, 0.0013 to 0.0069 on codes 0 and 7 at the other three | 0.04 |
+| rl, return_loss | 17.78 to 18.48 dB | at least 14 dB |
+| sndr | 19.0 to 20.0 dB | at least 16 dB |
+| offset, 20 samples | 1.44 mV at slow and cold | at most 10 mV |
+| enc_codes, demux_order | no wrong code or word | |
+| comp_threshold | trim step 2.4 mV at slow and cold (range about +-36 mV), 0.5 to 1.5 mV of decision memory | plan 4 mV +-30% |
+| comp_dynamics | 811 ps to resolve 1 mV at slow and cold | |
+| rx_clk alpha steps (a scratch deck that steps alpha through rx_clk, not kept in the project) | every share follows the code two captures later at slow and cold and at fast, hot and low | |
+| clk_timing | every margin positive, the smallest 37.8 ps (share to comparator clock, ff with wcs); freeze skew at most 1.6 ps (fast, hot and low); slow and cold run with rshunt=1e12 | margins above zero |
+
+These rows ran on the circuits before commit d43ea79 changed rx_clk's alpha flops, except the alpha
+steps and clk_timing, which ran on the new flop. Three things stand in `signoff/pending`: the trim step
+at slow and cold (trim_step_slow_cold), rx_clk's block benches needing a shunt conductance to find an
+operating point at slow and cold (clk_slow_cold_operating_point), and clk_alpha.sp, which takes its
+alpha change time from the supply and so misses its target at fast, hot and low supply
+(clk_alpha_bench_fast_hot_low).
 
 ## Using it
 
@@ -96,5 +121,5 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit f1dda5d, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
+  `.ci/run` of commit d43ea79, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
   that the lane bench leaves in its run folder).

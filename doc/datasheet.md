@@ -43,33 +43,36 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off figures come from the whole `.ci/run` on a clean clone of commit 5f0a2a3, started on
-2026-12-20, in which the lane bench stopped at tt and fast after its block measurements (see the
-README). The block benches are single runs outside the configuration.
+The sign-off figures come from the whole `.ci/run` on a clean clone of commit d43ea79, started on
+2026-12-20, which ended SIGNOFF OPEN (see the README). The block benches are single runs outside the
+configuration.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
-| Return loss, worst to 600 MHz | 18.71 dB | 17.93 dB | 18.57 dB | sign-off, rl bench | schematic |
-| Realised alpha error, rx_clk phases behind the pad | 0.0034 | 0.0096 | 0.0039 | sign-off, th bench | schematic |
-| Held common mode below vcm | 11 to 27 mV | 10 to 22 mV | 17 to 37 mV | sign-off, th bench | schematic |
-| Realised alpha error in the lane bench | 0.0015 | 0.0223 | 0.0041 | sign-off, lane bench alpha run | schematic |
-| ckp to master opening | 121.4 ps | 156.0 ps | 99.6 ps | sign-off, lane bench | schematic |
-| Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
+| Return loss, worst to 600 MHz | 18.71 / 17.93 / 18.57 dB | | | sign-off, rl bench (tt / slow / fast) | schematic |
+| Realised alpha error, rx_clk phases behind the pad | 0.0034 / 0.0092 / 0.0039 | | | sign-off, th bench (tt / slow / fast) | schematic |
+| Held common mode below vcm | 11 to 27 / 10 to 23 / 17 to 37 mV | | | sign-off, th bench (tt / slow / fast) | schematic |
+| Realised alpha error in the lane bench | 0.0033 / 0.0212 / 0.0042 | | | sign-off, lane bench alpha run (tt / slow / fast) | schematic |
+| ckp to master opening | 121.4 / 156.0 / 99.5 ps | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Comparator offset after trim, worst of 20 samples | 2.15 / 1.85 / 2.42 mV | | | sign-off, offset bench (tt / slow / fast) | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.99 dB | | sign-off, sndr bench | schematic |
+| PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Vertical opening at the shared node, transistors and model | 167.2 / 168.7 / 163.9 and 151.7 / 156.9 / 146.1 mV | | | sign-off, lane bench (tt / slow / fast) | schematic and model |
+| Front-end energy | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic |
+| Lane CPU a simulated UI | 9.89 / 8.38 / 11.26 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
 | Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |
 | Comparator input noise | 1.09 mV | | | comp_noise block bench | schematic |
-| Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench | schematic |
-| Tracking window, bank / main hold | 466 / 497 ps | 336 / 379 ps | 557 / 580 ps | clk_timing block bench | schematic |
-| rx_clk power | 5.60 mW | 4.82 mW | 6.48 mW | clk_timing block bench | schematic |
+| Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench, commit d43ea79 | schematic |
+| Tracking window, bank / main hold | 469 / 500 ps | 340 / 384 ps | 559 / 582 ps | clk_timing block bench, commit d43ea79 | schematic |
+| rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench, commit d43ea79 | schematic |
 | Hold gain at 591 MHz | 0.955 | 0.955 | 0.962 | th_hold block bench | schematic |
 | Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench | schematic |
-| Transistors: rx_comp, rx_enc, rx_demux | 73 each, 144 each, 176 | | | counted from the netlists | schematic |
+| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion | schematic |
+| Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion | schematic |
 
-Lane error counts, the vertical-opening agreement and the energy per bit of this design have not come
-from a whole sign-off run yet. One whole transistor lane at slow on commit 2c5b677, outside the sign-off
-run, gave 0 errors in 129 + 129 compared bits, a 168.6 mV vertical opening and 4.51 pJ/bit. A short run proves no low error rate,
+A short run proves no low error rate,
 and the error rates of the model are estimates with the noise and jitter stated. The rows still open,
 and the reason for each, are listed in `signoff/pending`.
