@@ -24,8 +24,8 @@ Technology, section 1.2).
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Unless a row says
-otherwise, the figures come from the whole `.ci/run` on a clean clone of commit d43ea79 (2026-12-20), with
-shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 59 minutes of CI wall time: every row
+otherwise, the figures come from the whole `.ci/run` on a clean clone of commit ed8fe7b (2026-12-20), with
+shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 57 minutes of CI wall time: every row
 with a bench was met at every corner it holds, and what stays open is listed in `signoff/pending`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
@@ -36,17 +36,17 @@ with a bench was met at every corner it holds, and what stays open is listed in 
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
 | sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
 | prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane, codes through the DFE RTL | schematic |
-| veye_agreement | at most 20% | 9.28 / 7.03 / 10.84 % (model 151.7 / 156.9 / 146.1 mV, transistors 167.2 / 168.7 / 163.9 mV) | lane bench, even start | schematic and model |
+| veye_agreement | at most 20% | 9.28 / 7.02 / 10.84 % (model 151.7 / 156.9 / 146.1 mV, transistors 167.2 / 168.7 / 163.9 mV) | lane bench, even start | schematic and model |
 | energy | at most 16 pJ/bit at tt | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | lane bench, even start | schematic |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 1.43 / 1.13 / 2.34 mV | lane bench threshold runs at the lane's code 4, trims 0 | schematic |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 1.42 / 1.17 / 2.36 mV | lane bench threshold runs at the lane's code 4, trims 0 | schematic |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic |
 | held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 23 / 17 to 37 mV below | th bench | schematic |
 | ckp to master opening | (model input) | 121.4 / 156.0 / 99.5 ps | lane bench clock run | schematic |
 | in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0033 / 0.0212 / 0.0042 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic |
 | gain from the pad at codes 0 and 7 | (model input) | 0.937, 0.531 / 0.930, 0.514 / 0.938, 0.539 | lane bench alpha run | schematic |
-| trim step | (model input) | 3.82 to 4.46 / 3.38 to 3.98 / 4.58 to 5.18 mV; every comparator flips between trim 0 and +1 in calibration, so the lane runs with trims 0 | lane bench trim-step runs and calibration walk | schematic |
-| lane CPU | at most 10 CPU s a simulated UI | 9.89 / 8.38 / 11.26 CPU s a UI | lane bench, both lane runs | schematic |
-| lane bench CPU, block measurements and whole | | 3,144 / 3,073 / 3,651 and 6,210 / 5,671 / 7,141 CPU s | lane bench | schematic |
+| trim step | (model input) | 3.82 to 4.46 / 3.37 to 3.98 / 4.58 to 5.18 mV; every comparator flips between trim 0 and +1 in calibration, so the lane runs with trims 0 | lane bench trim-step runs and calibration walk | schematic |
+| lane CPU | at most 10 CPU s a simulated UI | 9.71 / 8.19 / 11.22 CPU s a UI | lane bench, both lane runs | schematic |
+| lane bench CPU, block measurements and whole | | 3,042 / 2,956 / 3,544 and 6,053 / 5,493 / 7,023 CPU s | lane bench | schematic |
 
 The lane at fast misses the plan's 10 CPU s a UI, and it stands in `signoff/pending` with the cuts tried.
 A short run proves no low error rate, and ngspice's devices are silent in transient. The rows settle,
@@ -121,5 +121,5 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit d43ea79, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
+  `.ci/run` of commit ed8fe7b, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
   that the lane bench leaves in its run folder).

@@ -43,7 +43,7 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off figures come from the whole `.ci/run` on a clean clone of commit d43ea79, started on
+The sign-off figures come from the whole `.ci/run` on a clean clone of commit ed8fe7b, started on
 2026-12-20, which ended SIGNOFF OPEN (see the README). The block benches are single runs outside the
 configuration.
 
@@ -60,7 +60,7 @@ configuration.
 | PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic |
 | Vertical opening at the shared node, transistors and model | 167.2 / 168.7 / 163.9 and 151.7 / 156.9 / 146.1 mV | | | sign-off, lane bench (tt / slow / fast) | schematic and model |
 | Front-end energy | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic |
-| Lane CPU a simulated UI | 9.89 / 8.38 / 11.26 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Lane CPU a simulated UI | 9.71 / 8.19 / 11.22 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
 | Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |

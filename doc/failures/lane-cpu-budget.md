@@ -35,4 +35,5 @@ the solver.
 Meeting 10 at fast needs about 11% fewer instance evaluations. The comparators hold 714 of the 1,893
 instances and rx_clk 552; the next cuts would share the comparators' cal and clock inverters, slim
 their output latch, and look again at rx_clk's delay line. Until then the figure stands in
-`signoff/pending`, and CI took 59 minutes against the 60 allowed.
+`signoff/pending`. The clean-clone CI run of commit ed8fe7b, with the alpha run split into two decks
+side by side, gave 9.71 / 8.19 / 11.22 CPU s a UI and took 57 minutes against the 60 allowed.
