@@ -4,6 +4,7 @@ import concurrent.futures
 import json
 import subprocess
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -49,32 +50,53 @@ def pattern_levels():
 
 
 class Settings:
-    """Rewrites the .options and .tran lines of every deck that lane.py runs while it is in force."""
+    """Rewrites the .options and .tran lines of every deck that lane.py runs in this thread while it is in force.
+    Pieces run side by side in threads, so spice.run is replaced once for all of them and each deck takes the
+    settings of its own thread."""
 
     def __init__(self, options, step):
         self.options, self.step = options, step
 
+    def rewrite(self, name, body):
+        lines = []
+        for line in body.splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".options":
+                line = self.options
+            elif words and words[0].lower() == ".tran":
+                line = f".tran {self.step} {words[2]}"
+            lines.append(line)
+        if self.options not in lines or not any(line.startswith(".tran ") for line in lines):
+            raise spice.SimulationError(f"{name}: the deck has no .options or .tran line to set")
+        return "\n".join(lines)
+
     def __enter__(self):
-        self.original = spice.run
-
-        def run(name, body, folder, includes, **keywords):
-            lines = []
-            for line in body.splitlines():
-                words = line.split()
-                if words and words[0].lower() == ".options":
-                    line = self.options
-                elif words and words[0].lower() == ".tran":
-                    line = f".tran {self.step} {words[2]}"
-                lines.append(line)
-            if self.options not in lines or not any(line.startswith(".tran ") for line in lines):
-                raise spice.SimulationError(f"{name}: the deck has no .options or .tran line to set")
-            return self.original(name, "\n".join(lines), folder, includes, **keywords)
-
-        spice.run = run
+        with _INSTALLED["lock"]:
+            if _INSTALLED["count"] == 0:
+                _INSTALLED["original"] = spice.run
+                spice.run = _run_with_settings
+            _INSTALLED["count"] += 1
+        self.previous = getattr(_ACTIVE, "settings", None)
+        _ACTIVE.settings = self
         return self
 
     def __exit__(self, *exception):
-        spice.run = self.original
+        _ACTIVE.settings = self.previous
+        with _INSTALLED["lock"]:
+            _INSTALLED["count"] -= 1
+            if _INSTALLED["count"] == 0:
+                spice.run = _INSTALLED["original"]
+
+
+_ACTIVE = threading.local()
+_INSTALLED = {"lock": threading.Lock(), "count": 0, "original": None}
+
+
+def _run_with_settings(name, body, folder, includes, **keywords):
+    settings = getattr(_ACTIVE, "settings", None)
+    if settings is not None:
+        body = settings.rewrite(name, body)
+    return _INSTALLED["original"](name, body, folder, includes, **keywords)
 
 
 # MEASUREMENT

@@ -95,3 +95,25 @@ def test_comparison_refuses_a_kind_without_its_reference():
 def test_reference_step_is_the_lanes_own_and_the_patterns_stays():
     assert reference.reference_for("lane", "5p") == ("reference", ".options klu reltol=1e-4", "5p")
     assert reference.reference_for("pattern", "5p") == ("reference", ".options klu reltol=1e-4", "2p")
+
+
+def test_settings_stay_with_their_own_thread(tmp_path, monkeypatch):
+    # Pieces run side by side; each deck must take its own thread's settings, whichever entered last.
+    import threading
+    seen = {}
+    monkeypatch.setattr(spice, "run", lambda name, body, folder, includes: seen.setdefault(name, body))
+    both_in = threading.Barrier(2)
+
+    def piece(name, step):
+        with reference.Settings(".options klu", step):
+            both_in.wait()
+            spice.run(name, ".options klu\n.tran 100p 3.5e-08", tmp_path, [])
+            both_in.wait()
+
+    threads = [threading.Thread(target=piece, args=(name, step)) for name, step in (("a", "2p"), ("b", "20p"))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    assert seen["a"].endswith(".tran 2p 3.5e-08") and seen["b"].endswith(".tran 20p 3.5e-08")
+    assert spice.run("c", "x", tmp_path, []) == "x"
