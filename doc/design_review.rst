@@ -216,7 +216,7 @@ changed plan was read once more by a reader with no part in it.
      - serious
      - Block-measurement decks at 10 ps and lane decks at 20 ps, chosen against a reltol 1e-4
        reference.
-     - doc/solver_reference.md and make reference (tt and fast run; slow not yet run)
+     - doc/solver_reference.md and make reference (tt, slow and fast run; tt and fast before the settings fault in doc/failures/reference-thread-settings.md was fixed)
    * - R26
      - The rl bench carried a stale replica of rx_th.
      - serious

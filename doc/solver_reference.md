@@ -59,14 +59,30 @@ time). The lane piece at tt also carries a common offset that is the same at 100
 20 ps (mean +2.9 and +3.1 mV), so it is not the step, and since the front end alone shows no such offset it
 comes from what only the lane deck holds (the channel and its coupling capacitors, the logic and its supply
 current). Its cause is not yet isolated. At fast the lane's samples differ from the reference by 3.9 mV rms at 100 ps
-and by 2.1 mV rms at 20 ps. The slow corner has not been run yet.
+and by 2.1 mV rms at 20 ps.
+
+The slow corner was run later, on the schematics of commit 6ee7e40, with the lane reference at a 5 ps step
+as at fast and four pieces at a time (`reference.py all --corners slow --settings step10p step20p
+--lane-reference-step 5p --runs-at-once 4`). Worst difference from the reference and CPU s a clocked UI
+(schematic):
+
+| Piece | 10 ps (mV) | 10 ps (CPU s/UI) | 20 ps (mV) | 20 ps (CPU s/UI) | reference (CPU s/UI) |
+|---|---|---|---|---|---|
+| Block measurement | 0.06 | 9.0 | 1.24 | 6.6 | 27.0 |
+| Lane | 0.09 | 16.2 | 0.77 | 10.9 | 30.9 |
+
+At slow the block-measurement piece would miss its 1 mV at 20 ps, which bears out 10 ps there, and the lane
+piece sits 0.77 mV from its reference at 20 ps. Until that run, pieces that ran side by side could take one
+another's settings (doc/failures/reference-thread-settings.md). The tt and fast figures above come from runs two
+at a time under that fault; their CPU times differ with the step as they should, but they were not run again
+after the fix.
 
 ## Settings chosen
 
 | Decks | .options line | .tran | Worst difference | CPU against 100 ps |
 |---|---|---|---|---|
-| Block measurement (clock, alpha, thresholds, trim steps) | `.options klu` | `.tran 10p STOP` (10 ps print and largest step) | 0.29 / 0.43 mV (tt / fast), limit 1 mV | +27% |
-| Lane | `.options klu` | `.tran 20p STOP` (20 ps print and largest step) | 3.54 / 3.04 mV (tt / fast), limit 5 mV | +12% at tt, +29% at fast |
+| Block measurement (clock, alpha, thresholds, trim steps) | `.options klu` | `.tran 10p STOP` (10 ps print and largest step) | 0.29 / 0.06 / 0.43 mV (tt / slow / fast), limit 1 mV | +27% |
+| Lane | `.options klu` | `.tran 20p STOP` (20 ps print and largest step) | 3.54 / 0.77 / 3.04 mV (tt / slow / fast), limit 5 mV | +12% at tt, +29% at fast |
 
 - The block-measurement decks must move off 100 ps, which is 2.58 mV out at tt. 10 ps meets 1 mV with margin
   at both corners run (20 ps was not tried on this piece); 5 ps buys accuracy that the limit does not need for
@@ -80,6 +96,6 @@ and by 2.1 mV rms at 20 ps. The slow corner has not been run yet.
 ## Reproducing it
 
 `make reference` runs the reference and every candidate at every corner through `signoff sim` (a scratch
-configuration in `build/reference`), two ngspice runs at a time, and writes the table to
+configuration in `build/reference`), two ngspice runs at a time unless `--runs-at-once` says otherwise, and writes the table to
 `build/reference/comparison.md`. It takes several CPU hours, most of it in the lane references, and is not
 part of CI. `--corners`, `--kinds` and `--settings` choose a part of it.
