@@ -638,10 +638,15 @@ def walk_flips(walk, codes=WALK):
     return middle, sign
 
 
+def plan_lsb(corner):
+    """The ladder's LSB at the shared node: taps vdd/60 apart on each side."""
+    return corner.vdd / 30
+
+
 def plan_starts(corner, base, code, shift=0.0, spread=0.0):
     """Where the threshold runs first look, {(parity, k): (low, high)} at the shared node: the ladder's (k-4) LSB
-    of vdd/30 on the zero-input level, moved by shift and widened by PLAN_WIDTH and spread."""
-    expected = base[:, [code]] + link.plan_thresholds(corner.vdd / 30) + shift
+    on the zero-input level, moved by shift and widened by PLAN_WIDTH and spread."""
+    expected = base[:, [code]] + link.plan_thresholds(plan_lsb(corner)) + shift
     width = PLAN_WIDTH + spread * np.abs(np.broadcast_to(shift, (2, 7)))
     return {(parity, k): (expected[parity, k - 1] - width[parity, k - 1], expected[parity, k - 1] + width[parity, k - 1])
             for parity in (0, 1) for k in range(1, 8)}
@@ -668,8 +673,8 @@ def first_blocks(corner, pulse):
     corner.step(f"gain from the pads {np.round(gain, 4).tolist()}, pad per EMF volt {ratio:.4f}")
     corner.step(f"shared node at zero input mV {np.round(base * 1e3, 2).tolist()}")
     corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
-    params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=corner.vdd / 30,
-                         thresholds=link.plan_thresholds(corner.vdd / 30), cal_thresholds=-trim_sign * NOMINAL_STEP * middle,
+    params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=plan_lsb(corner),
+                         thresholds=link.plan_thresholds(plan_lsb(corner)), cal_thresholds=-trim_sign * NOMINAL_STEP * middle,
                          trim_step=np.full((2, 7), NOMINAL_STEP), trim_sign=trim_sign, measured=("aperture", "alpha", "gain"))
     trim, failed = link.calibrate(params)
     if failed:
@@ -717,7 +722,7 @@ def thresholds_in_place(corner, first):
                 f"predicted opening {predicted * 1e3:.1f} mV")
     corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
     found, error = trimmed_thresholds(corner, timing, params, final, trim, untrimmed, base, first["figures"])
-    return {"params": params, "phase": phase, "alpha": final, "tap": tap, "predicted": predicted, "threshold_error": error}
+    return {"params": params, "phase": phase, "alpha": final, "tap": tap, "threshold_error": error}
 
 
 def trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures):
@@ -753,10 +758,9 @@ def lane_run(corner, name, bits, phase, lead, alpha, trims):
 def lane_runs(corner, first):
     """Both transistor lane runs on a choice, PRBS starting on each path."""
     bits = prbs.prbs7(LANE_BITS)
-    trims = link.trim_codes(first["trim"])
-    args = (first["phase"], first["alpha"], trims)
-    tables = together(lambda: lane_run(corner, "lane_even", bits, args[0], CLOCK_LEAD, args[1], args[2]),
-                      lambda: lane_run(corner, "lane_odd", bits, args[0], CLOCK_LEAD + 1, args[1], args[2]))
+    phase, code, trims = first["phase"], first["alpha"], link.trim_codes(first["trim"])
+    tables = together(lambda: lane_run(corner, "lane_even", bits, phase, CLOCK_LEAD, code, trims),
+                      lambda: lane_run(corner, "lane_odd", bits, phase, CLOCK_LEAD + 1, code, trims))
     return bits, tables
 
 

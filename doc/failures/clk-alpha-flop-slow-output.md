@@ -18,3 +18,8 @@ also drives six flops, so at size 1 it cost about 35 ps.
 The output inverter is size 2, the slave gate is 0.64u and 0.84u, and the clock copies come from
 inverters of size 4, 2 and 2. The same testbench now gives 171 to 230 ps at tt and 126 to 167 ps
 at fast. The code has about one UI to settle before a bank's next track, so this is ample.
+
+The three clock copies were later replaced by the interlocked capture phases of the note on the
+flop's falling edge, which close the master two gates after last_other_buf rises. The delays above
+belong to the flop with clock copies; the flop in rx_clk now was checked by the latency of the shares
+(clk_alpha and a deck stepping alpha, two captures at every corner run), not by a new delay figure.
