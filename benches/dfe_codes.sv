@@ -12,7 +12,12 @@ module dfe_codes;
   logic [23:0] word;
   logic [7:0]  bits;
 
-  rx_dig dut (.clk300, .rst_n, .d300, .tap, .word, .bits);
+  logic        clk150;
+  logic        rst_sync_n;
+  logic [23:0] word_in;
+
+  rx_gear gear (.clk300, .rst_n, .d300, .clk150, .rst_sync_n, .word (word_in));
+  rx_dfe dfe (.clk150, .rst_n (rst_sync_n), .word_in, .tap, .word, .bits);
 
   always #HALF_PERIOD clk300 = ~clk300;
 
@@ -78,7 +83,7 @@ module dfe_codes;
 
   // RECORD
   // One line per 150 MHz word, sampled half a clk150 cycle after it changed.
-  always @(negedge dut.clk150)
+  always @(negedge clk150)
     if (running) begin
       $fdisplay(out_file, "%h %h", word, bits);
       recorded++;

@@ -3,8 +3,10 @@ import argparse
 import concurrent.futures
 import json
 import os
+import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +17,8 @@ sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import readout  # noqa: E402
 import sources  # noqa: E402
 import spice  # noqa: E402
-from model import channel, link, measure, prbs, search  # noqa: E402
+import training  # noqa: E402
+from model import channel, link, measure, plant, prbs, search  # noqa: E402
 
 UI = 1 / 1.2e9
 EDGE = 40e-12
@@ -24,6 +27,11 @@ FIRST_EDGE = 2e-9  # first phase edge of a front-end deck
 TAIL = 12  # UI after the last bit for the demux and word latency
 CLOCK_LEAD = 6  # UI of clocking before bit 0 reaches the sampler; the phases are idle before that
 CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "benches/channel_10m.sp", ROOT / "benches/tx.sp"]
+CABLES = [ROOT / "benches/channel_10m.sp", ROOT / "benches/channel_long.sp", ROOT / "benches/tx.sp"]
+CABLE_20DB = "twinax14m"
+SEED = 1  # of the model's comparator noise in training
+TRAINING_BUDGET = 65536  # words from reset, over every restart after a failure flag
+OFFSET_ROW = 10e-3  # V, the worst comparator offset after trim that the offset row allows
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
 WORD = [f"v(d{bit})" for bit in range(12)] + ["v(clk300)"]
 CONTROL_LOAD = "1k"
@@ -76,10 +84,11 @@ def together(*calls):
 
 # BENCH PIECES
 
-def receiver(alpha, trims, cal=0, sel=0, whole=True):
+def receiver(alpha, trims, cal=0, sel=0, whole=True, logic_lines=None):
     """The receiver (whole, or its front end up to the comparator latches) and its control inputs, driven as the
     logic would through 1 kohm. alpha is a code or a list of (time, code) steps, and trims holds a 5-bit code or a
-    list of (time, code) steps for each comparator."""
+    list of (time, code) steps for each comparator, which the bench decodes. logic_lines, where given, are the 112 trim
+    lines as the logic drove them, line 0 first, and take the place of trims."""
     schedule = alpha if isinstance(alpha, list) else [(0.0, alpha)]
     ports = ["padp", "padn", "ckp", "ckn", "ck2", "ck4", "alpha2", "alpha1", "alpha0", "cal"]
     ports += ["sel2", "sel1", "sel0"] * whole + [f"trim{bit}" for bit in range(111, -1, -1)]
@@ -93,7 +102,12 @@ def receiver(alpha, trims, cal=0, sel=0, whole=True):
     lines += ["xrx " + " ".join(ports) + (" rx_top" if whole else " rx_fe")]
     static = {"cal": [(0.0, cal)]} | {f"sel{bit}": [(0.0, sel >> bit & 1)] for bit in range(3) if whole}
     static |= {f"alpha{bit}": [(when, code >> bit & 1) for when, code in schedule] for bit in range(3)}
-    static |= trim_schedules(trims)
+    if logic_lines is None:
+        static |= trim_schedules(trims)
+    else:
+        if len(logic_lines) != 112 or any(level not in (0, 1) for level in logic_lines):
+            raise ValueError("the logic's trim lines must be 112 levels of 0 and 1")
+        static |= {f"trim{at}": [(0.0, level)] for at, level in enumerate(logic_lines)}
     for at, (net, steps) in enumerate(static.items()):
         if len({level for _, level in steps}) == 1:
             lines += [f"vctl{at} ctl{at} 0 {{{steps[0][1]}*vdd}}"]
@@ -311,18 +325,18 @@ def clock_timing(corner):
     return Timing(aperture, rise, fall)
 
 
-def pattern_run(corner, name, levels, timing, alpha=0, trims=None, cal=0, vectors=()):
+def pattern_run(corner, name, levels, timing, alpha=0, trims=None, cal=0, vectors=(), lines=None):
     """Front end fed at its pads with one EMF level per UI centred on each sampling instant, bit n on parity
     n % 2. A list for alpha holds (slot, code) steps, each taking effect half a UI before its slot's sample."""
     instant = FIRST_EDGE + timing.aperture + 2 * UI
     start = instant - UI / 2
     stop = start + (len(levels) + 3) * UI
     schedule = [(start + at * UI, code) for at, code in alpha] if isinstance(alpha, list) else alpha
-    lines = receiver(schedule, trims or [0] * 14, cal=cal, whole=False)
-    lines += transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
-    lines += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {sources.number(stop)}"]
+    deck = receiver(schedule, trims or [0] * 14, cal=cal, whole=False, logic_lines=lines)
+    deck += transmitter(levels=levels, start=start, through_channel=False, common=corner.vdd / 4)
+    deck += sources.phase_sources(FIRST_EDGE, stop) + [f".tran {TSTEP_BLOCKS} {sources.number(stop)}"]
     quantities = [*SHARED, "v(padp)", "v(padn)", *(f"v(q{bank}{k})" for bank in "eo" for k in range(1, 8)), *vectors]
-    table = corner.simulate(name, lines, quantities, whole=False, span=(stop - FIRST_EDGE) / UI)
+    table = corner.simulate(name, deck, quantities, whole=False, span=(stop - FIRST_EDGE) / UI)
     return Pattern(table, instant + UI * np.arange(len(levels)), corner.vdd)
 
 
@@ -427,8 +441,9 @@ class Sweep:
     decision of 0, after a 1, or both, each a clean step, and the threshold is the middle of those searched. The shared node
     follows the EMF as y(n) = a e(n) + b e(n-1) + c on each parity, fitted to every run to aim the next one."""
 
-    def __init__(self, name, code, trim, resolution, fit, starts=None, afters=(0, 1)):
+    def __init__(self, name, code, trim, resolution, fit, starts=None, afters=(0, 1), lines=None):
         self.name, self.code, self.trim, self.resolution, self.fit = name, code, np.asarray(trim), resolution, dict(fit)
+        self.lines = lines  # the logic's trim lines, in place of the bench's decode of trim
         self.afters = afters  # edges searched: after a decision of 0, of 1, or both
         self.starts = starts or {}  # (parity, k): (low, high) expected, or a coarse first run without them
         self.planned = STAGES + (not self.starts)
@@ -551,7 +566,8 @@ def search_thresholds(corner, timing, sweeps):
             emf = sweep.levels(sweep.targets())
             taps = ["v(xrx.t<1>)", "v(xrx.t<7>)"]
             calls.append(lambda sweep=sweep, emf=emf: (sweep, emf, pattern_run(
-                corner, f"{sweep.name}{sweep.runs}", emf, timing, alpha=sweep.code, trims=link.trim_codes(sweep.trim), vectors=taps)))
+                corner, f"{sweep.name}{sweep.runs}", emf, timing, alpha=sweep.code, trims=link.trim_codes(sweep.trim), vectors=taps,
+                lines=sweep.lines)))
         for sweep, emf, run in together(*calls):
             sweep.take(run, emf)
             # The taps are read where the comparators start to integrate: the kickback of their decisions pulls the
@@ -621,9 +637,25 @@ def walk_decisions(run, changes):
 
 # MODEL FIGURES FROM THE BLOCKS
 
-def channel_pulse(corner):
-    response = channel.frequency_response(corner.header, [corner.netlist, *CIRCUITS[2:]], corner.folder / "channel")
+def channel_pulse(corner, cable="twinax10m"):
+    folder = corner.folder / ("channel" if cable == "twinax10m" else f"channel_{cable}")
+    response = channel.frequency_response(corner.header, [corner.netlist, *CABLES], folder, cable=cable)
     return channel.pulse_response(*response, UI, EDGE)
+
+
+def comparator_noise(corner):
+    """Input-referred comparator noise in V rms, from the comparator noise deck with this corner's models."""
+    deck = (ROOT / "benches/blocks/comp_noise.sp").read_text().splitlines()
+    body = [line for line in deck[1:] if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
+    log, corner.cpu["noise"] = spice.run("noise", "\n".join(body), corner.folder, [corner.header, corner.netlist])
+    found = re.search(r"^noise_sigma_mv = (\S+)", log, re.M)
+    if not found:
+        raise spice.SimulationError("the comparator noise deck printed no noise_sigma_mv")
+    sigma = float(found.group(1)) * 1e-3
+    if not 0 < sigma < 10e-3:
+        raise measure.MeasureError(f"comparator noise of {sigma * 1e3:.3g} mV rms is not believable")
+    corner.step(f"comparator noise {sigma * 1e3:.3f} mV rms")
+    return sigma
 
 
 def walk_flips(walk, codes=WALK):
@@ -664,31 +696,32 @@ def calibration_flips(corner, timing):
 
 
 def first_blocks(corner, pulse):
-    """Clock timing, alpha and gain, the calibration walk, and the choice that the lane runs on. The calibration
-    trims depend only on where each walk flips and on the trim sign, so they and the choice are known before the
-    thresholds in operation are read; the choice takes the plan's thresholds."""
+    """Clock timing, alpha and gain, the calibration walk and the comparator noise, and the model on them with the
+    plan's thresholds in operation and trim step."""
     timing = clock_timing(corner)
-    (alpha, gain, base, ratio), (middle, trim_sign) = together(lambda: alpha_and_gain(corner, timing), lambda: calibration_flips(corner, timing))
+    (alpha, gain, base, ratio), (middle, trim_sign), noise = together(
+        lambda: alpha_and_gain(corner, timing), lambda: calibration_flips(corner, timing), lambda: comparator_noise(corner))
     corner.step(f"alpha {np.round(alpha, 4).tolist()}")
     corner.step(f"gain from the pads {np.round(gain, 4).tolist()}, pad per EMF volt {ratio:.4f}")
     corner.step(f"shared node at zero input mV {np.round(base * 1e3, 2).tolist()}")
     corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
     params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=plan_lsb(corner),
                          thresholds=link.plan_thresholds(plan_lsb(corner)), cal_thresholds=-trim_sign * NOMINAL_STEP * middle,
-                         trim_step=np.full((2, 7), NOMINAL_STEP), trim_sign=trim_sign, measured=("aperture", "alpha", "gain"))
+                         trim_step=np.full((2, 7), NOMINAL_STEP), trim_sign=trim_sign, noise_rms=np.full((2, 7), noise),
+                         measured=("aperture", "alpha", "gain", "cal_thresholds", "trim_sign", "noise_rms"))
     trim, failed = link.calibrate(params)
     if failed:
         raise measure.MeasureError(f"calibration reaches the end of the trim range on {failed}")
     phase, code, tap, predicted = search.choose(pulse, params, trim=trim)
-    corner.step(f"calibration trims {trim.tolist()}; choice on the plan's thresholds: phase {phase * 1e12:.1f} ps, "
+    corner.step(f"model's calibration {trim.tolist()}; its choice on the plan's thresholds: phase {phase * 1e12:.1f} ps, "
                 f"alpha {code}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
     return {"pulse": pulse, "timing": timing, "figures": (alpha, gain, base, ratio), "middle": middle, "trim_sign": trim_sign,
-            "trim": trim, "phase": phase, "alpha": code, "tap": tap, "predicted": predicted}
+            "params": params, "phase": phase, "alpha": code}
 
 
 def thresholds_in_place(corner, first):
-    """Thresholds in operation at trim 0 and the trim step of each comparator, both at the lane's alpha code, then the
-    model on every measured figure, its choice, and the thresholds in operation with the calibration trims."""
+    """Thresholds in operation at trim 0 and the trim step of each comparator, both at the model's alpha code, and
+    the model on every measured figure with its phase there."""
     timing, (alpha, gain, base, ratio), code = first["timing"], first["figures"], first["alpha"]
     fit = first_fit(alpha, gain, base, ratio, code)
     # Since the latch sources are shorted in reset a decision moves the next threshold by 0.25 mV at most, so one
@@ -709,81 +742,161 @@ def thresholds_in_place(corner, first):
         raise readout.ReadoutError("the trim moves a comparator's decision one way with cal high and its threshold the "
                                    f"other way in operation: walk {first['trim_sign'].tolist()}, runs {trim_sign.astype(int).tolist()}")
 
-    params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=lsb,
-                         thresholds=on_node - base[:, [code]], cal_thresholds=-trim_sign * trim_step * first["middle"],
-                         trim_step=trim_step, trim_sign=trim_sign,
-                         measured=("aperture", "alpha", "gain", "lsb", "thresholds", "cal_thresholds", "trim_step", "trim_sign"))
+    params = replace(first["params"], lsb=lsb, thresholds=on_node - base[:, [code]],
+                          cal_thresholds=-trim_sign * trim_step * first["middle"], trim_step=trim_step, trim_sign=trim_sign,
+                          measured=first["params"].measured + ("lsb", "thresholds", "trim_step"))
     trim, failed = link.calibrate(params)
-    if failed or np.any(trim != first["trim"]):
-        raise measure.MeasureError(f"calibration on the measured trim steps gives {trim.tolist()} (failing on {failed}), "
-                                   f"not the {first['trim'].tolist()} the lane runs with")
-    phase, final, tap, predicted = search.choose(pulse=first["pulse"], params=params, trim=trim)
-    corner.step(f"choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {final}, tap {tap}, "
+    if failed:
+        raise measure.MeasureError(f"the model's calibration on the measured trim steps fails on {failed}")
+    phase, final, tap, predicted = search.choose(first["pulse"], params, trim=trim)
+    corner.step(f"model's choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {final}, tap {tap}, "
                 f"predicted opening {predicted * 1e3:.1f} mV")
-    corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
-    found, error = trimmed_thresholds(corner, timing, params, final, trim, untrimmed, base, first["figures"])
-    return {"params": params, "phase": phase, "alpha": final, "tap": tap, "threshold_error": error}
+    return {"params": params, "phase": phase, "untrimmed": untrimmed}
 
 
-def trimmed_thresholds(corner, timing, params, code, trim, untrimmed, base, figures):
-    """Thresholds in operation, referred to zero input, with trim applied at the lane's alpha code, and the largest
-    distance in V of any from (k-4) LSB. Untrimmed thresholds at the same code serve as they are."""
-    if code == untrimmed.code and not np.any(trim):
+def trimmed_thresholds(corner, first, measured, logic):
+    """Thresholds in operation, referred to zero input, with the logic's trim lines at the logic's alpha code, and
+    the largest distance in V of any from (k-4) LSB. Untrimmed thresholds at the same code serve as they are."""
+    params, untrimmed, code, lines = measured["params"], measured["untrimmed"], logic["alpha"], logic["trim_lines"]
+    base = first["figures"][2]
+    steps = plant.line_steps(lines)
+    if code == untrimmed.code and not np.any(steps):
         found = untrimmed.thresholds() - base[:, [code]]
     else:
-        expected = params.threshold(trim) + base[:, [code]]
-        margin = 2e-3 + 0.25 * params.trim_step * np.abs(trim) + 4e-3 * (code != untrimmed.code)
+        expected = params.threshold(steps) + base[:, [code]]
+        margin = 2e-3 + 0.25 * params.trim_step * np.abs(steps) + 4e-3 * (code != untrimmed.code)
         starts = {(parity, k): (expected[parity, k - 1] - margin[parity, k - 1], expected[parity, k - 1] + margin[parity, k - 1])
                   for parity in (0, 1) for k in range(1, 8)}
-        sweep = Sweep("trimmed", code, trim, RESOLUTION, first_fit(*figures, code), starts, afters=(0,))
-        search_thresholds(corner, timing, [sweep])
+        sweep = Sweep("trimmed", code, steps, RESOLUTION, first_fit(*first["figures"], code), starts, afters=(0,), lines=lines)
+        search_thresholds(corner, first["timing"], [sweep])
         found = sweep.thresholds() - base[:, [code]]
     error = measure.threshold_error(found, params.lsb)
     corner.step(f"thresholds in operation after trim, mV {np.round(found * 1e3, 2).tolist()}; worst distance from "
                 f"(k-4) LSB {error * 1e3:.2f} mV with the ladder's LSB, {measure.threshold_error(found, link.Params().lsb) * 1e3:.2f} mV with 40 mV")
-    return found, error
+    return error
+
+
+# TRAINING ON THE MODEL
+
+def train(corner, name, params, pulse, phase, trace=False):
+    """The logic trained from reset on the model's front end at this corner, through cocotb: its flags, settle
+    words and the alpha, tap and trim lines it ends with."""
+    sample_time = phase + params.aperture
+    main = plant.fold(pulse.filtered(params.tau_main, params.track_main), sample_time)
+    bank = plant.fold(pulse.filtered(params.tau_bank, params.track_bank), sample_time)
+    case = corner.folder / f"{name}.json"
+    case.write_text(json.dumps(plant.case(params, main, bank, SEED, corner=corner.name, phase_ps=1e12 * phase)))
+    corner.step(f"{name}: the logic trains on the model")
+    result = training.train(case, corner.folder / name, trace=corner.folder / f"{name}_trace.csv" if trace else None,
+                            budget=TRAINING_BUDGET)
+    corner.step(f"{name}: flags {result['flags']}, settle words {result['settle_words']}, alpha {result['alpha']}, "
+                f"tap {result['tap']}, trim codes {result['trim_codes']}, after {result['words']} words in "
+                f"{result['attempts']} attempts")
+    return result
+
+
+def trained(result):
+    """True when training ended locked with no flag of failure."""
+    flags = result["flags"]
+    return bool(flags["locked"]) and not any(flags[name] for name in ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout"))
+
+
+def defaults(params):
+    """Model inputs still at plan defaults, as figures, scalars in ps and mV and arrays by their mean."""
+    figures = {}
+    for name in params.defaults():
+        value = float(np.mean(getattr(params, name)))
+        if name in ("ui", "edge", "tau_main", "track_main", "tau_bank", "track_bank", "aperture"):
+            figures[f"default_{name}_ps"] = 1e12 * value
+        elif name in ("thresholds", "cal_thresholds", "trim_step", "noise_rms", "lsb"):
+            figures[f"default_{name}_mv"] = 1e3 * value
+        else:
+            figures[f"default_{name}"] = value
+    return figures
+
+
+def model_figures(corner, first):
+    """Training from reset on the model with the blocks measured here, the horizontal opening at a 1e-12 estimate on
+    the 14 dB cable at the logic's codes, and the estimate on the 20 dB cable at the model's own choice there, each
+    with the comparator noise, the worst offset that the offset row allows and the assumed sampling jitter."""
+    params, pulse, phase = first["params"], first["pulse"], first["phase"]
+    result = train(corner, "training", params, pulse, phase, trace=True)
+    # Alpha and tap count as settled once adaptation has ended in an attempt that locks. Without a lock within the
+    # budget the figure is every word run, a bound that the row then fails.
+    settled = trained(result)
+    if not settled:
+        corner.step(f"training did not lock within {TRAINING_BUDGET} words; settle_words is the {result['words']} words run")
+    figures = {"settle_words": result["settle_words"] if settled else result["words"], "trained_alpha": result["alpha"],
+               "trained_tap": result["tap"], "locked": int(settled), "attempts": result["attempts"]}
+
+    survey = search.Survey(pulse, params)
+    steps = plant.line_steps(result["trim_lines"])
+    sample_time = phase + params.aperture
+    figures["heye_ui"] = search.horizontal_opening(survey, sample_time, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
+    times, rates = search.bathtub(survey, sample_time, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
+    (corner.folder / "bathtub.json").write_text(json.dumps({"corner": corner.name, "ui": times.tolist(), "log10_ber": rates.tolist(),
+                                                            "alpha": result["alpha"], "tap": result["tap"]}))
+
+    longer = channel_pulse(corner, CABLE_20DB)
+    far_phase, far_alpha, far_tap, _ = search.choose(longer, params)
+    far = search.Survey(longer, params)
+    figures["log10_ber_20db"] = search.log10_error_rate(far, far_phase + params.aperture, far_alpha, far_tap, offset=OFFSET_ROW)
+    figures |= {"alpha_20db": far_alpha, "tap_20db": far_tap, "noise_mv": 1e3 * float(np.mean(params.noise_rms)),
+                "offset_mv": 1e3 * OFFSET_ROW, "jitter_ps": 1e12 * search.JITTER_RMS}
+    return figures | defaults(params)
 
 
 # LANE
 
-def lane_run(corner, name, bits, phase, lead, alpha, trims):
+def lane_run(corner, name, bits, phase, lead, alpha, lines):
     """Whole transistor lane from the transmitter's first bit. The phases start lead UI before bit 0's sampling
     edge, so that bit 0 falls on the even path for an even lead and on the odd path for an odd one."""
     edge = phase - lead * UI
     stop = phase + (len(bits) + TAIL + 0.25) * UI
-    lines = receiver(alpha, trims) + transmitter(bits=bits) + sources.phase_sources(edge, stop) + [f".tran {TSTEP_LANE} {sources.number(stop)}"]
-    return corner.simulate(name, lines, ["i(vsupply)", *SHARED, *WORD], whole=True, span=(stop - edge) / UI)
+    deck = receiver(alpha, [0] * 14, logic_lines=lines) + transmitter(bits=bits) + sources.phase_sources(edge, stop)
+    deck += [f".tran {TSTEP_LANE} {sources.number(stop)}"]
+    return corner.simulate(name, deck, ["i(vsupply)", *SHARED, *WORD], whole=True, span=(stop - edge) / UI)
 
 
-def lane_runs(corner, first):
-    """Both transistor lane runs on a choice, PRBS starting on each path."""
+def lane_runs(corner, phase, logic):
+    """Both transistor lane runs on the logic's codes, PRBS starting on each path."""
     bits = prbs.prbs7(LANE_BITS)
-    phase, code, trims = first["phase"], first["alpha"], link.trim_codes(first["trim"])
-    tables = together(lambda: lane_run(corner, "lane_even", bits, phase, CLOCK_LEAD, code, trims),
-                      lambda: lane_run(corner, "lane_odd", bits, phase, CLOCK_LEAD + 1, code, trims))
+    code, lines = logic["alpha"], logic["trim_lines"]
+    tables = together(lambda: lane_run(corner, "lane_even", bits, phase, CLOCK_LEAD, code, lines),
+                      lambda: lane_run(corner, "lane_odd", bits, phase, CLOCK_LEAD + 1, code, lines))
     return bits, tables
 
 
-def lane_figures(corner, first, measured, bits, tables):
-    """Errors through the DFE, the eye against the model's, and the energy of the lane runs."""
-    params, trim, phase, alpha, tap = measured["params"], first["trim"], first["phase"], first["alpha"], first["tap"]
-    pulse, tck = first["pulse"], first["timing"].aperture
+def lane_figures(corner, first, measured, logic, bits, tables):
+    """Errors through the DFE at the logic's tap and at the neighbouring taps where the model predicts an open eye,
+    the eye against the model's, and the energy of the lane runs."""
+    params, phase, alpha, tap = measured["params"], measured["phase"], logic["alpha"], logic["tap"]
+    pulse, tck, steps = first["pulse"], first["timing"].aperture, plant.line_steps(logic["trim_lines"])
+    words = {name: read_codes(table, corner.vdd) for name, table in zip(("even", "odd"), tables)}
 
     # BITS THROUGH THE DFE
-    errors = compared = 0
-    for name, table in zip(("even", "odd"), tables):
-        folder = corner.folder / f"dfe_{name}"
-        folder.mkdir(exist_ok=True)
-        decided = through_dfe(read_codes(table, corner.vdd), tap, folder)
-        found, count, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=prbs.PERIOD)
-        corner.step(f"{name} start: {found} errors in {count} bits at decision offset {offset}")
-        errors, compared = errors + found, compared + count
+    survey = search.Survey(pulse, params)
+    neighbours = [other for other in (tap - 1, tap + 1) if other in search.RTL_TAPS
+                  and search.margin(survey, phase + tck, alpha, other, steps) > 0]
+    errors = compared = neighbour_errors = 0
+    for used in [tap, *neighbours]:
+        for name, table in zip(("even", "odd"), tables):
+            folder = corner.folder / f"dfe_{name}" / f"tap{used}"
+            folder.mkdir(parents=True, exist_ok=True)
+            decided = through_dfe(words[name], used, folder)
+            found, count, offset = measure.align_and_count(bits[START_UP:], decided, min_bits=prbs.PERIOD)
+            corner.step(f"{name} start, tap {used}: {found} errors in {count} bits at decision offset {offset}")
+            if used == tap:
+                errors, compared = errors + found, compared + count
+            else:
+                neighbour_errors += found
+    corner.step(f"neighbouring taps where the model predicts an open eye: {neighbours}")
 
     # EYE AT THE EQUALISER OUTPUT, EVEN START
     table = tables[0]
     when = np.arange(LANE_BITS) * UI + phase + tck
     measured_y = shared_samples(table, corner.vdd, when)
-    modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=trim)
+    modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=steps)
     keep = np.flatnonzero(~np.isnan(measured_y))
     keep = keep[keep >= START_UP]
     eye_transistors = measure.vertical_opening(measured_y[keep], bits[keep], previous=bits[keep - 1])
@@ -797,32 +910,35 @@ def lane_figures(corner, first, measured, bits, tables):
     charge = measure.supply_charge(table["time"][window], -table["i(vsupply)"][window])
     span = table["time"][window][-1] - table["time"][window][0]
     lane_cpu = corner.cpu["lane_even"] + corner.cpu["lane_odd"]
-    return {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
-            "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
-            "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
-            "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase}
+    figures = {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
+               "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
+               "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
+               "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase}
+    if neighbours:
+        figures |= {"neighbour_tap_errors": neighbour_errors, "neighbour_taps": len(neighbours)}
+    return figures
 
 
 def run(corner, mode):
-    """Block measurements and the model, and in lane mode both lane runs. The lane runs start on the choice made
-    before the thresholds are read and go on while they are read. If the model on the measured thresholds chooses
-    another alpha code or tap, the lane runs again on that choice."""
+    """Block measurements and the model. The model bench trains the logic on the model and gives the model's
+    figures. The lane bench measures the thresholds in operation and the trim steps too, trains the logic on the
+    model with them, and runs both lanes on its codes while the thresholds with its trims are read."""
     first = first_blocks(corner, channel_pulse(corner))
-    if mode == "blocks":
-        measured = thresholds_in_place(corner, first)
+    if mode == "model":
+        figures = model_figures(corner, first)
     else:
-        measured, (bits, tables) = together(lambda: thresholds_in_place(corner, first), lambda: lane_runs(corner, first))
-        if (measured["alpha"], measured["tap"]) != (first["alpha"], first["tap"]):
-            corner.step(f"the lane ran on alpha {first['alpha']} and tap {first['tap']}; it runs again on the measured "
-                        f"thresholds' choice, alpha {measured['alpha']} and tap {measured['tap']}")
-            first = first | {key: measured[key] for key in ("phase", "alpha", "tap")}
-            corner.cpu["lane_first"] = corner.cpu.pop("lane_even") + corner.cpu.pop("lane_odd")
-            bits, tables = lane_runs(corner, first)
-    figures = {"threshold_error_mv": 1e3 * measured["threshold_error"], "alpha_code": first["alpha"], "dfe_tap": first["tap"],
-               "tck2smp_ps": 1e12 * first["timing"].aperture, "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"])}
-    if mode == "lane":
-        figures |= lane_figures(corner, first, measured, bits, tables)
-    lanes = ("lane_even", "lane_odd", "lane_first")
+        measured = thresholds_in_place(corner, first)
+        logic = train(corner, "training", measured["params"], first["pulse"], measured["phase"])
+        if not trained(logic):
+            raise measure.MeasureError(f"the logic did not train on the model: flags {logic['flags']}")
+        corner.step(f"model inputs at plan defaults: {', '.join(measured['params'].defaults())}")
+        error, (bits, tables) = together(lambda: trimmed_thresholds(corner, first, measured, logic),
+                                         lambda: lane_runs(corner, measured["phase"], logic))
+        figures = {"threshold_error_mv": 1e3 * error, "alpha_code": logic["alpha"], "dfe_tap": logic["tap"],
+                   "settle_words": logic["settle_words"], "tck2smp_ps": 1e12 * first["timing"].aperture,
+                   "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"])}
+        figures |= lane_figures(corner, first, measured, logic, bits, tables)
+    lanes = ("lane_even", "lane_odd")
     figures["cpu_s_blocks"] = sum(cpu for name, cpu in corner.cpu.items() if name not in lanes)
     figures["cpu_s"] = sum(corner.cpu.values())
     return figures
@@ -830,12 +946,13 @@ def run(corner, mode):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("mode", choices=["lane", "blocks"], help="blocks stops after the block measurements and the model")
+    parser.add_argument("mode", choices=["lane", "model"], help="model stops after the block measurements, training and the model's figures")
     mode = parser.parse_args().mode
     corner = Corner()
     try:
         figures = run(corner, mode)
-    except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, channel.ResponseError, ValueError) as error:
+    except (spice.SimulationError, readout.ReadoutError, measure.MeasureError, channel.ResponseError, training.TrainingError,
+            ValueError) as error:
         sys.exit(f"lane: {error}")
     corner.log("CPU s by run: " + ", ".join(f"{name} {cpu:.0f}" for name, cpu in corner.cpu.items()))
     for name, value in figures.items():

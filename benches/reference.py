@@ -140,7 +140,7 @@ def piece(corner, kind, name, options, step, phase):
             table, start = run.table, lane.FIRST_EDGE
             when = lane.FIRST_EDGE + aperture + 2 * lane.UI + lane.UI * np.arange(len(levels) + 1)
         else:
-            table = lane.lane_run(corner, f"{kind}_{name}", prbs.prbs7(LANE_BITS), phase, lane.CLOCK_LEAD, ALPHA_CODE, [0] * 14)
+            table = lane.lane_run(corner, f"{kind}_{name}", prbs.prbs7(LANE_BITS), phase, lane.CLOCK_LEAD, ALPHA_CODE, [0] * 112)
             start = phase - lane.CLOCK_LEAD * lane.UI
             when = phase + aperture + lane.UI * np.arange(LANE_BITS + lane.TAIL - 1)
     cpu = corner.cpu[f"{kind}_{name}"]

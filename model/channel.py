@@ -21,7 +21,7 @@ vss vss 0 0
 vemfp emfp 0 dc 0.6 ac 0.5
 vemfn emfn 0 dc 0.6 ac 0.5 180
 xtx emfp emfn txp txn bench_tx
-xchannel txp txn padp padn twinax10m
+xchannel txp txn padp padn {cable}
 xpad padp padn vcm vdd vss rx_pad
 .control
 set wr_singlescale
@@ -43,8 +43,8 @@ class ResponseError(RuntimeError):
     pass
 
 
-def frequency_response(header, netlists, workdir, sweeps=SWEEPS):
-    """f in Hz and H = V(padp - padn) / V(emfp - emfn) in V/V, from an ngspice AC run of bench_tx, twinax10m and rx_pad."""
+def frequency_response(header, netlists, workdir, sweeps=SWEEPS, cable="twinax10m"):
+    """f in Hz and H = V(padp - padn) / V(emfp - emfn) in V/V, from an ngspice AC run of bench_tx, a cable and rx_pad."""
     header = os.path.abspath(header)
     netlists = [os.path.abspath(path) for path in netlists]
     for path in [header] + netlists:
@@ -69,6 +69,7 @@ def frequency_response(header, netlists, workdir, sweeps=SWEEPS):
     with open(deck, "w") as handle:
         handle.write(DECK.format(
             header=header,
+            cable=cable,
             includes="\n".join(f".include {path}" for path in netlists),
             sweeps="\n".join(lines)))
 

@@ -221,11 +221,14 @@ def pick_lsb(rows):
     return LSB_PLAN
 
 
-def log10_error_rate(survey, sample_time, alpha_code, tap, jitter_rms=JITTER_RMS, trim=None):
-    """log10 of the mean error probability per bit, comparator noise and Gaussian sampling jitter, no error propagation."""
+def log10_error_rate(survey, sample_time, alpha_code, tap, jitter_rms=JITTER_RMS, trim=None, offset=0.0):
+    """log10 of the mean error probability per bit, comparator noise and Gaussian sampling jitter, no error propagation.
+    Every decision threshold stands offset V (at least 0) nearer the sample than the model puts it."""
+    if offset < 0:
+        raise ValueError("offset is a distance taken from every sample, so not negative")
     params = survey.params
     step = params.ui / PHASE_STEPS
-    distance = distances(survey.y(sample_time, alpha_code), survey.bits, params, tap, trim)
+    distance = distances(survey.y(sample_time, alpha_code), survey.bits, params, tap, trim) - offset
     slope = (survey.y(sample_time + step, alpha_code) - survey.y(sample_time - step, alpha_code)) / (2 * step)
     index = np.arange(len(survey.bits))[survey.keep]
     previous = survey.bits[index - 1]
@@ -237,19 +240,30 @@ def log10_error_rate(survey, sample_time, alpha_code, tap, jitter_rms=JITTER_RMS
     return float((np.logaddexp.reduce(log_probability) - np.log(len(distance))) / np.log(10))
 
 
-def horizontal_opening(survey, sample_time, alpha_code, tap, target=-12.0, jitter_rms=JITTER_RMS, trim=None):
+def horizontal_opening(survey, sample_time, alpha_code, tap, target=-12.0, jitter_rms=JITTER_RMS, trim=None, offset=0.0):
     """Width in UI of the span of sampling times around sample_time whose error-rate estimate is at most 10^target."""
     step = survey.params.ui / PHASE_STEPS
-    if log10_error_rate(survey, sample_time, alpha_code, tap, jitter_rms, trim) > target:
+
+    def rate(time):
+        return log10_error_rate(survey, time, alpha_code, tap, jitter_rms, trim, offset)
+
+    if rate(sample_time) > target:
         return 0.0
     width = 0
     for direction in (-1, 1):
-        offset = 1
-        while offset < PHASE_STEPS and log10_error_rate(
-                survey, sample_time + direction * offset * step, alpha_code, tap, jitter_rms, trim) <= target:
-            offset += 1
-        width += offset - 1
+        moved = 1
+        while moved < PHASE_STEPS and rate(sample_time + direction * moved * step) <= target:
+            moved += 1
+        width += moved - 1
     return width / PHASE_STEPS
+
+
+def bathtub(survey, sample_time, alpha_code, tap, jitter_rms=JITTER_RMS, trim=None, offset=0.0):
+    """Sampling times in UI from sample_time and the log10 error-rate estimate at each, over one UI."""
+    step = survey.params.ui / PHASE_STEPS
+    moves = np.arange(-PHASE_STEPS // 2, PHASE_STEPS // 2 + 1)
+    return moves / PHASE_STEPS, np.array([log10_error_rate(survey, sample_time + move * step, alpha_code, tap, jitter_rms,
+                                                           trim, offset) for move in moves])
 
 
 # SUMMARY

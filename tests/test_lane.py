@@ -64,10 +64,47 @@ def test_lane_deck_writes_plain_numbers_from_numpy_choices():
 
     deck = Deck()
     phase, alpha = np.float64(12.1e-9), np.int64(4)
-    lane.lane_run(deck, "lane_even", lane.prbs.prbs7(20), phase, lane.CLOCK_LEAD, alpha, [np.int64(3)] + [17] * 13)
+    lane.lane_run(deck, "lane_even", lane.prbs.prbs7(20), phase, lane.CLOCK_LEAD, alpha, [np.int64(1)] + [0] * 111)
     assert not [line for line in deck.lines if "np." in line]
     stop = float(next(line for line in deck.lines if line.startswith(".tran")).split()[2])
     assert stop == pytest.approx(phase + (20 + lane.TAIL + 0.25) * UI, rel=1e-12)
+
+
+def test_receiver_takes_the_logic_lines_in_place_of_codes():
+    levels = [0] * 112
+    levels[8 * 9 + 5] = 1   # tb<1> of odd comparator 3
+    deck = lane.receiver(0, [31] * 14, logic_lines=levels)
+    source = {line.split()[1]: line for line in deck if line.startswith("vctl")}
+    wired = {line.split()[2]: line.split()[1] for line in deck if line.startswith("rctl")}
+    assert source[wired["trim77"]].endswith("{1*vdd}")
+    assert all(source[wired[f"trim{at}"]].endswith("{0*vdd}") for at in range(112) if at != 77)
+
+
+@pytest.mark.parametrize("levels", [[0] * 111, [2] + [0] * 111])
+def test_receiver_refuses_garbled_logic_lines(levels):
+    with pytest.raises(ValueError):
+        lane.receiver(0, [0] * 14, logic_lines=levels)
+
+
+def test_defaults_name_each_plan_value_in_its_unit():
+    params = lane.link.Params(measured=("aperture", "alpha", "gain", "thresholds", "cal_thresholds", "trim_step",
+                                        "trim_sign", "noise_rms", "lsb"))
+    figures = lane.defaults(params)
+    assert figures["default_tau_main_ps"] == pytest.approx(120)
+    assert figures["default_track_bank_ps"] == pytest.approx(410)
+    assert figures["default_emf_vppd"] == pytest.approx(1.6)
+    assert "default_alpha" not in figures and "default_noise_rms_mv" not in figures
+    assert lane.defaults(lane.link.Params())["default_noise_rms_mv"] == pytest.approx(1.0)
+
+
+def test_training_counts_only_when_locked_with_no_failure_flag():
+    clean = {"locked": 1, "cal_fail": 0, "cal_timeout": 0, "adapt_timeout": 0, "check_timeout": 0}
+    assert lane.trained({"flags": clean})
+    assert not lane.trained({"flags": clean | {"locked": 0}})
+    for flag in ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout"):
+        assert not lane.trained({"flags": clean | {flag: 1}})
+    with pytest.raises(KeyError):
+        lane.trained({"flags": {"locked": 1}})
 
 
 def test_columns_of_saved_vectors():

@@ -1,0 +1,58 @@
+"""Writes doc/img/training.png from the training trace and doc/img/bathtub.png from the bathtub that the model
+bench leaves in its run folder."""
+import argparse
+import csv
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+
+
+def read_trace(path):
+    with open(path) as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise SystemExit(f"{path} holds no trace")
+    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", nargs="?", default="build/signoff/gompae/spec/model/tt")
+    args = parser.parse_args()
+    folder = Path(args.folder)
+
+    trace = read_trace(folder / "training_trace.csv")
+    words = trace["word"]
+    figure, axes = plt.subplots(3, 1, figsize=(7, 5), sharex=True, dpi=90)
+    axes[0].step(words, trace["alpha"], where="post", color="tab:blue")
+    axes[0].set_ylabel("alpha code")
+    axes[1].step(words, trace["tap"], where="post", color="tab:red")
+    axes[1].set_ylabel("DFE tap (LSB)")
+    axes[2].plot(words, trace["error_sign"], color="grey", linewidth=0.6)
+    axes[2].set_ylabel("mean sign of e(n)")
+    axes[2].set_xlabel("word from reset release")
+    axes[0].set_title("training on the model, tt (model bench)")
+    figure.tight_layout()
+    figure.savefig(HERE / "training.png")
+
+    tub = json.loads((folder / "bathtub.json").read_text())
+    figure, axis = plt.subplots(figsize=(6, 3.4), dpi=90)
+    axis.plot(tub["ui"], np.maximum(tub["log10_ber"], -40), color="tab:blue")
+    axis.axhline(-12, color="grey", linewidth=0.6, linestyle="--")
+    axis.set_ylim(-40, 0)
+    axis.set_xlabel("sampling time from the chosen phase (UI)")
+    axis.set_ylabel("log10 error-rate estimate")
+    axis.set_title(f"14 dB cable, {tub['corner']}, alpha {tub['alpha']}, tap {tub['tap']} (model, clipped at -40)")
+    figure.tight_layout()
+    figure.savefig(HERE / "bathtub.png")
+
+
+if __name__ == "__main__":
+    main()

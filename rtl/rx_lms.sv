@@ -1,0 +1,108 @@
+// Sign-sign LMS of the DFE tap on d(n-1) and of the alpha code on d(n-2).
+module rx_lms #(
+    parameter int ALPHA_START = 0,
+    parameter int TAP_START   = 0
+) (
+    input  logic        clk150,
+    input  logic        rst_n,
+    input  logic        enable,
+    input  logic        clear,
+    input  logic        load_alpha,
+    input  logic        load_tap,
+    input  logic [2:0]  value,
+    input  logic [23:0] word,        // codes behind the decisions, as the DFE registered them
+    input  logic [7:0]  bits,
+    input  logic [2:0]  level,       // data level, LSB
+    input  logic [11:0] tap_step,
+    input  logic [11:0] alpha_step,
+    output logic [2:0]  alpha,
+    output logic [2:0]  tap,
+    output logic        alpha_settled,
+    output logic        tap_settled,
+    output logic        alpha_pushing,
+    output logic        tap_pushing
+);
+
+  // DECISION HISTORY
+  // decided_tap is the tap that the DFE used for bits, one word behind a step.
+  logic [1:0] earlier;
+  logic [2:0] decided_tap;
+
+  always_ff @(posedge clk150 or negedge rst_n)
+    if (!rst_n) begin
+      earlier     <= '0;
+      decided_tap <= '0;
+    end else begin
+      earlier     <= bits[7:6];
+      decided_tap <= tap;
+    end
+
+  // ERROR SIGNS
+  // e(n) = code - 3.5 - tap s(n-1) - level s(n) is never zero on integer codes,
+  // so e(n) >= 0 is code - tap s(n-1) - level s(n) >= 4.
+  logic [9:0]        history;
+  logic [7:0]        above;
+  logic signed [4:0] tap_update;
+  logic signed [4:0] alpha_update;
+
+  assign history = {bits, earlier};
+
+  always_comb begin
+    logic signed [6:0] value_n;
+    logic signed [6:0] tap_term;
+    logic signed [6:0] level_term;
+    tap_update   = '0;
+    alpha_update = '0;
+    for (int k = 0; k < 8; k++) begin
+      tap_term   = {{4{decided_tap[2]}}, decided_tap};
+      level_term = {4'b0000, level};
+      value_n    = $signed({4'b0000, word[3*k +: 3]})
+                 + (history[k+1] ? -tap_term : tap_term)
+                 + (history[k+2] ? -level_term : level_term);
+      above[k]   = value_n >= 7'sd4;
+      tap_update   = tap_update + ((above[k] == history[k+1]) ? 5'sd1 : -5'sd1);
+      alpha_update = alpha_update + ((above[k] == history[k]) ? 5'sd1 : -5'sd1);
+    end
+  end
+
+  // LOOPS
+  logic signed [3:0] alpha_code;
+  logic signed [3:0] tap_code;
+
+  rx_loop #(.LOW(0), .HIGH(7), .START(ALPHA_START)) alpha_loop (
+      .clk150,
+      .rst_n,
+      .enable,
+      .clear,
+      .load    (load_alpha),
+      .value   ({1'b0, value}),
+      .update  (alpha_update),
+      .step    (alpha_step),
+      .code    (alpha_code),
+      .settled (alpha_settled),
+      .pushing (alpha_pushing)
+  );
+
+  // A written tap beyond -3 to 3 is clamped, because the DFE has no code for it.
+  logic signed [3:0] tap_value;
+
+  assign tap_value = (value == 3'b100) ? -4'sd3 : {value[2], value};
+
+  rx_loop #(.LOW(-3), .HIGH(3), .START(TAP_START)) tap_loop (
+      .clk150,
+      .rst_n,
+      .enable,
+      .clear,
+      .load    (load_tap),
+      .value   (tap_value),
+      .update  (tap_update),
+      .step    (tap_step),
+      .code    (tap_code),
+      .settled (tap_settled),
+      .pushing (tap_pushing)
+  );
+
+  assign alpha = alpha_code[2:0];
+  assign tap   = tap_code[2:0];
+
+endmodule

@@ -1,0 +1,49 @@
+`timescale 1ps / 1ps
+
+module logic_bench;
+
+  localparam int HALF_PERIOD = 1667;  // clk300
+
+  logic         clk300 = 1'b0;
+  logic         rst_n = 1'b0;
+  logic [11:0]  d300 = '0;
+  logic [23:0]  next_word = '0;       // eight codes for the next word, code 0 in bits 2:0
+  logic [5:0]   reg_addr = '0;
+  logic [15:0]  reg_wdata = '0;
+  logic         reg_wr = 1'b0;
+  logic [23:0]  word;
+  logic [7:0]   bits;
+  logic [2:0]   alpha;
+  logic [111:0] trim;
+  logic         cal;
+  logic [2:0]   sel;
+  logic [15:0]  reg_rdata;
+  logic [4:0]   flags;
+
+  rx_dig dut (.clk300, .rst_n, .d300, .word, .bits, .alpha, .trim, .cal, .sel, .reg_addr, .reg_wdata, .reg_wr,
+              .reg_rdata, .flags);
+
+  always #HALF_PERIOD clk300 = ~clk300;
+
+  // INTERNAL PROBES
+  logic       clk150;
+  logic [2:0] tap;
+  logic [7:0] above;                  // sign of e(n) of each sample, 1 for positive
+
+  assign clk150 = dut.clk150;
+  assign tap    = dut.tap;
+  assign above  = dut.lms.above;
+
+  // D300
+  // The older half of a word goes out on the falling clk300 edge before the
+  // edge that raises clk150, and the gearbox pairs it with the newer half.
+  logic [23:0] pending = '0;
+
+  always @(negedge clk300)
+    if (!clk150) begin
+      pending <= next_word;
+      d300    <= next_word[11:0];
+    end else
+      d300 <= pending[23:12];
+
+endmodule

@@ -1,0 +1,178 @@
+import csv
+import sys
+from pathlib import Path
+
+from cocotb.triggers import FallingEdge, Timer
+
+ROOT = Path(__file__).resolve().parents[2]
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))
+
+# REGISTER MAP
+# As in the table at the top of rtl/rx_regs.sv.
+CONTROL = 0x00
+STATUS = 0x01
+ALPHA = 0x02
+TAP = 0x03
+LEVEL = 0x04
+TAP_STEP = 0x05
+ALPHA_STEP = 0x06
+SETTLE_WORDS = 0x07
+PRBS_ERRORS = 0x08
+PRBS_WORDS = 0x09
+TRIM = 0x10
+COMPARATORS = 14
+
+HOLD = 0b010
+MANUAL_TRIM = 0b100
+START = 0b001
+
+FLAGS = ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout", "locked")  # flag bit 0 first
+FAULTS = 0b01111
+LOCKED = 0b10000
+
+AFTER_LOCK = 512  # words checked after lock before a run ends
+
+# The trim lines change only in calibration or on a register write, and reach the port a word or two later,
+# so they are read for this many words after either.
+REFRESH = 4
+LONGEST = 16 + 4096 + 65536 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
+
+
+class BenchError(RuntimeError):
+    """The bench could not run a case to its end."""
+
+
+def pack(codes):
+    """A 24-bit word of eight codes, code 0 in bits 2:0."""
+    if len(codes) != 8 or not all(0 <= int(code) < 8 for code in codes):
+        raise BenchError(f"expected eight codes from 0 to 7, got {codes}")
+    return sum(int(code) << 3 * k for k, code in enumerate(codes))
+
+
+def signed3(value):
+    return value - 8 if value & 4 else value
+
+
+def decode(code):
+    """Signed steps of a 5-bit sign-magnitude trim code, negative when the sign bit is set."""
+    return -(code & 15) if code & 16 else code & 15
+
+
+def trim_lines(codes):
+    """The 112 ta and tb lines, line 0 first, of fourteen sign-magnitude codes."""
+    lines = []
+    for code in codes:
+        magnitude = code & 15
+        ta, tb = (0, magnitude) if code & 16 else (magnitude, 0)
+        lines += [ta >> bit & 1 for bit in range(4)] + [tb >> bit & 1 for bit in range(4)]
+    return lines
+
+
+class Bench:
+    """rx_dig in logic_bench, fed a word at a time by the model's front end or by given codes.
+
+    Every step waits for clk150 to fall, reads the logic's outputs, which settled on the rising edge
+    before, and sets the codes that go out on d300 over the next two clk300 cycles."""
+
+    def __init__(self, dut, front=None, trace=None):
+        self.dut = dut
+        self.front = front
+        self.words = 0
+        self.lines = 0
+        self.fresh = REFRESH
+        self.trace_path = trace
+        self.trace = None
+        self.rows = []
+
+    async def reset(self):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.reg_wr.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.next_word.value = 0
+        await Timer(20, unit="ns")
+        dut.rst_n.value = 1
+        self.words = 0
+        self.fresh = REFRESH
+        await self.step([0] * 8)
+
+    async def step(self, codes=None):
+        dut = self.dut
+        await FallingEdge(dut.clk150)
+        if codes is None:
+            if self.front is None:
+                raise BenchError("no front end and no codes to send")
+            cal = int(dut.cal.value)
+            if cal or self.fresh:
+                self.lines = int(dut.trim.value)
+                self.fresh = REFRESH if cal else self.fresh - 1
+            codes = self.front.word(int(dut.alpha.value), cal, int(dut.sel.value), self.lines)
+        dut.next_word.value = pack(codes)
+        self.words += 1
+        if self.trace_path:
+            above = int(dut.above.value)
+            mean = (2 * bin(above).count("1") - 8) / 8
+            self.rows.append((self.words, int(dut.alpha.value), signed3(int(dut.tap.value)), mean))
+
+    async def read(self, address, codes=None):
+        """A register read over the port, one word."""
+        self.dut.reg_addr.value = address
+        await self.step(codes)
+        return int(self.dut.reg_rdata.value)
+
+    async def write(self, address, value, codes=None):
+        """A register write over the port, one word."""
+        dut = self.dut
+        dut.reg_addr.value = address
+        dut.reg_wdata.value = value
+        dut.reg_wr.value = 1
+        await self.step(codes)
+        dut.reg_wr.value = 0
+        self.fresh = REFRESH
+
+    def flags(self):
+        return int(self.dut.flags.value)
+
+    async def train(self, limit=LONGEST):
+        """Runs from reset until a fault flag, or until AFTER_LOCK words after lock, and returns the result."""
+        locked_at = None
+        while True:
+            await self.step()
+            flags = self.flags()
+            if flags & FAULTS:
+                break
+            if flags & LOCKED:
+                locked_at = self.words if locked_at is None else locked_at
+                if self.words - locked_at >= AFTER_LOCK:
+                    break
+            # Every state has its own time-out, so a run this long means the sequencer hung.
+            assert self.words <= limit, f"no flag after {self.words} words"
+        return await self.result()
+
+    async def result(self):
+        flags = self.flags()
+        values = {name: await self.read(address) for name, address in
+                  (("settle_words", SETTLE_WORDS), ("alpha", ALPHA), ("tap", TAP), ("prbs_errors", PRBS_ERRORS),
+                   ("prbs_words", PRBS_WORDS), ("status", STATUS))}
+        codes = [await self.read(TRIM + index) for index in range(COMPARATORS)]
+        await self.step()
+        lines = int(self.dut.trim.value)
+        if self.trace_path:
+            with open(self.trace_path, "w", newline="") as handle:
+                writer = csv.writer(handle)
+                writer.writerow(["word", "alpha", "tap", "error_sign"])
+                writer.writerows(self.rows)
+        return {
+            "flags": {name: flags >> bit & 1 for bit, name in enumerate(FLAGS)},
+            "settle_words": values["settle_words"],
+            "alpha": values["alpha"],
+            "tap": signed3(values["tap"]),
+            "trim_codes": codes,
+            "trim_lines": [lines >> bit & 1 for bit in range(8 * COMPARATORS)],
+            "words": self.words,
+            "prbs_errors": values["prbs_errors"],
+            "prbs_words": values["prbs_words"],
+            "state": values["status"] >> 5 & 7,
+        }
