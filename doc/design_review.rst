@@ -56,13 +56,18 @@ First review
      - serious
      - The trim stops at the first reversal of the majority and keeps the code nearer an even
        split.
-     - pending key logic_training
+     - logic bench, cases converge_tt, converge_slow and converge_fast on model comparators with
+       their measured noise and fixed-seed offsets of 12 mV rms (the worst threshold in calibration
+       falls from about 18 mV to 2.1 to 2.6 mV), and case cal_fail with one offset beyond the range
    * - R7
      - A channel beyond reach ended with no time-out flag.
      - serious
      - A loop held at an end stop while still pushing outward counts as not settled, and the
        PRBS check has its own time-out.
-     - pending key logic_training
+     - logic bench, case beyond_reach on a 30 dB cable (adapt_timeout) and case check_timeout. On
+       that cable the loops do not reach an end stop: alpha wanders without three turn-backs in a
+       row within the time-out, and with a smaller alpha step they rest on a closed eye and the PRBS
+       check ends in check_timeout instead (doc/failures/logic-beyond-reach-settles.md)
    * - R8
      - 180 lane bits could not give 127 compared bits after 54 UI of flight and the latency.
      - serious
@@ -119,7 +124,8 @@ First review
        alpha gradient over codes 3 and 4.
      - minor
      - The model checks that the alpha gradient changes sign once over the codes.
-     - model/search.py checks the alpha gradient over the codes; pending key logic_training
+     - model/search.py checks the alpha gradient over the codes; the model bench's settle row at
+       every corner trains the logic at its one data level
    * - R18
      - The CPU budget left out the offset, sndr and th benches, the logic bench and the faults.
      - minor
@@ -154,7 +160,8 @@ Second review
        corner.
      - serious
      - One data level of 2 LSB serves every corner in the model; the logic takes it as one reset value.
-     - pending key logic_data_level
+     - rx_dig's LEVEL register resets to 2 LSB; the model bench and the lane bench train from reset
+       at every corner with that value
 
 Review after the first lane
 ---------------------------
@@ -236,17 +243,20 @@ changed plan was read once more by a reader with no part in it.
      - The DFE never acts in transistors, because tap 0 is chosen at every corner.
      - serious
      - The lane's codes also go through the DFE RTL at a tap one step away.
-     - pending key dfe_neighbour_tap
+     - the lane bench at every corner runs its codes through the DFE RTL at each neighbouring tap
+       where the model predicts an open eye; figure neighbour_tap_errors, held at 0 by a goal
    * - R30
      - Two published figures (0.81 UI and log10 BER -406) came from no run.
      - serious
      - Removed from the README and the datasheet until the model bench prints them.
-     - pending key model_bench
+     - the model bench prints heye_ui and log10_ber_20db at every corner with the measured
+       comparator noise, the 10 mV offset that the offset row allows and 2 ps of assumed jitter
    * - R31
      - Model inputs stood at plan defaults without saying so.
      - minor
      - The lane log lists every model input still at its plan default.
-     - lane.log of every lane run; pending key model_bench
+     - the model bench prints every input still at a plan default as a default_ figure, and
+       lane.log lists them; pending keys sampling_jitter and model_tracking_windows
    * - R32
      - make check stopped on a fresh machine at "No module named pytest".
      - minor
@@ -268,14 +278,17 @@ changed plan was read once more by a reader with no part in it.
      - serious
      - The model holds each comparator's threshold in calibration as well, calibrates on it, and
        decides on the threshold in operation.
-     - the lane bench's calibration and threshold runs at every corner
+     - the lane bench's calibration and threshold runs at every corner, and the logic's
+       training on that model before the lane runs
    * - R36
      - The RTL's trim decode could differ from the bench's.
      - serious
-     - The lane's ta and tb lines will come from the logic's own trim port.
-     - pending key lane_trim_from_logic
+     - The lane's ta and tb lines come from the logic's own trim port.
+     - the lane bench at every corner drives the 112 lines that rx_dig's trim port holds after
+       training, and the model reads the lines, not the codes, with the measured trim steps
    * - R37
      - A clocked comparator has no small-signal gain at its operating point.
      - minor
      - The comparator noise comes from a .noise run of the input stage at mid-integration.
-     - benches/blocks/comp_noise.sp (1.09 mV at tt); pending key model_bench
+     - the model and lane benches run benches/blocks/comp_noise.sp with each corner's models and
+       the model takes its figure (1.09 mV at tt)

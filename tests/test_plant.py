@@ -178,3 +178,17 @@ def test_offset_raises_the_error_rate_estimate():
     assert shifted == pytest.approx(log_ndtr(-15) / math.log(10), abs=0.05)
     with pytest.raises(ValueError):
         search.log10_error_rate(survey, time, 0, 0, offset=-1e-3)
+
+
+def test_bathtub_is_lowest_at_the_eye_centre_and_spans_one_ui():
+    cursors = np.zeros(200)
+    cursors[2] = 0.1
+    pulse = impulse_pulse(cursors, oversample=64)
+    params = Params(noise_rms=np.full((2, 7), 4e-3), tau_main=1e-15, tau_bank=1e-15)
+    survey = search.Survey(pulse, params)
+    times, rates = search.bathtub(survey, 2 * UI, 0, 0, jitter_rms=0.0)
+    assert times[0] == pytest.approx(-0.5) and times[-1] == pytest.approx(0.5)
+    centre = int(np.argmin(rates))
+    assert times[centre] == pytest.approx(0.0)
+    assert rates[centre] == pytest.approx(search.log10_error_rate(survey, 2 * UI, 0, 0, jitter_rms=0.0))
+    assert rates[0] > rates[centre] + 10 and rates[-1] > rates[centre] + 10

@@ -15,7 +15,7 @@ Technology, section 1.2).
 ```
                            +- main hold Me + bank Be -- sep/sen -- 7 x rx_comp -- rx_enc -+
  bench TX -- channel -- rx_pad -- master --+                                                 +- rx_demux -- d[11:0] @ 300 MHz -- rx_dig
- 800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE)
+ 800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE, training)
             AC coupled   vcm 0.3 V    (smp)         rx_ladder references (LSB 40 mV)
  bench phases ckp/ckn, ck2, ck4 -- rx_clk (master and its dummy, slave, reset and share phases, comparator clocks)
 ```
@@ -98,8 +98,9 @@ Both install the Python packages in `requirements.txt` first, and `.ci/run` chec
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
-command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, and Python 3 with
-numpy, scipy, matplotlib and pytest. Only a last line of `SIGNOFF PASS` from `signoff run` is a
+command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with its
+built-in read_slang, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (installed from
+`requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`, which is not a sign-off.
 
@@ -108,12 +109,12 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
-| `benches/` | ngspice bench decks, the channel and bench transmitter, the lane bench script `lane.py`, the SNDR post script and the solver comparison |
-| `model/` | the bit-by-bit link model in Python |
-| `rtl/` | SystemVerilog: the 2:1 gearbox and the look-ahead DFE |
+| `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, the SNDR post script and the solver comparison |
+| `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
+| `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, sequencer, offset calibration, trim decode, sign-sign LMS, PRBS checker and registers |
 | `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |
 | `signoff/` | the sign-off configuration, the copy of the locked limits, and the open items |
-| `tests/` | unit tests, with test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `tests/` | unit tests, the cocotb cases and reset testbench of the logic in `tests/logic/`, test inputs in `tests/cases/` (the logic cases with their generator) and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures met and plots |
 
 ## Plots

@@ -40,6 +40,57 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 | clk300 | out | word clock; d changes on its falling edge |
 | vdd, vss | supply | 1.2 V +/- 5% |
 
+## Receiver logic
+
+rx_dig takes the demux's four codes a 300 MHz word, makes the last 2:1 step to eight codes at
+150 MHz, decides each bit with the one-tap look-ahead DFE and trains the receiver by itself after
+reset. The sequencer runs offset calibration, adaptation and a PRBS7 check in turn, each with its own
+time-out counted in 150 MHz words, and stops with a flag set when a step fails.
+
+- Calibration raises `cal`, which holds the main holds at vcm and ties every reference pair to the
+  middle tap. `sel` puts comparator k of each bank on its bank's codes, and the 5-bit sign-magnitude
+  trim of both comparators k walks from 0, 64 decisions a code after an 8-word blank, until the
+  majority of decisions reverses. The code nearer an even split is kept (the earlier one on a tie),
+  and a walk that reaches magnitude 15 with the majority still pushing outward sets cal_fail.
+- Adaptation runs sign-sign LMS on the tap from sign(e(n)) d(n-1) and on alpha from sign(e(n)) d(n-2),
+  with e(n) = code(n) - 3.5 - tap s(n-1) - level s(n) and s = 2d - 1. The data level is a register
+  whose reset value of 2 LSB serves every corner. A code moves one step when its accumulator
+  crosses the step register, alpha clamps at 0 and 7 and the tap at -3 and 3. A loop counts as
+  settled after three turn-backs in a row, and a loop held at an end stop while its accumulator
+  still crosses outward counts as not settled.
+- The PRBS7 checker (x^7 + x^6 + 1) runs on the DFE decisions and locks after 64 error-free words.
+
+| Port | Dir | Width | Use |
+|---|---|---|---|
+| clk300 | in | 1 | from rx_demux, codes change on its falling edge |
+| rst_n | in | 1 | asynchronous assert, synchronous release |
+| d300 | in | 12 | four codes, oldest in bits 2:0 |
+| word | out | 24 | eight codes at 150 MHz, oldest in bits 2:0 |
+| bits | out | 8 | DFE decisions |
+| alpha | out | 3 | to rx_clk |
+| trim | out | 112 | ta<3:0> and tb<3:0> of each comparator, as on rx_top |
+| cal, sel | out | 1, 3 | to rx_clk and the comparators, and to both encoders |
+| reg_addr, reg_wdata, reg_wr, reg_rdata | | 6, 16, 1, 16 | register port on clk150, reads one word later |
+| flags | out | 5 | {locked, check_timeout, adapt_timeout, cal_timeout, cal_fail} |
+
+| Time-out | Words | Reason |
+|---|---|---|
+| reset wait | 16 | flushes the gearbox and the DFE |
+| calibration | 4,096 | the longest walk takes 2,807 |
+| adaptation | 65,536 | beyond the 50,000 words that the settle row allows |
+| PRBS check | 4,096 | a lock needs 64 clean words |
+
+| Address | Register | Access | Reset | Bits |
+|---|---|---|---|---|
+| 0x00 | CONTROL | RW | 0 | 0 restart training (reads 0), 1 hold alpha and tap, 2 manual trim |
+| 0x01 | STATUS | RO | 0 | 4:0 flags, 7:5 state (0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 7 stopped), 8 and 9 tap and alpha settled, 10 and 11 tap and alpha pushing at an end stop |
+| 0x02, 0x03 | ALPHA, TAP | RW | 0, 0 | code in use, a write loads it (tap in two's complement) |
+| 0x04 | LEVEL | RW | 2 | data level of the sign-sign error in LSB |
+| 0x05, 0x06 | TAP_STEP, ALPHA_STEP | RW | 16, 128 | accumulator thresholds |
+| 0x07 | SETTLE_WORDS | RO | 0 | words from reset release to the end of adaptation |
+| 0x08, 0x09 | PRBS_ERRORS, PRBS_WORDS | RO | 0 | errors and words checked since lock, saturating |
+| 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
+
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
