@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps lane check test signoff reference sndr-sweep tables plots clean
+.PHONY: deps lane logic check test signoff reference sndr-sweep tables plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -9,6 +9,10 @@ deps:
 # The lane bench writes each step to stderr and to build/lane-tt/.../lane.log as it goes.
 lane: deps
 	signoff sim signoff/gompae.toml lane --corner tt --out build/lane-tt
+
+# The logic bench alone: Yosys, the reset test and the cocotb cases around the model
+logic: deps
+	signoff sim signoff/gompae.toml logic --out build/logic
 
 check: deps test signoff
 
@@ -31,9 +35,11 @@ sndr-sweep:
 tables:
 	$(PYTHON) sizing/sweep.py
 
+# The training trace and bathtub come from the model bench's run folder at tt, which make check leaves
 plots:
 	$(PYTHON) doc/img/channel_loss.py
 	$(PYTHON) doc/img/eye_model.py
+	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt
 
 clean:
 	rm -rf build
