@@ -695,20 +695,28 @@ def calibration_flips(corner, timing):
     return walk_flips(calibration_walk(corner, timing, WALK, "calibration_whole"), WALK)
 
 
-def first_blocks(corner, pulse):
-    """Clock timing, alpha and gain, the calibration walk and the comparator noise, and the model on them with the
-    plan's thresholds in operation and trim step."""
+def first_blocks(corner, pulse, walk=True):
+    """Clock timing, alpha and gain, the comparator noise and, with walk, the calibration walk, and the model on them
+    with the plan's thresholds in operation and trim step. Without the walk the thresholds in calibration stay at
+    the plan's zero and the trim sign is the one the datasheet gives (a step on ta lowers the threshold), both
+    listed as defaults: the model bench is kept short because the share-crossing fault reruns it at every corner."""
     timing = clock_timing(corner)
-    (alpha, gain, base, ratio), (middle, trim_sign), noise = together(
-        lambda: alpha_and_gain(corner, timing), lambda: calibration_flips(corner, timing), lambda: comparator_noise(corner))
+    calls = [lambda: alpha_and_gain(corner, timing), lambda: comparator_noise(corner)]
+    (alpha, gain, base, ratio), noise, *walked = together(*calls, *([lambda: calibration_flips(corner, timing)] * walk))
     corner.step(f"alpha {np.round(alpha, 4).tolist()}")
     corner.step(f"gain from the pads {np.round(gain, 4).tolist()}, pad per EMF volt {ratio:.4f}")
     corner.step(f"shared node at zero input mV {np.round(base * 1e3, 2).tolist()}")
-    corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
+    measured = ("aperture", "alpha", "gain", "noise_rms")
+    if walk:
+        (middle, trim_sign), = walked
+        corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
+        measured += ("cal_thresholds", "trim_sign")
+    else:
+        middle, trim_sign = np.zeros((2, 7)), -np.ones((2, 7), dtype=int)
     params = link.Params(corner=corner.name, aperture=timing.aperture, alpha=alpha, gain=gain, lsb=plan_lsb(corner),
                          thresholds=link.plan_thresholds(plan_lsb(corner)), cal_thresholds=-trim_sign * NOMINAL_STEP * middle,
                          trim_step=np.full((2, 7), NOMINAL_STEP), trim_sign=trim_sign, noise_rms=np.full((2, 7), noise),
-                         measured=("aperture", "alpha", "gain", "cal_thresholds", "trim_sign", "noise_rms"))
+                         measured=measured)
     trim, failed = link.calibrate(params)
     if failed:
         raise measure.MeasureError(f"calibration reaches the end of the trim range on {failed}")
@@ -719,61 +727,49 @@ def first_blocks(corner, pulse):
             "params": params, "phase": phase, "alpha": code}
 
 
-def thresholds_in_place(corner, first):
-    """Thresholds in operation at trim 0 and the trim step of each comparator, both at the model's alpha code, and
-    the model on every measured figure with its phase there."""
-    timing, (alpha, gain, base, ratio), code = first["timing"], first["figures"], first["alpha"]
+def thresholds_in_place(corner, first, logic):
+    """Thresholds in operation with the logic's trim lines and the trim step of each comparator, both at the logic's
+    alpha code, then the model on every measured figure and the logic trained once more on it. The thresholds at
+    trim 0 follow from the two sweeps, so no run is spent on them."""
+    timing, (alpha, gain, base, ratio) = first["timing"], first["figures"]
+    code, lines = logic["alpha"], logic["trim_lines"]
+    steps = plant.line_steps(lines)
     fit = first_fit(alpha, gain, base, ratio, code)
     # Since the latch sources are shorted in reset a decision moves the next threshold by 0.25 mV at most, so one
     # edge, after a decision of 0, is searched.
-    shift = first["trim_sign"] * NOMINAL_STEP * STEP_TRIM
-    untrimmed = Sweep("thresholds", code, np.zeros((2, 7), dtype=int), RESOLUTION, fit, plan_starts(corner, base, code), afters=(0,))
-    stepped = Sweep("trim_steps", code, STEP_TRIM, STEP_RESOLUTION, fit, plan_starts(corner, base, code, shift, STEP_SPREAD), afters=(0,))
-    search_thresholds(corner, timing, [untrimmed, stepped])
-    on_node = untrimmed.thresholds()
-    trim_step, trim_sign = measure.trim_slope(untrimmed.edges()[0], stepped.edges()[0], STEP_TRIM)
-    lsb = float(np.mean(untrimmed.ladder))
-    corner.step(f"thresholds at the shared node, trim 0, mV {np.round(on_node * 1e3, 2).tolist()}; ladder LSB {lsb * 1e3:.2f} mV")
+    sign = first["trim_sign"]
+    trimmed = Sweep("thresholds", code, steps, RESOLUTION, fit,
+                    plan_starts(corner, base, code, sign * NOMINAL_STEP * steps, STEP_SPREAD), afters=(0,), lines=lines)
+    stepped = Sweep("trim_steps", code, STEP_TRIM, STEP_RESOLUTION, fit,
+                    plan_starts(corner, base, code, sign * NOMINAL_STEP * STEP_TRIM, STEP_SPREAD), afters=(0,))
+    search_thresholds(corner, timing, [trimmed, stepped])
+    on_node = trimmed.thresholds()
+    trim_step, trim_sign = measure.trim_slope(trimmed.edges()[0], stepped.edges()[0], STEP_TRIM - steps)
+    untrimmed = on_node - trim_sign * trim_step * steps
+    lsb = float(np.mean(trimmed.ladder))
+    corner.step(f"thresholds at the shared node with the logic's trims, mV {np.round(on_node * 1e3, 2).tolist()}; "
+                f"ladder LSB {lsb * 1e3:.2f} mV")
     corner.step(f"trim step mV {np.round(trim_step * 1e3, 2).tolist()}, sign {trim_sign.astype(int).tolist()}")
     for side, name in ((1, "ta"), (-1, "tb")):
         chosen = np.sign(STEP_TRIM) == side
         corner.step(f"mean trim step on {name}: {np.mean(trim_step[chosen]) * 1e3:.2f} mV")
-    if np.any(trim_sign != first["trim_sign"]):
+    if np.any(trim_sign != sign):
         raise readout.ReadoutError("the trim moves a comparator's decision one way with cal high and its threshold the "
-                                   f"other way in operation: walk {first['trim_sign'].tolist()}, runs {trim_sign.astype(int).tolist()}")
-
-    params = replace(first["params"], lsb=lsb, thresholds=on_node - base[:, [code]],
-                          cal_thresholds=-trim_sign * trim_step * first["middle"], trim_step=trim_step, trim_sign=trim_sign,
-                          measured=first["params"].measured + ("lsb", "thresholds", "trim_step"))
-    trim, failed = link.calibrate(params)
-    if failed:
-        raise measure.MeasureError(f"the model's calibration on the measured trim steps fails on {failed}")
-    phase, final, tap, predicted = search.choose(first["pulse"], params, trim=trim)
-    corner.step(f"model's choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {final}, tap {tap}, "
-                f"predicted opening {predicted * 1e3:.1f} mV")
-    return {"params": params, "phase": phase, "untrimmed": untrimmed}
-
-
-def trimmed_thresholds(corner, first, measured, logic):
-    """Thresholds in operation, referred to zero input, with the logic's trim lines at the logic's alpha code, and
-    the largest distance in V of any from (k-4) LSB. Untrimmed thresholds at the same code serve as they are."""
-    params, untrimmed, code, lines = measured["params"], measured["untrimmed"], logic["alpha"], logic["trim_lines"]
-    base = first["figures"][2]
-    steps = plant.line_steps(lines)
-    if code == untrimmed.code and not np.any(steps):
-        found = untrimmed.thresholds() - base[:, [code]]
-    else:
-        expected = params.threshold(steps) + base[:, [code]]
-        margin = 2e-3 + 0.25 * params.trim_step * np.abs(steps) + 4e-3 * (code != untrimmed.code)
-        starts = {(parity, k): (expected[parity, k - 1] - margin[parity, k - 1], expected[parity, k - 1] + margin[parity, k - 1])
-                  for parity in (0, 1) for k in range(1, 8)}
-        sweep = Sweep("trimmed", code, steps, RESOLUTION, first_fit(*first["figures"], code), starts, afters=(0,), lines=lines)
-        search_thresholds(corner, first["timing"], [sweep])
-        found = sweep.thresholds() - base[:, [code]]
-    error = measure.threshold_error(found, params.lsb)
+                                   f"other way in operation: walk {sign.tolist()}, runs {trim_sign.astype(int).tolist()}")
+    found = on_node - base[:, [code]]
+    error = measure.threshold_error(found, lsb)
     corner.step(f"thresholds in operation after trim, mV {np.round(found * 1e3, 2).tolist()}; worst distance from "
                 f"(k-4) LSB {error * 1e3:.2f} mV with the ladder's LSB, {measure.threshold_error(found, link.Params().lsb) * 1e3:.2f} mV with 40 mV")
-    return error
+
+    params = replace(first["params"], lsb=lsb, thresholds=untrimmed - base[:, [code]],
+                     cal_thresholds=-trim_sign * trim_step * first["middle"], trim_step=trim_step, trim_sign=trim_sign,
+                     measured=first["params"].measured + ("lsb", "thresholds", "trim_step"))
+    corner.step(f"model inputs at plan defaults: {', '.join(params.defaults())}")
+    phase, best, tap, predicted = search.choose(first["pulse"], params, trim=steps)
+    corner.step(f"model's choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {best}, tap {tap}, "
+                f"predicted opening {predicted * 1e3:.1f} mV")
+    again = train(corner, "training_measured", params, first["pulse"], first["phase"])
+    return {"params": params, "phase": phase, "threshold_error": error, "again": again}
 
 
 # TRAINING ON THE MODEL
@@ -806,9 +802,11 @@ def defaults(params):
     figures = {}
     for name in params.defaults():
         value = float(np.mean(getattr(params, name)))
-        if name in ("ui", "edge", "tau_main", "track_main", "tau_bank", "track_bank", "aperture"):
+        if name == "thresholds":
+            figures["default_threshold_spacing_mv"] = 1e3 * float(np.mean(np.diff(params.thresholds, axis=1)))
+        elif name in ("ui", "edge", "tau_main", "track_main", "tau_bank", "track_bank", "aperture"):
             figures[f"default_{name}_ps"] = 1e12 * value
-        elif name in ("thresholds", "cal_thresholds", "trim_step", "noise_rms", "lsb"):
+        elif name in ("cal_thresholds", "trim_step", "noise_rms", "lsb"):
             figures[f"default_{name}_mv"] = 1e3 * value
         else:
             figures[f"default_{name}"] = value
@@ -870,7 +868,7 @@ def lane_runs(corner, phase, logic):
 def lane_figures(corner, first, measured, logic, bits, tables):
     """Errors through the DFE at the logic's tap and at the neighbouring taps where the model predicts an open eye,
     the eye against the model's, and the energy of the lane runs."""
-    params, phase, alpha, tap = measured["params"], measured["phase"], logic["alpha"], logic["tap"]
+    params, phase, alpha, tap = measured["params"], first["phase"], logic["alpha"], logic["tap"]
     pulse, tck, steps = first["pulse"], first["timing"].aperture, plant.line_steps(logic["trim_lines"])
     words = {name: read_codes(table, corner.vdd) for name, table in zip(("even", "odd"), tables)}
 
@@ -921,22 +919,26 @@ def lane_figures(corner, first, measured, logic, bits, tables):
 
 def run(corner, mode):
     """Block measurements and the model. The model bench trains the logic on the model and gives the model's
-    figures. The lane bench measures the thresholds in operation and the trim steps too, trains the logic on the
-    model with them, and runs both lanes on its codes while the thresholds with its trims are read."""
-    first = first_blocks(corner, channel_pulse(corner))
+    figures. The lane bench trains the logic on the model with the plan's thresholds in operation and trim step,
+    runs both lanes on its codes, and meanwhile measures the thresholds with its trims and the trim steps, and
+    trains the logic once more on the model with them."""
+    first = first_blocks(corner, channel_pulse(corner), walk=mode == "lane")
     if mode == "model":
         figures = model_figures(corner, first)
     else:
-        measured = thresholds_in_place(corner, first)
-        logic = train(corner, "training", measured["params"], first["pulse"], measured["phase"])
+        logic = train(corner, "training", first["params"], first["pulse"], first["phase"])
         if not trained(logic):
             raise measure.MeasureError(f"the logic did not train on the model: flags {logic['flags']}")
-        corner.step(f"model inputs at plan defaults: {', '.join(measured['params'].defaults())}")
-        error, (bits, tables) = together(lambda: trimmed_thresholds(corner, first, measured, logic),
-                                         lambda: lane_runs(corner, measured["phase"], logic))
-        figures = {"threshold_error_mv": 1e3 * error, "alpha_code": logic["alpha"], "dfe_tap": logic["tap"],
+        measured, (bits, tables) = together(lambda: thresholds_in_place(corner, first, logic),
+                                            lambda: lane_runs(corner, first["phase"], logic))
+        again = measured["again"]
+        same = trained(again) and [again[key] for key in ("alpha", "tap", "trim_lines")] == [logic[key] for key in ("alpha", "tap", "trim_lines")]
+        corner.step(f"training on the measured thresholds {'gives the same codes' if same else 'gives other codes'}")
+        figures = {"threshold_error_mv": 1e3 * measured["threshold_error"], "alpha_code": logic["alpha"], "dfe_tap": logic["tap"],
                    "settle_words": logic["settle_words"], "tck2smp_ps": 1e12 * first["timing"].aperture,
-                   "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"])}
+                   "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"]),
+                   "measured_training_alpha": again["alpha"], "measured_training_tap": again["tap"],
+                   "measured_training_same": int(same)}
         figures |= lane_figures(corner, first, measured, logic, bits, tables)
     lanes = ("lane_even", "lane_odd")
     figures["cpu_s_blocks"] = sum(cpu for name, cpu in corner.cpu.items() if name not in lanes)

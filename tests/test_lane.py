@@ -95,6 +95,7 @@ def test_defaults_name_each_plan_value_in_its_unit():
     assert figures["default_emf_vppd"] == pytest.approx(1.6)
     assert "default_alpha" not in figures and "default_noise_rms_mv" not in figures
     assert lane.defaults(lane.link.Params())["default_noise_rms_mv"] == pytest.approx(1.0)
+    assert lane.defaults(lane.link.Params(lsb=0.03))["default_threshold_spacing_mv"] == pytest.approx(40.0)
 
 
 def test_training_counts_only_when_locked_with_no_failure_flag():

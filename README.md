@@ -20,6 +20,23 @@ Technology, section 1.2).
  bench phases ckp/ckn, ck2, ck4 -- rx_clk (master and its dummy, slave, reset and share phases, comparator clocks)
 ```
 
+## Training
+
+The logic trains the receiver by itself after reset, and the datasheet gives its sequence, ports
+and registers. The model bench and the lane bench both measure the blocks at their corner through
+the netlists that signoff hands them: the delay from ckp to the master opening, the realised alpha
+and gain of every code on both parities, the calibration walk of every comparator and the
+comparator noise. They build the model on those figures and run rx_dig in Icarus through cocotb
+against the model's front end (`model/plant.py`), which answers the logic's alpha, cal, sel and trim
+lines a word at a time with each comparator's own noise.
+
+The lane bench also measures the thresholds in operation and the trim steps before it trains, so
+that the model calibrates on each comparator's threshold in calibration and decides on its threshold
+in operation. It then runs the whole transistor lane twice on the alpha code, the tap and the 112
+trim lines that rx_dig holds after training, and passes the codes through the DFE RTL at the
+logic's tap and at each neighbouring tap where the model predicts an open eye. The sampling phase is
+the model's eye centre, because the CDR is a later step.
+
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
