@@ -278,8 +278,10 @@ changed plan was read once more by a reader with no part in it.
      - serious
      - The model holds each comparator's threshold in calibration as well, calibrates on it, and
        decides on the threshold in operation.
-     - the lane bench's calibration and threshold runs at every corner, and the logic's
-       training on that model before the lane runs
+     - the lane bench's calibration walk and threshold runs at every corner; the logic trains
+       before the lane runs on a model with the measured thresholds in calibration and the plan's
+       in operation, and again after them on the measured thresholds in operation (pending key
+       training_on_measured_thresholds)
    * - R36
      - The RTL's trim decode could differ from the bench's.
      - serious

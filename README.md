@@ -30,12 +30,16 @@ comparator noise. They build the model on those figures and run rx_dig in Icarus
 against the model's front end (`model/plant.py`), which answers the logic's alpha, cal, sel and trim
 lines a word at a time with each comparator's own noise.
 
-The lane bench also measures the thresholds in operation and the trim steps before it trains, so
-that the model calibrates on each comparator's threshold in calibration and decides on its threshold
-in operation. It then runs the whole transistor lane twice on the alpha code, the tap and the 112
-trim lines that rx_dig holds after training, and passes the codes through the DFE RTL at the
-logic's tap and at each neighbouring tap where the model predicts an open eye. The sampling phase is
-the model's eye centre, because the CDR is a later step.
+In the lane bench the model calibrates on each comparator's measured threshold in calibration and
+decides on the plan's thresholds in operation with the plan's trim step. The bench then runs the
+whole transistor lane twice on the alpha code, the tap and the 112 trim lines that rx_dig holds after
+training, and passes the codes through the DFE RTL at the logic's tap and at each neighbouring tap
+where the model predicts an open eye. Beside the lane runs it measures the thresholds in operation
+with the logic's trims and the trim steps at the logic's alpha code, trains the logic again on the
+model with them, and prints whether that training gives the same codes. The model bench skips the
+calibration walk and prints the thresholds in calibration and the trim sign as defaults, because the
+share-crossing fault reruns it at every corner. The sampling phase is the model's eye centre,
+because the CDR is a later step.
 
 ## Results
 
