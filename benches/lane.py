@@ -348,7 +348,7 @@ ALPHA_SETTLE = 3  # slots after a code change that no figure uses; the change le
 SHARES = [f"v(xrx.{bank}<{bit}>)" for bank in ("she", "sho") for bit in range(3)]
 
 
-ALPHA_RUNS = ((0, 1, 2, 3), (4, 5, 6, 7))  # codes of the two alpha decks, run side by side
+ALPHA_RUNS = ((0, 1), (2, 3), (4, 5), (6, 7))  # codes of the four alpha decks, run side by side
 
 
 def alpha_and_gain(corner, timing):

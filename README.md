@@ -45,9 +45,10 @@ because the CDR is a later step.
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Unless a row says
-otherwise, the figures come from the whole `.ci/run` on a clean clone of commit ed8fe7b (2026-12-20), with
-shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 57 minutes of CI wall time: every row
-with a bench was met at every corner it holds, and what stays open is listed in `signoff/pending`.
+otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 94c5a34 (2026-12-21), with
+shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 99 minutes of CI wall time: every row with a bench was met at every corner
+it holds, the three planted faults were caught (termination width, share crossing, tap sign), and what
+stays open is listed in `signoff/pending`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -56,23 +57,47 @@ with a bench was met at every corner it holds, and what stays open is listed in 
 | alpha_error | at most 0.04 | 0.0034 / 0.0092 / 0.0039 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic (extracted bench still owed) |
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
 | sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
-| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane, codes through the DFE RTL | schematic |
-| veye_agreement | at most 20% | 9.28 / 7.02 / 10.84 % (model 151.7 / 156.9 / 146.1 mV, transistors 167.2 / 168.7 / 163.9 mV) | lane bench, even start | schematic and model |
-| energy | at most 16 pJ/bit at tt | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | lane bench, even start | schematic |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 1.42 / 1.17 / 2.36 mV | lane bench threshold runs at the lane's code 4, trims 0 | schematic |
+| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic |
+| veye_agreement | at most 20% | 9.28 / 8.85 / 10.84 % (model 151.7 / 142.4 / 146.1 mV, transistors 167.3 / 156.3 / 163.9 mV) | lane bench, even start | schematic and model |
+| energy | at most 16 pJ/bit at tt | 5.18 (4.55 / 6.00 at slow / fast) pJ/bit | lane bench, even start | schematic |
+| settle | at most 50,000 words | 3,212 / 8,330 / 3,291 words | model bench, rx_dig trained from reset in Icarus on the model of that corner | model |
+| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.69 / 0.70 / 0.44 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -194.8 / -158.8 / -224.5 | model bench, the model's own choice on the 20 dB cable (twinax14m, 19.95 dB), same noise, offset and jitter | model |
+| logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 7 cases failed, 0 unknown outputs at 13,528 clk300 edges, Yosys with no latch and no warning | logic bench: Yosys read, reset test and seven cocotb cases around the model | RTL and model |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.35 / 5.14 / 8.80 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic |
+| neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps 0 / -1 and 1 / -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic and RTL |
+| codes the logic found | | alpha 4 / 3 / 4, tap -1 / 0 / 0, settled after 1,817 / 3,827 / 2,007 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha and tap 4, 0 / 3, 0 / 4, 0; the same codes at slow only, other trims and tap at tt, other trims at fast | lane bench, second training | model |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic |
 | held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 23 / 17 to 37 mV below | th bench | schematic |
 | ckp to master opening | (model input) | 121.4 / 156.0 / 99.5 ps | lane bench clock run | schematic |
 | in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0033 / 0.0212 / 0.0042 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic |
-| gain from the pad at codes 0 and 7 | (model input) | 0.937, 0.531 / 0.930, 0.514 / 0.938, 0.539 | lane bench alpha run | schematic |
-| trim step | (model input) | 3.82 to 4.46 / 3.37 to 3.98 / 4.58 to 5.18 mV; every comparator flips between trim 0 and +1 in calibration, so the lane runs with trims 0 | lane bench trim-step runs and calibration walk | schematic |
-| lane CPU | at most 10 CPU s a simulated UI | 9.71 / 8.19 / 11.22 CPU s a UI | lane bench, both lane runs | schematic |
-| lane bench CPU, block measurements and whole | | 3,042 / 2,956 / 3,544 and 6,053 / 5,493 / 7,023 CPU s | lane bench | schematic |
+| trim step | (model input) | 3.79 to 4.46 / 3.37 to 4.01 / 4.62 to 5.18 mV | lane bench trim-step runs | schematic |
+| lane CPU | at most 10 CPU s a simulated UI | 11.70 / 9.51 / 13.24 CPU s a UI | lane bench, both lane runs | schematic |
+| lane bench CPU, block measurements and whole | | 3,474 / 3,379 / 4,113 and 7,101 / 6,328 / 8,216 CPU s | lane bench | schematic |
 
-The lane at fast misses the plan's 10 CPU s a UI, and it stands in `signoff/pending` with the cuts tried.
-A short run proves no low error rate, and ngspice's devices are silent in transient. The rows settle,
-heye and ber_20db come from the model bench, which is not written yet, and the logic's and flow's rows
-have no bench yet: they stand in `signoff/pending`, with everything else not built.
+The lane costs more than the plan's 10 CPU s a simulated UI at tt and fast in this run. Its runs
+shared the machine with the model benches, and the same lane took 9.71 / 8.19 / 11.22 CPU s a UI in
+the clean-clone run of ed8fe7b, so the row `lane_cpu` in `signoff/pending` gives both. A short run
+proves no low error rate, and ngspice's devices are silent in transient. The error-rate figures are
+the model's estimates, with each corner's comparator noise from the comparator noise deck, the worst
+offset that the offset row allows (10 mV) taken against every sample, and 2 ps rms of sampling
+jitter assumed. The flow rows have no bench yet and stand in `signoff/pending`, with everything else
+not built.
+
+The logic bench runs seven cocotb cases on Icarus around the model, with fixed seeds:
+
+| Case | What it asserts | Result |
+|---|---|---|
+| converge_tt, converge_slow, converge_fast | on the 14 dB cable with that corner's block figures and 12 mV rms of fixed-seed comparator offset: locked with no failure flag, settled within 50,000 words, no error in the 517 words checked after lock, alpha and tap within one code of the model's choice | settled after 2,235 / 4,099 / 1,768 words at alpha 4, 3, 4 and tap 0, -1, 0 |
+| cal_fail | one comparator 90 mV off, beyond the trim range: cal_fail alone, that trim at magnitude 15, every other inside the range | cal_fail after 1,020 words |
+| beyond_reach | the 30 dB cable (twinax21m): adapt_timeout alone, locked low | adapt_timeout after 66,256 words |
+| check_timeout | the 14 dB cable at tt with the pair swapped, so the data arrive inverted: check_timeout alone, locked low | check_timeout after 9,924 words |
+| registers | read-only registers read zero after reset and keep their value through a write, writable ones read back what was written, unused addresses read 0, and with hold set a written alpha reaches the alpha port, a written tap moves the DFE decisions as it must and written trims reach the trim lines | passed |
+
+On the 30 dB cable the loops do not reach an end stop: alpha wanders without three turn-backs in a row
+within the time-out. With a smaller alpha step they come to rest on a closed eye and the PRBS check
+ends in check_timeout instead (`doc/failures/logic-beyond-reach-settles.md`).
 
 ## Crossed corners
 
@@ -143,5 +168,8 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit ed8fe7b, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
+  `.ci/run` of commit 94c5a34, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
   that the lane bench leaves in its run folder).
+- `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
+  from reset, and the error-rate estimate against the sampling time on the 14 dB cable, both from the
+  model bench at tt in the same run (`doc/img/training.py` reads its run folder).

@@ -94,8 +94,9 @@ time-out counted in 150 MHz words, and stops with a flag set when a step fails.
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off figures come from the whole `.ci/run` on a clean clone of commit ed8fe7b, started on
-2026-12-20, which ended SIGNOFF OPEN (see the README). The block benches are single runs outside the
+The sign-off figures come from the whole `.ci/run` on a clean clone of commit 94c5a34, started on
+2026-12-21, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
+on the model at each corner. The block benches are single runs outside the
 configuration.
 
 | Figure | tt | slow | fast | Run | Source |
@@ -109,9 +110,14 @@ configuration.
 | Comparator offset after trim, worst of 20 samples | 2.15 / 1.85 / 2.42 mV | | | sign-off, offset bench (tt / slow / fast) | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.99 dB | | sign-off, sndr bench | schematic |
 | PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic |
-| Vertical opening at the shared node, transistors and model | 167.2 / 168.7 / 163.9 and 151.7 / 156.9 / 146.1 mV | | | sign-off, lane bench (tt / slow / fast) | schematic and model |
-| Front-end energy | 5.18 (4.48 / 6.00 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic |
-| Lane CPU a simulated UI | 9.71 / 8.19 / 11.22 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Vertical opening at the shared node, transistors and model | 167.3 / 156.3 / 163.9 and 151.7 / 142.4 / 146.1 mV | | | sign-off, lane bench (tt / slow / fast) | schematic and model |
+| Front-end energy | 5.18 (4.55 / 6.00 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic |
+| Lane CPU a simulated UI | 11.70 / 9.51 / 13.24 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Alpha and tap settled from reset, logic on the model | 3,212 / 8,330 / 3,291 words | | | sign-off, model bench (tt / slow / fast) | model |
+| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.69 / 0.70 / 0.44 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
+| log10 error-rate estimate, 20 dB cable | -194.8 / -158.8 / -224.5 | | | sign-off, model bench (tt / slow / fast), same noise, offset and jitter | model |
+| Logic bench cases failed, outputs unknown after reset | 0 of 7, 0 | | | sign-off, logic bench | RTL and model |
+| rx_dig after Yosys synth | 3,297 cells, 533 flops, no latch | | | logic bench | RTL |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
 | Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |
