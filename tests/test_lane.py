@@ -251,7 +251,7 @@ def test_alpha_figures_recover_unequal_parities_from_the_pad_voltage():
     assert found_alpha == pytest.approx(alpha, abs=1e-9)
     assert found_gain == pytest.approx(gain, abs=1e-9)
     assert found_base == pytest.approx(base, abs=1e-12)
-    assert ratio == pytest.approx(0.52)
+    assert ratio == pytest.approx(np.mean([0.5 + codes[0] / 100 for codes in lane.ALPHA_RUNS]))
 
 
 def test_alpha_figures_refuse_a_missing_sample():
@@ -404,4 +404,4 @@ def test_alpha_decks_merge_by_code(monkeypatch):
     alpha, gain, base, ratio = lane.alpha_and_gain(None, None)
     assert alpha[0] == pytest.approx(np.arange(8) / 8) and alpha[1] == pytest.approx(np.arange(8) / 8 + 0.01)
     assert gain[1, 6] == pytest.approx(1 - 6 / 20) and base[1, 7] == pytest.approx(-7e-4)
-    assert ratio == pytest.approx(0.52)
+    assert ratio == pytest.approx(np.mean([0.5 + codes[0] / 100 for codes in lane.ALPHA_RUNS]))
