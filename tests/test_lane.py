@@ -251,7 +251,7 @@ def test_alpha_figures_recover_unequal_parities_from_the_pad_voltage():
     assert found_alpha == pytest.approx(alpha, abs=1e-9)
     assert found_gain == pytest.approx(gain, abs=1e-9)
     assert found_base == pytest.approx(base, abs=1e-12)
-    assert ratio == pytest.approx(np.mean([0.5 + codes[0] / 100 for codes in lane.ALPHA_RUNS]))
+    assert ratio == pytest.approx(0.52)
 
 
 def test_alpha_figures_refuse_a_missing_sample():
