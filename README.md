@@ -48,7 +48,10 @@ extracted layout. Nothing is drawn yet, so no figure is from an extracted layout
 otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 94c5a34 (2026-12-21), with
 shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 99 minutes of CI wall time: every row with a bench was met at every corner
 it holds, the three planted faults were caught (termination width, share crossing, tap sign), and what
-stays open is listed in `signoff/pending`.
+stays open is listed in `signoff/pending`. After that run, commit ea9c2a0 split the alpha run of the
+lane and model benches into four decks of two codes, to shorten the model bench that the share-crossing
+fault reruns. It was run through the model bench at tt only, where alpha agreed with this run within
+0.0001 and every other figure was equal, and not through a whole `.ci/run`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
