@@ -139,12 +139,13 @@ Two commands do the whole set-up on a fresh machine of this kind:
 | `make check` | runs the unit tests, then `signoff run` on `signoff/gompae.toml`, and prints the open items |
 
 Both install the Python packages in `requirements.txt` first, and `.ci/run` checks the tools and calls
-`make check`. Two sweeps stay outside CI, and their results are kept in the documents:
+`make check`. Two sweeps stay outside CI, and their results are kept in the documents, and the logic bench can be run alone:
 
 | Command | What it does |
 |---|---|
 | `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
+| `make logic` | runs the logic bench alone: Yosys, the reset test and the cocotb cases around the model (about 2 CPU minutes) |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
 command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with its
