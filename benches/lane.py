@@ -724,7 +724,7 @@ def first_blocks(corner, pulse, walk=True):
     corner.step(f"model's calibration {trim.tolist()}; its choice on the plan's thresholds: phase {phase * 1e12:.1f} ps, "
                 f"alpha {code}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
     return {"pulse": pulse, "timing": timing, "figures": (alpha, gain, base, ratio), "middle": middle, "trim_sign": trim_sign,
-            "params": params, "phase": phase, "alpha": code}
+            "params": params, "phase": phase}
 
 
 def thresholds_in_place(corner, first, logic):

@@ -164,12 +164,17 @@ def test_case_without_cursors_fails():
 
 # ERROR RATE WITH AN OFFSET
 
-def test_offset_raises_the_error_rate_estimate():
+def single_cursor_survey():
+    """Every held sample +-80 mV at 2 UI, with 4 mV of comparator noise and no tracking filter."""
     cursors = np.zeros(200)
     cursors[2] = 0.1
     pulse = impulse_pulse(cursors, oversample=64)
     params = Params(noise_rms=np.full((2, 7), 4e-3), tau_main=1e-15, tau_bank=1e-15)
-    survey = search.Survey(pulse, params)
+    return search.Survey(pulse, params)
+
+
+def test_offset_raises_the_error_rate_estimate():
+    survey = single_cursor_survey()
     time = 2 * UI
     clean = search.log10_error_rate(survey, time, 0, 0, jitter_rms=0.0)
     shifted = search.log10_error_rate(survey, time, 0, 0, jitter_rms=0.0, offset=20e-3)
@@ -181,11 +186,7 @@ def test_offset_raises_the_error_rate_estimate():
 
 
 def test_bathtub_is_lowest_at_the_eye_centre_and_spans_one_ui():
-    cursors = np.zeros(200)
-    cursors[2] = 0.1
-    pulse = impulse_pulse(cursors, oversample=64)
-    params = Params(noise_rms=np.full((2, 7), 4e-3), tau_main=1e-15, tau_bank=1e-15)
-    survey = search.Survey(pulse, params)
+    survey = single_cursor_survey()
     times, rates = search.bathtub(survey, 2 * UI, 0, 0, jitter_rms=0.0)
     assert times[0] == pytest.approx(-0.5) and times[-1] == pytest.approx(0.5)
     centre = int(np.argmin(rates))
