@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps lane logic check test signoff reference sndr-sweep tables plots clean
+.PHONY: deps layout lane logic check test signoff reference sndr-sweep tables plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -14,13 +14,21 @@ lane: deps
 logic: deps
 	signoff sim signoff/gompae.toml logic --out build/logic
 
-check: deps test signoff
+# The GDS of rx_th, built from its script and never committed
+layout: deps
+	$(PYTHON) layout/rx_th.py build/gds/rx_th.gds
+
+check: deps test layout signoff
 
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run signoff/gompae.toml -j $(JOBS)
+# rx_th's own configuration (DRC, LVS, its alpha row on three cores) runs beside the receiver's
+signoff: layout
+	signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
+	signoff run signoff/gompae.toml -j $(JOBS); gompae=$$?; \
+	wait $$th; rxth=$$?; cat build/rx_th.signoff.log; \
+	echo "rx_th: exit $$rxth, gompae: exit $$gompae"; test $$gompae -eq 0 -a $$rxth -eq 0
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

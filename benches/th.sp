@@ -1,5 +1,10 @@
 th realised alpha and gain of every code, rx_th in place behind the pad with rx_clk and its comparators
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../circuits/rx_pad.sp
+.include ../circuits/rx_ladder.sp
+.include ../circuits/rx_clk.sp
+.include ../circuits/rx_th.sp
+.include ../circuits/rx_comp.sp
 .include ../circuits/rx_fe.sp
 .include tx.sp
 

@@ -28,8 +28,6 @@ xcn5 holdn vss cap_cmim w=5u l=5u
 xcn6 holdn vss cap_cmim w=5u l=5u
 xcn7 holdn vss cap_cmim w=5u l=5u
 xcn8 holdn vss cap_cmim w=5u l=5u
-cwp holdp vss 4f ; estimated wire load
-cwn holdn vss 4f ; estimated wire load
 .ends rx_th_hold
 
 * BANK SLICE OF WEIGHT ONE
@@ -48,14 +46,14 @@ xmsn sharep share platen vss sg13_lv_nmos w=3u l=0.13u ng=2
 * plates
 xcp platep vss cap_cmim w=5u l=5u
 xcn platen vss cap_cmim w=5u l=5u
-cwp platep vss 0.5f ; estimated wire load
-cwn platen vss 0.5f ; estimated wire load
 
 * device replica
 * One eighth of the main node's device capacitance that the slice's own switches do not already
 * copy, mostly the comparator gates and their wire. Trimmed in place, behind the pad with rx_clk
 * and the fourteen comparators, so that alpha falls on the code midway between the slow and fast
 * corners (th bench, schematic).
+* The slice's share of the main node's wiring is drawn, not written here: two Metal2 segments per
+* plate in layout/rx_th.py, trimmed with the th bench on the extraction.
 xmgp vdd platep vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
 xmgn vdd platen vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
 .ends rx_th_slice
@@ -67,8 +65,6 @@ xmgn vdd platen vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
 * master, drain on the track node
 xmmp trkp smp padp vss sg13_lv_nmos w=80u l=0.13u ng=20 ; 20 ohm at slow, sizing/tables/switch_slow.csv vs 0.3 V
 xmmn trkn smp padn vss sg13_lv_nmos w=80u l=0.13u ng=20
-cwtp trkp vss 8f ; estimated wire load
-cwtn trkn vss 8f ; estimated wire load
 
 * master dummies
 * smpn rises once the master is off, so each dummy takes back from the track node, the main hold and

@@ -1,0 +1,28 @@
+# The drawn rx_th put 60 fF of wiring on each main hold and moved alpha 7.6% low
+
+## Cause
+The schematic carried 4 fF of estimated wire on each hold node and 0.5 fF on each bank plate. The
+first drawing of `layout/rx_th.py` joins the eight main-hold units of a node by a Metal2 bus that runs
+past all fifteen columns, about 105 um, and Magic's capacitance extraction (`signoff extract`) gave
+58 to 60 fF on sep, sen, sop and son. Three faults were found in that extraction:
+
+- The bus stack put sep between trkn and tbo<0> and sen between vss and trkp: sep took 13.75 fF from
+  trkn and 12.86 fF from tbo<0>, which sen did not have, so a gate edge of the bank would have
+  reached one side of the held pair only.
+- With the two halves 0.5 um apart, their facing rows of MIM units coupled sen to sop by 3.3 fF.
+- With each hold bus between two vss lines (sep to son 60.9 to 61.2 fF) and every bank plate given a
+  Metal2 segment of the same line between the same shields (7.4 fF a plate, one eighth of a hold
+  node's wiring), the th bench on the extraction still read alpha 7.6% low at tt (code 1 0.1155,
+  code 2 0.2308, code 3 0.3493, code 4 0.4732) and about 6.3% and 7.3% low at slow and fast on
+  code 1. The main node behaves as if it carried about 30 fF more than its wiring over the plates'
+  share; the coupling of each hold node to the plates that do not share at a given code (about 9.7 fF)
+  and to the track nodes (about 3.3 fF) are in it, and the rest was not separated.
+
+## Fix
+Each hold bus runs between two vss lines, with the stack symmetric about its middle, and the halves
+are 46 um apart (sen to sop 0.8 fF). Each bank plate carries two replica segments, one in each of two
+rows of the stack, each between vss lines like the hold bus, and their length was trimmed in place
+with the th bench on the extraction, as the pmos replica had been on the schematic: plate wiring
+5.33 fF (no segment) gave code 1 0.1116, 10.25 fF (two 10.5 um segments) 0.1217, and 11.6 fF (two
+13.3 um segments) gives 0.1245 / 0.1258 / 0.1250 even at tt / slow / fast. The segments track the
+hold bus's metal over the corners, where more pmos gate would not.
