@@ -78,8 +78,11 @@ HALF_Y = (23.0, -23.0)
 # Rows rp and rn hold the wiring replica of each bank plate of the upper and lower row: a segment
 # of the same line between the same shields, so that a plate carries one eighth of its hold node's
 # wiring over every corner, as it carries one eighth of its devices (the pmos replica).
-STACK = ["trkn", "vss1", "hp", "vss3", "rp", "vss5", "rp2", "vss7", "tb0", "tb1", "tb2", "sh0", "sh1",
-         "sh2", "vdd", "vss", "rn2", "vss18", "rn", "vss20", "hn", "vss22", "trkp"]
+# The bank's gate lines are shielded from each other too: bare, neighbouring lines coupled 12.7 fF,
+# so that a share edge of one bit reached the track gate of another.
+STACK = ["trkn", "vss1", "hp", "vss3", "rp", "vss5", "rp2", "vss7", "tb0", "vss9", "tb1", "vss11", "tb2",
+         "vss13", "sh0", "vss15", "sh1", "vss17", "sh2", "vss19", "vdd", "vss", "rn2", "vss22", "rn",
+         "vss24", "hn", "vss26", "trkp"]
 REPLICA = (13.3, 13.3)   # lengths of a plate's two replica segments, um, trimmed in place (th bench, extracted)
 YS = {name: round(0.35 * (len(STACK) - 1) - 0.7 * j, 3) for j, name in enumerate(STACK)}
 HS0 = YS["trkn"] - 0.05   # half-slice origin above the stack centre
@@ -290,6 +293,8 @@ def build(out):
             if name in ("rp", "rn", "rp2", "rn2"):      # replica rows: segments only, drawn with each plate
                 continue
             x0 = {"trkp": trunk["trkp"] - 0.25, "trkn": trunk["trkn"] - 0.25, "vss": 0.0}.get(name, x_head)
+            if name[:2] in ("tb", "sh"):   # a gate line starts at the first slice of its bit
+                x0 = XC0 + P * min(c for c, k in SLICE_BIT.items() if k == int(name[2])) + 1.2
             if name.startswith("vss"):    # every vss line to the Metal5 strip, and to the head's joint
                 for via in (via45, via34, via23):
                     via(f, sum(x_m5) / 2, yy)
