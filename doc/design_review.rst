@@ -24,7 +24,9 @@ First review
      - serious
      - C_P held to 15% of C_M, bank units carry a device replica of the main node's mix, units
        sized at the midpoint of slow and fast.
-     - th bench (row alpha_error, every corner, schematic); the lane bench's in-place alpha run at every corner; pending key alpha_error_extracted
+     - th bench (row alpha_error, every corner, on rx_th extracted from its layout, in signoff/gompae.toml
+       and in rx_th's own signoff/rx_th.toml); the lane bench's in-place alpha run at every corner; the
+       drawn bank plates carry their eighth of the hold node's wiring as two replica segments
    * - R2
      - Tracking settling was miscounted, so 2 to 10% of the previous shared value stayed in the
        next sample.
@@ -193,7 +195,7 @@ changed plan was read once more by a reader with no part in it.
      - serious
      - The th bench drives rx_th from rx_clk through the bench phases, with the transmitter, the
        pad and the real comparators, and reads at the comparator edge.
-     - th bench, row alpha_error at tt, slow and fast
+     - th bench, row alpha_error at tt, slow and fast, on the extracted rx_th
    * - R21
      - The lane's alpha run changed the code half a UI before its block, so the even gain sample
        used the previous code.
@@ -204,8 +206,10 @@ changed plan was read once more by a reader with no part in it.
    * - R22
      - The bank units froze 5 to 25 ps before the main hold.
      - serious
-     - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge.
-     - benches/blocks/clk_timing.sp (freeze_skew_even and freeze_skew_odd); th bench
+     - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge; the
+       bank track drivers are sized for the wiring of the drawn gate lines.
+     - benches/blocks/clk_timing.sp (freeze_skew_even and freeze_skew_odd, schematic rx_th); th bench
+       on the extracted rx_th
    * - R23
      - Six time constants cannot be had in the realised windows at slow.
      - serious

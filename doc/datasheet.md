@@ -91,6 +91,43 @@ time-out counted in 150 MHz words, and stops with a flag set when a step fails.
 | 0x08, 0x09 | PRBS_ERRORS, PRBS_WORDS | RO | 0 | errors and words checked since lock, saturating |
 | 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
 
+## Layout of rx_th
+
+rx_th is the one block drawn, because its parasitics set alpha. `layout/rx_th.py` draws it with gdstk
+on the kit's PCells (`make layout` writes `build/gds/rx_th.gds`, which is not committed), and
+`signoff/rx_th.toml` checks it alone: the kit's DRC deck finds no violation, Magic and netgen match it
+to `circuits/rx_th.sp` (156 devices after merging, 27 ports), and its capacitance extraction is the
+rx_th that every bench of both configurations simulates. It is 134.6 by 84.3 um (11,347 um2).
+
+![rx_th layout](img/rx_th_layout.png)
+
+Two halves, one a parity, each a row of fifteen columns: eight of main-hold units and seven of bank
+slices, interleaved so that every bank weight shares the main hold's centroid (the four-unit slices
+at the ends and at columns 5 and 9, the two-unit ones at 3 and 11, the one-unit slice in the middle).
+The upper row of a half holds the p hold node's eight units and the bank plates that are shared onto
+it, the lower row those of the n node, so that each alpha is a ratio of 5 by 5 um MIM units in one
+row, each wired alike by a TopMetal1 stub, TopVia1, Via4 and a Metal4 strap. Between the rows runs a
+Metal2 bus stack in which each hold node, each bank gate line and each wiring replica lies between two
+vss lines. Each bank plate carries its own track and share switches, its pmos device replica and two
+Metal2 segments of the hold bus's own line between the same shields, as its eighth of the hold node's
+wiring; their length was trimmed in place with the th bench on the extraction
+(`doc/failures/th-layout-hold-wiring.md`). The masters and their dummies sit at the left between the
+halves, the slave and reset switches at the left end of each half.
+
+Wiring capacitance of the shared nodes and bank plates, from the extraction, beside the estimates
+the schematic carried before the block was drawn (written by `python3 layout/caps.py` from
+`build/extracted/rx_th.spice`; device and MIM capacitance not included):
+
+| node | wiring, fF | of which to vss, fF | schematic estimate, fF |
+|---|---|---|---|
+| sep | 60.9 | 41.6 | 4.0 |
+| sen | 61.4 | 40.3 | 4.0 |
+| sop | 61.3 | 40.3 | 4.0 |
+| son | 61.0 | 41.6 | 4.0 |
+| trkp | 83.1 | 45.1 | 8.0 |
+| trkn | 82.0 | 41.8 | 8.0 |
+| bank plates (28), least to most | 11.55 to 11.69 | 8.13 to 8.37 | 0.5 |
+
 ## Figures
 
 Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
