@@ -44,7 +44,8 @@ tables:
 	$(PYTHON) sizing/sweep.py
 
 # The training trace and bathtub come from the model bench's run folder at tt, which make check leaves
-plots:
+plots: layout
+	$(PYTHON) doc/img/layout.py
 	$(PYTHON) doc/img/channel_loss.py
 	$(PYTHON) doc/img/eye_model.py
 	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt

@@ -206,8 +206,8 @@ changed plan was read once more by a reader with no part in it.
    * - R22
      - The bank units froze 5 to 25 ps before the main hold.
      - serious
-     - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge; the
-       bank track drivers are sized for the wiring of the drawn gate lines.
+     - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge; bit
+       2's bank track driver is sized up for the wiring of its drawn gate line.
      - benches/blocks/clk_timing.sp (freeze_skew_even and freeze_skew_odd, schematic rx_th); th bench
        on the extracted rx_th
    * - R23

@@ -136,7 +136,7 @@ Two commands do the whole set-up on a fresh machine of this kind:
 | Command | What it does |
 |---|---|
 | `make lane` | runs the whole transistor lane at the typical corner through `signoff sim` and prints its figures |
-| `make check` | runs the unit tests, then `signoff run` on `signoff/gompae.toml`, and prints the open items |
+| `make check` | runs the unit tests, builds the rx_th layout, then `signoff run` on `signoff/gompae.toml` and, beside it, on rx_th's own `signoff/rx_th.toml`, and prints the open items |
 
 Both install the Python packages in `requirements.txt` first, and `.ci/run` checks the tools and calls
 `make check`. Two sweeps stay outside CI, and their results are kept in the documents, and the logic bench can be run alone:
@@ -148,8 +148,9 @@ Both install the Python packages in `requirements.txt` first, and `.ci/run` chec
 | `make logic` | runs the logic bench alone: Yosys, the reset test and the cocotb cases around the model (about 2 CPU minutes) |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
-command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Icarus Verilog, Yosys with its
-built-in read_slang, and Python 3 with numpy, scipy, matplotlib, pytest and cocotb (installed from
+command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (the kit's PCells and DRC
+deck), Magic and Netgen (LVS and extraction through signoff), Icarus Verilog, Yosys with its built-in
+read_slang, and Python 3 with numpy, scipy, matplotlib, pytest, cocotb and gdstk (installed from
 `requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`, which is not a sign-off.
@@ -159,6 +160,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
+| `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), and `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction |
 | `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
 | `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, sequencer, offset calibration, trim decode, sign-sign LMS, PRBS checker and registers |
@@ -174,6 +176,8 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
   `.ci/run` of commit 94c5a34, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
   that the lane bench leaves in its run folder).
+- `doc/img/rx_th_layout.png`: the drawn rx_th (`doc/img/layout.py` renders `build/gds/rx_th.gds` with
+  KLayout).
 - `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
   from reset, and the error-rate estimate against the sampling time on the 14 dB cable, both from the
   model bench at tt in the same run (`doc/img/training.py` reads its run folder).

@@ -26,3 +26,23 @@ with the th bench on the extraction, as the pmos replica had been on the schemat
 5.33 fF (no segment) gave code 1 0.1116, 10.25 fF (two 10.5 um segments) 0.1217, and 11.6 fF (two
 13.3 um segments) gives 0.1245 / 0.1258 / 0.1250 even at tt / slow / fast. The segments track the
 hold bus's metal over the corners, where more pmos gate would not.
+
+# The drawn bank gate lines coupled to each other and froze the four-unit slices late
+
+## Cause
+In the first bus stack the six bank gate lines of a half ran side by side, 0.4 um apart over up to
+100 um: neighbours coupled 12.7 fF (tbo<2> to she<0> among them), so a share edge of one bit reached
+the track gate of another. With shields between them the lines still carry 17.5, 28 and 39 fF of
+wiring (bits 0, 1, 2) where the schematic had none, and rx_clk's bank track drivers had been sized to
+the switch gates alone. The th bench on the extraction read the four-unit slices 3 to 4.5% high
+(code 4: 0.508 / 0.517 / 0.512 even at tt / slow / fast, codes 1 and 2 within 0.002 of code/8): bit
+2's line froze later than the main hold, the reverse of the early freeze of the design review's R22.
+
+## Fix
+Each gate line lies between two vss lines (neighbour coupling at most 1.3 fF, within one slice) and
+starts at its first slice. Sizing every bank track driver to its drawn load at the main hold driver's
+2.5 fF per um of NMOS (30, 22 and 16 um) loaded the pre-driver that they share with the other main
+hold, and code 7, which uses all three, fell to 0.783 / 0.819 / 0.766 even (alpha_error 0.092 /
+0.056 / 0.109). Only bit 2's driver is sized up instead (NMOS and PMOS 14 and 16 um to 20 um): the
+th bench on the extraction then reads alpha_error 0.0099 / 0.0284 / 0.0140 at tt / slow / fast, where
+the old drivers read 0.0180 / 0.0368 / 0.0224.
