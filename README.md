@@ -44,49 +44,56 @@ because the CDR is a later step.
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
-extracted layout. Nothing is drawn yet, so no figure is from an extracted layout. Unless a row says
-otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 94c5a34 (2026-12-21), with
-shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 99 minutes of CI wall time: every row with a bench was met at every corner
-it holds, the three planted faults were caught (termination width, share crossing, tap sign), and what
-stays open is listed in `signoff/pending`. After that run, commit ea9c2a0 split the alpha run of the
-lane and model benches into four decks of two codes, to shorten the model bench that the share-crossing
-fault reruns. It was run through the model bench at tt only, where alpha agreed with this run within
-0.0001 and every other figure was equal, and not through a whole `.ci/run`.
+extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
+capacitance extraction (Magic, through signoff), while the other blocks are schematics, so
+"schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 6db6ca1
+(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after CI_MINUTES minutes of
+CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds, the
+four planted faults were caught (termination width, share crossing, tap sign, missing via), and rx_th's
+own `signoff/rx_th.toml` passed DRC, LVS and extraction and left its alpha row open at fast (below).
+What stays open is listed in `signoff/pending`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
 | channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
-| return_loss | at least 14 dB to 600 MHz | 18.71 / 17.93 / 18.57 dB | rl bench, real rx_th at code 7 tracking | schematic |
-| alpha_error | at most 0.04 | 0.0034 / 0.0092 / 0.0039 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic (extracted bench still owed) |
+| return_loss | at least 14 dB to 600 MHz | 17.43 / 16.84 / 17.43 dB | rl bench, rx_th at code 7 tracking | schematic, rx_th extracted |
+| alpha_error | at most 0.04 | 0.0099 / 0.0284 / 0.0140 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
+| alpha_error of rx_th's own configuration | at most 0.04 | 0.0149 / 0.0245 / 0.0424 (open) | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
-| sndr | at least 16 dB at slow | 19.99 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic |
-| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic |
-| veye_agreement | at most 20% | 9.28 / 8.85 / 10.84 % (model 151.7 / 142.4 / 146.1 mV, transistors 167.3 / 156.3 / 163.9 mV) | lane bench, even start | schematic and model |
-| energy | at most 16 pJ/bit at tt | 5.18 (4.55 / 6.00 at slow / fast) pJ/bit | lane bench, even start | schematic |
-| settle | at most 50,000 words | 3,212 / 8,330 / 3,291 words | model bench, rx_dig trained from reset in Icarus on the model of that corner | model |
-| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.69 / 0.70 / 0.44 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
-| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -194.8 / -158.8 / -224.5 | model bench, the model's own choice on the 20 dB cable (twinax14m, 19.95 dB), same noise, offset and jitter | model |
+| sndr | at least 16 dB at slow | 19.98 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic, rx_th extracted |
+| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
+| veye_agreement | at most 20% | 6.85 / 6.53 / 9.09 % (model 152.3 / 142.1 / 147.4 mV, transistors 163.5 / 152.1 / 162.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
+| energy | at most 16 pJ/bit at tt | 5.37 (4.72 / 6.19 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
+| settle | at most 50,000 words | 3,054 / 19,853 / 1,740 words | model bench, rx_dig trained from reset in Icarus on the model of that corner | model |
+| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -196.1 / -159.3 / -227.6 | model bench, the model's own choice on the 20 dB cable (twinax14m, 19.95 dB), same noise, offset and jitter | model |
 | logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 7 cases failed, 0 unknown outputs at 13,528 clk300 edges, Yosys with no latch and no warning | logic bench: Yosys read, reset test and seven cocotb cases around the model | RTL and model |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.35 / 5.14 / 8.80 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic |
-| neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps 0 / -1 and 1 / -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic and RTL |
-| codes the logic found | | alpha 4 / 3 / 4, tap -1 / 0 / 0, settled after 1,817 / 3,827 / 2,007 words | lane bench training | model |
-| training on the measured thresholds | same codes | alpha and tap 4, 0 / 3, 0 / 4, 0; the same codes at slow only, other trims and tap at tt, other trims at fast | lane bench, second training | model |
-| sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic |
-| held common mode of the main holds | within 50 mV of vcm | 11 to 27 / 10 to 23 / 17 to 37 mV below | th bench | schematic |
-| ckp to master opening | (model input) | 121.4 / 156.0 / 99.5 ps | lane bench clock run | schematic |
-| in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0033 / 0.0212 / 0.0042 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic |
-| trim step | (model input) | 3.79 to 4.46 / 3.37 to 4.01 / 4.62 to 5.18 mV | lane bench trim-step runs | schematic |
-| lane CPU | at most 10 CPU s a simulated UI | 11.70 / 9.51 / 13.24 CPU s a UI | lane bench, both lane runs | schematic |
-| lane bench CPU, block measurements and whole | | 3,474 / 3,379 / 4,113 and 7,101 / 6,328 / 8,216 CPU s | lane bench | schematic |
+| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 970 fF of wiring, 11,347 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.45 / 5.13 / 8.09 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
+| neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps 0 / 0 / -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
+| codes the logic found | | alpha 4 / 3 / 4, tap -1 / -1 / 0, settled after 2,325 / 4,401 / 2,225 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha and tap 4, -1 / 3, 0 / 4, -1: the same codes at none of the three corners (other trims at tt, other tap at slow and fast) | lane bench, second training | model |
+| sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic, before rx_th was drawn |
+| held common mode of the main holds | within 50 mV of vcm | 13 to 26 / 12 to 23 / 18 to 35 mV below | th bench | schematic, rx_th extracted |
+| ckp to master opening | (model input) | 121.7 / 156.8 / 99.5 ps | lane bench clock run | schematic, rx_th extracted |
+| in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0056 / 0.0357 / 0.0103 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic, rx_th extracted |
+| trim step | (model input) | 3.84 to 4.50 / 3.37 to 3.92 / 4.43 to 5.14 mV | lane bench trim-step runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 7.93 / 6.45 / 9.67 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
+| lane bench CPU, block measurements and whole | | 3,450 / 2,720 / 3,460 and 5,909 / 4,720 / 6,457 CPU s | lane bench | schematic, rx_th extracted |
 
-The lane costs more than the plan's 10 CPU s a simulated UI at tt and fast in this run. Its runs
-shared the machine with the model benches, and the same lane took 9.71 / 8.19 / 11.22 CPU s a UI in
-the clean-clone run of ed8fe7b, so the row `lane_cpu` in `signoff/pending` gives both. A short run
-proves no low error rate, and ngspice's devices are silent in transient. The error-rate figures are
-the model's estimates, with each corner's comparator noise from the comparator noise deck, the worst
-offset that the offset row allows (10 mV) taken against every sample, and 2 ps rms of sampling
-jitter assumed. The flow rows have no bench yet and stand in `signoff/pending`, with everything else
-not built.
+rx_th's own configuration simulates the kit's standard cells inside rx_clk from their extracted
+layouts, where the receiver's configuration (kind models) takes them from the kit's SPICE. With
+their wiring rx_clk's timing moves, and the th bench reads code 7 at 0.833 at fast, so that row stays
+open (`rx_th:spec:alpha_error` in `signoff/pending`); two changes of rx_clk's share drivers, tried at
+fast in that configuration, made it worse (`doc/failures/th-layout-hold-wiring.md`). The lane ran
+within the plan's 10 CPU s a simulated UI at every corner in this run; the same lane on the schematic
+rx_th took 11.70 / 9.51 / 13.24 in the run of 94c5a34, where its runs shared the machine with the model
+benches, so the figure moves with the machine's load. A short run proves no low error rate, and
+ngspice's devices are silent in transient. The error-rate figures are the model's estimates, with each
+corner's comparator noise from the comparator noise deck, the worst offset that the offset row allows
+(10 mV) taken against every sample, and 2 ps rms of sampling jitter assumed. The flow rows have no
+bench yet and stand in `signoff/pending`, with everything else not built.
 
 The logic bench runs seven cocotb cases on Icarus around the model, with fixed seeds:
 

@@ -130,32 +130,35 @@ the schematic carried before the block was drawn (written by `python3 layout/cap
 
 ## Figures
 
-Nothing is drawn yet, so every transistor figure comes from the schematic with estimated wire loads.
-The sign-off figures come from the whole `.ci/run` on a clean clone of commit 94c5a34, started on
+rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
+"schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
+sign-off figures come from the whole `.ci/run` on a clean clone of commit 6db6ca1, started on
 2026-12-21, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
-on the model at each corner. The block benches are single runs outside the
-configuration.
+on the model at each corner. The block benches are single runs outside the configuration, on the
+schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track driver was sized up.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
-| Return loss, worst to 600 MHz | 18.71 / 17.93 / 18.57 dB | | | sign-off, rl bench (tt / slow / fast) | schematic |
-| Realised alpha error, rx_clk phases behind the pad | 0.0034 / 0.0092 / 0.0039 | | | sign-off, th bench (tt / slow / fast) | schematic |
-| Held common mode below vcm | 11 to 27 / 10 to 23 / 17 to 37 mV | | | sign-off, th bench (tt / slow / fast) | schematic |
-| Realised alpha error in the lane bench | 0.0033 / 0.0212 / 0.0042 | | | sign-off, lane bench alpha run (tt / slow / fast) | schematic |
-| ckp to master opening | 121.4 / 156.0 / 99.5 ps | | | sign-off, lane bench (tt / slow / fast) | schematic |
+| Return loss, worst to 600 MHz | 17.43 / 16.84 / 17.43 dB | | | sign-off, rl bench (tt / slow / fast) | schematic, rx_th extracted |
+| Realised alpha error, rx_clk phases behind the pad | 0.0099 / 0.0284 / 0.0140 | | | sign-off, th bench (tt / slow / fast) | schematic, rx_th extracted |
+| The same with the kit cells in rx_clk extracted | 0.0149 / 0.0245 / 0.0424 (open at fast) | | | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
+| Held common mode below vcm | 13 to 26 / 12 to 23 / 18 to 35 mV | | | sign-off, th bench (tt / slow / fast) | schematic, rx_th extracted |
+| Realised alpha error in the lane bench | 0.0056 / 0.0357 / 0.0103 | | | sign-off, lane bench alpha run (tt / slow / fast) | schematic, rx_th extracted |
+| ckp to master opening | 121.7 / 156.8 / 99.5 ps | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
 | Comparator offset after trim, worst of 20 samples | 2.15 / 1.85 / 2.42 mV | | | sign-off, offset bench (tt / slow / fast) | schematic |
-| SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.99 dB | | sign-off, sndr bench | schematic |
-| PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic |
-| Vertical opening at the shared node, transistors and model | 167.3 / 156.3 / 163.9 and 151.7 / 142.4 / 146.1 mV | | | sign-off, lane bench (tt / slow / fast) | schematic and model |
-| Front-end energy | 5.18 (4.55 / 6.00 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic |
-| Lane CPU a simulated UI | 11.70 / 9.51 / 13.24 s | | | sign-off, lane bench (tt / slow / fast) | schematic |
-| Alpha and tap settled from reset, logic on the model | 3,212 / 8,330 / 3,291 words | | | sign-off, model bench (tt / slow / fast) | model |
-| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.69 / 0.70 / 0.44 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -194.8 / -158.8 / -224.5 | | | sign-off, model bench (tt / slow / fast), same noise, offset and jitter | model |
+| SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
+| PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
+| Vertical opening at the shared node, transistors and model | 163.5 / 152.1 / 162.1 and 152.3 / 142.1 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
+| Front-end energy | 5.37 (4.72 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
+| Lane CPU a simulated UI | 7.93 / 6.45 / 9.67 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
+| Alpha and tap settled from reset, logic on the model | 3,054 / 19,853 / 1,740 words | | | sign-off, model bench (tt / slow / fast) | model |
+| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
+| log10 error-rate estimate, 20 dB cable | -196.1 / -159.3 / -227.6 | | | sign-off, model bench (tt / slow / fast), same noise, offset and jitter | model |
 | Logic bench cases failed, outputs unknown after reset | 0 of 7, 0 | | | sign-off, logic bench | RTL and model |
 | rx_dig after Yosys synth | 3,297 cells, 533 flops, no latch | | | logic bench | RTL |
-| SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep | schematic |
+| rx_th area and wiring | 11,347 um2, 970 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
+| SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
 | Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |
 | Comparator input noise | 1.09 mV | | | comp_noise block bench | schematic |
@@ -165,7 +168,8 @@ configuration.
 | Hold gain at 591 MHz | 0.955 | 0.955 | 0.962 | th_hold block bench | schematic |
 | Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench | schematic |
 | Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion | schematic |
-| Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion | schematic |
+| Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion | schematic, before rx_th was drawn |
+| rx_th devices | 224 transistors (one a finger) and 60 MIM units, against 96 transistors and 60 units in its schematic | | | extraction through signoff | extracted layout |
 
 A short run proves no low error rate,
 and the error rates of the model are estimates with the noise and jitter stated. The rows still open,
