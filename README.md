@@ -47,12 +47,12 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 6db6ca1
-(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after CI_MINUTES minutes of
-CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds, the
-four planted faults were caught (termination width, share crossing, tap sign, missing via), and rx_th's
-own `signoff/rx_th.toml` passed DRC, LVS and extraction and left its alpha row open at fast (below).
-What stays open is listed in `signoff/pending`.
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 16d3fb9
+(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 70 minutes of
+CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds, its
+three planted faults were caught (termination width, share crossing, tap sign), and rx_th's own
+`signoff/rx_th.toml` passed DRC, LVS and extraction, caught its planted fault (a missing via) and left
+its alpha row open at fast (below). What stays open is listed in `signoff/pending`.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -69,7 +69,7 @@ What stays open is listed in `signoff/pending`.
 | heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
 | ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -196.1 / -159.3 / -227.6 | model bench, the model's own choice on the 20 dB cable (twinax14m, 19.95 dB), same noise, offset and jitter | model |
 | logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 7 cases failed, 0 unknown outputs at 13,528 clk300 edges, Yosys with no latch and no warning | logic bench: Yosys read, reset test and seven cocotb cases around the model | RTL and model |
-| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 970 fF of wiring, 11,347 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
+| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 1,042 fF of wiring, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex; the area is its printed figure, the wiring total its pex item read with -v on the same layout) | extracted layout |
 | thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.45 / 5.13 / 8.09 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
 | neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps 0 / 0 / -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
 | codes the logic found | | alpha 4 / 3 / 4, tap -1 / -1 / 0, settled after 2,325 / 4,401 / 2,225 words | lane bench training | model |
@@ -79,8 +79,8 @@ What stays open is listed in `signoff/pending`.
 | ckp to master opening | (model input) | 121.7 / 156.8 / 99.5 ps | lane bench clock run | schematic, rx_th extracted |
 | in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0056 / 0.0357 / 0.0103 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic, rx_th extracted |
 | trim step | (model input) | 3.84 to 4.50 / 3.37 to 3.92 / 4.43 to 5.14 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 7.93 / 6.45 / 9.67 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
-| lane bench CPU, block measurements and whole | | 3,450 / 2,720 / 3,460 and 5,909 / 4,720 / 6,457 CPU s | lane bench | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 6.98 / 5.94 / 8.32 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
+| lane bench CPU, block measurements and whole | | 3,269 / 2,710 / 3,272 and 5,432 / 4,552 / 5,851 CPU s | lane bench | schematic, rx_th extracted |
 
 rx_th's own configuration simulates the kit's standard cells inside rx_clk from their extracted
 layouts, where the receiver's configuration (kind models) takes them from the kit's SPICE. With

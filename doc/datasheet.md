@@ -97,7 +97,7 @@ rx_th is the one block drawn, because its parasitics set alpha. `layout/rx_th.py
 on the kit's PCells (`make layout` writes `build/gds/rx_th.gds`, which is not committed), and
 `signoff/rx_th.toml` checks it alone: the kit's DRC deck finds no violation, Magic and netgen match it
 to `circuits/rx_th.sp` (156 devices after merging, 27 ports), and its capacitance extraction is the
-rx_th that every bench of both configurations simulates. It is 134.6 by 84.3 um (11,347 um2).
+rx_th that every bench of both configurations simulates. It is 134.6 by 88.5 um (11,912 um2), with 1,042 fF of wiring in all.
 
 ![rx_th layout](img/rx_th_layout.png)
 
@@ -132,7 +132,7 @@ the schematic carried before the block was drawn (written by `python3 layout/cap
 
 rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit 6db6ca1, started on
+sign-off figures come from the whole `.ci/run` on a clean clone of commit 16d3fb9, started on
 2026-12-21, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, on the
 schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track driver was sized up.
@@ -151,13 +151,13 @@ schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track
 | PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
 | Vertical opening at the shared node, transistors and model | 163.5 / 152.1 / 162.1 and 152.3 / 142.1 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
 | Front-end energy | 5.37 (4.72 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI | 7.93 / 6.45 / 9.67 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
+| Lane CPU a simulated UI | 6.98 / 5.94 / 8.32 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
 | Alpha and tap settled from reset, logic on the model | 3,054 / 19,853 / 1,740 words | | | sign-off, model bench (tt / slow / fast) | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
 | log10 error-rate estimate, 20 dB cable | -196.1 / -159.3 / -227.6 | | | sign-off, model bench (tt / slow / fast), same noise, offset and jitter | model |
 | Logic bench cases failed, outputs unknown after reset | 0 of 7, 0 | | | sign-off, logic bench | RTL and model |
 | rx_dig after Yosys synth | 3,297 cells, 533 flops, no latch | | | logic bench | RTL |
-| rx_th area and wiring | 11,347 um2, 970 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
+| rx_th area and wiring | 11,912 um2, 1,042 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
 | Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |

@@ -37,7 +37,7 @@ instances and rx_clk 552; the next cuts would share the comparators' cal and clo
 their output latch, and look again at rx_clk's delay line. The clean-clone CI run of commit ed8fe7b,
 with the alpha run split into two decks side by side, gave 9.71 / 8.19 / 11.22 CPU s a UI and took 57
 minutes against the 60 allowed; that of 94c5a34, whose lane runs shared the machine with the model
-benches, 11.70 / 9.51 / 13.24. The clean-clone run of 6db6ca1, with rx_th extracted (224 transistor
-fingers where the schematic has 96) and the alpha run in four decks, gave 7.93 / 6.45 / 9.67, within
-the plan at every corner, so the row left the pending list; the figure moves with the machine's load
+benches, 11.70 / 9.51 / 13.24. The clean-clone runs of 6db6ca1 and 16d3fb9, with rx_th extracted (224 transistor
+fingers where the schematic has 96) and the alpha run in four decks, gave 7.93 / 6.45 / 9.67 and
+6.98 / 5.94 / 8.32, within the plan at every corner, so the row left the pending list; the figure moves with the machine's load
 and stays printed by the lane bench at every corner.

@@ -46,3 +46,19 @@ hold, and code 7, which uses all three, fell to 0.783 / 0.819 / 0.766 even (alph
 0.056 / 0.109). Only bit 2's driver is sized up instead (NMOS and PMOS 14 and 16 um to 20 um): the
 th bench on the extraction then reads alpha_error 0.0099 / 0.0284 / 0.0140 at tt / slow / fast, where
 the old drivers read 0.0180 / 0.0368 / 0.0224.
+
+# With the kit's cells extracted, rx_clk reads code 7 low at fast
+
+## Cause
+rx_th's own configuration (kind analog) simulates the kit's standard cells inside rx_clk from their
+extracted layouts, where the receiver's configuration takes the kit's SPICE. On the same extracted
+rx_th the th bench then reads alpha_error 0.0149 / 0.0245 / 0.0424 at tt / slow / fast against
+0.0099 / 0.0284 / 0.0140, with code 7 at 0.833 against 0.887 at fast and the loss growing with the
+number of bank bits in use, as when every bank track driver was sized up: the cells' wiring moves the
+share against the freeze.
+
+## Not fixed yet
+Share drivers twice as large (bit 2 rx_clk_inv32, bits 1 and 0 sg13g2_inv_16) read code 4 at 0.347 at
+fast in that configuration, and half as large (sg13g2_inv_8 and inv_4) code 2 at 0.207; both runs were
+stopped after those codes. The row stands open as rx_th:spec:alpha_error; the next step is to time the
+share from the frozen sense (all track lines low) rather than from the track pre-driver.
