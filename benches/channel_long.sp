@@ -70,3 +70,25 @@ X19 s18 s19 twinax_section
 X20 s19 s20 twinax_section
 X21 s20 b twinax_section
 .ends
+
+.subckt twinax3m inp inn outp outn
+* 4.30 dB at 600 MHz between 50 ohm terminations, the short cable
+* BULK DELAY
+Tbulkp inp 0 ladp 0 Z0=50 TD=13.29n rel=10
+Tbulkn inn 0 ladn 0 Z0=50 TD=13.29n rel=10
+
+* LOSS
+Xladp ladp acp twinax_ladder3
+Xladn ladn acn twinax_ladder3
+
+* AC COUPLING
+Cacp acp outp 10n
+Cacn acn outn 10n
+.ends
+
+* sections of twinax_section in channel_10m.sp, 1 m each
+.subckt twinax_ladder3 a b
+X1 a s1 twinax_section
+X2 s1 s2 twinax_section
+X3 s2 b twinax_section
+.ends

@@ -17,7 +17,7 @@ module dfe_codes;
   logic [23:0] word_in;
 
   rx_gear gear (.clk300, .rst_n, .d300, .clk150, .rst_sync_n, .word (word_in));
-  rx_dfe dfe (.clk150, .rst_n (rst_sync_n), .word_in, .tap, .word, .bits);
+  rx_dfe dfe (.clk150, .rst_n (rst_sync_n), .word_in, .tap, .offset (3'd0), .word, .bits);
 
   always #HALF_PERIOD clk300 = ~clk300;
 

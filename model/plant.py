@@ -1,9 +1,10 @@
-from dataclasses import fields
+from dataclasses import fields, replace
 
 import numpy as np
 
 from .link import CODES, COMPARATORS, Params, symbols
 from .prbs import PERIOD, prbs7
+from .search import RTL_TAPS, distances
 
 WORD = 8                # samples a 150 MHz word
 CYCLE = 2 * PERIOD      # a PRBS7 period on both parities
@@ -96,6 +97,41 @@ class FrontEnd:
         if sel:
             return [7 * int(decision) for decision in decisions[:, sel - 1]]
         return [int(count) for count in decisions.sum(axis=1)]
+
+
+# MARGINS
+
+def margins(front, lines=0):
+    """Noise-free margin in V, [alpha code, tap + 3]: the least signed distance of the held samples from the threshold
+    the DFE decides on, positive when every decision is right.
+
+    The thresholds are those in operation, with the front end's offsets and the shift of the trim lines. The DFE
+    counts comparators, so after a 1 it decides on the (4 + tap)th lowest threshold of the parity and after a 0 on
+    the (4 - tap)th, which is comparator 4 + tap or 4 - tap while the thresholds stay in order."""
+    y, sent = np.asarray(front.y, float), np.asarray(front.sent)
+    if y.shape != (CODES, CYCLE) or sent.shape != (CYCLE,) or not np.all((sent == 0) | (sent == 1)):
+        raise ValueError(f"a front end needs y of shape {(CODES, CYCLE)} and {CYCLE} sent bits of 0 and 1")
+    if np.shape(front.offsets) != (2, COMPARATORS):
+        raise ValueError("offsets must be [parity, k-1]")
+    params = front.params
+    operating = replace(params, thresholds=params.thresholds + front.offsets + trim_shift(params, lines))
+    return np.array([distances(y, sent, operating, tap).min(axis=1) for tap in RTL_TAPS]).T
+
+
+def best_margin(table):
+    """Alpha code, tap and margin in V of the largest entry of a margin table; a tie goes to the lower code and tap."""
+    table = np.asarray(table, float)
+    if table.shape != (CODES, len(RTL_TAPS)) or not np.all(np.isfinite(table)):
+        raise ValueError(f"a margin table is finite with shape {(CODES, len(RTL_TAPS))}")
+    code, column = np.unravel_index(int(np.argmax(table)), table.shape)
+    return int(code), RTL_TAPS[column], float(table[code, column])
+
+
+def margin_at(front, alpha, tap, lines=0):
+    """Noise-free margin in V at one alpha code and tap, as in margins()."""
+    if int(alpha) != alpha or not 0 <= alpha < CODES or int(tap) != tap or tap not in RTL_TAPS:
+        raise ValueError(f"alpha {alpha} or tap {tap} out of range")
+    return float(margins(front, lines)[int(alpha), RTL_TAPS.index(int(tap))])
 
 
 # CASE FILES

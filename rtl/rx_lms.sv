@@ -9,14 +9,17 @@ module rx_lms #(
     input  logic        clear,
     input  logic        load_alpha,
     input  logic        load_tap,
-    input  logic [2:0]  value,
+    input  logic [2:0]  alpha_value,
+    input  logic [2:0]  tap_value,   // two's complement, 3'b100 is taken as -3
     input  logic [23:0] word,        // codes behind the decisions, as the DFE registered them
     input  logic [7:0]  bits,
-    input  logic [2:0]  level,       // data level, LSB
+    input  logic [2:0]  level,       // data level at the start of adaptation, LSB
     input  logic [11:0] tap_step,
     input  logic [11:0] alpha_step,
     output logic [2:0]  alpha,
     output logic [2:0]  tap,
+    output logic [2:0]  alpha_dwelt,
+    output logic [2:0]  tap_dwelt,
     output logic        alpha_settled,
     output logic        tap_settled,
     output logic        alpha_pushing,
@@ -44,6 +47,8 @@ module rx_lms #(
   logic [7:0]        above;
   logic signed [4:0] tap_update;
   logic signed [4:0] alpha_update;
+  logic signed [4:0] level_update;
+  logic signed [3:0] level_code;
 
   assign history = {bits, earlier};
 
@@ -53,40 +58,63 @@ module rx_lms #(
     logic signed [6:0] level_term;
     tap_update   = '0;
     alpha_update = '0;
+    level_update = '0;
     for (int k = 0; k < 8; k++) begin
       tap_term   = {{4{decided_tap[2]}}, decided_tap};
-      level_term = {4'b0000, level};
+      level_term = {3'b000, level_code};
       value_n    = $signed({4'b0000, word[3*k +: 3]})
                  + (history[k+1] ? -tap_term : tap_term)
                  + (history[k+2] ? -level_term : level_term);
       above[k]   = value_n >= 7'sd4;
       tap_update   = tap_update + ((above[k] == history[k+1]) ? 5'sd1 : -5'sd1);
       alpha_update = alpha_update + ((above[k] == history[k]) ? 5'sd1 : -5'sd1);
+      level_update = level_update + ((above[k] == history[k+2]) ? 5'sd1 : -5'sd1);
     end
   end
 
-  // LOOPS
-  logic signed [3:0] alpha_code;
-  logic signed [3:0] tap_code;
+  // DATA LEVEL
+  // The level follows the median of the data within 1 to 3 LSB, so that the
+  // error slicers stay inside the eye on a long cable. It starts from the
+  // LEVEL register at every adaptation and moves faster than the tap.
+  rx_loop #(.LOW(1), .HIGH(3), .START(2)) level_loop (
+      .clk150,
+      .rst_n,
+      .enable,
+      .clear   (1'b0),
+      .load    (clear),
+      .value   ({1'b0, level}),
+      .update  (level_update),
+      .step    (12'd8),
+      .code    (level_code),
+      .dwelt   (),
+      .settled (),
+      .pushing ()
+  );
 
-  rx_loop #(.LOW(0), .HIGH(7), .START(ALPHA_START)) alpha_loop (
+  // LOOPS
+  logic signed [3:0] alpha_code, alpha_long;
+  logic signed [3:0] tap_code, tap_long;
+
+  // Alpha held at 0 is settled, since a short cable needs no equalisation.
+  rx_loop #(.LOW(0), .HIGH(7), .START(ALPHA_START), .LOW_SETTLES(1)) alpha_loop (
       .clk150,
       .rst_n,
       .enable,
       .clear,
       .load    (load_alpha),
-      .value   ({1'b0, value}),
+      .value   ({1'b0, alpha_value}),
       .update  (alpha_update),
       .step    (alpha_step),
       .code    (alpha_code),
+      .dwelt   (alpha_long),
       .settled (alpha_settled),
       .pushing (alpha_pushing)
   );
 
   // A written tap beyond -3 to 3 is clamped, because the DFE has no code for it.
-  logic signed [3:0] tap_value;
+  logic signed [3:0] tap_start;
 
-  assign tap_value = (value == 3'b100) ? -4'sd3 : {value[2], value};
+  assign tap_start = (tap_value == 3'b100) ? -4'sd3 : {tap_value[2], tap_value};
 
   rx_loop #(.LOW(-3), .HIGH(3), .START(TAP_START)) tap_loop (
       .clk150,
@@ -94,15 +122,18 @@ module rx_lms #(
       .enable,
       .clear,
       .load    (load_tap),
-      .value   (tap_value),
+      .value   (tap_start),
       .update  (tap_update),
       .step    (tap_step),
       .code    (tap_code),
+      .dwelt   (tap_long),
       .settled (tap_settled),
       .pushing (tap_pushing)
   );
 
-  assign alpha = alpha_code[2:0];
-  assign tap   = tap_code[2:0];
+  assign alpha       = alpha_code[2:0];
+  assign tap         = tap_code[2:0];
+  assign alpha_dwelt = alpha_long[2:0];
+  assign tap_dwelt   = tap_long[2:0];
 
 endmodule

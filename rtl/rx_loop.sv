@@ -1,22 +1,26 @@
-// One sign-sign loop: an accumulator that steps a clamped code, and its settling count.
+// One sign-sign loop: an accumulator that steps a clamped code, its settling count and its dwell.
 module rx_loop #(
-    parameter int LOW   = 0,
-    parameter int HIGH  = 7,
-    parameter int START = 0,
-    parameter int TURNS = 3   // turn-backs in a row that count as settled
+    parameter int LOW         = 0,
+    parameter int HIGH        = 7,
+    parameter int START       = 0,
+    parameter int TURNS       = 3,  // turn-backs in a row that count as settled
+    parameter bit LOW_SETTLES = 0   // pushing down at LOW counts as a turn-back, not as out of reach
 ) (
     input  logic              clk150,
     input  logic              rst_n,
     input  logic              enable,
-    input  logic              clear,    // accumulator and settling count only
+    input  logic              clear,    // accumulator, settling count and dwell only
     input  logic              load,
     input  logic signed [3:0] value,
     input  logic signed [4:0] update,   // -8 to 8, one word of sign-sign products
     input  logic [11:0]       step,
     output logic signed [3:0] code,
+    output logic signed [3:0] dwelt,    // the code held longest since the first turn-back
     output logic              settled,
     output logic              pushing   // the last crossing pushed against an end stop
 );
+
+  localparam int CODES = HIGH - LOW + 1;
 
   // ACCUMULATOR
   logic signed [14:0] sum;
@@ -35,10 +39,13 @@ module rx_loop #(
 
   logic             moved;
   logic             last_up;
+  logic             turned;
   logic [WIDTH-1:0] turns;
   logic             at_stop;
+  logic             floor;
 
   assign at_stop = up ? code == 4'(HIGH) : code == 4'(LOW);
+  assign floor   = LOW_SETTLES && at_stop && !up;
   assign settled = turns == WIDTH'(TURNS);
 
   always_ff @(posedge clk150 or negedge rst_n)
@@ -47,11 +54,13 @@ module rx_loop #(
       code    <= 4'(START);
       moved   <= 1'b0;
       last_up <= 1'b0;
+      turned  <= 1'b0;
       turns   <= '0;
       pushing <= 1'b0;
     end else if (load || clear) begin
       sum     <= '0;
       moved   <= 1'b0;
+      turned  <= 1'b0;
       turns   <= '0;
       pushing <= 1'b0;
       if (load) code <= value;
@@ -59,12 +68,49 @@ module rx_loop #(
       sum     <= '0;
       moved   <= 1'b1;
       last_up <= up;
-      pushing <= at_stop;
-      if (at_stop || !moved || up == last_up) turns <= '0;
-      else if (!settled)                      turns <= turns + 1'b1;
+      pushing <= at_stop && !floor;
+      if (moved && up != last_up) turned <= 1'b1;
+      if (floor) begin
+        if (!settled) turns <= turns + 1'b1;
+      end else if (at_stop || !moved || up == last_up) turns <= '0;
+      else if (!settled)                               turns <= turns + 1'b1;
       if (!at_stop) code <= up ? code + 4'sd1 : code - 4'sd1;
     end else if (enable) begin
       sum <= total;
     end
+
+  // DWELL
+  // Words at each code after the first turn-back, so that the climb from the
+  // start code does not count. Halved together when one saturates.
+  logic [11:0] dwell [CODES];
+  logic        full;
+
+  always_comb begin
+    full = 1'b0;
+    for (int c = 0; c < CODES; c++) full |= &dwell[c];
+  end
+
+  always_ff @(posedge clk150 or negedge rst_n)
+    if (!rst_n) begin
+      for (int c = 0; c < CODES; c++) dwell[c] <= '0;
+    end else if (load || clear) begin
+      for (int c = 0; c < CODES; c++) dwell[c] <= '0;
+    end else if (enable && turned) begin
+      for (int c = 0; c < CODES; c++)
+        if (full) dwell[c] <= dwell[c] >> 1;
+        else if (code == 4'(LOW + c)) dwell[c] <= dwell[c] + 1'b1;
+    end
+
+  // The present code until a turn-back has been seen; the lower code wins a tie.
+  always_comb begin
+    logic [11:0] most;
+    dwelt = code;
+    most  = '0;
+    for (int c = 0; c < CODES; c++)
+      if (dwell[c] > most) begin
+        most  = dwell[c];
+        dwelt = 4'(LOW + c);
+      end
+  end
 
 endmodule

@@ -9,7 +9,8 @@ module rx_prbs #(
     input  logic [7:0]  bits,
     output logic        locked,
     output logic [15:0] errors,   // bit errors since lock, saturating
-    output logic [15:0] checked   // words checked since lock, saturating
+    output logic [15:0] checked,  // words checked since lock, saturating
+    output logic [3:0]  counted   // mismatches in the present word, locked or not
 );
 
   // PREDICTION
@@ -19,7 +20,6 @@ module rx_prbs #(
   logic [6:0]  next_state;
   logic [14:0] stream;        // oldest first
   logic [3:0]  word_errors;
-  logic [3:0]  counted;
 
   always_comb begin
     for (int j = 0; j < 7; j++) stream[j] = state[6 - j];

@@ -2,21 +2,22 @@
 //
 // | Address   | Name         | Access | Reset  | Bits                                                         |
 // |-----------|--------------|--------|--------|--------------------------------------------------------------|
-// | 0x00      | CONTROL      | RW     | 0x0000 | 0 start (write 1 to restart training, reads 0), 1 hold alpha and tap, 2 manual trim |
-// | 0x01      | STATUS       | RO     | 0x0000 | 4:0 flags, 7:5 state, 8 tap settled, 9 alpha settled, 10 tap pushing, 11 alpha pushing |
+// | 0x00      | CONTROL      | RW     | 0x0000 | 0 start (write 1 to restart training, reads 0), 1 hold alpha and tap, 2 manual trim, 3 invert the received polarity |
+// | 0x01      | STATUS       | RO     | 0x0000 | 4:0 flags, 7:5 state, 8 tap settled, 9 alpha settled, 10 tap pushing, 11 alpha pushing, 12 lock_lost, 14:13 relocks |
 // | 0x02      | ALPHA        | RW     | 0x0000 | 2:0 alpha code in use, a write loads it                      |
 // | 0x03      | TAP          | RW     | 0x0000 | 2:0 DFE tap in use (two's complement, -3 to 3), a write loads it |
 // | 0x04      | LEVEL        | RW     | 0x0002 | 2:0 data level of the sign-sign error, LSB                   |
 // | 0x05      | TAP_STEP     | RW     | 0x0010 | 11:0 tap accumulator threshold                               |
 // | 0x06      | ALPHA_STEP   | RW     | 0x0080 | 11:0 alpha accumulator threshold                             |
-// | 0x07      | SETTLE_WORDS | RO     | 0x0000 | 15:0 words from reset release to the end of adaptation       |
-// | 0x08      | PRBS_ERRORS  | RO     | 0x0000 | 15:0 bit errors since lock, saturating                       |
+// | 0x07      | SETTLE_WORDS | RO     | 0x0000 | 15:0 words from reset release or start to the end of the margin scan |
+// | 0x08      | PRBS_ERRORS  | RO     | 0x0000 | 15:0 checker mismatches since lock, saturating               |
 // | 0x09      | PRBS_WORDS   | RO     | 0x0000 | 15:0 words checked since lock, saturating                    |
+// | 0x0A      | SCAN_SCORE   | RO     | 0x0000 | 5:0 margin score of the codes the scan kept, 16 a comparator pitch |
 // | 0x10-0x1D | TRIM0-TRIM13 | RW     | 0x0000 | 4:0 sign-magnitude trim code, even comparators 1..7 then odd 1..7 |
 //
-// Flags are {locked, check_timeout, adapt_timeout, cal_timeout, cal_fail}, and the
-// states are 0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 7 stopped. Unused
-// addresses read 0.
+// Flags are {lock_lost, locked, check_timeout, adapt_timeout, cal_timeout,
+// cal_fail}, and the states are 0 wait, 1 calibrate, 2 adapt, 3 check,
+// 4 locked, 5 scan, 7 stopped. Unused addresses read 0.
 module rx_regs (
     input  logic        clk150,
     input  logic        rst_n,
@@ -24,7 +25,9 @@ module rx_regs (
     input  logic [15:0] reg_wdata,
     input  logic        reg_wr,
     output logic [15:0] reg_rdata,
-    input  logic [4:0]  flags,
+    input  logic [5:0]  flags,
+    input  logic [1:0]  relocks,
+    input  logic [5:0]  scan_score,
     input  logic [2:0]  state,
     input  logic [3:0]  loops,         // {alpha pushing, tap pushing, alpha settled, tap settled}
     input  logic [2:0]  alpha,
@@ -36,6 +39,7 @@ module rx_regs (
     output logic        restart,
     output logic        hold,
     output logic        manual_trim,
+    output logic        invert,
     output logic        load_alpha,
     output logic        load_tap,
     output logic [2:0]  load_value,
@@ -50,7 +54,7 @@ module rx_regs (
   // ADDRESSES
   localparam logic [5:0] CONTROL = 6'h00, STATUS = 6'h01, ALPHA = 6'h02, TAP = 6'h03, LEVEL = 6'h04,
                          TAP_STEP = 6'h05, ALPHA_STEP = 6'h06, SETTLE_WORDS = 6'h07,
-                         PRBS_ERRORS = 6'h08, PRBS_WORDS = 6'h09, TRIM = 6'h10;
+                         PRBS_ERRORS = 6'h08, PRBS_WORDS = 6'h09, SCAN_SCORE = 6'h0A, TRIM = 6'h10;
 
   // RESET VALUES
   // The alpha step is eight times the tap step so that the tap follows every
@@ -77,12 +81,13 @@ module rx_regs (
     if (!rst_n) begin
       hold        <= 1'b0;
       manual_trim <= 1'b0;
+      invert      <= 1'b0;
       level       <= LEVEL_RESET;
       tap_step    <= TAP_STEP_RESET;
       alpha_step  <= ALPHA_STEP_RESET;
     end else if (reg_wr)
       case (reg_addr)
-        CONTROL: {manual_trim, hold} <= reg_wdata[2:1];
+        CONTROL:    {invert, manual_trim, hold} <= reg_wdata[3:1];
         LEVEL:      level      <= reg_wdata[2:0];
         TAP_STEP:   tap_step   <= reg_wdata[11:0];
         ALPHA_STEP: alpha_step <= reg_wdata[11:0];
@@ -98,8 +103,8 @@ module rx_regs (
       selected = {11'd0, codes[5*trim_index +: 5]};
     else
       case (reg_addr)
-        CONTROL:      selected = {13'd0, manual_trim, hold, 1'b0};
-        STATUS:       selected = {4'd0, loops, state, flags};
+        CONTROL:      selected = {12'd0, invert, manual_trim, hold, 1'b0};
+        STATUS:       selected = {1'b0, relocks, flags[5], loops, state, flags[4:0]};
         ALPHA:        selected = {13'd0, alpha};
         TAP:          selected = {13'd0, tap};
         LEVEL:        selected = {13'd0, level};
@@ -108,6 +113,7 @@ module rx_regs (
         SETTLE_WORDS: selected = settle_words;
         PRBS_ERRORS:  selected = prbs_errors;
         PRBS_WORDS:   selected = prbs_words;
+        SCAN_SCORE:   selected = {10'd0, scan_score};
         default: ;
       endcase
   end

@@ -1,4 +1,4 @@
-// Training sequencer: reset wait, offset calibration, adaptation and PRBS check.
+// Training sequencer: reset wait, offset calibration, adaptation, margin scan and PRBS check.
 module rx_seq (
     input  logic        clk150,
     input  logic        rst_n,
@@ -9,17 +9,23 @@ module rx_seq (
     input  logic        cal_failed,
     input  logic        alpha_settled,
     input  logic        tap_settled,
+    input  logic        scan_done,
     input  logic        locked,
+    input  logic [3:0]  mismatches,    // PRBS checker, present word
     output logic [2:0]  state,
     output logic        cal_start,
     output logic        cal_abort,
     output logic        adapt,
+    output logic        scan_start,
+    output logic        scanning,
     output logic        checking,
-    output logic [3:0]  faults,        // {check_timeout, adapt_timeout, cal_timeout, cal_fail}
-    output logic [15:0] settle_words
+    output logic [4:0]  faults,        // {lock_lost, check_timeout, adapt_timeout, cal_timeout, cal_fail}
+    output logic [15:0] settle_words,
+    output logic [1:0]  relocks
 );
 
-  localparam logic [2:0] WAIT = 3'd0, CALIBRATE = 3'd1, ADAPT = 3'd2, CHECK = 3'd3, LOCKED = 3'd4, STOP = 3'd7;
+  localparam logic [2:0] WAIT = 3'd0, CALIBRATE = 3'd1, ADAPT = 3'd2, CHECK = 3'd3, LOCKED = 3'd4, SCAN = 3'd5,
+                         STOP = 3'd7;
 
   // TIME-OUTS IN WORDS
   // Flushes the gearbox and the DFE before calibration.
@@ -28,18 +34,35 @@ module rx_seq (
   localparam int CAL_WORDS = 4096;
   // Beyond the 50,000 words that the settle row allows.
   localparam int ADAPT_WORDS = 65536;
+  // The longest scan is 17 candidates of 13 tests of 40 words (8,840 words).
+  localparam int SCAN_WORDS = 16384;
   // A lock needs 64 clean words. At about one error in 87 bits the expected wait
   // for such a run is this time-out, so a worse link ends in check_timeout.
   localparam int CHECK_WORDS = 4096;
 
+  // LOSS OF LOCK
+  // More than LOSS_ERRORS checker mismatches in a window of LOSS_WINDOW words
+  // drops the lock and trains again. Every bit error makes three mismatches, so
+  // this is about 6 bit errors in 8,192 bits. After MAX_RELOCKS restarts the
+  // sequencer stops with lock_lost.
+  localparam int LOSS_WINDOW = 1024;
+  localparam int LOSS_ERRORS = 16;
+  localparam int MAX_RELOCKS = 3;
+
   // WORD COUNTS
   logic [16:0] count;      // words in the present state
-  logic [15:0] elapsed;    // words since reset release or restart, saturating
+  logic [15:0] elapsed;    // words since reset release or a start written to CONTROL, saturating
+  logic [9:0]  window;
+  logic [5:0]  window_errors;
+  logic        lost;
   logic [2:0]  next;
 
+  assign lost = state == LOCKED && window_errors + 6'(mismatches) > 6'(LOSS_ERRORS);
+
   always_comb begin
-    next      = state;
-    cal_start = 1'b0;
+    next       = state;
+    cal_start  = 1'b0;
+    scan_start = 1'b0;
     case (state)
       WAIT:
         if (count == 17'(RESET_WORDS - 1)) begin
@@ -50,42 +73,70 @@ module rx_seq (
         if (cal_done)                            next = cal_failed ? STOP : ADAPT;
         else if (count == 17'(CAL_WORDS - 1))    next = STOP;
       ADAPT:
-        if (hold || (alpha_settled && tap_settled)) next = CHECK;
-        else if (count == 17'(ADAPT_WORDS - 1))     next = STOP;
+        if (hold)                                   next = CHECK;
+        else if (alpha_settled && tap_settled) begin
+          next       = SCAN;
+          scan_start = 1'b1;
+        end else if (count == 17'(ADAPT_WORDS - 1)) next = STOP;
+      SCAN:
+        if (scan_done)                           next = CHECK;
+        else if (count == 17'(SCAN_WORDS - 1))   next = STOP;
       CHECK:
         if (locked)                              next = LOCKED;
         else if (count == 17'(CHECK_WORDS - 1))  next = STOP;
+      LOCKED:
+        if (lost)                                next = (relocks == 2'(MAX_RELOCKS)) ? STOP : WAIT;
       default: ;
     endcase
   end
 
   assign cal_abort = restart || (state == CALIBRATE && next == STOP && !cal_done);
   assign adapt     = state == ADAPT && !hold;
+  assign scanning  = state == SCAN;
   assign checking  = state == CHECK || state == LOCKED;
 
   always_ff @(posedge clk150 or negedge rst_n)
     if (!rst_n) begin
-      state        <= WAIT;
-      count        <= '0;
-      elapsed      <= '0;
-      faults       <= '0;
-      settle_words <= '0;
+      state         <= WAIT;
+      count         <= '0;
+      elapsed       <= '0;
+      faults        <= '0;
+      settle_words  <= '0;
+      relocks       <= '0;
+      window        <= '0;
+      window_errors <= '0;
     end else if (restart) begin
-      state        <= WAIT;
-      count        <= '0;
-      elapsed      <= '0;
-      faults       <= '0;
-      settle_words <= '0;
+      state         <= WAIT;
+      count         <= '0;
+      elapsed       <= '0;
+      faults        <= '0;
+      settle_words  <= '0;
+      relocks       <= '0;
+      window        <= '0;
+      window_errors <= '0;
     end else begin
       state   <= next;
       count   <= (next != state) ? '0 : count + 1'b1;
       elapsed <= (elapsed == 16'hFFFF) ? elapsed : elapsed + 1'b1;
-      if (state == ADAPT && next != ADAPT) settle_words <= elapsed;
+      if ((state == ADAPT || state == SCAN) && next == CHECK) settle_words <= elapsed;
+
+      // Error window while locked
+      if (state != LOCKED || window == 10'(LOSS_WINDOW - 1)) begin
+        window        <= '0;
+        window_errors <= '0;
+      end else begin
+        window        <= window + 1'b1;
+        window_errors <= (window_errors > 6'd63 - 6'(mismatches)) ? 6'd63 : window_errors + 6'(mismatches);
+      end
+      if (lost && relocks != 2'(MAX_RELOCKS)) relocks <= relocks + 1'b1;
+
       if (next == STOP && state != STOP)
         case (state)
-          CALIBRATE: faults <= cal_done ? 4'b0001 : 4'b0010;
-          ADAPT:     faults <= 4'b0100;
-          CHECK:     faults <= 4'b1000;
+          CALIBRATE: faults <= cal_done ? 5'b00001 : 5'b00010;
+          ADAPT:     faults <= 5'b00100;
+          SCAN:      faults <= 5'b00100;
+          CHECK:     faults <= 5'b01000;
+          LOCKED:    faults <= 5'b10000;
           default: ;
         endcase
     end

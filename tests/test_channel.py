@@ -381,3 +381,31 @@ def test_seven_equal_bits_droop_under_one_percent(channel_runs, tmp_path):
         run = read_wrdata(folder / "run.txt", 2)
         levels[name] = float(np.interp(PULSE_START + flight + 6 * UI, run[:, 0], run[:, 1]))
     assert 0 < droop(levels["coupled"], levels["direct"]) < 0.01
+
+
+# CABLE LOSS
+
+def stated_losses():
+    """Loss in dB at 600 MHz that each cable of channel_long.sp states on the line after its .subckt."""
+    text = (BENCHES / "channel_long.sp").read_text()
+    cables = re.findall(r"(?m)^\.subckt (twinax\d+m) ", text)
+    stated = dict(re.findall(r"(?m)^\.subckt (twinax\d+m) .*\n\* ([\d.]+) dB at 600 MHz", text))
+    return {cable: float(stated[cable]) if cable in stated else None for cable in cables}
+
+
+def test_every_long_cable_states_its_loss():
+    losses = stated_losses()
+    assert {"twinax3m", "twinax14m", "twinax21m"} <= set(losses)
+    assert None not in losses.values()
+
+
+@pytest.mark.parametrize("cable", sorted(stated_losses()))
+def test_cable_loss_matches_its_comment(cable, tmp_path):
+    deck = (BENCHES / "channel.sp").read_text()
+    includes = f".include {BENCHES / 'channel_10m.sp'}\n.include {BENCHES / 'channel_long.sp'}"
+    deck, included = re.subn(r"(?m)^\.include channel_10m\.sp$", includes, deck)
+    deck, placed = re.subn(r"(?m)^(Xchannel .*) twinax10m$", rf"\1 {cable}", deck)
+    assert included == 1 and placed == 1, "channel.sp no longer has the lines the test rewrites"
+    found = re.search(r"(?m)^loss_db\s*=\s*(\S+)", run_ngspice(deck, tmp_path))
+    assert found, "the loss deck printed no loss_db"
+    assert float(found.group(1)) == pytest.approx(stated_losses()[cable], abs=0.01)

@@ -162,6 +162,103 @@ def test_case_without_cursors_fails():
         plant.from_case(described)
 
 
+# MARGINS
+
+CASES = ROOT / "tests/cases"
+
+
+def two_cursor_front(**changes):
+    """Held samples of 80 mV main and 30 mV first post-cursor at alpha code 0, with nothing on the bank."""
+    main = np.zeros(PERIOD)
+    main[0], main[1] = 0.1, 0.0375
+    return ideal_front(main, np.zeros(PERIOD), **changes)
+
+
+def test_margins_known_answer():
+    table = plant.margins(two_cursor_front())
+    assert table.shape == (8, 7)
+    # samples of 110, 50, -50 and -110 mV against thresholds of 40 mV steps: tap 1 sits 70 mV from the nearest
+    expected = np.array([-70, -30, 10, 50, 70, 30, -10]) * 1e-3
+    assert table[0] == pytest.approx(expected, abs=1e-9)
+    # an empty bank leaves only the gain of the code, 1 / 1.5 at code 4
+    assert table[4, 3] == pytest.approx(50e-3 / 1.5, abs=1e-9)
+
+
+def test_margins_take_offsets_and_trim_lines_of_their_own_parity():
+    front = two_cursor_front()
+    front.offsets = np.zeros((2, 7))
+    front.offsets[1, 3] = 20e-3
+    assert plant.margin_at(front, 0, 0) == pytest.approx(30e-3, abs=1e-9)
+    # one step on ta of odd comparator 4 (c = 10) raises its threshold by 4 mV
+    assert plant.margin_at(front, 0, 0, 1 << 8 * 10) == pytest.approx(26e-3, abs=1e-9)
+    front.offsets[1, 3] = 0.0
+    assert plant.margin_at(front, 0, 0, 1 << 8 * 10) == pytest.approx(46e-3, abs=1e-9)
+
+
+def test_best_margin_picks_the_largest_either_way_round():
+    table = np.full((8, 7), -0.1)
+    table[2, 1], table[5, 6] = 0.05, 0.03
+    assert plant.best_margin(table) == (2, -2, pytest.approx(0.05))
+    table[2, 1], table[5, 6] = 0.03, 0.05
+    assert plant.best_margin(table) == (5, 3, pytest.approx(0.05))
+    assert plant.best_margin(plant.margins(two_cursor_front()))[:2] == (0, 1)
+
+
+@pytest.mark.parametrize("table", [np.zeros((8, 6)), np.zeros((7, 7)), np.zeros(56), np.full((8, 7), np.nan)])
+def test_best_margin_refuses_garbled_tables(table):
+    with pytest.raises(ValueError):
+        plant.best_margin(table)
+
+
+@pytest.mark.parametrize("alpha, tap", [(0, 4), (0, -4), (0, 1.5), (8, 0), (-1, 0)])
+def test_margin_at_refuses_codes_out_of_range(alpha, tap):
+    with pytest.raises(ValueError):
+        plant.margin_at(two_cursor_front(), alpha, tap)
+
+
+def test_margins_refuse_garbled_front_ends():
+    front = two_cursor_front()
+    front.y = front.y[:, :-1]
+    with pytest.raises(ValueError):
+        plant.margins(front)
+    front = two_cursor_front()
+    front.sent = front.sent * 2
+    with pytest.raises(ValueError):
+        plant.margins(front)
+    front = two_cursor_front()
+    front.offsets = np.zeros((2, 8))
+    with pytest.raises(ValueError):
+        plant.margins(front)
+    with pytest.raises(ValueError):
+        plant.margins(two_cursor_front(), [0] * 111)
+
+
+def load(name, offsets=True):
+    described = json.loads((CASES / f"logic_{name}.json").read_text())
+    if not offsets:
+        described["offsets"] = None
+    return plant.from_case(described), described
+
+
+def test_margins_of_the_committed_cases():
+    table = plant.margins(load("tt", offsets=False)[0])
+    assert plant.best_margin(table) == (4, 0, pytest.approx(73.8e-3, abs=0.05e-3))
+    assert table[4, 2] == pytest.approx(40.9e-3, abs=0.05e-3)
+    assert table[3, 3] == pytest.approx(63.2e-3, abs=0.05e-3)
+    assert plant.margin_at(load("slow", offsets=False)[0], 4, 0) == pytest.approx(75.5e-3, abs=0.05e-3)
+
+
+@pytest.mark.parametrize("name, cable", [("short", "twinax3m"), ("20db", "twinax14m")])
+def test_cable_cases_load_with_an_open_eye_at_their_choice(name, cable):
+    front, described = load(name)
+    assert described["cable"] == cable
+    assert described["generator"]["script"] == "tests/cases/logic_cases.py"
+    choice = front.choice
+    assert plant.margin_at(front, choice["alpha"], choice["tap"]) > 0
+    alpha, tap, _ = plant.best_margin(plant.margins(load(name, offsets=False)[0]))
+    assert (alpha, tap) == (choice["alpha"], choice["tap"])
+
+
 # ERROR RATE WITH AN OFFSET
 
 def single_cursor_survey():

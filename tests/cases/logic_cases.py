@@ -1,9 +1,16 @@
 #!/usr/bin/env python3
-"""Writes the logic bench's case files (tests/cases/logic_*.json) from the lane bench's logs of one run.
+"""Writes the logic bench's case files (tests/cases/logic_*.json). Generated cases are committed with this script.
 
-Generated cases are committed with this script. Each corner's block figures are read from its lane.log,
-and the channel pulse comes from an ngspice AC run with that corner's header and cells, as the lane
-bench makes it. Usage: logic_cases.py RUN, where RUN/CORNER holds lane.log, header.spice and cells.spice."""
+Usage: logic_cases.py RUN writes tt, slow, fast, calfail and beyond from one lane bench run, where RUN/CORNER holds
+lane.log, header.spice and cells.spice. Each corner's block figures are read from its lane.log, and the channel pulse
+comes from an ngspice AC run with that corner's header and cells, as the lane bench makes it.
+
+Usage: logic_cases.py --header HEADER [--cells CELLS] writes short (twinax3m) and 20db (twinax14m) with no lane bench
+run. The block figures, offsets and seed are those already in logic_tt.json, and the channel pulse comes from an AC
+run with HEADER, a tt corner header, and CELLS, a netlist holding rx_pad (its schematic by default). The committed
+short and 20db cases were made with the header of `signoff sim signoff/gompae.toml channel --corner tt`, which is
+its run.sp up to the line `.include cells.spice`, and with SPICE_USERINIT_DIR set to the spice folder of that run so
+that ngspice loads the kit's OSDI models."""
 import argparse
 import ast
 import json
@@ -22,7 +29,10 @@ from model import channel, link, plant, search  # noqa: E402
 UI = 1 / 1.2e9
 EDGE = 40e-12
 CABLES = [ROOT / "benches/channel_10m.sp", ROOT / "benches/channel_long.sp", ROOT / "benches/tx.sp"]
+RX_PAD = ROOT / "circuits/rx_pad.sp"
 SEED = 7
+# twinax3m still passes 9 % of its peak at 6 GHz, so its sweep goes on to 15 GHz, where it is under 1 %.
+WIDE = channel.SWEEPS + (("lin", 901, 6e9, 15e9),)
 CAL_FAIL_OFFSET = 0.09  # V on even comparator 4, beyond the 15 steps of about 4 mV
 
 
@@ -51,40 +61,70 @@ def figures(log, corner):
                        measured=("aperture", "alpha", "gain", "lsb", "thresholds", "cal_thresholds", "trim_step", "trim_sign"))
 
 
-def pulse(folder, cable, work):
-    response = channel.frequency_response(folder / "header.spice", [folder / "cells.spice", *CABLES], work, cable=cable)
+def pulse(header, cells, cable, work, sweeps=channel.SWEEPS):
+    response = channel.frequency_response(header, [cells, *CABLES], work, sweeps=sweeps, cable=cable)
     return channel.pulse_response(*response, UI, EDGE)
 
 
-def write(name, params, shape, source, **extra):
+def write(name, params, shape, source, seed=SEED, **extra):
     phase, alpha, tap, _ = search.choose(shape, params)
     sample_time = phase + params.aperture
     main = plant.fold(shape.filtered(params.tau_main, params.track_main), sample_time)
     bank = plant.fold(shape.filtered(params.tau_bank, params.track_bank), sample_time)
-    described = plant.case(params, main, bank, SEED, source=source,
+    described = plant.case(params, main, bank, seed, source=source,
                            choice={"alpha": int(alpha), "tap": int(tap), "phase_ps": 1e12 * phase}, **extra)
     (Path(__file__).parent / f"logic_{name}.json").write_text(json.dumps(described, indent=1) + "\n")
     print(f"logic_{name}: alpha {alpha}, tap {tap}, phase {phase * 1e12:.1f} ps")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("run", type=Path, help="folder with a tt, slow and fast folder of the lane bench")
-    run = parser.parse_args().run
+def command():
+    script = Path(sys.argv[0]).resolve()
+    shown = script.relative_to(ROOT) if script.is_relative_to(ROOT) else script
+    return " ".join([str(shown), *sys.argv[1:]])
+
+
+def from_lane(run, generator):
     offsets = plant.mismatch(SEED)
     with tempfile.TemporaryDirectory() as work:
         for corner in ("tt", "slow", "fast"):
             folder = run / corner
+            header, cells = folder / "header.spice", folder / "cells.spice"
             params = figures((folder / "lane.log").read_text(), corner)
-            shape = pulse(folder, "twinax10m", Path(work) / corner)
+            shape = pulse(header, cells, "twinax10m", Path(work) / corner)
             source = f"lane bench, {corner}, schematic"
-            write(corner, params, shape, source, offsets=offsets.tolist(), cable="twinax10m")
+            write(corner, params, shape, source, offsets=offsets.tolist(), cable="twinax10m", generator=generator)
             if corner == "tt":
                 failing = offsets.copy()
                 failing[0, 3] = CAL_FAIL_OFFSET
-                write("calfail", params, shape, source, offsets=failing.tolist(), cable="twinax10m")
-                write("beyond", params, pulse(folder, "twinax21m", Path(work) / "beyond"), source,
-                      offsets=offsets.tolist(), cable="twinax21m")
+                write("calfail", params, shape, source, offsets=failing.tolist(), cable="twinax10m", generator=generator)
+                write("beyond", params, pulse(header, cells, "twinax21m", Path(work) / "beyond"), source,
+                      offsets=offsets.tolist(), cable="twinax21m", generator=generator)
+
+
+def from_tt(header, cells, generator):
+    described = json.loads((Path(__file__).parent / "logic_tt.json").read_text())
+    params = plant.from_case(described).params
+    source = f"{described['source']}, from logic_tt.json"
+    with tempfile.TemporaryDirectory() as work:
+        for name, cable, sweeps in (("short", "twinax3m", WIDE), ("20db", "twinax14m", channel.SWEEPS)):
+            shape = pulse(header, cells, cable, Path(work) / name, sweeps)
+            write(name, params, shape, source, described["seed"], offsets=described["offsets"], cable=cable,
+                  generator=generator)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("run", type=Path, nargs="?", help="folder with a tt, slow and fast folder of the lane bench")
+    parser.add_argument("--header", type=Path, help="tt corner header, for the short and 20db cases")
+    parser.add_argument("--cells", type=Path, default=RX_PAD, help="netlist with rx_pad, for the short and 20db cases")
+    arguments = parser.parse_args()
+    if (arguments.run is None) == (arguments.header is None):
+        parser.error("give either a lane bench run or --header")
+    generator = {"script": "tests/cases/logic_cases.py", "command": command()}
+    if arguments.run is not None:
+        from_lane(arguments.run, generator)
+    else:
+        from_tt(arguments.header, arguments.cells, generator)
 
 
 if __name__ == "__main__":

@@ -18,21 +18,22 @@ module logic_bench;
   logic         cal;
   logic [2:0]   sel;
   logic [15:0]  reg_rdata;
-  logic [4:0]   flags;
+  logic [5:0]   flags;
+  logic         clk150;
 
   rx_dig dut (.clk300, .rst_n, .d300, .word, .bits, .alpha, .trim, .cal, .sel, .reg_addr, .reg_wdata, .reg_wr,
-              .reg_rdata, .flags);
+              .reg_rdata, .flags, .clk150);
 
   always #HALF_PERIOD clk300 = ~clk300;
 
-  // INTERNAL PROBES
-  logic       clk150;
+  // TRACE PROBES
+  // The training trace reads the tap and the error signs inside the logic; the
+  // cases read and write registers through the ports alone.
   logic [2:0] tap;
   logic [7:0] above;                  // sign of e(n) of each sample, 1 for positive
 
-  assign clk150 = dut.clk150;
-  assign tap    = dut.tap;
-  assign above  = dut.lms.above;
+  assign tap   = dut.tap;
+  assign above = dut.lms.above;
 
   // D300
   // The older half of a word goes out on the falling clk300 edge before the

@@ -27,16 +27,15 @@ HOLD = 0b010
 MANUAL_TRIM = 0b100
 START = 0b001
 
-FLAGS = ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout", "locked")  # flag bit 0 first
-FAULTS = 0b01111
-LOCKED = 0b10000
+FLAGS = ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout", "locked", "lock_lost")  # flag bit 0 first
+FAULTS = 0b101111
+LOCKED = 0b010000
+INVERT = 0b1000
+SCAN_SCORE = 0x0A
 
 AFTER_LOCK = 512  # words checked after lock before a run ends
 
-# The trim lines change only in calibration or on a register write, and reach the port a word or two later,
-# so they are read for this many words after either.
-REFRESH = 4
-LONGEST = 16 + 4096 + 65536 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
+LONGEST = 16 + 4096 + 65536 + 16384 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
 
 
 class BenchError(RuntimeError):
@@ -80,7 +79,6 @@ class Bench:
         self.front = front
         self.words = 0
         self.lines = 0
-        self.fresh = REFRESH
         self.trace_path = trace
         self.trace = None
         self.rows = []
@@ -95,7 +93,6 @@ class Bench:
         await Timer(20, unit="ns")
         dut.rst_n.value = 1
         self.words = 0
-        self.fresh = REFRESH
         await self.step([0] * 8)
 
     async def step(self, codes=None):
@@ -104,11 +101,9 @@ class Bench:
         if codes is None:
             if self.front is None:
                 raise BenchError("no front end and no codes to send")
-            cal = int(dut.cal.value)
-            if cal or self.fresh:
-                self.lines = int(dut.trim.value)
-                self.fresh = REFRESH if cal else self.fresh - 1
-            codes = self.front.word(int(dut.alpha.value), cal, int(dut.sel.value), self.lines)
+            # The margin scan moves trims in adaptation too, so the lines are read every word.
+            self.lines = int(dut.trim.value)
+            codes = self.front.word(int(dut.alpha.value), int(dut.cal.value), int(dut.sel.value), self.lines)
         dut.next_word.value = pack(codes)
         self.words += 1
         if self.trace_path:
@@ -130,7 +125,6 @@ class Bench:
         dut.reg_wr.value = 1
         await self.step(codes)
         dut.reg_wr.value = 0
-        self.fresh = REFRESH
 
     def flags(self):
         return int(self.dut.flags.value)
@@ -155,7 +149,7 @@ class Bench:
         flags = self.flags()
         values = {name: await self.read(address) for name, address in
                   (("settle_words", SETTLE_WORDS), ("alpha", ALPHA), ("tap", TAP), ("prbs_errors", PRBS_ERRORS),
-                   ("prbs_words", PRBS_WORDS), ("status", STATUS))}
+                   ("prbs_words", PRBS_WORDS), ("status", STATUS), ("scan_score", SCAN_SCORE))}
         codes = [await self.read(TRIM + index) for index in range(COMPARATORS)]
         await self.step()
         lines = int(self.dut.trim.value)
@@ -175,4 +169,6 @@ class Bench:
             "prbs_errors": values["prbs_errors"],
             "prbs_words": values["prbs_words"],
             "state": values["status"] >> 5 & 7,
+            "relocks": values["status"] >> 13 & 3,
+            "scan_score": values["scan_score"],
         }

@@ -18,10 +18,11 @@ module reset_bench;
   logic         cal;
   logic [2:0]   sel;
   logic [15:0]  reg_rdata;
-  logic [4:0]   flags;
+  logic [5:0]   flags;
+  logic         clk150;
 
   rx_dig dut (.clk300, .rst_n, .d300, .word, .bits, .alpha, .trim, .cal, .sel, .reg_addr, .reg_wdata, .reg_wr,
-              .reg_rdata, .flags);
+              .reg_rdata, .flags, .clk150);
 
   always #HALF_PERIOD clk300 = ~clk300;
 
@@ -32,7 +33,8 @@ module reset_bench;
 
   task automatic count_unknown();
     unknown += int'($isunknown(word)) + int'($isunknown(bits)) + int'($isunknown(alpha)) + int'($isunknown(trim))
-             + int'($isunknown(cal)) + int'($isunknown(sel)) + int'($isunknown(reg_rdata)) + int'($isunknown(flags));
+             + int'($isunknown(cal)) + int'($isunknown(sel)) + int'($isunknown(reg_rdata)) + int'($isunknown(flags))
+             + int'($isunknown(clk150));
     edges++;
   endtask
 
@@ -45,7 +47,7 @@ module reset_bench;
 
   always @(negedge clk300) begin
     d300 <= 12'($random(seed));
-    if (dut.clk150) begin
+    if (clk150) begin
       reg_addr  <= 6'($random(seed));
       reg_wdata <= 16'($random(seed));
       reg_wr    <= ($random(seed) & 63) == 0 && $time > 10_000_000;
@@ -58,7 +60,7 @@ module reset_bench;
     #1 checking = 1'b1;
     repeat (8) @(negedge clk300);
     rst_n = 1'b1;
-    repeat (WORDS) @(posedge dut.clk150);
+    repeat (WORDS) @(posedge clk150);
 
     // A second reset, asserted between edges while training runs.
     #700 rst_n = 1'b0;
