@@ -40,6 +40,7 @@ CONTROL_LOAD = "1k"
 TSTEP_BLOCKS = "10p"
 TSTEP_LANE = "20p"
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
+PARITY_FIELDS = ("alpha", "gain", "thresholds", "cal_thresholds", "trim_step", "trim_sign", "noise_rms")  # [parity, ...]
 
 
 class Corner:
@@ -216,13 +217,46 @@ def master_instants(table, vdd):
 def shared_samples(table, vdd, when):
     """y(n) in V for each sampling instant in when: the shared node of its parity at the next edge of that
     parity's comparator clock, or nan where none follows within 1.2 UI."""
+    return banked_samples(table, vdd, when)[0]
+
+
+def banked_samples(table, vdd, when):
+    """The samples of shared_samples and the bank whose clock took each (0 even, 1 odd, -1 none)."""
     found = np.full(len(when), np.nan)
-    for p, n, clock in (("sep", "sen", "cke"), ("sop", "son", "cko")):
+    bank = np.full(len(when), -1)
+    for at, (p, n, clock) in enumerate((("sep", "sen", "cke"), ("sop", "son", "cko"))):
         edges = readout.crossings(table["time"], table[clock], vdd / 2, rising=True)
         values = np.interp(edges, table["time"], table[p] - table[n])
         mine = readout.next_edge_values(edges, values, when, 1.2 * UI)
-        found = np.where(np.isnan(found), mine, found)
-    return found
+        taken = np.isnan(found) & ~np.isnan(mine)
+        found[taken], bank[taken] = mine[taken], at
+    return found, bank
+
+
+def run_samples(tables, vdd, when):
+    """y(n) at the equaliser output of the even-start and the odd-start lane runs, [run, n], nan where no comparator
+    edge follows. Bit n of run r falls on parity (n + r) % 2, and a sample taken by the other bank fails."""
+    found = []
+    for start, table in enumerate(tables):
+        values, bank = banked_samples(table, vdd, when)
+        wrong = np.flatnonzero(~np.isnan(values) & (bank != (np.arange(len(when)) + start) % 2))
+        if len(wrong):
+            raise readout.ReadoutError(f"samples {wrong[:6].tolist()} of the {('even', 'odd')[start]}-start run are read by "
+                                       "the bank of the other parity")
+        found.append(values)
+    return np.array(found)
+
+
+def least_margin(samples, bits, thresholds):
+    """Least signed distance in V over both lane runs of y(n), [run, n], from the DFE's threshold for its parity and
+    previous bit, thresholds[parity, previous], leaving out the start-up bits and samples without an edge."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[1] != len(bits):
+        raise measure.MeasureError(f"samples {samples.shape} must be [run, n] over the {len(bits)} bits")
+    n = np.arange(START_UP, len(bits))
+    parity = np.concatenate([(n + start) % 2 for start in range(len(samples))])
+    return measure.least_margin(samples[:, n].reshape(-1), np.tile(bits[n], len(samples)), np.tile(bits[n - 1], len(samples)),
+                                parity, thresholds)
 
 
 def read_codes(table, vdd):
@@ -724,7 +758,7 @@ def first_blocks(corner, pulse, walk=True):
     corner.step(f"model's calibration {trim.tolist()}; its choice on the plan's thresholds: phase {phase * 1e12:.1f} ps, "
                 f"alpha {code}, tap {tap}, predicted opening {predicted * 1e3:.1f} mV")
     return {"pulse": pulse, "timing": timing, "figures": (alpha, gain, base, ratio), "middle": middle, "trim_sign": trim_sign,
-            "params": params, "phase": phase}
+            "params": params, "phase": phase, "trim": trim}
 
 
 def thresholds_in_place(corner, first, logic):
@@ -813,12 +847,31 @@ def defaults(params):
     return figures
 
 
+def margin_shortfall(survey, sample_time, alpha, tap, trim):
+    """Noise-free margins at one sampling time, in mV, at the trained codes and at the best alpha and tap over
+    every code, the best codes, and how far the trained margin falls short of the best."""
+    if alpha not in range(link.CODES) or tap not in search.RTL_TAPS:
+        raise ValueError(f"alpha {alpha} or tap {tap} is not a code of the logic")
+    found = search.margin(survey, sample_time, alpha, tap, trim)
+    best_alpha, best_tap, best = search.best_codes(survey, sample_time, trim)
+    return {"margin_shortfall_mv": 1e3 * (best - found), "trained_margin_mv": 1e3 * found, "best_margin_mv": 1e3 * best,
+            "best_alpha": best_alpha, "best_tap": best_tap}
+
+
 def model_figures(corner, first):
-    """Training from reset on the model with the blocks measured here, the horizontal opening at a 1e-12 estimate on
-    the 14 dB cable at the logic's codes, and the estimate on the 20 dB cable at the model's own choice there, each
-    with the comparator noise, the worst offset that the offset row allows and the assumed sampling jitter."""
+    """Training from reset on the model with the blocks measured here, on the 14 dB cable and, side by side, on the
+    20 dB cable at the model's phase there. On each cable the model's margin and error-rate estimate are taken at
+    the codes and trims that the logic trained to: the noise-free margin against the best codes, the horizontal
+    opening at a 1e-12 estimate and the estimate itself, with the comparator noise, the worst offset that the offset
+    row allows and the assumed sampling jitter."""
     params, pulse, phase = first["params"], first["pulse"], first["phase"]
-    result = train(corner, "training", params, pulse, phase, trace=True)
+    longer = channel_pulse(corner, CABLE_20DB)
+    far_phase, far_alpha, far_tap, _ = search.choose(longer, params, trim=first["trim"])
+    corner.step(f"model's choice on the 20 dB cable: phase {far_phase * 1e12:.1f} ps, alpha {far_alpha}, tap {far_tap}")
+    result, far_result = together(lambda: train(corner, "training", params, pulse, phase, trace=True),
+                                  lambda: train(corner, "training_20db", params, longer, far_phase))
+
+    # 14 DB CABLE
     # Alpha and tap count as settled once adaptation has ended in an attempt that locks. Without a lock within the
     # budget the figure is every word run, a bound that the row then fails.
     settled = trained(result)
@@ -834,13 +887,33 @@ def model_figures(corner, first):
     times, rates = search.bathtub(survey, sample_time, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
     (corner.folder / "bathtub.json").write_text(json.dumps({"corner": corner.name, "ui": times.tolist(), "log10_ber": rates.tolist(),
                                                             "alpha": result["alpha"], "tap": result["tap"]}))
+    shortfall = margin_shortfall(survey, sample_time, result["alpha"], result["tap"], steps)
+    corner.step(f"noise-free margin at the trained alpha {result['alpha']}, tap {result['tap']}: {shortfall['trained_margin_mv']:.1f} mV; "
+                f"best {shortfall['best_margin_mv']:.1f} mV at alpha {shortfall['best_alpha']}, tap {shortfall['best_tap']}")
+    figures |= shortfall
 
-    longer = channel_pulse(corner, CABLE_20DB)
-    far_phase, far_alpha, far_tap, _ = search.choose(longer, params)
+    # 20 DB CABLE
+    # These figures gate nothing, so they are given at the codes the logic ended with even without a lock.
+    far_settled = trained(far_result)
+    if not far_settled:
+        corner.step(f"training on the 20 dB cable did not lock within {TRAINING_BUDGET} words (flags {far_result['flags']}); "
+                    "its figures are at the codes it ended with")
     far = search.Survey(longer, params)
-    figures["log10_ber_20db"] = search.log10_error_rate(far, far_phase + params.aperture, far_alpha, far_tap, offset=OFFSET_ROW)
-    figures |= {"alpha_20db": far_alpha, "tap_20db": far_tap, "noise_mv": 1e3 * float(np.mean(params.noise_rms)),
-                "offset_mv": 1e3 * OFFSET_ROW, "jitter_ps": 1e12 * search.JITTER_RMS}
+    far_steps = plant.line_steps(far_result["trim_lines"])
+    far_time = far_phase + params.aperture
+    far_codes = (far_result["alpha"], far_result["tap"])
+    far_margins = margin_shortfall(far, far_time, *far_codes, far_steps)
+    corner.step(f"20 dB cable: noise-free margin {far_margins['trained_margin_mv']:.1f} mV at the trained alpha {far_codes[0]}, "
+                f"tap {far_codes[1]}, {1e3 * search.margin(far, far_time, far_alpha, far_tap, far_steps):.1f} mV at the model's "
+                f"alpha {far_alpha}, tap {far_tap}, best {far_margins['best_margin_mv']:.1f} mV at alpha "
+                f"{far_margins['best_alpha']}, tap {far_margins['best_tap']}")
+    figures |= {"log10_ber_20db": search.log10_error_rate(far, far_time, *far_codes, trim=far_steps, offset=OFFSET_ROW),
+                "heye_ui_20db": search.horizontal_opening(far, far_time, *far_codes, trim=far_steps, offset=OFFSET_ROW),
+                "alpha_20db": far_codes[0], "tap_20db": far_codes[1], "locked_20db": int(far_settled),
+                "model_alpha_20db": far_alpha, "model_tap_20db": far_tap, "margin_20db_mv": far_margins["trained_margin_mv"],
+                "best_margin_20db_mv": far_margins["best_margin_mv"]}
+    figures |= {"noise_mv": 1e3 * float(np.mean(params.noise_rms)), "offset_mv": 1e3 * OFFSET_ROW,
+                "jitter_ps": 1e12 * search.JITTER_RMS}
     return figures | defaults(params)
 
 
@@ -865,9 +938,17 @@ def lane_runs(corner, phase, logic):
     return bits, tables
 
 
+def odd_start_y(bits, pulse, params, phase, alpha, tap, steps):
+    """The model's y(n) for the lane run whose bit n falls on parity (n + 1) % 2: its own run with the parities of
+    every block figure and trim swapped."""
+    swapped = replace(params, **{name: getattr(params, name)[::-1] for name in PARITY_FIELDS})
+    return link.simulate(bits, pulse, swapped, phase, alpha, tap, seed=1, trim=np.asarray(steps)[::-1]).y
+
+
 def lane_figures(corner, first, measured, logic, bits, tables):
     """Errors through the DFE at the logic's tap and at the neighbouring taps where the model predicts an open eye,
-    the eye against the model's, and the energy of the lane runs."""
+    the eye against the model's, the least margin of both runs from the DFE's thresholds in operation, and the
+    energy of the lane runs."""
     params, phase, alpha, tap = measured["params"], first["phase"], logic["alpha"], logic["tap"]
     pulse, tck, steps = first["pulse"], first["timing"].aperture, plant.line_steps(logic["trim_lines"])
     words = {name: read_codes(table, corner.vdd) for name, table in zip(("even", "odd"), tables)}
@@ -893,7 +974,8 @@ def lane_figures(corner, first, measured, logic, bits, tables):
     # EYE AT THE EQUALISER OUTPUT, EVEN START
     table = tables[0]
     when = np.arange(LANE_BITS) * UI + phase + tck
-    measured_y = shared_samples(table, corner.vdd, when)
+    samples = run_samples(tables, corner.vdd, when)
+    measured_y = samples[0]
     modelled = link.simulate(bits, pulse, params, phase, alpha, tap, seed=1, trim=steps)
     keep = np.flatnonzero(~np.isnan(measured_y))
     keep = keep[keep >= START_UP]
@@ -903,6 +985,19 @@ def lane_figures(corner, first, measured, logic, bits, tables):
         "corner": corner.name, "bits": bits[keep].tolist(), "previous": bits[keep - 1].tolist(),
         "transistors": measured_y[keep].tolist(), "model": modelled.y[keep].tolist(), "alpha": alpha, "tap": tap}))
 
+    # LEAST MARGIN, BOTH RUNS
+    # The thresholds in operation stand from the shared node at zero input, which the transistor samples carry
+    # and the model's do not, so the transistor thresholds add it.
+    rule = search.decision_thresholds(params, tap, steps)
+    zero_input = first["figures"][2][:, [alpha]]
+    model_samples = np.array([modelled.y, odd_start_y(bits, pulse, params, phase, alpha, tap, steps)])
+    model_samples[np.isnan(samples)] = np.nan
+    least = least_margin(samples, bits, rule + zero_input)
+    least_model = least_margin(model_samples, bits, rule)
+    used = np.count_nonzero(~np.isnan(samples[:, START_UP:]))
+    corner.step(f"least margin from the DFE's thresholds over {used} samples of both runs: transistors {least * 1e3:.1f} mV, "
+                f"model {least_model * 1e3:.1f} mV")
+
     # ENERGY, EVEN START
     window = table["time"] >= when[keep[0]]
     charge = measure.supply_charge(table["time"][window], -table["i(vsupply)"][window])
@@ -911,7 +1006,8 @@ def lane_figures(corner, first, measured, logic, bits, tables):
     figures = {"errors": errors, "bits": compared, "veye_error_pct": measure.agreement_pct(eye_model, eye_transistors),
                "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
                "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
-               "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase}
+               "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase,
+               "least_margin_mv": 1e3 * least, "least_margin_model_mv": 1e3 * least_model}
     if neighbours:
         figures |= {"neighbour_tap_errors": neighbour_errors, "neighbour_taps": len(neighbours)}
     return figures

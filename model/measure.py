@@ -73,6 +73,36 @@ def vertical_opening(y, bits, previous=None):
     return min(vertical_gaps(y, bits, previous))
 
 
+# DECISION MARGIN
+
+def least_margin(samples, bits, previous, parity, thresholds):
+    """Least signed distance in V of the samples from the threshold that the DFE decides each on,
+    thresholds[parity, previous bit], positive when decided right. Samples that are nan are left out."""
+    try:
+        samples = np.asarray(samples, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("samples are not numeric") from error
+    if samples.ndim != 1 or samples.size == 0:
+        raise MeasureError("samples must be a non-empty 1-D sequence")
+    if np.any(np.isinf(samples)):
+        raise MeasureError("samples hold an infinite value")
+    bits = as_bits("bits", bits)
+    previous = as_bits("previous", previous)
+    parity = as_bits("parity", parity)
+    if not samples.shape == bits.shape == previous.shape == parity.shape:
+        raise MeasureError(f"samples {samples.shape}, bits {bits.shape}, previous {previous.shape} and parity "
+                           f"{parity.shape} must match")
+    thresholds = as_finite("thresholds", thresholds)
+    if thresholds.shape != (2, 2):
+        raise MeasureError("thresholds must be [parity, previous bit], two by two")
+
+    kept = ~np.isnan(samples)
+    if not np.any(kept):
+        raise MeasureError("every sample is nan")
+    threshold = thresholds[parity[kept], previous[kept]]
+    return float(np.min((2.0 * bits[kept] - 1.0) * (samples[kept] - threshold)))
+
+
 # ERROR COUNT
 
 def align_and_count(sent, decided, min_bits, max_offset=None, limit=0.25):

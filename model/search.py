@@ -112,6 +112,18 @@ def choose(pulse, params, trim=None, survey=None, taps=RTL_TAPS):
     return sample_time - params.aperture, alpha_code, tap, opening
 
 
+def best_codes(survey, sample_time, trim=None, taps=RTL_TAPS):
+    """Alpha code, tap (LSB) and margin (V) of the widest noise-free margin over every code and tap at one sampling
+    time; a tie keeps the lower code, then the lower tap."""
+    best = None
+    for alpha_code in range(CODES):
+        for tap in taps:
+            found = margin(survey, sample_time, alpha_code, tap, trim)
+            if best is None or found > best[2]:
+                best = (alpha_code, tap, found)
+    return best
+
+
 # LMS GRADIENTS
 
 def error_signs(codes, decisions, tap, level=DATA_LEVEL):

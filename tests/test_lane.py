@@ -175,6 +175,198 @@ def test_share_check_passes_the_code_in_force_and_fails_a_stale_one():
         lane.check_shares(run, [(n, 5) for n in range(6)])
 
 
+# LANE SAMPLES AND MARGINS
+
+def test_run_samples_read_both_starts_on_their_own_parity():
+    even, when = synthetic_run()
+    odd, _ = synthetic_run(swap=True)
+    samples = lane.run_samples([even, odd], VDD, when)
+    assert samples == pytest.approx(np.tile(0.01 * np.arange(1, 7), (2, 1)), abs=1e-9)
+    values, bank = lane.banked_samples(odd, VDD, when)
+    assert list(bank) == [1, 0, 1, 0, 1, 0]
+    assert lane.shared_samples(odd, VDD, when) == pytest.approx(values, abs=1e-12)
+
+
+def test_run_samples_refuse_runs_in_the_wrong_order():
+    even, when = synthetic_run()
+    odd, _ = synthetic_run(swap=True)
+    with pytest.raises(readout.ReadoutError, match="even-start"):
+        lane.run_samples([odd, even], VDD, when)
+
+
+def lane_rule():
+    return np.array([[-0.02, 0.03], [-0.01, 0.04]])   # [parity, previous bit]
+
+
+def planted(bits, distance):
+    """y(n) of both runs at the given distance from the DFE's threshold of each run's parity, [run, n]."""
+    rule = lane_rule()
+    n = np.arange(len(bits))
+    previous = np.concatenate(([0], bits[:-1]))
+    return np.array([rule[(n + start) % 2, previous] + (2.0 * bits - 1.0) * distance for start in (0, 1)])
+
+
+def test_least_margin_of_both_runs_known_answer():
+    bits = lane.prbs.prbs7(40)
+    samples = planted(bits, 0.05)
+    assert lane.least_margin(samples, bits, lane_rule()) == pytest.approx(0.05, abs=1e-12)
+    # The odd-start run's threshold is its own parity's: on the even one's, a sample would move by 10 mV.
+    samples[1, 20] = planted(bits, 0.02)[1, 20]
+    assert lane.least_margin(samples, bits, lane_rule()) == pytest.approx(0.02, abs=1e-12)
+
+
+def test_least_margin_of_both_runs_leaves_out_start_up_and_missing_samples():
+    bits = lane.prbs.prbs7(40)
+    samples = planted(bits, 0.05)
+    samples[0, lane.START_UP - 1] = planted(bits, -0.2)[0, lane.START_UP - 1]
+    samples[1, 30] = np.nan
+    assert lane.least_margin(samples, bits, lane_rule()) == pytest.approx(0.05, abs=1e-12)
+    samples[1, lane.START_UP] = planted(bits, -0.01)[1, lane.START_UP]
+    assert lane.least_margin(samples, bits, lane_rule()) == pytest.approx(-0.01, abs=1e-12)
+
+
+def test_least_margin_of_both_runs_picks_either_run():
+    bits = lane.prbs.prbs7(40)
+    for run, other in ((0, 1), (1, 0)):
+        samples = planted(bits, 0.05)
+        samples[run, 25] = planted(bits, 0.01)[run, 25]
+        samples[other, 12] = planted(bits, 0.03)[other, 12]
+        assert lane.least_margin(samples, bits, lane_rule()) == pytest.approx(0.01, abs=1e-12)
+
+
+def test_least_margin_of_both_runs_refuses_garbled_samples():
+    bits = lane.prbs.prbs7(40)
+    with pytest.raises(lane.measure.MeasureError):
+        lane.least_margin(planted(bits, 0.05)[:, :-1], bits, lane_rule())
+    with pytest.raises(lane.measure.MeasureError):
+        lane.least_margin(planted(bits, 0.05)[0], bits, lane_rule())
+    with pytest.raises(lane.measure.MeasureError):
+        lane.least_margin(np.full((2, 40), np.nan), bits, lane_rule())
+
+
+def test_odd_start_model_puts_bit_n_on_the_other_parity():
+    pulse = staircase([0.1, 0.05, 0.0])
+    params = lane.link.Params(tau_main=1e-12, track_main=0.2 * UI, tau_bank=1e-12, track_bank=0.2 * UI)
+    params.alpha[1, 4], params.gain[1, 4] = 0.25, 0.8
+    bits = np.array([1, 1, 0, 1, 0, 0, 1])
+    phase = 0.5 * UI - params.aperture
+    even = lane.link.simulate(bits, pulse, params, phase, 4, 0, seed=1).y
+    odd = lane.odd_start_y(bits, pulse, params, phase, 4, 0, np.zeros((2, 7), dtype=int))
+    assert even[1::2] == pytest.approx([0.08, 0.04, -0.088], abs=1e-9)
+    assert odd[0::2] == pytest.approx([0.064, -0.056, -0.04, 0.056], abs=1e-9)
+    assert odd[1::2] == pytest.approx(np.array([0.08, 0.06, -0.1]) / 1.5, abs=1e-9)
+
+
+class LaneCorner:
+    name, vdd = "tt", VDD
+
+    def __init__(self, folder):
+        self.folder, self.cpu = folder, {"lane_even": 100.0, "lane_odd": 120.0}
+
+    def step(self, text):
+        self.text = getattr(self, "text", []) + [text]
+
+
+def test_lane_figures_measure_the_transistor_samples_from_the_thresholds_on_the_node(tmp_path, monkeypatch):
+    # Transistor samples are the model's plus each parity's zero-input level, one of them 30 mV nearer its threshold.
+    params = quiet()
+    pulse = staircase([0.2, 0.1])
+    bits = lane.prbs.prbs7(lane.LANE_BITS)
+    base = np.zeros((2, 8))
+    base[0, 4], base[1, 4] = 0.01, -0.02
+    first = {"phase": 0.5 * UI - params.aperture, "pulse": pulse, "timing": lane.Timing(params.aperture, [0, 0], [0, 0]),
+             "figures": (None, None, base, None)}
+    logic = {"alpha": 4, "tap": 0, "trim_lines": [0] * 112}
+    model = lane.link.simulate(bits, pulse, params, first["phase"], 4, 0, seed=1).y
+    samples = np.array([model + base[np.arange(len(bits)) % 2, 4], model + base[(np.arange(len(bits)) + 1) % 2, 4]])
+    worst = next(n for n in range(60, len(bits)) if bits[n] == bits[n - 2])   # 80 mV in the model
+    samples[1, worst] -= 0.03 * (2 * bits[worst] - 1)
+    samples[0, -1] = np.nan
+    time = np.linspace(0, (lane.LANE_BITS + 20) * UI, 2000)
+    table = {"time": time, "i(vsupply)": np.full(len(time), -1e-3)}
+    monkeypatch.setattr(lane, "run_samples", lambda tables, vdd, when: samples.copy())
+    monkeypatch.setattr(lane, "read_codes", lambda table, vdd: None)
+    monkeypatch.setattr(lane, "through_dfe", lambda words, tap, folder: bits)
+    figures = lane.lane_figures(LaneCorner(tmp_path), first, {"params": params}, logic, bits, [table, table])
+    assert figures["least_margin_model_mv"] == pytest.approx(80, abs=1e-6)
+    assert figures["least_margin_mv"] == pytest.approx(50, abs=1e-6)
+    assert figures["errors"] == 0 and figures["bits"] == 2 * (lane.LANE_BITS - lane.START_UP)
+
+
+# MODEL MARGINS
+
+def staircase(cursors):
+    return lane.channel.Pulse(UI, UI / 32, 0.0, np.repeat(np.asarray(cursors, dtype=float), 32), 0.0)
+
+
+def quiet(**changes):
+    return lane.link.Params(**({"tau_main": 1e-12, "track_main": 0.2 * UI, "tau_bank": 1e-12, "track_bank": 0.2 * UI,
+                                "noise_rms": np.zeros((2, 7))} | changes))
+
+
+@pytest.mark.parametrize("post, best_tap", [(0.1, 2), (-0.1, -2)])
+def test_margin_shortfall_known_answer(post, best_tap):
+    # Code 0 with a 2 LSB tap takes out the post cursor (160 mV), and code 0 without the tap leaves 80 mV.
+    survey = lane.search.Survey(staircase([0.2, post]), quiet())
+    found = lane.margin_shortfall(survey, 0.5 * UI, 0, 0, None)
+    assert found["trained_margin_mv"] == pytest.approx(80, abs=1e-6)
+    assert found["best_margin_mv"] == pytest.approx(160, abs=1e-6)
+    assert found["margin_shortfall_mv"] == pytest.approx(80, abs=1e-6)
+    assert (found["best_alpha"], found["best_tap"]) == (0, best_tap)
+    at_best = lane.margin_shortfall(survey, 0.5 * UI, 0, best_tap, None)
+    assert at_best["margin_shortfall_mv"] == pytest.approx(0, abs=1e-9)
+
+
+def test_margin_shortfall_takes_the_trained_trims():
+    survey = lane.search.Survey(staircase([0.2, 0.1]), quiet())
+    trim = np.zeros((2, 7), dtype=int)
+    trim[1, 3] = 5   # the odd bank's comparator 4, the tap-0 threshold, 20 mV higher
+    found = lane.margin_shortfall(survey, 0.5 * UI, 0, 0, trim)
+    assert found["trained_margin_mv"] == pytest.approx(60, abs=1e-6)
+    assert found["best_margin_mv"] == pytest.approx(160, abs=1e-6)
+    assert found["margin_shortfall_mv"] == pytest.approx(100, abs=1e-6)
+
+
+@pytest.mark.parametrize("alpha, tap, trim", [(8, 0, None), (-1, 0, None), (0, 4, None), (0, 0.5, None),
+                                              (0, 0, np.zeros((2, 6), dtype=int))])
+def test_margin_shortfall_refuses_codes_the_logic_has_not(alpha, tap, trim):
+    survey = lane.search.Survey(staircase([0.2, 0.1]), quiet())
+    with pytest.raises(ValueError):
+        lane.margin_shortfall(survey, 0.5 * UI, alpha, tap, trim)
+
+
+def test_model_figures_take_each_cable_at_the_codes_the_logic_trained_to(tmp_path, monkeypatch):
+    # The 20 dB cable's post cursor is negative, so the model picks a tap of -2 there while the logic stops at 0.
+    params = quiet(noise_rms=np.full((2, 7), 1e-3))
+    pulses = {"twinax10m": staircase([0.2, 0.1]), lane.CABLE_20DB: staircase([0.2, -0.1])}
+    clean = {"locked": 1, "cal_fail": 0, "cal_timeout": 0, "adapt_timeout": 0, "check_timeout": 0}
+    trainings = {"training": {"flags": clean, "alpha": 4, "tap": 0},
+                 "training_20db": {"flags": clean | {"locked": 0}, "alpha": 0, "tap": 0}}
+    trained_on = {}
+
+    def train(corner, name, params, pulse, phase, trace=False):
+        trained_on[name] = pulse
+        return trainings[name] | {"trim_lines": [0] * 112, "settle_words": 900, "words": 4000, "attempts": 1}
+
+    monkeypatch.setattr(lane, "channel_pulse", lambda corner, cable="twinax10m": pulses[cable])
+    monkeypatch.setattr(lane, "train", train)
+    first = {"params": params, "pulse": pulses["twinax10m"], "phase": 0.5 * UI - params.aperture,
+             "trim": np.zeros((2, 7), dtype=int)}
+    figures = lane.model_figures(LaneCorner(tmp_path), first)
+    assert trained_on == {"training": pulses["twinax10m"], "training_20db": pulses[lane.CABLE_20DB]}
+    assert figures["margin_shortfall_mv"] == pytest.approx(80, abs=1e-6)
+    assert figures["trained_margin_mv"] == pytest.approx(80, abs=1e-6)
+    assert (figures["best_alpha"], figures["best_tap"]) == (0, 2)
+    assert (figures["alpha_20db"], figures["tap_20db"], figures["locked_20db"]) == (0, 0, 0)
+    assert (figures["model_alpha_20db"], figures["model_tap_20db"]) == (0, -2)
+    assert figures["margin_20db_mv"] == pytest.approx(80, abs=1e-6)
+    assert figures["best_margin_20db_mv"] == pytest.approx(160, abs=1e-6)
+    at_choice = lane.search.log10_error_rate(lane.search.Survey(pulses[lane.CABLE_20DB], params), 0.5 * UI, 0, -2,
+                                             offset=lane.OFFSET_ROW)
+    assert figures["log10_ber_20db"] > at_choice + 10
+    assert figures["locked"] == 1 and figures["settle_words"] == 900
+
+
 # THRESHOLD SEARCH
 
 class FakeRun:
@@ -405,3 +597,4 @@ def test_alpha_decks_merge_by_code(monkeypatch):
     assert alpha[0] == pytest.approx(np.arange(8) / 8) and alpha[1] == pytest.approx(np.arange(8) / 8 + 0.01)
     assert gain[1, 6] == pytest.approx(1 - 6 / 20) and base[1, 7] == pytest.approx(-7e-4)
     assert ratio == pytest.approx(np.mean([0.5 + codes[0] / 100 for codes in lane.ALPHA_RUNS]))
+

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model.measure import (MeasureError, agreement_pct, align_and_count, energy_pj_per_bit,  # noqa: E402
-                           realised_alpha, supply_charge, threshold_error, trim_slope, vertical_gaps,
+                           least_margin, realised_alpha, supply_charge, threshold_error, trim_slope, vertical_gaps,
                            vertical_opening)
 from model.prbs import prbs7  # noqa: E402
 
@@ -75,6 +75,63 @@ def test_opening_with_explicit_previous_bits():
 def test_opening_refuses_bad_input(y, bits):
     with pytest.raises(MeasureError):
         vertical_opening(y, bits)
+
+
+# DECISION MARGIN
+
+# [parity, previous bit]: after a 1 the DFE decides on a higher threshold
+RULE = np.array([[-0.02, 0.03], [-0.01, 0.04]])
+
+
+def test_least_margin_known_answer():
+    bits = [1, 0, 1, 0]
+    previous = [1, 1, 0, 0]
+    parity = [0, 1, 0, 1]
+    samples = [0.09, -0.02, 0.05, -0.07]   # distances 60, 60, 70 and 60 mV from 0.03, 0.04, -0.02 and -0.01
+    assert least_margin(samples, bits, previous, parity, RULE) == pytest.approx(0.06, abs=1e-12)
+    samples[2] = -0.01                      # a one after a 0 on the even bank, 10 mV above its threshold
+    assert least_margin(samples, bits, previous, parity, RULE) == pytest.approx(0.01, abs=1e-12)
+
+
+def test_least_margin_takes_the_threshold_of_the_previous_bit():
+    # Against the threshold after a 0 (-20 mV) this one would stand 40 mV clear, against after a 1 it is wrong.
+    assert least_margin([0.02], [1], [1], [0], RULE) == pytest.approx(-0.01, abs=1e-12)
+    assert least_margin([0.02], [1], [0], [0], RULE) == pytest.approx(0.04, abs=1e-12)
+    assert least_margin([0.02], [1], [1], [1], RULE) == pytest.approx(-0.02, abs=1e-12)
+
+
+def test_least_margin_is_negative_when_decided_wrong():
+    assert least_margin([0.05], [0], [1], [0], RULE) == pytest.approx(-0.02, abs=1e-12)
+    assert least_margin([-0.05], [1], [0], [1], RULE) == pytest.approx(-0.04, abs=1e-12)
+
+
+def test_least_margin_picks_the_least_in_both_orders():
+    bits, previous, parity = [1, 1, 1], [0, 0, 0], [0, 0, 0]
+    assert least_margin([0.03, 0.01, 0.05], bits, previous, parity, RULE) == pytest.approx(0.03, abs=1e-12)
+    assert least_margin([0.05, 0.01, 0.03], bits, previous, parity, RULE) == pytest.approx(0.03, abs=1e-12)
+
+
+def test_least_margin_leaves_out_nan_samples():
+    found = least_margin([np.nan, 0.09, 0.031], [1, 1, 1], [1, 1, 1], [0, 0, 0], RULE)
+    assert found == pytest.approx(0.001, abs=1e-12)
+
+
+@pytest.mark.parametrize("samples, bits, previous, parity, thresholds", [
+    ([0.1, 0.2], [1, 1, 0], [0, 0], [0, 1], RULE),
+    ([0.1, 0.2], [1, 1], [0], [0, 1], RULE),
+    ([0.1, 0.2], [1, 1], [0, 0], [0, 1, 0], RULE),
+    ([np.nan, np.nan], [1, 1], [0, 0], [0, 1], RULE),
+    ([], [], [], [], RULE),
+    ([0.1, np.inf], [1, 1], [0, 0], [0, 1], RULE),
+    (["a", "b"], [1, 1], [0, 0], [0, 1], RULE),
+    ([0.1, 0.2], [1, 2], [0, 0], [0, 1], RULE),
+    ([0.1, 0.2], [1, 1], [0, 0], [0, 2], RULE),
+    ([0.1, 0.2], [1, 1], [0, 0], [0, 1], RULE[0]),
+    ([0.1, 0.2], [1, 1], [0, 0], [0, 1], [[0.0, np.nan], [0.0, 0.0]]),
+])
+def test_least_margin_refuses_bad_input(samples, bits, previous, parity, thresholds):
+    with pytest.raises(MeasureError):
+        least_margin(samples, bits, previous, parity, thresholds)
 
 
 # ERROR COUNT

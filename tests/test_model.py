@@ -191,6 +191,28 @@ def test_choose_on_a_first_order_channel():
     assert opening == pytest.approx(2 * 0.8 * 0.2 / 1.5, rel=1e-6)
 
 
+@pytest.mark.parametrize("post, tap", [(0.1, 2), (-0.1, -2)])
+def test_best_codes_cancel_one_post_cursor_with_the_tap(post, tap):
+    # At code 0 (no alpha, unit gain) a tap of 2 LSB takes out the 80 mV post cursor whole, and every other code
+    # loses gain and leaves a second post cursor.
+    params = quiet_params(lsb=0.04, thresholds=plan_thresholds(0.04))
+    survey = search.Survey(staircase([0.2, post]), params)
+    alpha_code, best_tap, margin = search.best_codes(survey, 0.5 * UI)
+    assert (alpha_code, best_tap) == (0, tap)
+    assert margin == pytest.approx(0.16, abs=1e-9)
+    assert search.margin(survey, 0.5 * UI, 0, 0) == pytest.approx(0.08, abs=1e-9)
+
+
+def test_best_codes_follow_the_trim():
+    params = quiet_params(lsb=0.04, thresholds=plan_thresholds(0.04))
+    survey = search.Survey(staircase([0.2, 0.1]), params)
+    trim = np.zeros((2, 7), dtype=int)
+    trim[:, 5] = -5   # comparator 6, the one after a 1 at tap 2, 20 mV lower
+    alpha_code, tap, margin = search.best_codes(survey, 0.5 * UI, trim)
+    assert (alpha_code, tap) == (0, 2)
+    assert margin == pytest.approx(0.14, abs=1e-9)
+
+
 def test_alpha_gradient_turns_once_on_a_first_order_channel():
     pulse = staircase(0.17 * 0.5 ** np.arange(40))
     params = quiet_params(lsb=0.04, thresholds=plan_thresholds(0.04), noise_rms=np.full((2, 7), 2e-3))
