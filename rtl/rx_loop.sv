@@ -4,6 +4,7 @@ module rx_loop #(
     parameter int HIGH        = 7,
     parameter int START       = 0,
     parameter int TURNS       = 3,  // turn-backs in a row that count as settled
+    parameter int QUIET       = 4096,  // words without a step that count as settled
     parameter bit LOW_SETTLES = 0   // pushing down at LOW counts as a turn-back, not as out of reach
 ) (
     input  logic              clk150,
@@ -43,10 +44,14 @@ module rx_loop #(
   logic [WIDTH-1:0] turns;
   logic             at_stop;
   logic             floor;
+  logic [12:0]      quiet;
 
+  // A loop whose accumulator has not reached a step for QUIET words sits where
+  // its mean update is near zero, which at the best code can take longer than
+  // three turn-backs; one still pushing at an end stop never counts as settled.
   assign at_stop = up ? code == 4'(HIGH) : code == 4'(LOW);
   assign floor   = LOW_SETTLES && at_stop && !up;
-  assign settled = turns == WIDTH'(TURNS);
+  assign settled = turns == WIDTH'(TURNS) || (quiet == 13'(QUIET) && !pushing);
 
   always_ff @(posedge clk150 or negedge rst_n)
     if (!rst_n) begin
@@ -57,15 +62,18 @@ module rx_loop #(
       turned  <= 1'b0;
       turns   <= '0;
       pushing <= 1'b0;
+      quiet   <= '0;
     end else if (load || clear) begin
       sum     <= '0;
       moved   <= 1'b0;
       turned  <= 1'b0;
       turns   <= '0;
       pushing <= 1'b0;
+      quiet   <= '0;
       if (load) code <= value;
     end else if (crossed) begin
       sum     <= '0;
+      quiet   <= '0;
       moved   <= 1'b1;
       last_up <= up;
       pushing <= at_stop && !floor;
@@ -77,6 +85,7 @@ module rx_loop #(
       if (!at_stop) code <= up ? code + 4'sd1 : code - 4'sd1;
     end else if (enable) begin
       sum <= total;
+      if (quiet != 13'(QUIET)) quiet <= quiet + 1'b1;
     end
 
   // DWELL

@@ -2,7 +2,7 @@
 module rx_scan #(
     parameter int BLANK   = 8,   // words after a change that are not counted
     parameter int MEASURE = 32,  // words counted a test, every PRBS7 pattern on both banks
-    parameter int ROUNDS  = 8    // line searches at the most
+    parameter int ROUNDS  = 12   // line searches at the most
 ) (
     input  logic              clk150,
     input  logic              rst_n,

@@ -34,7 +34,7 @@ module rx_seq (
   localparam int CAL_WORDS = 4096;
   // Beyond the 50,000 words that the settle row allows.
   localparam int ADAPT_WORDS = 65536;
-  // The longest scan is 17 candidates of 13 tests of 40 words (8,840 words).
+  // The longest scan is 25 candidates of 13 tests of 40 words (13,000 words).
   localparam int SCAN_WORDS = 16384;
   // A lock needs 64 clean words. At about one error in 87 bits the expected wait
   // for such a run is this time-out, so a worse link ends in check_timeout.

@@ -64,30 +64,92 @@ def test_missing_or_garbled_unknown_count_fails(text):
 
 # CASE RECORDS
 
-def write_records(folder, statuses):
+def write_records(folder, statuses, margins=None):
     for name, status in statuses.items():
-        (folder / f"{name}.json").write_text(json.dumps({"case": name, "status": status}))
+        record = {"case": name, "status": status}
+        if margins and name in margins:
+            record["margin"] = margins[name]
+        (folder / f"{name}.json").write_text(json.dumps(record))
 
 
-def test_failed_cases_are_counted(tmp_path):
+def figures(trained, best):
+    return {"trained_mv": trained, "best_mv": best, "best_alpha": 4, "best_tap": 0,
+            "shortfall_mv": round(best - trained, 2)}
+
+
+def test_records_are_read_by_case(tmp_path):
     write_records(tmp_path, {"a": "pass", "b": "fail", "c": "fail"})
-    failed, records = logic.tally(tmp_path, ("a", "b", "c"))
-    assert failed == 2
-    assert set(records) == {"a", "b", "c"}
-    write_records(tmp_path, {"a": "fail", "b": "pass", "c": "pass"})
-    assert logic.tally(tmp_path, ("a", "b", "c"))[0] == 1
+    records = logic.tally(tmp_path, ("a", "b", "c"), converge=())
+    assert {name: record["status"] for name, record in records.items()} == {"a": "pass", "b": "fail", "c": "fail"}
 
 
 def test_missing_errored_or_garbled_record_fails(tmp_path):
     write_records(tmp_path, {"a": "pass"})
     with pytest.raises(logic.BenchError, match="no record"):
-        logic.tally(tmp_path, ("a", "b"))
+        logic.tally(tmp_path, ("a", "b"), converge=())
     write_records(tmp_path, {"b": "error"})
     with pytest.raises(logic.BenchError, match="did not run"):
-        logic.tally(tmp_path, ("a", "b"))
+        logic.tally(tmp_path, ("a", "b"), converge=())
     (tmp_path / "b.json").write_text("{\"case\": ")
     with pytest.raises(logic.BenchError, match="garbled"):
-        logic.tally(tmp_path, ("a", "b"))
+        logic.tally(tmp_path, ("a", "b"), converge=())
+
+
+def test_record_of_an_unlisted_case_fails(tmp_path):
+    write_records(tmp_path, {"a": "pass", "stray": "pass"})
+    with pytest.raises(logic.BenchError, match="stray"):
+        logic.tally(tmp_path, ("a",), converge=())
+
+
+@pytest.mark.parametrize("garbled", [None, {"trained_mv": 50.0, "best_mv": 60.0},
+                                     figures(50.0, float("nan")), dict(figures(50.0, 60.0), shortfall_mv=5.0),
+                                     dict(figures(50.0, 60.0), trained_mv="50"), figures(60.0, 50.0),
+                                     dict(figures(50.0, 60.0), best_alpha=8), dict(figures(50.0, 60.0), best_tap=None)])
+def test_converging_case_without_sound_margin_fails(tmp_path, garbled):
+    write_records(tmp_path, {"converge_a": "pass"}, {"converge_a": garbled} if garbled else None)
+    with pytest.raises(logic.BenchError, match="converge_a"):
+        logic.tally(tmp_path, ("converge_a",), converge=("converge_a",))
+
+
+def judged(statuses, margins=None, listed=None, converge=()):
+    records = {name: {"case": name, "status": status} for name, status in statuses.items()}
+    for name, value in (margins or {}).items():
+        records[name]["margin"] = value
+    return logic.judge(records, listed=listed or {}, converge=converge)
+
+
+def test_failures_outside_the_listed_misses_count():
+    verdict = judged({"a": "pass", "b": "fail", "c": "fail"}, listed={"b": "known"})
+    assert verdict["failed"] == ["c"] and verdict["listed"] == ["b"] and verdict["listed_passing"] == []
+    verdict = judged({"a": "pass", "b": "fail", "c": "fail"}, listed={"c": "known"})
+    assert verdict["failed"] == ["b"] and verdict["listed"] == ["c"]
+
+
+def test_listed_miss_that_passes_is_named():
+    verdict = judged({"a": "pass", "b": "fail"}, listed={"a": "known"})
+    assert verdict["failed"] == ["b"] and verdict["listed"] == [] and verdict["listed_passing"] == ["a"]
+
+
+def test_margin_misses_are_shortfalls_over_ten_mv_and_not_failures():
+    margins = {"x": figures(50.0, 60.5), "y": figures(50.0, 59.5)}
+    verdict = judged({"x": "pass", "y": "pass"}, margins, converge=("x", "y"))
+    assert verdict["margin_misses"] == ["x"] and verdict["failed"] == []
+    margins = {"x": figures(50.0, 59.5), "y": figures(50.0, 60.5)}
+    assert judged({"x": "pass", "y": "pass"}, margins, converge=("x", "y"))["margin_misses"] == ["y"]
+
+
+def test_margin_of_a_case_that_does_not_converge_is_not_a_miss():
+    verdict = judged({"x": "pass", "y": "pass"}, {"x": figures(-110.0, -5.0), "y": figures(10.0, 40.0)},
+                     converge=("y",))
+    assert verdict["margin_misses"] == ["y"]
+
+
+def test_every_case_is_listed_once_and_listed_misses_are_cases():
+    import cases
+    defined = {name for name, value in vars(cases).items() if hasattr(value, "generate_tests")}
+    assert defined == set(logic.CASES) and len(set(logic.CASES)) == len(logic.CASES)
+    assert set(logic.CONVERGE) <= set(logic.CASES) and set(logic.LISTED_MISSES) <= set(logic.CASES)
+    assert all(reason for reason in logic.LISTED_MISSES.values())
 
 
 # TRAINING RESULT

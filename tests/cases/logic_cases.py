@@ -5,12 +5,12 @@ Usage: logic_cases.py RUN writes tt, slow, fast, calfail and beyond from one lan
 lane.log, header.spice and cells.spice. Each corner's block figures are read from its lane.log, and the channel pulse
 comes from an ngspice AC run with that corner's header and cells, as the lane bench makes it.
 
-Usage: logic_cases.py --header HEADER [--cells CELLS] writes short (twinax3m) and 20db (twinax14m) with no lane bench
-run. The block figures, offsets and seed are those already in logic_tt.json, and the channel pulse comes from an AC
-run with HEADER, a tt corner header, and CELLS, a netlist holding rx_pad (its schematic by default). The committed
-short and 20db cases were made with the header of `signoff sim signoff/gompae.toml channel --corner tt`, which is
-its run.sp up to the line `.include cells.spice`, and with SPICE_USERINIT_DIR set to the spice folder of that run so
-that ngspice loads the kit's OSDI models."""
+Usage: logic_cases.py --header HEADER [--cells CELLS] writes short (twinax3m), 20db (twinax14m) and 50db (twinax35m)
+with no lane bench run. The block figures, offsets and seed are those already in logic_tt.json, and the channel pulse
+comes from an AC run with HEADER, a tt corner header, and CELLS, a netlist holding rx_pad (its schematic by default).
+The committed short, 20db and 50db cases were made with the header of `signoff sim signoff/gompae.toml channel
+--corner tt`, which is its run.sp up to the line `.include cells.spice`, and with SPICE_USERINIT_DIR set to the spice
+folder of that run so that ngspice loads the kit's OSDI models."""
 import argparse
 import ast
 import json
@@ -106,7 +106,8 @@ def from_tt(header, cells, generator):
     params = plant.from_case(described).params
     source = f"{described['source']}, from logic_tt.json"
     with tempfile.TemporaryDirectory() as work:
-        for name, cable, sweeps in (("short", "twinax3m", WIDE), ("20db", "twinax14m", channel.SWEEPS)):
+        for name, cable, sweeps in (("short", "twinax3m", WIDE), ("20db", "twinax14m", channel.SWEEPS),
+                                    ("50db", "twinax35m", channel.SWEEPS)):
             shape = pulse(header, cells, cable, Path(work) / name, sweeps)
             write(name, params, shape, source, described["seed"], offsets=described["offsets"], cable=cable,
                   generator=generator)
@@ -115,8 +116,9 @@ def from_tt(header, cells, generator):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("run", type=Path, nargs="?", help="folder with a tt, slow and fast folder of the lane bench")
-    parser.add_argument("--header", type=Path, help="tt corner header, for the short and 20db cases")
-    parser.add_argument("--cells", type=Path, default=RX_PAD, help="netlist with rx_pad, for the short and 20db cases")
+    parser.add_argument("--header", type=Path, help="tt corner header, for the short, 20db and 50db cases")
+    parser.add_argument("--cells", type=Path, default=RX_PAD,
+                        help="netlist with rx_pad, for the short, 20db and 50db cases")
     arguments = parser.parse_args()
     if (arguments.run is None) == (arguments.header is None):
         parser.error("give either a lane bench run or --header")

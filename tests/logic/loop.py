@@ -34,6 +34,7 @@ INVERT = 0b1000
 SCAN_SCORE = 0x0A
 
 AFTER_LOCK = 512  # words checked after lock before a run ends
+TRAININGS = 4     # the first and three restarts after a loss of lock
 
 LONGEST = 16 + 4096 + 65536 + 16384 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
 
@@ -82,6 +83,7 @@ class Bench:
         self.trace_path = trace
         self.trace = None
         self.rows = []
+        self.history = None  # (word, trim lines, flags, cal) of every word once set to a list
 
     async def reset(self):
         dut = self.dut
@@ -95,7 +97,8 @@ class Bench:
         self.words = 0
         await self.step([0] * 8)
 
-    async def step(self, codes=None):
+    async def step(self, codes=None, mirror=False):
+        """One word: the given codes, else the front end's, mirrored (7 - code) with mirror as a swapped pair gives."""
         dut = self.dut
         await FallingEdge(dut.clk150)
         if codes is None:
@@ -104,8 +107,12 @@ class Bench:
             # The margin scan moves trims in adaptation too, so the lines are read every word.
             self.lines = int(dut.trim.value)
             codes = self.front.word(int(dut.alpha.value), int(dut.cal.value), int(dut.sel.value), self.lines)
+            if mirror:
+                codes = [7 - code for code in codes]
         dut.next_word.value = pack(codes)
         self.words += 1
+        if self.history is not None:
+            self.history.append((self.words, int(dut.trim.value), self.flags(), int(dut.cal.value)))
         if self.trace_path:
             above = int(dut.above.value)
             mean = (2 * bin(above).count("1") - 8) / 8
@@ -129,18 +136,21 @@ class Bench:
     def flags(self):
         return int(self.dut.flags.value)
 
-    async def train(self, limit=LONGEST):
-        """Runs from reset until a fault flag, or until AFTER_LOCK words after lock, and returns the result."""
+    async def train(self, limit=LONGEST, after_lock=AFTER_LOCK):
+        """Runs until a fault flag, or until after_lock words after lock (never with None), and returns the result.
+        A lock that drops before then is waited for again."""
         locked_at = None
         while True:
             await self.step()
             flags = self.flags()
             if flags & FAULTS:
                 break
-            if flags & LOCKED:
-                locked_at = self.words if locked_at is None else locked_at
-                if self.words - locked_at >= AFTER_LOCK:
-                    break
+            if not flags & LOCKED:
+                locked_at = None
+            elif locked_at is None:
+                locked_at = self.words
+            elif after_lock is not None and self.words - locked_at >= after_lock:
+                break
             # Every state has its own time-out, so a run this long means the sequencer hung.
             assert self.words <= limit, f"no flag after {self.words} words"
         return await self.result()
