@@ -30,16 +30,26 @@ comparator noise. They build the model on those figures and run rx_dig in Icarus
 against the model's front end (`model/plant.py`), which answers the logic's alpha, cal, sel and trim
 lines a word at a time with each comparator's own noise.
 
+After calibration the logic adapts alpha, the DFE tap and its data level by sign-sign LMS, and then
+runs a margin scan over the neighbouring codes. The scan moves both DFE thresholds away from their
+comparators by comparator pitches and trim steps until the PRBS checker sees a mismatch, and keeps the
+codes whose eye is widest. Outside the scan every trim line holds its calibration code. The model
+bench prints the model's noise-free margin at the trained codes beside its best over every alpha and
+tap (`margin_shortfall_mv`, held by a project goal of 10 mV), and trains the logic again on the
+20 dB cable for that cable's error-rate estimate.
+
 In the lane bench the model calibrates on each comparator's measured threshold in calibration and
-decides on the plan's thresholds in operation with the plan's trim step. The bench then runs the
-whole transistor lane twice on the alpha code, the tap and the 112 trim lines that rx_dig holds after
-training, and passes the codes through the DFE RTL at the logic's tap and at each neighbouring tap
-where the model predicts an open eye. Beside the lane runs it measures the thresholds in operation
-with the logic's trims and the trim steps at the logic's alpha code, trains the logic again on the
-model with them, and prints whether that training gives the same codes. The model bench skips the
-calibration walk and prints the thresholds in calibration and the trim sign as defaults, because the
-share-crossing fault reruns it at every corner. The sampling phase is the model's eye centre,
-because the CDR is a later step.
+decides on the plan's thresholds in operation with the plan's trim step, so the lane's codes come
+from a model with the plan's thresholds in operation. The bench then runs the whole transistor lane
+twice on the alpha code, the tap and the 112 trim lines that rx_dig holds after training, and passes
+the codes through the DFE RTL at the logic's tap and at each neighbouring tap where the model predicts
+an open eye. It prints the least distance of the transistor samples of both runs from the threshold
+in operation that the DFE decides on (`least_margin_mv`, held by a project goal of 40 mV). Beside the
+lane runs it measures the thresholds in operation with the logic's trims and the trim steps at the
+logic's alpha code, trains the logic again on the model with them, and prints whether that training
+gives the same codes. The model bench skips the calibration walk and prints the thresholds in
+calibration and the trim sign as defaults, because the share-crossing fault reruns it at every
+corner. The sampling phase is the model's eye centre, because the CDR is a later step.
 
 ## Results
 

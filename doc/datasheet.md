@@ -44,8 +44,9 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 
 rx_dig takes the demux's four codes a 300 MHz word, makes the last 2:1 step to eight codes at
 150 MHz, decides each bit with the one-tap look-ahead DFE and trains the receiver by itself after
-reset. The sequencer runs offset calibration, adaptation and a PRBS7 check in turn, each with its own
-time-out counted in 150 MHz words, and stops with a flag set when a step fails.
+reset. The sequencer runs offset calibration, adaptation, a margin scan and a PRBS7 check in turn,
+each with its own time-out counted in 150 MHz words, and stops with a flag set when a step fails.
+clk150 is an output, and `word`, `bits`, `flags` and the register port are all on it.
 
 - Calibration raises `cal`, which holds the main holds at vcm and ties every reference pair to the
   middle tap. `sel` puts comparator k of each bank on its bank's codes, and the 5-bit sign-magnitude
@@ -53,12 +54,39 @@ time-out counted in 150 MHz words, and stops with a flag set when a step fails.
   majority of decisions reverses. The code nearer an even split is kept (the earlier one on a tie),
   and a walk that reaches magnitude 15 with the majority still pushing outward sets cal_fail.
 - Adaptation runs sign-sign LMS on the tap from sign(e(n)) d(n-1) and on alpha from sign(e(n)) d(n-2),
-  with e(n) = code(n) - 3.5 - tap s(n-1) - level s(n) and s = 2d - 1. The data level is a register
-  whose reset value of 2 LSB serves every corner. A code moves one step when its accumulator
-  crosses the step register, alpha clamps at 0 and 7 and the tap at -3 and 3. A loop counts as
-  settled after three turn-backs in a row, and a loop held at an end stop while its accumulator
-  still crosses outward counts as not settled.
+  with e(n) = code(n) - 3.5 - tap s(n-1) - level s(n) and s = 2d - 1. A third loop moves the data
+  level between 1 and 3 LSB on sign(e(n)) s(n), starting from the LEVEL register, so that the error
+  slicers stay inside the eye on a long cable. A code moves one step when its accumulator crosses its
+  step, alpha clamps at 0 and 7 and the tap at -3 and 3. A loop counts as settled after three
+  turn-backs in a row. A loop held at alpha 7 or at either end of the tap while its accumulator still
+  crosses outward counts as not settled, because there the channel is beyond reach. Alpha held at 0
+  while pushing down counts as settled, because a short cable needs no equalisation. Each loop hands
+  on the code it dwelt on longest after its first turn-back.
+- The margin scan starts from those codes and keeps the codes with the widest eye. It measures a
+  candidate by moving both DFE thresholds away from their comparators and counting the PRBS
+  checker's mismatches over 32 words after an 8-word blank: first one and two comparator pitches up,
+  then, at the first pitch that errs, a binary search over the trim steps that bring that comparator
+  back toward the eye, and the same downward. An edge scores 16 a clean pitch less the trim steps
+  needed at the next, two clean pitches being the most scored, and a candidate scores the smaller of
+  its two edges (0 where the nominal thresholds already err). Rounds alternate between the three
+  taps and the three alpha codes around the centre, the centre moves to the best one (a tie keeps it),
+  and two rounds without a move end the scan. The scan then loads its codes into the loops.
 - The PRBS7 checker (x^7 + x^6 + 1) runs on the DFE decisions and locks after 64 error-free words.
+  Once locked, more than 16 checker mismatches in a window of 1,024 words (about six bit errors, since
+  every bit error makes three mismatches) drops the lock and starts training again from the reset
+  wait. After three such restarts the sequencer stops with lock_lost. SETTLE_WORDS and the word count
+  behind it run from reset or from a start written to CONTROL, never from an internal restart.
+- CONTROL bit 3 inverts the received polarity. The DFE, the loops and the checker then take every
+  code mirrored (7 - code), while calibration reads the codes as they come.
+
+We chose the margin scan over an error slicer finer than an LSB on an idle comparator. A finer
+slicer must avoid the comparators the DFE decides on, and at tap +-1 with a level of 2 LSB those are
+two of the four error slicers, so the tap and the level can only be told apart on the other two
+patterns, which leaves them one equation short. The scan measures the quantity the lane is judged by,
+the least distance of the data from the DFE's thresholds, on the comparators themselves, so it also
+sees their offsets after trim. It moves the DFE's thresholds only while it measures. Outside the
+scan every trim line carries its calibration code, so the PRBS check, the locked link and the lane
+runs see exactly the calibrated thresholds.
 
 | Port | Dir | Width | Use |
 |---|---|---|---|
@@ -71,24 +99,27 @@ time-out counted in 150 MHz words, and stops with a flag set when a step fails.
 | trim | out | 112 | ta<3:0> and tb<3:0> of each comparator, as on rx_top |
 | cal, sel | out | 1, 3 | to rx_clk and the comparators, and to both encoders |
 | reg_addr, reg_wdata, reg_wr, reg_rdata | | 6, 16, 1, 16 | register port on clk150, reads one word later |
-| flags | out | 5 | {locked, check_timeout, adapt_timeout, cal_timeout, cal_fail} |
+| flags | out | 6 | {lock_lost, locked, check_timeout, adapt_timeout, cal_timeout, cal_fail} |
+| clk150 | out | 1 | word clock, clk300 divided by two |
 
 | Time-out | Words | Reason |
 |---|---|---|
 | reset wait | 16 | flushes the gearbox and the DFE |
 | calibration | 4,096 | the longest walk takes 2,807 |
 | adaptation | 65,536 | beyond the 50,000 words that the settle row allows |
+| margin scan | 16,384 | the longest scan is 17 candidates of 13 tests of 40 words (8,840) |
 | PRBS check | 4,096 | a lock needs 64 clean words |
 
 | Address | Register | Access | Reset | Bits |
 |---|---|---|---|---|
-| 0x00 | CONTROL | RW | 0 | 0 restart training (reads 0), 1 hold alpha and tap, 2 manual trim |
-| 0x01 | STATUS | RO | 0 | 4:0 flags, 7:5 state (0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 7 stopped), 8 and 9 tap and alpha settled, 10 and 11 tap and alpha pushing at an end stop |
+| 0x00 | CONTROL | RW | 0 | 0 restart training (reads 0), 1 hold alpha and tap, 2 manual trim, 3 invert the received polarity |
+| 0x01 | STATUS | RO | 0 | 4:0 flags, 7:5 state (0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 5 scan, 7 stopped), 8 and 9 tap and alpha settled, 10 and 11 tap and alpha pushing at an end stop, 12 lock_lost, 14:13 restarts after a loss of lock |
 | 0x02, 0x03 | ALPHA, TAP | RW | 0, 0 | code in use, a write loads it (tap in two's complement) |
-| 0x04 | LEVEL | RW | 2 | data level of the sign-sign error in LSB |
+| 0x04 | LEVEL | RW | 2 | data level in LSB at the start of adaptation |
 | 0x05, 0x06 | TAP_STEP, ALPHA_STEP | RW | 16, 128 | accumulator thresholds |
-| 0x07 | SETTLE_WORDS | RO | 0 | words from reset release to the end of adaptation |
-| 0x08, 0x09 | PRBS_ERRORS, PRBS_WORDS | RO | 0 | errors and words checked since lock, saturating |
+| 0x07 | SETTLE_WORDS | RO | 0 | words from reset release or start to the end of the margin scan |
+| 0x08, 0x09 | PRBS_ERRORS, PRBS_WORDS | RO | 0 | checker mismatches and words checked since lock, saturating |
+| 0x0A | SCAN_SCORE | RO | 0 | score of the codes the scan kept, 16 a comparator pitch |
 | 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
 
 ## Layout of rx_th
