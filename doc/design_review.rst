@@ -298,3 +298,159 @@ changed plan was read once more by a reader with no part in it.
      - The comparator noise comes from a .noise run of the input stage at mid-integration.
      - the model and lane benches run benches/blocks/comp_noise.sp with each corner's models and
        the model takes its figure (1.09 mV at tt)
+
+Review after the logic and the layout
+-------------------------------------
+
+The landed lane was read and run again after the logic and the layout of rx_th: a clean-clone run,
+three readings (circuits and layout, logic and model, documents and tests), and transistor lanes and
+trainings on cases that the benches did not hold. A second reading of the changed plan added R53 to
+R57. Findings R41 to R44 and R47 to R52 wait for the repairs of rx_clk, the shared-node route, the trim
+over temperature and CI's time, and name their keys in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R38
+     - On a short cable every one sat above the 2 LSB data level, the alpha update at code 0 pushed
+       down, the end-stop rule counted the loop unsettled, and training ended in adapt_timeout with
+       a wide-open eye.
+     - serious
+     - The end-stop rule holds only at alpha 7 and at either end of the tap; alpha held at 0 while
+       pushing down counts as settled.
+     - logic bench: converge_short_7, _11 and _23 on the 3 m cable (locked at alpha 0), alpha_pinned
+       (a bank that realises a third of each code, adapt_timeout at alpha 7), eye_closed on the 50 dB
+       cable (check_timeout)
+   * - R39
+     - The trained codes were not the best: at tt tap -1 (37 to 41 mV) where tap 0 keeps 70 to 74 mV,
+       and at slow alpha 3, tap -1, where the transistor lane kept 29.9 mV of least margin against
+       73.8 mV at alpha 4, tap 0.
+     - serious
+     - A margin scan after the sign-sign loops keeps the neighbouring code whose eye, measured by the
+       PRBS checker's count at offset DFE thresholds, is widest; each loop hands on the code it dwelt
+       on longest.
+     - logic bench: converge cases on three seeds at tt, slow and fast, each printing the model's
+       margin at the trained codes beside the best (margin misses listed); model bench
+       margin_shortfall_mv at every corner (goal 10 mV); lane bench least_margin_mv at every corner
+       (goal 40 mV)
+   * - R40
+     - On the 20 dB cable training ended in adapt_timeout at alpha 7 while alpha 5, tap 0 keeps
+       40 mV, and ber_20db was printed at the model's own choice.
+     - serious
+     - The data level follows the data between 1 and 3 LSB, and the model bench trains the logic on
+       the 20 dB cable and gives its estimate at the trained codes.
+     - logic bench converge_20db_7, _11 and _23; model bench training_20db with alpha_20db, tap_20db,
+       locked_20db and log10_ber_20db at every corner
+   * - R41
+     - The bit-2 share gate is a runt at fast with the kit cells inside rx_clk extracted (63 ps at
+       half swing, 1.17 V peak), and code 7 reads 0.833.
+     - serious
+     - Open.
+     - pending clk_share_pulse and rx_th:spec:alpha_error
+   * - R42
+     - No internal net of rx_clk carries a wire load.
+     - serious
+     - Open.
+     - pending clk_wire_loads
+   * - R43
+     - Code 7 spans 0.833 to 0.911 over corners, and the shared-node route outside rx_th is estimated
+       at 6 fF against the drawn bus density.
+     - serious
+     - Open.
+     - pending shared_node_route and rx_th:spec:alpha_error
+   * - R44
+     - The comparator trim is calibrated at one temperature, and at ss its step moves from 2.40 to
+       3.31 mV between -40 and 125 C.
+     - serious
+     - Open.
+     - pending trim_over_temperature and trim_step_slow_cold
+   * - R45
+     - clk150 reached no port, so a host could not clock the register port.
+     - serious
+     - clk150 is an output of rx_dig, and word, bits, flags and the register port are on it.
+     - logic bench registers case (top-level ports only), reset test (clk150 among the outputs
+       checked for unknowns), Yosys
+   * - R46
+     - LOCKED was final, so nothing reported a lost link, and a swapped pair ended in check_timeout
+       with no polarity register.
+     - minor
+     - Loss of lock restarts training, at most three times before lock_lost; CONTROL bit 3 mirrors
+       the codes.
+     - logic bench relock (a burst after lock, relocked once, counts from reset), error_rate (about
+       1e-3 bit errors, ends in lock_lost), polarity (swapped pair with bit 3, locked),
+       check_timeout (swapped pair without it)
+   * - R47
+     - Figures without a run or from circuits that have changed since, plots without their source,
+       unmarked generated cases, a test that cannot fail, a silent corner default.
+     - minor
+     - Partly: the logic cases and the training trace name their generator and run.
+     - pending figures_of_old_circuits and lane_bench_corner_default
+   * - R48
+     - The kit's install path is written into decks and script fallbacks.
+     - minor
+     - Open.
+     - pending kit_path_in_decks
+   * - R49
+     - The hold-gain bench runs on ideal phases, SNDR and alpha see no mismatch, banks keep about 1%
+       of the crossed value at slow, and the offset bench holds its input through the pulse.
+     - minor
+     - Open.
+     - pending hold_gain_591mhz
+   * - R50
+     - CI ran about twenty ngspice processes on 8 cores, and the lane's CPU figure moves between runs.
+     - minor
+     - Open.
+     - pending ci_time
+   * - R51
+     - The rl bench's operating point converges only through the transient fallback.
+     - minor
+     - Open.
+     - pending rl_operating_point
+   * - R52
+     - ``benches/lane.py`` holds block measurements, threshold search, training and the lane runs in
+       one file.
+     - minor
+     - Open.
+     - pending lane_bench_size
+   * - R53
+     - A finer level on a comparator's trim can move a threshold that the DFE decides on.
+     - serious
+     - The margin scan moves the DFE's thresholds only while it measures, and every trim line holds
+       its calibration code outside the scan.
+     - logic bench trim_after_scan (the trim port equals the decode of the calibration codes from the
+       end of the scan through CHECK and LOCKED); the lane bench's thresholds-in-operation goal on
+       the logic's trims
+   * - R54
+     - With alpha 0 settled, the share-crossing fault could train to alpha 0 and pass the settle row.
+     - serious
+     - The fault was rerun on the new logic. With the shares straight the realised alpha is negative
+       at every code, the alpha loop runs up instead of down, and at tt training ended in
+       check_timeout at alpha 7, tap 1 after four attempts (66,701 words), so the settle row still
+       fails.
+     - the share-crossing fault in CI at every corner; the tt rerun on commit e53674c (model bench,
+       signoff sim)
+   * - R55
+     - A link near 1e-3 could lock, lose lock and relock for ever, and a restart cleared the settle
+       count.
+     - serious
+     - More than 16 checker mismatches in 1,024 words drops the lock, at most three restarts before
+       lock_lost, and the word and settle counts run from reset or a CONTROL start.
+     - logic bench error_rate and relock
+   * - R56
+     - An interlock row held only above zero cannot see a runt share pulse.
+     - serious
+     - Open.
+     - pending clk_interlock_row
+   * - R57
+     - The lane's codes come from a model with the plan's thresholds in operation.
+     - serious
+     - The least-margin goal is judged on the codes as trained, and the README says which model
+       trained them.
+     - lane bench least_margin_mv and its second training (measured_training_same); pending
+       training_on_measured_thresholds

@@ -105,19 +105,42 @@ corner's comparator noise from the comparator noise deck, the worst offset that 
 (10 mV) taken against every sample, and 2 ps rms of sampling jitter assumed. The flow rows have no
 bench yet and stand in `signoff/pending`, with everything else not built.
 
-The logic bench runs seven cocotb cases on Icarus around the model, with fixed seeds:
+The logic bench runs Yosys, the reset test in Icarus and 25 cocotb cases on Icarus around the model,
+with fixed seeds. The figures below come from `python3 benches/logic.py` on the tree of commit
+021177a (117 CPU s). Margins are the model's noise-free margins on the trim lines that the logic
+holds after training, with each seed's comparator offsets (12 mV rms), at the trained codes and at
+the best alpha and tap.
 
 | Case | What it asserts | Result |
 |---|---|---|
-| converge_tt, converge_slow, converge_fast | on the 14 dB cable with that corner's block figures and 12 mV rms of fixed-seed comparator offset: locked with no failure flag, settled within 50,000 words, no error in the 517 words checked after lock, alpha and tap within one code of the model's choice | settled after 2,235 / 4,099 / 1,768 words at alpha 4, 3, 4 and tap 0, -1, 0 |
-| cal_fail | one comparator 90 mV off, beyond the trim range: cal_fail alone, that trim at magnitude 15, every other inside the range | cal_fail after 1,020 words |
-| beyond_reach | the 30 dB cable (twinax21m): adapt_timeout alone, locked low | adapt_timeout after 66,256 words |
-| check_timeout | the 14 dB cable at tt with the pair swapped, so the data arrive inverted: check_timeout alone, locked low | check_timeout after 9,924 words |
-| registers | read-only registers read zero after reset and keep their value through a write, writable ones read back what was written, unused addresses read 0, and with hold set a written alpha reaches the alpha port, a written tap moves the DFE decisions as it must and written trims reach the trim lines | passed |
+| converge_tt, _slow, _fast, each on seeds 7, 11 and 23 | on the 14 dB cable with that corner's block figures: locked with no other flag, settled within 50,000 words, no bit error in the 517 words checked after lock; the margin at the trained codes is printed beside the best | every case locked at alpha 4, tap 0, the model's best, shortfall 0 mV; settled after 10,229 to 13,427 (tt), 5,751 to 9,285 (slow) and 5,449 to 7,782 (fast) words; margins 71.8 to 74.2 / 74.5 to 76.0 / 67.0 to 69.2 mV |
+| converge_20db, seeds 7, 11 and 23 | the same on the 20 dB cable (twinax14m) at tt | locked at alpha 5, tap 0, the model's best, after 7,625 to 11,570 words; margins 41.9 to 42.2 mV |
+| converge_short, seeds 7, 11 and 23 | the same on the 3 m cable (twinax3m, 4.3 dB) at tt | locked at alpha 0, tap 0 after 8,618 to 8,697 words, margin 199.3 to 200.6 mV against 238.3 to 239.6 mV at tap +1: three margin misses (below) |
+| cal_fail | one comparator 90 mV off, beyond the trim range: cal_fail alone, that trim at magnitude 15, every other inside the range | cal_fail after 1,021 words |
+| beyond_reach | the 30 dB cable (twinax21m): adapt_timeout alone | listed miss: locked at alpha 6, tap 0 (below) |
+| eye_closed | the 50 dB cable (twinax35m), closed at every code: adapt_timeout or check_timeout alone | check_timeout after 6,694 words |
+| alpha_pinned | a bank that realises a third of each code's alpha on the 20 dB cable: adapt_timeout with alpha at 7 | adapt_timeout after 66,257 words |
+| error_rate | the 14 dB cable at tt with comparator noise raised to 42 mV rms, about 1e-3 bit errors at the best codes (the noise of seven comparators averages in the count): one fault flag, not locked | lock_lost after three restarts, 15,523 words |
+| relock | a burst of mirrored codes after lock at tt: the lock drops, training restarts and locks again once, with the settle count from reset | relocked, relocks 1, settle_words 23,425 |
+| polarity | the pair swapped and CONTROL bit 3 set | locked at alpha 4, tap 0 |
+| check_timeout | the pair swapped without bit 3: check_timeout alone | check_timeout after 8,453 words |
+| trim_after_scan | from the end of the scan through CHECK and LOCKED the trim port holds the decode of the calibration codes | passed |
+| registers | through the top-level ports only: read-only registers keep their value through a write, writable ones read back, unused addresses read 0, with hold set a written alpha, tap and trim reach their ports and decisions | passed |
 
-On the 30 dB cable the loops do not reach an end stop: alpha wanders without three turn-backs in a row
-within the time-out. With a smaller alpha step they come to rest on a closed eye and the PRBS check
-ends in check_timeout instead (`doc/failures/logic-beyond-reach-settles.md`).
+The bench prints `failures` (0), `margin_misses` (3) and `listed_misses` (1), and only `failures`
+gates CI. A margin miss is a converging case whose trained margin falls more than 10 mV short of the
+model's best, and a listed miss is a failing case kept in the bench with its reason:
+
+- converge_short_7, _11 and _23 (margin misses): every held sample on the 3 m cable lies beyond the
+  outer comparators, every code is 0 or 7, and the scan gives every candidate its top score, so the
+  logic keeps tap 0 where the model finds tap +1 38 to 40 mV wider
+  (`doc/failures/logic-short-cable-full-scale.md`).
+- beyond_reach (listed miss): with the margin scan the logic locks the 30 dB cable, where the model's
+  noise-free eye is open at alpha 6, tap 0 (11.9 mV with no offsets, 9.1 mV on the trained trims).
+  The case stays, and eye_closed on the 50 dB cable holds the time-out of a channel beyond reach.
+
+The lane's codes come from the logic trained on a model with each comparator's measured threshold in
+calibration and the plan's thresholds in operation and trim step.
 
 ## Crossed corners
 
