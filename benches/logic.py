@@ -18,6 +18,7 @@ import training  # noqa: E402
 
 SEEDS = (7, 11, 23)
 CONVERGE = tuple(f"converge_{name}_{seed}" for name in ("tt", "slow", "fast", "short", "20db") for seed in SEEDS)
+MARGINED = CONVERGE + ("polarity",)  # cases that record the model's margin at the trained codes
 CASES = CONVERGE + ("cal_fail", "beyond_reach", "eye_closed", "alpha_pinned", "error_rate", "relock", "polarity",
                     "check_timeout", "trim_after_scan", "registers")
 MARGIN_SHORTFALL = 10.0  # mV, the project's goal for the trained codes against the model's best
@@ -79,7 +80,7 @@ def margin(name, record):
     return figures
 
 
-def tally(folder, cases=CASES, converge=CONVERGE):
+def tally(folder, cases=CASES, converge=MARGINED):
     """The records that the cocotb cases write, by case. A case that did not run to a pass or an assertion, a
     record of a case that is not listed, and a converging case without margin figures are errors."""
     records = {}
@@ -102,7 +103,7 @@ def tally(folder, cases=CASES, converge=CONVERGE):
     return records
 
 
-def judge(records, listed=LISTED_MISSES, limit=MARGIN_SHORTFALL, converge=CONVERGE):
+def judge(records, listed=LISTED_MISSES, limit=MARGIN_SHORTFALL, converge=MARGINED):
     """Names of the failed cases outside the listed misses, the listed misses that failed, the listed misses that
     passed, and the converging cases whose margin falls more than limit mV short of the model's best."""
     failed = [name for name, record in records.items() if record["status"] == "fail"]

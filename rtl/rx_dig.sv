@@ -173,10 +173,18 @@ module rx_dig (
 
   assign offset = scanning ? scan_offset : 3'd0;
 
+  // With the polarity inverted the DFE's comparator k is comparator 8 - k, and
+  // a threshold lifted for the DFE is lowered at the comparator.
   always_comb begin
-    logic signed [5:0] one, zero, lifted;
+    logic signed [5:0] one, zero, lifted, raise;
     one   = 6'sd4 + $signed({{3{scan_tap[2]}}, scan_tap}) + $signed({{3{scan_offset[2]}}, scan_offset});
     zero  = 6'sd4 - $signed({{3{scan_tap[2]}}, scan_tap}) + $signed({{3{scan_offset[2]}}, scan_offset});
+    raise = $signed({lift[4], lift});
+    if (invert) begin
+      one   = 6'sd8 - one;
+      zero  = 6'sd8 - zero;
+      raise = -raise;
+    end
     codes = cal_codes;
     if (scanning && lift != 0)
       for (int k = 1; k <= 7; k++)
@@ -184,7 +192,7 @@ module rx_dig (
           for (int bank = 0; bank < 2; bank++) begin
             // A step on ta lowers the threshold, so a lift takes steps off.
             lifted = (cal_codes[5*(k-1+7*bank) + 4] ? -$signed({2'b00, cal_codes[5*(k-1+7*bank) +: 4]})
-                                                    : $signed({2'b00, cal_codes[5*(k-1+7*bank) +: 4]})) - $signed({lift[4], lift});
+                                                    : $signed({2'b00, cal_codes[5*(k-1+7*bank) +: 4]})) - raise;
             if (lifted > 6'sd15)       lifted = 6'sd15;
             else if (lifted < -6'sd15) lifted = -6'sd15;
             codes[5*(k-1+7*bank) +: 5] = lifted < 0 ? {1'b1, 4'(-lifted)} : {1'b0, lifted[3:0]};

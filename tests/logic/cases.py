@@ -185,13 +185,14 @@ async def relock(dut, record):
 @recorded
 async def polarity(dut, record):
     """14 dB channel at tt with the pair swapped and CONTROL bit 3 written with a start: locked with no fault
-    flag."""
+    flag, with the model's margin at the trained codes recorded as in the converging cases."""
     front = plant.from_case(load("tt", invert=True))
     bench = Bench(dut, front)
     await bench.reset()
     await bench.write(CONTROL, INVERT | START)
     result = await bench.train()
     record["result"] = result
+    record["margin"] = margin_figures(front, result)
     assert raised(result) == ["locked"], f"flags {raised(result)}, expected locked alone"
     assert result["prbs_errors"] == 0, f"{result['prbs_errors']} bit errors after lock"
 
