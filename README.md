@@ -107,9 +107,9 @@ bench yet and stand in `signoff/pending`, with everything else not built.
 
 The logic bench runs Yosys, the reset test in Icarus and 25 cocotb cases on Icarus around the model,
 with fixed seeds. The figures below come from `python3 benches/logic.py` on the tree of commit
-021177a (117 CPU s). Margins are the model's noise-free margins on the trim lines that the logic
-holds after training, with each seed's comparator offsets (12 mV rms), at the trained codes and at
-the best alpha and tap.
+83567a8 (148 CPU s, beside a clean-clone CI run on the same machine). Margins are the model's
+noise-free margins on the trim lines that the logic holds after training, with each seed's
+comparator offsets (12 mV rms), at the trained codes and at the best alpha and tap.
 
 | Case | What it asserts | Result |
 |---|---|---|
@@ -122,7 +122,7 @@ the best alpha and tap.
 | alpha_pinned | a bank that realises a third of each code's alpha on the 20 dB cable: adapt_timeout with alpha at 7 | adapt_timeout after 66,257 words |
 | error_rate | the 14 dB cable at tt with comparator noise raised to 42 mV rms, about 1e-3 bit errors at the best codes (the noise of seven comparators averages in the count): one fault flag, not locked | lock_lost after three restarts, 15,523 words |
 | relock | a burst of mirrored codes after lock at tt: the lock drops, training restarts and locks again once, with the settle count from reset | relocked, relocks 1, settle_words 23,425 |
-| polarity | the pair swapped and CONTROL bit 3 set | locked at alpha 4, tap 0 |
+| polarity | the pair swapped and CONTROL bit 3 set: locked, with the margin recorded as in the converging cases | locked at alpha 4, tap 0, the model's best (70.1 mV), scan score 30 |
 | check_timeout | the pair swapped without bit 3: check_timeout alone | check_timeout after 8,453 words |
 | trim_after_scan | from the end of the scan through CHECK and LOCKED the trim port holds the decode of the calibration codes | passed |
 | registers | through the top-level ports only: read-only registers keep their value through a write, writable ones read back, unused addresses read 0, with hold set a written alpha, tap and trim reach their ports and decisions | passed |
