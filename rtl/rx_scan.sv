@@ -48,13 +48,13 @@ module rx_scan #(
     moved = (place == 2'd1) ? -5'sd1 : (place == 2'd2) ? 5'sd1 : 5'sd0;
     candidate_alpha = centre_alpha;
     candidate_tap   = centre_tap;
-    reachable          = 1'b1;
+    reachable       = 1'b1;
     if (along_alpha) begin
-      reachable          = $signed({2'b00, centre_alpha}) + moved >= 0 && $signed({2'b00, centre_alpha}) + moved <= 7;
+      reachable       = $signed({2'b00, centre_alpha}) + moved >= 0 && $signed({2'b00, centre_alpha}) + moved <= 7;
       candidate_alpha = 3'(centre_alpha + 3'(moved));
     end else begin
-      reachable        = $signed({centre_tap[3], centre_tap}) + moved >= -5'sd3
-                    && $signed({centre_tap[3], centre_tap}) + moved <= 5'sd3;
+      reachable     = $signed({centre_tap[3], centre_tap}) + moved >= -5'sd3
+                      && $signed({centre_tap[3], centre_tap}) + moved <= 5'sd3;
       candidate_tap = 4'(centre_tap + 4'(moved));
     end
   end
@@ -76,9 +76,9 @@ module rx_scan #(
 
   assign best_tap = best_code[2:0];
   assign alpha    = candidate_alpha;
-  assign tap    = candidate_tap[2:0];
-  assign offset = (step == VALID) ? 3'd0 : down ? -3'(pitches + 2'd1) : 3'(pitches + 2'd1);
-  assign lift   = (step != FINE) ? 5'sd0 : down ? $signed(middle) : -$signed(middle);
+  assign tap      = candidate_tap[2:0];
+  assign offset   = (step == VALID) ? 3'd0 : down ? -3'(pitches + 2'd1) : 3'(pitches + 2'd1);
+  assign lift     = (step != FINE) ? 5'sd0 : down ? $signed(middle) : -$signed(middle);
 
   // EDGE AND CANDIDATE RESULTS
   logic       clean;
