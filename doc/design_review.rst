@@ -433,7 +433,8 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
        at every code, the alpha loop runs up instead of down, and at tt training ended in
        check_timeout at alpha 7, tap 1 after four attempts (66,701 words), so the settle row still
        fails.
-     - the share-crossing fault in CI at every corner; the tt rerun on commit e53674c (model bench,
+     - the share-crossing fault in CI at every corner (clean-clone run of 4ee21c6: settle 65,932 to
+       69,313 words, all three corners outside the row); the tt rerun on commit e53674c (model bench,
        signoff sim)
    * - R55
      - A link near 1e-3 could lock, lose lock and relock for ever, and a restart cleared the settle

@@ -38,7 +38,7 @@ def main():
     axes[2].plot(words, trace["error_sign"], color="grey", linewidth=0.6)
     axes[2].set_ylabel("mean sign of e(n)")
     axes[2].set_xlabel("word from reset release")
-    axes[0].set_title("training on the model, tt: sign-sign loops, then the margin scan (model bench)")
+    axes[0].set_title("model bench, tt: sign-sign loops, then the margin scan", fontsize=10)
     figure.tight_layout()
     figure.savefig(HERE / "training.png")
 

@@ -57,12 +57,14 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 16d3fb9
-(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 70 minutes of
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 4ee21c6
+(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 54 minutes of
 CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds, its
-three planted faults were caught (termination width, share crossing, tap sign), and rx_th's own
-`signoff/rx_th.toml` passed DRC, LVS and extraction, caught its planted fault (a missing via) and left
-its alpha row open at fast (below). What stays open is listed in `signoff/pending`.
+four project goals were met, its three planted faults were caught (termination width, share
+crossing, tap sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS and extraction, caught its
+planted fault (a missing via) and left its alpha row open at fast (below). What stays open is listed
+in `signoff/pending`. The circuits are those of the run of 16d3fb9, and the block benches' rows
+(return loss, alpha error, offset, SNDR) read the same figures in both runs.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -70,27 +72,30 @@ its alpha row open at fast (below). What stays open is listed in `signoff/pendin
 | return_loss | at least 14 dB to 600 MHz | 17.43 / 16.84 / 17.43 dB | rl bench, rx_th at code 7 tracking | schematic, rx_th extracted |
 | alpha_error | at most 0.04 | 0.0099 / 0.0284 / 0.0140 | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
 | alpha_error of rx_th's own configuration | at most 0.04 | 0.0149 / 0.0245 / 0.0424 (open) | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
-| offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV (worst sample) | offset bench, trim search as the logic does it | schematic |
+| offset | at most 10 mV, 20 mismatch samples | 2.42 mV, the worst of 60 samples over the three corners (at fast) | offset bench, trim search as the logic does it | schematic |
 | sndr | at least 16 dB at slow | 19.98 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic, rx_th extracted |
 | prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
-| veye_agreement | at most 20% | 6.85 / 6.53 / 9.09 % (model 152.3 / 142.1 / 147.4 mV, transistors 163.5 / 152.1 / 162.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
-| energy | at most 16 pJ/bit at tt | 5.37 (4.72 / 6.19 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
-| settle | at most 50,000 words | 3,054 / 19,853 / 1,740 words | model bench, rx_dig trained from reset in Icarus on the model of that corner | model |
-| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
-| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -196.1 / -159.3 / -227.6 | model bench, the model's own choice on the 20 dB cable (twinax14m, 19.95 dB), same noise, offset and jitter | model |
-| logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 7 cases failed, 0 unknown outputs at 13,528 clk300 edges, Yosys with no latch and no warning | logic bench: Yosys read, reset test and seven cocotb cases around the model | RTL and model |
-| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 1,042 fF of wiring, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex; the area is its printed figure, the wiring total its pex item read with -v on the same layout) | extracted layout |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.45 / 5.13 / 8.09 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
-| neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps 0 / 0 / -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
-| codes the logic found | | alpha 4 / 3 / 4, tap -1 / -1 / 0, settled after 2,325 / 4,401 / 2,225 words | lane bench training | model |
-| training on the measured thresholds | same codes | alpha and tap 4, -1 / 3, 0 / 4, -1: the same codes at none of the three corners (other trims at tt, other tap at slow and fast) | lane bench, second training | model |
+| veye_agreement | at most 20% | 6.85 / 4.85 / 9.09 % (model 152.3 / 156.4 / 147.4 mV, transistors 163.5 / 164.3 / 162.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
+| energy | at most 16 pJ/bit at tt | 5.37 (4.65 / 6.19 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
+| settle | at most 50,000 words | 11,706 / 7,991 / 9,307 words | model bench, rx_dig trained from reset in Icarus on the model of that corner, to the end of the margin scan | model |
+| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -196.1 / -159.3 / -227.6 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
+| logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 25 cases failed (3 margin misses and 1 listed miss, below), 0 unknown outputs at 13,528 clk300 edges, Yosys with no latch and no warning | logic bench: Yosys read, reset test and 25 cocotb cases around the model | RTL and model |
+| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
+| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.0 / 74.7 / 71.2 mV | model bench, noise-free margin on the 14 dB cable at the trained codes against the best of every alpha and tap | model |
+| least margin (project goal) | at least 40 mV | 75.1 / 73.4 / 71.6 mV (model at the same samples 71.3 / 70.6 / 68.8 mV) | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.45 / 4.86 / 8.09 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
+| neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
+| codes the logic found | | alpha 4, tap 0 at every corner, settled after 7,134 / 8,065 / 6,533 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner, with other trims, so measured_training_same is 0 | lane bench, second training | model |
+| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 42.4 / 43.7 / 41.2 mV, the model's best, heye 0.59 UI | model bench, training_20db | model |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic, before rx_th was drawn |
-| held common mode of the main holds | within 50 mV of vcm | 13 to 26 / 12 to 23 / 18 to 35 mV below | th bench | schematic, rx_th extracted |
+| held common mode of the main holds | within 50 mV of vcm | 13 to 26 / 12 to 23 / 18 to 35 mV below | th bench in the run of 16d3fb9, on the same circuits | schematic, rx_th extracted |
 | ckp to master opening | (model input) | 121.7 / 156.8 / 99.5 ps | lane bench clock run | schematic, rx_th extracted |
 | in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0056 / 0.0357 / 0.0103 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic, rx_th extracted |
-| trim step | (model input) | 3.84 to 4.50 / 3.37 to 3.92 / 4.43 to 5.14 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 6.98 / 5.94 / 8.32 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
-| lane bench CPU, block measurements and whole | | 3,269 / 2,710 / 3,272 and 5,432 / 4,552 / 5,851 CPU s | lane bench | schematic, rx_th extracted |
+| trim step | (model input) | 3.84 to 4.50 / 3.38 to 3.96 / 4.43 to 5.14 mV | lane bench trim-step runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 5.88 / 4.86 / 7.01 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
+| lane bench CPU, block measurements and whole | | 2,545 / 2,120 / 2,553 and 4,367 / 3,625 / 4,726 CPU s | lane bench | schematic, rx_th extracted |
 
 rx_th's own configuration simulates the kit's standard cells inside rx_clk from their extracted
 layouts, where the receiver's configuration (kind models) takes them from the kit's SPICE. With
@@ -99,7 +104,9 @@ open (`rx_th:spec:alpha_error` in `signoff/pending`); two changes of rx_clk's sh
 fast in that configuration, made it worse (`doc/failures/th-layout-hold-wiring.md`). The lane ran
 within the plan's 10 CPU s a simulated UI at every corner in this run; the same lane on the schematic
 rx_th took 11.70 / 9.51 / 13.24 in the run of 94c5a34, where its runs shared the machine with the model
-benches, so the figure moves with the machine's load. A short run proves no low error rate, and
+benches, so the figure moves with the machine's load. The lane's codes come from the logic trained on a
+model with each comparator's measured threshold in calibration and the plan's thresholds in operation
+and trim step, and the least-margin goal is judged on those codes as trained. A short run proves no low error rate, and
 ngspice's devices are silent in transient. The error-rate figures are the model's estimates, with each
 corner's comparator noise from the comparator noise deck, the worst offset that the offset row allows
 (10 mV) taken against every sample, and 2 ps rms of sampling jitter assumed. The flow rows have no
@@ -138,9 +145,6 @@ model's best, and a listed miss is a failing case kept in the bench with its rea
 - beyond_reach (listed miss): with the margin scan the logic locks the 30 dB cable, where the model's
   noise-free eye is open at alpha 6, tap 0 (11.9 mV with no offsets, 9.1 mV on the trained trims).
   The case stays, and eye_closed on the 50 dB cable holds the time-out of a channel beyond reach.
-
-The lane's codes come from the logic trained on a model with each comparator's measured threshold in
-calibration and the plan's thresholds in operation and trim step.
 
 ## Crossed corners
 
@@ -214,10 +218,11 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt (`doc/img/eye_model.py`).
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit 94c5a34, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
+  `.ci/run` of commit 4ee21c6, transistors beside the model (`doc/img/eye_lane.py` reads the `eye.json`
   that the lane bench leaves in its run folder).
 - `doc/img/rx_th_layout.png`: the drawn rx_th (`doc/img/layout.py` renders `build/gds/rx_th.gds` with
   KLayout).
 - `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
-  from reset, and the error-rate estimate against the sampling time on the 14 dB cable, both from the
-  model bench at tt in the same run (`doc/img/training.py` reads its run folder).
+  from reset through the sign-sign loops and the margin scan, and the error-rate estimate against the
+  sampling time on the 14 dB cable at the trained codes, both from the model bench at tt in the
+  clean-clone `.ci/run` of commit 4ee21c6 (`doc/img/training.py` reads its run folder).

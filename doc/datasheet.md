@@ -163,8 +163,9 @@ the schematic carried before the block was drawn (written by `python3 layout/cap
 
 rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit 16d3fb9, started on
-2026-12-21, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
+sign-off figures come from the whole `.ci/run` on a clean clone of commit 4ee21c6, started on
+2026-12-21, which ended SIGNOFF OPEN (see the README). Its circuits are those of the earlier run of
+16d3fb9, and the rows of the block benches read the same figures in both. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, on the
 schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track driver was sized up.
 
@@ -180,14 +181,16 @@ schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track
 | Comparator offset after trim, worst of 20 samples | 2.15 / 1.85 / 2.42 mV | | | sign-off, offset bench (tt / slow / fast) | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
 | PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
-| Vertical opening at the shared node, transistors and model | 163.5 / 152.1 / 162.1 and 152.3 / 142.1 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
-| Front-end energy | 5.37 (4.72 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI | 6.98 / 5.94 / 8.32 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
-| Alpha and tap settled from reset, logic on the model | 3,054 / 19,853 / 1,740 words | | | sign-off, model bench (tt / slow / fast) | model |
-| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.69 / 0.45 / 0.39 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -196.1 / -159.3 / -227.6 | | | sign-off, model bench (tt / slow / fast), same noise, offset and jitter | model |
-| Logic bench cases failed, outputs unknown after reset | 0 of 7, 0 | | | sign-off, logic bench | RTL and model |
-| rx_dig after Yosys synth | 3,297 cells, 533 flops, no latch | | | logic bench | RTL |
+| Vertical opening at the shared node, transistors and model | 163.5 / 164.3 / 162.1 and 152.3 / 156.4 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
+| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.1 / 73.4 / 71.6 and 71.3 / 70.6 / 68.8 mV | | | sign-off, lane bench (tt / slow / fast) at alpha 4, tap 0 | schematic, rx_th extracted, and model |
+| Front-end energy | 5.37 (4.65 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
+| Lane CPU a simulated UI | 5.88 / 4.86 / 7.01 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
+| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 11,706 / 7,991 / 9,307 words | | | sign-off, model bench (tt / slow / fast) | model |
+| Model margin at the trained codes and at the best, 14 dB cable | 74.0 / 74.7 / 71.2 mV at alpha 4, tap 0, equal to the best | | | sign-off, model bench (tt / slow / fast), noise-free | model |
+| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
+| log10 error-rate estimate, 20 dB cable | -196.1 / -159.3 / -227.6 | | | sign-off, model bench (tt / slow / fast), at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
+| Logic bench cases failed, outputs unknown after reset | 0 of 25 (3 margin misses, 1 listed miss), 0 | | | sign-off, logic bench | RTL and model |
+| rx_dig after Yosys synth | 7,535 cells, 828 flops, no latch | | | Yosys read_slang and synth on commit 5ab0a6d | RTL |
 | rx_th area and wiring | 11,912 um2, 1,042 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
