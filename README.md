@@ -57,14 +57,17 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 4ee21c6
-(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 54 minutes of
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit f6f1f12
+(2026-12-21), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 51 minutes of
 CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds, its
 four project goals were met, its three planted faults were caught (termination width, share
 crossing, tap sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS and extraction, caught its
 planted fault (a missing via) and left its alpha row open at fast (below). What stays open is listed
 in `signoff/pending`. The circuits are those of the run of 16d3fb9, and the block benches' rows
-(return loss, alpha error, offset, SNDR) read the same figures in both runs.
+(return loss, alpha error, offset, SNDR) read the same figures in both runs. The run of 4ee21c6,
+whose RTL differs only in the comparators that the scan lifts under inverted polarity, gave the same
+figures but for the CPU times (lane 5.88 / 4.86 / 7.01 CPU s a UI, 54 minutes) and the polarity
+case's scan score.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -94,8 +97,8 @@ in `signoff/pending`. The circuits are those of the run of 16d3fb9, and the bloc
 | ckp to master opening | (model input) | 121.7 / 156.8 / 99.5 ps | lane bench clock run | schematic, rx_th extracted |
 | in-place alpha, worst of codes and parities | (the row is held on the th bench) | 0.0056 / 0.0357 / 0.0103 from code/8 | lane bench alpha run, code held 3.5 UI ahead, share pulses checked | schematic, rx_th extracted |
 | trim step | (model input) | 3.84 to 4.50 / 3.38 to 3.96 / 4.43 to 5.14 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 5.88 / 4.86 / 7.01 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
-| lane bench CPU, block measurements and whole | | 2,545 / 2,120 / 2,553 and 4,367 / 3,625 / 4,726 CPU s | lane bench | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 5.70 / 4.64 / 6.84 CPU s a UI | lane bench, both lane runs | schematic, rx_th extracted |
+| lane bench CPU, block measurements and whole | | 2,496 / 2,006 / 2,491 and 4,263 / 3,446 / 4,612 CPU s | lane bench | schematic, rx_th extracted |
 
 rx_th's own configuration simulates the kit's standard cells inside rx_clk from their extracted
 layouts, where the receiver's configuration (kind models) takes them from the kit's SPICE. With
@@ -113,8 +116,8 @@ corner's comparator noise from the comparator noise deck, the worst offset that 
 bench yet and stand in `signoff/pending`, with everything else not built.
 
 The logic bench runs Yosys, the reset test in Icarus and 25 cocotb cases on Icarus around the model,
-with fixed seeds. The figures below come from `python3 benches/logic.py` on the tree of commit
-83567a8 (148 CPU s, beside a clean-clone CI run on the same machine). Margins are the model's
+with fixed seeds. The figures below come from the logic bench of the clean-clone run of f6f1f12
+(152 CPU s). Margins are the model's
 noise-free margins on the trim lines that the logic holds after training, with each seed's
 comparator offsets (12 mV rms), at the trained codes and at the best alpha and tap.
 

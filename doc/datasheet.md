@@ -163,7 +163,7 @@ the schematic carried before the block was drawn (written by `python3 layout/cap
 
 rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit 4ee21c6, started on
+sign-off figures come from the whole `.ci/run` on a clean clone of commit f6f1f12, started on
 2026-12-21, which ended SIGNOFF OPEN (see the README). Its circuits are those of the earlier run of
 16d3fb9, and the rows of the block benches read the same figures in both. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, on the
@@ -184,7 +184,7 @@ schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track
 | Vertical opening at the shared node, transistors and model | 163.5 / 164.3 / 162.1 and 152.3 / 156.4 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
 | Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.1 / 73.4 / 71.6 and 71.3 / 70.6 / 68.8 mV | | | sign-off, lane bench (tt / slow / fast) at alpha 4, tap 0 | schematic, rx_th extracted, and model |
 | Front-end energy | 5.37 (4.65 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI | 5.88 / 4.86 / 7.01 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
+| Lane CPU a simulated UI | 5.70 / 4.64 / 6.84 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
 | Alpha and tap settled from reset to the end of the margin scan, logic on the model | 11,706 / 7,991 / 9,307 words | | | sign-off, model bench (tt / slow / fast) | model |
 | Model margin at the trained codes and at the best, 14 dB cable | 74.0 / 74.7 / 71.2 mV at alpha 4, tap 0, equal to the best | | | sign-off, model bench (tt / slow / fast), noise-free | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
