@@ -23,9 +23,10 @@ check: deps test layout signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# rx_th's own configuration (DRC, LVS, its alpha row on three cores) runs beside the receiver's
+# rx_th's own configuration (DRC, LVS, its alpha and clock rows on three cores) runs beside the receiver's at a
+# lower priority, so that the receiver's lane benches, the longest path, keep their cores
 signoff: layout
-	signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
+	nice -n 10 signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
 	signoff run signoff/gompae.toml -j $(JOBS); gompae=$$?; \
 	wait $$th; rxth=$$?; cat build/rx_th.signoff.log; \
 	echo "rx_th: exit $$rxth, gompae: exit $$gompae"; test $$gompae -eq 0 -a $$rxth -eq 0

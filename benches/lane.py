@@ -45,15 +45,30 @@ PARITY_FIELDS = ("alpha", "gain", "thresholds", "cal_thresholds", "trim_step", "
 
 class Corner:
     def __init__(self):
-        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD") if not os.environ.get(name)]
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
         if missing:
             sys.exit(f"lane: {', '.join(missing)} not set; run it through signoff (make lane)")
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.vdd = float(os.environ["SIGNOFF_VDD"])
-        self.name = os.environ.get("SIGNOFF_CORNER", "tt")
+        self.name = os.environ["SIGNOFF_CORNER"]
         self.cpu = {}
+        # The model and lane benches start on the same block decks, so a signoff run simulates each of them once,
+        # in the first bench to claim it, and keeps the outcome in its spec folder, which every run empties.
+        spec = self.folder.resolve().parent.parent
+        self.shared = spec / "shared_runs" if spec.name == "spec" else None
+
+    def run(self, name, body, includes, share=True):
+        """Runs one deck in this corner's folder and returns its log. A shared deck that another bench has claimed
+        costs this bench no CPU time."""
+        if not (share and self.shared):
+            log, self.cpu[name] = spice.run(name, body, self.folder, includes)
+            return log
+        log, self.cpu[name], origin = spice.shared_run(name, body, self.folder, includes, self.shared)
+        if origin:
+            self.step(f"{name}: reused the same deck's run in {origin}")
+        return log
 
     def simulate(self, name, lines, vectors, whole, span):
         """Runs a deck of span UI and returns its waveforms by the names asked for, with the front end's nets
@@ -61,7 +76,8 @@ class Corner:
         names = [probe(vector, whole) if vector in SHARED else vector for vector in vectors]
         self.step(f"{name}: {span:.0f} UI of the {'whole lane' if whole else 'front end'}")
         body = "\n".join(lines + save(names, f"{name}.txt", whole))
-        _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
+        # Whole-lane decks always run here, because their own CPU time gives the lane's CPU a UI
+        self.run(name, body, [self.header, self.netlist, *CIRCUITS], share=not whole)
         self.step(f"{name}: done in {self.cpu[name]:.0f} CPU s")
         table = spice.read_table(self.folder / f"{name}.txt", ["time", *map(column, names)])
         return {vector: table[column(name)] for vector, name in zip(["time", *vectors], ["time", *names])}
@@ -681,7 +697,7 @@ def comparator_noise(corner):
     """Input-referred comparator noise in V rms, from the comparator noise deck with this corner's models."""
     deck = (ROOT / "benches/blocks/comp_noise.sp").read_text().splitlines()
     body = [line for line in deck[1:] if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
-    log, corner.cpu["noise"] = spice.run("noise", "\n".join(body), corner.folder, [corner.header, corner.netlist])
+    log = corner.run("noise", "\n".join(body), [corner.header, corner.netlist])
     found = re.search(r"^noise_sigma_mv = (\S+)", log, re.M)
     if not found:
         raise spice.SimulationError("the comparator noise deck printed no noise_sigma_mv")

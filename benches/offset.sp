@@ -1,6 +1,6 @@
 offset residual comparator offset after the trim search, one mismatch sample
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/rx_comp.sp
 
 .param tper=1.6667n tpulse=800p vcm={vdd/4}

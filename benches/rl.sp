@@ -32,8 +32,13 @@ xcop sop cs vdd comp_gates
 xcon son cs vdd comp_gates
 .subckt comp_gates in cs vdd
 xgate cs in cs vdd sg13_lv_pmos w=2u l=0.13u m=7
-cwire in 0 6f ; estimated wire to the comparators
+cwire in 0 18f ; estimated route past the comparators, as in rx_fe
 .ends comp_gates
+
+* HOLDING NODES
+* Mo, Bo and their plates hold charge with no DC path in this state, so each node gets 1 Tohm to
+* ground for the operating point. Against the 0.3 to 1 pF on those nodes it is far outside the band.
+.option rshunt=1e12
 
 * REFLECTION
 * With EMF 2 across 100 ohm, Sdd11 = v(padp) - v(padn) - v(sp)

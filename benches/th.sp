@@ -1,5 +1,5 @@
 th realised alpha and gain of every code, rx_th in place behind the pad with rx_clk and its comparators
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../circuits/rx_pad.sp
 .include ../circuits/rx_ladder.sp
 .include ../circuits/rx_clk.sp
@@ -9,6 +9,9 @@ th realised alpha and gain of every code, rx_th in place behind the pad with rx_
 .include tx.sp
 
 .param code=0
+
+* rx_clk's estimated wiring, raised for the stress runs
+.param clk_wire=1
 .param bit0={code - 2*floor(code/2)}
 .param bit1={floor(code/2) - 2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -59,7 +62,7 @@ xfe padp padn ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal trim<111> trim<110>
 + trim<31> trim<30> trim<29> trim<28> trim<27> trim<26> trim<25> trim<24> trim<23> trim<22> trim<21>
 + trim<20> trim<19> trim<18> trim<17> trim<16> trim<15> trim<14> trim<13> trim<12> trim<11> trim<10>
 + trim<9> trim<8> trim<7> trim<6> trim<5> trim<4> trim<3> trim<2> trim<1> trim<0> qe7 qe6 qe5 qe4
-+ qe3 qe2 qe1 qo7 qo6 qo5 qo4 qo3 qo2 qo1 cke cko supply 0 rx_fe
++ qe3 qe2 qe1 qo7 qo6 qo5 qo4 qo3 qo2 qo1 cke cko supply 0 rx_fe clk_wire={clk_wire}
 
 * CONTROLS
 * The logic's lines through 1 kohm each: the code static for the whole run, cal and every trim low

@@ -112,7 +112,7 @@ xn y a vss vss sg13_lv_nmos w=28u l=0.13u ng=10
 * PARITY FLOP
 * Master-slave C2MOS flop clocked by the complementary input pins, so that no clock inverter adds
 * to its delay. It captures d on the falling edge of ckp and must settle within half a cycle.
-.subckt rx_clk_parity d ckp ckn q qn vdd vss
+.subckt rx_clk_parity d ckp ckn q qn vdd vss params: wire=1
 xmp1 mp d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmp2 master_n ckn mp vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xmn2 master_n ckp mn vss sg13_lv_nmos w=0.7u l=0.13u ng=1
@@ -133,13 +133,19 @@ xskn2 slave ckp skn vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 xskn1 skn slave_n vss vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 xqn qn slave vdd vss sg13g2_inv_4
 xq q slave_n vdd vss sg13g2_inv_4
+
+* wiring inside the flop
+cw_master master vss {wire*0.4f}
+cw_master_n master_n vss {wire*0.4f}
+cw_slave slave vss {wire*0.4f}
+cw_slave_n slave_n vss {wire*0.4f}
 .ends rx_clk_parity
 
 * ALPHA FLOP
 * Static master-slave flop with a clocked feedback on the master and a weak keeper on the slave.
 * It runs on two phases that never overlap (see the capture phases in rx_clk_side), so that no
 * change of d can pass straight through to q on either clock edge.
-.subckt rx_clk_alpha_flop d master_on master_off slave_on slave_off q vdd vss
+.subckt rx_clk_alpha_flop d master_on master_off slave_on slave_off q vdd vss params: wire=1
 xmn master master_on d vss sg13_lv_nmos w=0.42u l=0.13u ng=1
 xmp master master_off d vdd sg13_lv_pmos w=0.42u l=0.13u ng=1
 xmi master_n master vdd vss sg13g2_inv_1
@@ -152,16 +158,25 @@ xsp slave slave_off master_n vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
 xsi q slave vdd vss sg13g2_inv_2 ; drives the 8 to 14u NMOS of an enable or share gate
 xkp slave q vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ; keeper, overdriven through the slave gate
 xkn slave q vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+* wiring inside the flop
+cw_master master vss {wire*0.4f}
+cw_master_n master_n vss {wire*0.4f}
+cw_slave slave vss {wire*0.4f}
 .ends rx_clk_alpha_flop
 
 * DELAY LINE
 * Taps are picked by count, so every phase after the share start scales with one gate delay.
 * Stages grow toward the heavy taps: d3 ends the shares, d4 lets the shared bank track and starts
-* the comparator pulse, and d12 starts the main hold reset.
-.subckt rx_clk_line in d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 vdd vss
+* the comparator pulse, and d10 starts the main hold reset. The two stages between d2 and d3 hold
+* each share gate above 90 % of the supply for four share time constants at every corner; the line
+* ends two stages earlier for them, so that the reset still starts before the other parity samples.
+.subckt rx_clk_line in d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 vdd vss params: wire=1
 x1 d1 in vdd vss sg13g2_inv_1
 x2 d2 d1 vdd vss sg13g2_inv_4
-x3 d3 d2 vdd vss sg13g2_inv_8
+x2a e1 d2 vdd vss sg13g2_inv_4
+x2b e2 e1 vdd vss sg13g2_inv_4
+x3 d3 e2 vdd vss sg13g2_inv_8
 x4 d4 d3 vdd vss sg13g2_inv_8
 x5 d5 d4 vdd vss sg13g2_inv_1
 x6 d6 d5 vdd vss sg13g2_inv_2
@@ -169,8 +184,17 @@ x7 d7 d6 vdd vss sg13g2_inv_2
 x8 d8 d7 vdd vss sg13g2_inv_2
 x9 d9 d8 vdd vss sg13g2_inv_2
 x10 d10 d9 vdd vss sg13g2_inv_2
-x11 d11 d10 vdd vss sg13g2_inv_4
-x12 d12 d11 vdd vss sg13g2_inv_2
+
+* wiring, cells abutted in a row
+cw_d1 d1 vss {wire*0.6f}
+cw_d2 d2 vss {wire*0.6f}
+cw_e1 e1 vss {wire*0.6f}
+cw_e2 e2 vss {wire*0.6f}
+cw_d5 d5 vss {wire*0.6f}
+cw_d6 d6 vss {wire*0.6f}
+cw_d7 d7 vss {wire*0.6f}
+cw_d8 d8 vss {wire*0.6f}
+cw_d9 d9 vss {wire*0.6f}
 .ends rx_clk_line
 
 * Main hold reset gate: y = not (d or a and b and c). The a input ends the reset at the other
@@ -191,11 +215,11 @@ xnd y d vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * bank is Bo, which is reset and tracks while Me holds. The odd instance swaps the roles.
 .subckt rx_clk_side set_n set_other_n last line_start last_other_buf frozen_other track_other_n
 + alpha_in<2> alpha_in<1> alpha_in<0> cal track track_n reset share<2> share<1> share<0> other_track<2>
-+ other_track<1> other_track<0> comp last_buf vdd vss
++ other_track<1> other_track<0> comp last_buf vdd vss params: wire=1
 
 * delay line from the hold state
-xline line_start d1 d2 share_end_n share_done d5 d6 d7 d8 d9 d10 d11 late_start vdd vss
-+ rx_clk_line
+xline line_start d1 d2 share_end_n share_done d5 d6 d7 d8 d9 late_start vdd vss rx_clk_line
++ wire={wire}
 
 xlb1 last_n last vdd vss sg13g2_inv_2
 xlb2 last_buf last_n vdd vss sg13g2_inv_8
@@ -220,12 +244,12 @@ xamo master_off capture_n slave_off vdd vss sg13g2_nand2_1
 xamn master_on master_off vdd vss sg13g2_inv_2
 xasn slave_on capture_n master_on vdd vss sg13g2_nor2_1
 xaso slave_off slave_on vdd vss sg13g2_inv_2
-xa2t alpha_d<2> master_on master_off slave_on slave_off alpha_track<2> vdd vss rx_clk_alpha_flop
-xa1t alpha_d<1> master_on master_off slave_on slave_off alpha_track<1> vdd vss rx_clk_alpha_flop
-xa0t alpha_d<0> master_on master_off slave_on slave_off alpha_track<0> vdd vss rx_clk_alpha_flop
-xa2s alpha_track<2> master_on master_off slave_on slave_off alpha_share<2> vdd vss rx_clk_alpha_flop
-xa1s alpha_track<1> master_on master_off slave_on slave_off alpha_share<1> vdd vss rx_clk_alpha_flop
-xa0s alpha_track<0> master_on master_off slave_on slave_off alpha_share<0> vdd vss rx_clk_alpha_flop
+xa2t alpha_d<2> master_on master_off slave_on slave_off alpha_track<2> vdd vss rx_clk_alpha_flop wire={wire}
+xa1t alpha_d<1> master_on master_off slave_on slave_off alpha_track<1> vdd vss rx_clk_alpha_flop wire={wire}
+xa0t alpha_d<0> master_on master_off slave_on slave_off alpha_track<0> vdd vss rx_clk_alpha_flop wire={wire}
+xa2s alpha_track<2> master_on master_off slave_on slave_off alpha_share<2> vdd vss rx_clk_alpha_flop wire={wire}
+xa1s alpha_track<1> master_on master_off slave_on slave_off alpha_share<1> vdd vss rx_clk_alpha_flop wire={wire}
+xa0s alpha_track<0> master_on master_off slave_on slave_off alpha_share<0> vdd vss rx_clk_alpha_flop wire={wire}
 
 * share of the other bank across this hold
 * The share starts from the node that turns the track off, so it always follows tme by the
@@ -272,18 +296,50 @@ xcd comp comp_n vdd vss rx_clk_inv24
 * main hold reset, from after the integration until the other parity samples, and throughout cal
 xrp reset_n set_other_n late_start last_buf cal vdd vss rx_clk_aoi31
 xrdv reset reset_n vdd vss sg13g2_inv_8
+* WIRING OF ONE SIDE
+* Estimated from the floor plan, half of the column beside rx_th, at 0.2 fF/um. Nodes inside a
+* transistor stack are shared diffusion and carry none.
+cw_share_end_n share_end_n vss {wire*2.4f}
+cw_share_done share_done vss {wire*3f}
+cw_late_start late_start vss {wire*2f}
+cw_last_n last_n vss {wire*0.6f}
+cw_reset_done reset_done vss {wire*1.6f}
+cw_alpha_d2 alpha_d<2> vss {wire*1f}
+cw_alpha_d1 alpha_d<1> vss {wire*1f}
+cw_alpha_d0 alpha_d<0> vss {wire*1f}
+cw_capture_n capture_n vss {wire*1f}
+cw_master_off master_off vss {wire*3f}
+cw_master_on master_on vss {wire*3f}
+cw_slave_on slave_on vss {wire*3f}
+cw_slave_off slave_off vss {wire*3f}
+cw_alpha_track2 alpha_track<2> vss {wire*2f}
+cw_alpha_track1 alpha_track<1> vss {wire*2f}
+cw_alpha_track0 alpha_track<0> vss {wire*2f}
+cw_alpha_share2 alpha_share<2> vss {wire*1.6f}
+cw_alpha_share1 alpha_share<1> vss {wire*1.6f}
+cw_alpha_share0 alpha_share<0> vss {wire*1.6f}
+cw_share_n2 share_n<2> vss {wire*0.8f}
+cw_share_n1 share_n<1> vss {wire*0.8f}
+cw_share_n0 share_n<0> vss {wire*0.8f}
+cw_bank_off2 bank_off<2> vss {wire*1.2f}
+cw_bank_off1 bank_off<1> vss {wire*1.2f}
+cw_bank_off0 bank_off<0> vss {wire*1.2f}
+cw_comp_hold_n comp_hold_n vss {wire*0.6f}
+cw_comp_hold comp_hold vss {wire*1.2f}
+cw_comp_n comp_n vss {wire*0.8f}
+cw_reset_n reset_n vss {wire*0.8f}
 .ends rx_clk_side
 
 * CLOCK BUFFERS AND PHASES
 .subckt rx_clk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0>
-+ tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss
++ tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss params: wire=1
 
 * input buffers
 xib2 ck2_buf ck2 vdd vss sg13g2_buf_1
 xib4 ck4_buf ck4 vdd vss sg13g2_buf_1 ; nothing here runs at 300 MHz, so ck4 only sees a load like ck2
 
 * parity of the next ckp rising edge: ck2 sampled half a cycle early, high after an even sample
-xpar ck2_buf ckp ckn parity_odd parity_even vdd vss rx_clk_parity
+xpar ck2_buf ckp ckn parity_odd parity_even vdd vss rx_clk_parity wire={wire}
 
 * master switch
 * smp falls three gates after ckp rises and rises again four gates after the hold-state latch
@@ -313,8 +369,40 @@ xfo frozen_odd tmo tbo<2> tbo<1> tbo<0> vdd vss rx_clk_nor4
 * even and odd sequences
 xeven set_even_n set_odd_n last_even line_even last_odd_buf frozen_odd track_odd_n alpha<2> alpha<1>
 + alpha<0> cal tme track_even_n rme she<2> she<1> she<0> tbo<2> tbo<1> tbo<0> cke last_even_buf vdd vss
-+ rx_clk_side
++ rx_clk_side wire={wire}
 xodd set_odd_n set_even_n last_odd line_odd last_even_buf frozen_even track_even_n alpha<2> alpha<1>
 + alpha<0> cal tmo track_odd_n rmo sho<2> sho<1> sho<0> tbe<2> tbe<1> tbe<0> cko last_odd_buf vdd vss
-+ rx_clk_side
++ rx_clk_side wire={wire}
+
+* WIRING OF THE CENTRE BAND
+* Estimated from the floor plan at 0.2 fF/um: the buffers, parity flop, master drivers, latches and
+* open-state sensors between the two sides, and the nets that cross to a side or to both.
+cw_ckp ckp vss {wire*5f}
+cw_ckn ckn vss {wire*3f}
+cw_ck2 ck2 vss {wire*2f}
+cw_ck4 ck4 vss {wire*1f}
+cw_ck2_buf ck2_buf vss {wire*2f}
+cw_ck4_buf ck4_buf vss {wire*0.4f}
+cw_parity_even parity_even vss {wire*3f}
+cw_parity_odd parity_odd vss {wire*3f}
+cw_sampling_n sampling_n vss {wire*1f}
+cw_sampling sampling vss {wire*3f}
+cw_done_even_n done_even_n vss {wire*1.6f}
+cw_done_odd_n done_odd_n vss {wire*1.6f}
+cw_set_even_n set_even_n vss {wire*10f}
+cw_set_odd_n set_odd_n vss {wire*10f}
+cw_last_even last_even vss {wire*6f}
+cw_last_odd last_odd vss {wire*6f}
+cw_line_even line_even vss {wire*5f}
+cw_line_odd line_odd vss {wire*5f}
+cw_frozen_even frozen_even vss {wire*7f}
+cw_frozen_odd frozen_odd vss {wire*7f}
+cw_track_even_n track_even_n vss {wire*11f}
+cw_track_odd_n track_odd_n vss {wire*11f}
+cw_last_even_buf last_even_buf vss {wire*10f}
+cw_last_odd_buf last_odd_buf vss {wire*10f}
+cw_alpha2 alpha<2> vss {wire*12f}
+cw_alpha1 alpha<1> vss {wire*12f}
+cw_alpha0 alpha<0> vss {wire*12f}
+cw_cal cal vss {wire*12f}
 .ends rx_clk

@@ -9,14 +9,14 @@
 + trim<32> trim<31> trim<30> trim<29> trim<28> trim<27> trim<26> trim<25> trim<24> trim<23> trim<22>
 + trim<21> trim<20> trim<19> trim<18> trim<17> trim<16> trim<15> trim<14> trim<13> trim<12> trim<11>
 + trim<10> trim<9> trim<8> trim<7> trim<6> trim<5> trim<4> trim<3> trim<2> trim<1> trim<0> qe7 qe6
-+ qe5 qe4 qe3 qe2 qe1 qo7 qo6 qo5 qo4 qo3 qo2 qo1 cke cko vdd vss
++ qe5 qe4 qe3 qe2 qe1 qo7 qo6 qo5 qo4 qo3 qo2 qo1 cke cko vdd vss params: clk_wire=1
 
 * PAD AND REFERENCES
 xpad padp padn vcm vdd vss rx_pad
 xladder vcm t<8> t<7> t<6> t<5> t<4> t<3> t<2> t<1> t<0> vdd vss rx_ladder
 
 * CLOCK PHASES
-xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss rx_clk
+xclk ckp ckn ck2 ck4 alpha<2> alpha<1> alpha<0> cal smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> cke cko vdd vss rx_clk wire={clk_wire}
 
 * TRACK-AND-HOLD
 xth padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1> tbo<0> rme rmo she<2> she<1> she<0> sho<2> sho<1> sho<0> vcm vdd vss rx_th
@@ -43,11 +43,12 @@ xcqo7 sop son t<7> t<1> t<4> cko cal trim<107> trim<106> trim<105> trim<104> tri
 + trim<109> trim<108> qo7 qbo7 vdd vss rx_comp
 
 * ESTIMATED WIRE LOADS
-* Shared nodes run past seven comparators, about 60 um of Metal2 each
-cw_sep sep vss 6f
-cw_sen sen vss 6f
-cw_sop sop vss 6f
-cw_son son vss 6f
+* Shared nodes leave rx_th's right edge and run 30 um past the seven comparators of their bank,
+* between vss shields like the drawn hold bus, so at its 0.6 fF/um
+cw_sep sep vss 18f
+cw_sen sen vss 18f
+cw_sop sop vss 18f
+cw_son son vss 18f
 * Ladder taps reach four comparator gates across both banks
 cw_t0 t<0> vss 8f
 cw_t1 t<1> vss 8f
@@ -58,27 +59,28 @@ cw_t5 t<5> vss 8f
 cw_t6 t<6> vss 8f
 cw_t7 t<7> vss 8f
 cw_t8 t<8> vss 8f
-* Phase nets from the clock block to the track-and-hold switches
-cw_smp smp vss 4f
-cw_smpn smpn vss 4f
-cw_tme tme vss 4f
-cw_tmo tmo vss 4f
-cw_tbe2 tbe<2> vss 4f
-cw_tbe1 tbe<1> vss 4f
-cw_tbe0 tbe<0> vss 4f
-cw_tbo2 tbo<2> vss 4f
-cw_tbo1 tbo<1> vss 4f
-cw_tbo0 tbo<0> vss 4f
-cw_rme rme vss 4f
-cw_rmo rmo vss 4f
-cw_she2 she<2> vss 4f
-cw_she1 she<1> vss 4f
-cw_she0 she<0> vss 4f
-cw_sho2 sho<2> vss 4f
-cw_sho1 sho<1> vss 4f
-cw_sho0 sho<0> vss 4f
-* Comparator clocks fan out to seven comparators
-cw_cke cke vss 12f
-cw_cko cko vss 12f
+* Phase nets from rx_clk, which sits beside rx_th's left edge, to rx_th's pins and to the start of
+* each bank gate line, at 0.2 fF/um (a wider line for the master). The comparator clocks cross
+* rx_th to the comparators at its right edge.
+cw_smp smp vss {clk_wire*5f}
+cw_smpn smpn vss {clk_wire*4f}
+cw_tme tme vss {clk_wire*6f}
+cw_tmo tmo vss {clk_wire*6f}
+cw_rme rme vss {clk_wire*6f}
+cw_rmo rmo vss {clk_wire*6f}
+cw_tbe2 tbe<2> vss {clk_wire*8f}
+cw_tbe1 tbe<1> vss {clk_wire*11f}
+cw_tbe0 tbe<0> vss {clk_wire*16f}
+cw_tbo2 tbo<2> vss {clk_wire*8f}
+cw_tbo1 tbo<1> vss {clk_wire*11f}
+cw_tbo0 tbo<0> vss {clk_wire*16f}
+cw_she2 she<2> vss {clk_wire*8f}
+cw_she1 she<1> vss {clk_wire*11f}
+cw_she0 she<0> vss {clk_wire*16f}
+cw_sho2 sho<2> vss {clk_wire*8f}
+cw_sho1 sho<1> vss {clk_wire*11f}
+cw_sho0 sho<0> vss {clk_wire*16f}
+cw_cke cke vss {clk_wire*33f}
+cw_cko cko vss {clk_wire*33f}
 
 .ends

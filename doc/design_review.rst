@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by readers who had no part in it and worked
+The plan was reviewed twice before design work, independently of its drafting, by working
 concrete cases through it. Each finding below is kept with its failing case, its severity,
 the fix taken and the test or run that covers it. A finding whose part is not built yet names the
 key under which it waits in ``signoff/pending``.
@@ -169,7 +169,7 @@ Review after the first lane
 ---------------------------
 
 The first transistor lane was reviewed against its netlists, benches, waveforms and figures, and the
-changed plan was read once more by a reader with no part in it.
+changed plan was read once more, independently of its drafting.
 
 .. list-table::
    :header-rows: 1

@@ -83,7 +83,7 @@ HALF_Y = (23.0, -23.0)
 STACK = ["trkn", "vss1", "hp", "vss3", "rp", "vss5", "rp2", "vss7", "tb0", "vss9", "tb1", "vss11", "tb2",
          "vss13", "sh0", "vss15", "sh1", "vss17", "sh2", "vss19", "vdd", "vss", "rn2", "vss22", "rn",
          "vss24", "hn", "vss26", "trkp"]
-REPLICA = (13.3, 13.3)   # lengths of a plate's two replica segments, um, trimmed in place (th bench, extracted)
+REPLICA = (11.3, 11.3)   # lengths of a plate's two replica segments, um, trimmed in place (th bench, extracted)
 YS = {name: round(0.35 * (len(STACK) - 1) - 0.7 * j, 3) for j, name in enumerate(STACK)}
 HS0 = YS["trkn"] - 0.05   # half-slice origin above the stack centre
 MIM_EDGE = HS0 + 5.9      # MIM unit edge nearest the stack
@@ -257,7 +257,10 @@ def build(out):
     here = Path(out).resolve().parent
     here.mkdir(parents=True, exist_ok=True)
     dev_gds = here / "rx_th_devices.gds"
-    env = dict(os.environ, KLAYOUT_PATH=f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.tech/klayout")
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    env = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
     subprocess.run(["klayout", "-zz", "-rd", f"devices={dev_gds}", "-r", str(Path(__file__).resolve())],
                    check=True, env=env)
     devlib = gdstk.read_gds(str(dev_gds))

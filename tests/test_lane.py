@@ -1,3 +1,5 @@
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +14,19 @@ import readout  # noqa: E402
 
 UI = lane.UI
 VDD = 1.2
+
+
+# RUN INPUTS
+
+def test_lane_stops_without_a_corner(tmp_path):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    environment |= {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(tmp_path / "cells.spice"),
+                    "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
+    done = subprocess.run([sys.executable, str(ROOT / "benches/lane.py"), "lane"], env=environment, cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "lane: SIGNOFF_CORNER not set" in done.stderr
+    assert list(tmp_path.iterdir()) == []
 
 
 # TRIM LINES

@@ -1,3 +1,4 @@
+import resource
 import sys
 from pathlib import Path
 
@@ -109,10 +110,18 @@ def test_read_table_fails_on_missing_file_vector_or_garble(tmp_path):
 
 # NGSPICE RUNS
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def test_run_returns_the_log_and_its_own_cpu_time(tmp_path):
+    before = children_cpu()
     log, cpu = spice.run("divider", "v1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.op\n.control\nrun\nprint v(b)\n.endc", tmp_path, [])
+    spent = children_cpu() - before
     assert float(log.split("v(b) = ")[1].split()[0]) == pytest.approx(0.9)
-    assert cpu >= 0
+    # ngspice is the only child reaped in the call, so its CPU time is the whole rise of the children's total
+    assert spent > 0 and cpu == pytest.approx(spent, abs=1e-4)
 
 
 def test_run_fails_on_an_ngspice_error(tmp_path):

@@ -1,5 +1,5 @@
 rx_clk alpha change in the middle of a share
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_clk.sp
 .include clk_loads.sp
 

@@ -1,5 +1,5 @@
 rx_clk with cal high, then released
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_clk.sp
 .include clk_loads.sp
 

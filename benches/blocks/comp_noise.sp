@@ -1,6 +1,6 @@
 comp_noise input-referred noise estimate and input capacitance of rx_comp
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_comp.sp
 
 .param vcm={vdd/4} vint=0.3

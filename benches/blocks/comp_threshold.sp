@@ -1,6 +1,6 @@
 comp_threshold threshold and trim step of one rx_comp on held inputs
 
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_comp.sp
 .include ../../circuits/rx_ladder.sp
 

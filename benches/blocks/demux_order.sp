@@ -1,5 +1,5 @@
 rx_demux word order, word phase, start-up and timing margins behind both encoders
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_enc.sp
 .include ../../circuits/rx_demux.sp
 

@@ -1,5 +1,5 @@
 rx_enc every thermometer code, single bubbles, calibration select and settling time
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../../circuits/rx_enc.sp
 
 * SUPPLY

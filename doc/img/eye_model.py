@@ -26,7 +26,7 @@ CLASSES = {(1, 1): ("one after one", "tab:blue"), (1, 0): ("one after zero", "ta
 
 def typical_header(folder):
     """Kit models at tt, 27 C and vdd 1.2 V, with a .spiceinit that loads the OSDI devices on one thread."""
-    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    pdk = Path(os.environ["PDK_ROOT"])
     lines = [f".lib {pdk / MODELS / name} {section}" for name, section in TYPICAL]
     lines += [f".include {pdk / MODELS / 'sg13g2_bondpad.lib'}", ".temp 27", ".param vdd=1.2"]
     header = folder / "tt.spice"

@@ -26,7 +26,7 @@ if __name__ == "__main__":
     gds = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/gds/rx_th.gds").resolve()
     if not gds.is_file():
         raise SystemExit(f"no layout at {gds}: run make layout first")
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout"
+    kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
     png = HERE / "rx_th_layout.png"
     subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}",
                     "-rd", f"lyp={kit / 'tech/sg13g2.lyp'}", "-r", str(Path(__file__).resolve())], check=True)

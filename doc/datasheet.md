@@ -122,6 +122,45 @@ runs see exactly the calibrated thresholds.
 | 0x0A | SCAN_SCORE | RO | 0 | score of the codes the scan kept, 16 a comparator pitch |
 | 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
 
+## Floor plan and wiring of rx_clk
+
+rx_clk is not drawn. Its wire loads are estimated from a floor plan in which it takes a column
+30 um wide and as tall as rx_th (88.5 um) beside rx_th's left edge. The even half of the sequence
+sits beside rx_th's upper half, which holds Me and the bank Bo that is shared onto it, so that tme,
+rme, she<2:0> and tbo<2:0> leave the column towards that half; the odd half mirrors it below. A
+centre band 20 um tall holds the input buffers, the parity flop, the sampling gate with the master
+and dummy drivers (next to rx_th's masters at its left edge), the hold-state latches and the two
+open-state sensors. Signal wires are taken at 0.2 fF/um, Metal2 or Metal3 at minimum width with
+neighbours on both sides, vias and pin stubs included. Nodes inside a transistor stack are shared
+diffusion and carry no wire. The loads on rx_clk's own nets are written in `circuits/rx_clk.sp`,
+those of its routes to rx_th and the comparators in `circuits/rx_fe.sp`, and all of them scale
+together with the parameter clk_wire of rx_fe (1 in the lane, 1.5 in the stress runs).
+
+| Nets | Route | Length, um | Load, fF |
+|---|---|---|---|
+| ckp, ckn, ck2, ck4 | input pins to the parity flop and sampling gate | 25, 15, 10, 5 | 5, 3, 2, 1 |
+| parity, sampling, done, buffered ck2 | within the centre band | 5 to 15 | 1 to 3 |
+| set_even_n, set_odd_n | centre band to both halves (track gate of one, reset gate of the other) | 50 | 10 |
+| last_even, last_odd and their buffered copies | latch to its own half; buffered copy to the other half | 30, 50 | 6, 10 |
+| line_even, line_odd | latch copy to the delay line of its half | 25 | 5 |
+| frozen_even, frozen_odd | open-state sensor to the other half's track gate | 35 | 7 |
+| track_even_n, track_odd_n | track pre-driver to its driver, share gates and the other half's bank track gates | 55 | 11 |
+| alpha<2:0>, cal | logic pins to both halves | 60 | 12 |
+| delay line taps | cells abutted in a row | 3 | 0.6 |
+| share end, share done, late start | line tap to three share gates, to the enables and comparator pulse, to the reset gate | 10 to 15 | 2 to 3 |
+| alpha capture phases | to six flops | 15 | 3 |
+| other nets of a half (alpha flops' outputs, share and enable gates, pulse and reset gates) | within the half | 3 to 10 | 0.6 to 2 |
+| flop internal nodes | within the cell | 2 | 0.4 |
+| smp, smpn | master drivers to rx_th's master and dummy gates (a wider line for smp) | 15, 20 | 5, 4 |
+| tme, tmo, rme, rmo | to the slave and reset switches at the left end of each half | 30 | 6 |
+| she<k>, sho<k>, tbe<k>, tbo<k> | over rx_th's left end to the start of each gate line (bits 2, 1, 0) | 40, 55, 80 | 8, 11, 16 |
+| cke, cko | across rx_th to the comparators at its right edge | 165 | 33 |
+
+The shared nodes leave rx_th's right edge and run 30 um past the seven comparators of their bank,
+between vss shields like the drawn hold bus, so they are taken at its 0.6 fF/um (18 fF a node). Each
+bank plate's two replica segments were trimmed in place for it with the th bench on the extraction,
+from 13.3 to 11.3 um.
+
 ## Layout of rx_th
 
 rx_th is the one block drawn, because its parasitics set alpha. `layout/rx_th.py` draws it with gdstk
@@ -199,7 +238,6 @@ schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track
 | Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench, commit d43ea79 | schematic |
 | Tracking window, bank / main hold | 469 / 500 ps | 340 / 384 ps | 559 / 582 ps | clk_timing block bench, commit d43ea79 | schematic |
 | rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench, commit d43ea79 | schematic |
-| Hold gain at 591 MHz | 0.955 | 0.955 | 0.962 | th_hold block bench | schematic |
 | Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench | schematic |
 | Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion | schematic |
 | Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion | schematic, before rx_th was drawn |

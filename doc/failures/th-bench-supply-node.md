@@ -7,7 +7,7 @@ holds any `.param` line of its own. The signoff header defines `.param vdd`, so 
 `{vdd}`. The expanded netlist (`listing e`) shows it. A deck with no `.param` of its own, such as the
 lane's, is not affected.
 
-The old th, th_track, th_hold and th_drive benches all had `.param` lines, so the device replica in
+The old th bench and the block benches of rx_th all had `.param` lines, so the device replica in
 every bank slice of rx_th, whose source, drain and bulk go to `vdd`, sat on that floating node, and
 the replica was trimmed in that state. In the first in-place run of rx_fe the pad divider, the
 ladder and rx_clk all ran from it at about 50 mV.
