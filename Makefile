@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout lane logic check test signoff reference sndr-sweep tables plots clean
+.PHONY: deps layout lane logic check test signoff reference sndr-sweep crossed tables plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,15 +41,22 @@ reference: deps
 sndr-sweep:
 	signoff sim signoff/gompae.toml sndr --corner slow --at fs=0.75,0.8,0.85,0.9 --out build/sndr-sweep
 
+# The rx_clk timing, alpha, return loss and offset benches at the four crossed corners, outside CI
+crossed: layout
+	signoff sim signoff/crossed.toml clk_timing th rl offset --corner slow_cold,fast_hot_low,ss_bcs,ff_wcs --out build/crossed
+
 tables:
 	$(PYTHON) sizing/sweep.py
 
-# The training trace and bathtub come from the model bench's run folder at tt, which make check leaves
+# The training trace, bathtub and lane eye come from the model and lane benches' folders at tt, which make check
+# leaves. SOURCE names the run or commit that the plots come from and is printed under each plot.
 plots: layout
+	test -n "$(SOURCE)" || { echo "make plots SOURCE='run of COMMIT'" >&2; exit 1; }
 	$(PYTHON) doc/img/layout.py
-	$(PYTHON) doc/img/channel_loss.py
-	$(PYTHON) doc/img/eye_model.py
-	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt
+	$(PYTHON) doc/img/channel_loss.py --source "$(SOURCE)"
+	$(PYTHON) doc/img/eye_model.py --source "$(SOURCE)"
+	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"
+	$(PYTHON) doc/img/eye_lane.py build/signoff/gompae/spec/lane/tt/eye.json --source "$(SOURCE)"
 
 clean:
 	rm -rf build

@@ -489,7 +489,9 @@ class Sweep:
 
     Each decision can move the comparator's next threshold a little, so a threshold is searched as the edge after a
     decision of 0, after a 1, or both, each a clean step, and the threshold is the middle of those searched. The shared node
-    follows the EMF as y(n) = a e(n) + b e(n-1) + c on each parity, fitted to every run to aim the next one."""
+    follows the EMF as y(n) = a e(n) + b e(n-1) + d e(n-2) + c on each parity, fitted to every run to aim the next one;
+    d is what a bank keeps from the sample before last, which moves a probe by a mV or two when it follows the span's
+    end where its nearest sample followed another probe."""
 
     def __init__(self, name, code, trim, resolution, fit, starts=None, afters=(0, 1), lines=None):
         self.name, self.code, self.trim, self.resolution, self.fit = name, code, np.asarray(trim), resolution, dict(fit)
@@ -497,7 +499,8 @@ class Sweep:
         self.afters = afters  # edges searched: after a decision of 0, of 1, or both
         self.starts = starts or {}  # (parity, k): (low, high) expected, or a coarse first run without them
         self.planned = STAGES + (not self.starts)
-        self.samples = {0: [], 1: []}  # (emf, previous emf, y, decisions, decisions of the bank's previous sample)
+        self.samples = {0: [], 1: []}  # (emf, previous emf, y, decisions, decisions of the bank's previous sample, emf before last)
+        self.memory = {0: 0.0, 1: 0.0}  # d of each parity
         self.ladder = []  # LSB of each run, from the taps of comparator 7 at the comparator edges
         self.runs = 0
 
@@ -562,31 +565,33 @@ class Sweep:
         even += [0.0] * (count - len(even))
         odd += [0.0] * (count - len(odd))
         targets = [0.0] * LEAD + [value for pair in zip(even, odd) for value in pair]
-        emf, previous = [], 0.0
+        emf, previous, before = [], 0.0, 0.0
         for n, target in enumerate(targets):
             a, b, c = self.fit[n % 2]
+            d = self.memory[n % 2]
             if self.samples[n % 2]:
-                near, near_previous, y, *_ = min(self.samples[n % 2],
-                                                 key=lambda sample: abs(target - sample[2] - b * (previous - sample[1])))
-                level = near + (target - y - b * (previous - near_previous)) / a
+                def miss(sample):
+                    return target - sample[2] - b * (previous - sample[1]) - d * (before - sample[5])
+                near = min(self.samples[n % 2], key=lambda sample: abs(miss(sample)))
+                level = near[0] + miss(near) / a
             else:
-                level = (target - c - b * previous) / a
+                level = (target - c - b * previous - d * before) / a
             level = float(np.clip(level, -EMF_LIMIT, EMF_LIMIT))
             emf.append(level)
-            previous = level
+            previous, before = level, previous
         return emf
 
     def take(self, run, emf):
         for n in range(LEAD, len(emf)):
             if np.isnan(run.y[n]):
                 raise readout.ReadoutError(f"sample {n} of {self.name} has no comparator edge")
-            self.samples[n % 2].append((emf[n], emf[n - 1], run.y[n], run.decisions(n), run.decisions(n - 2)))
+            self.samples[n % 2].append((emf[n], emf[n - 1], run.y[n], run.decisions(n), run.decisions(n - 2), emf[n - 2]))
         for parity in (0, 1):
-            rows = np.array([sample[:3] for sample in self.samples[parity]])
-            if len(rows) >= 6:
-                basis = np.column_stack((rows[:, 0], rows[:, 1], np.ones(len(rows))))
-                solution, *_ = np.linalg.lstsq(basis, rows[:, 2], rcond=None)
-                self.fit[parity] = tuple(solution)
+            rows = np.array([(sample[0], sample[1], sample[5], sample[2]) for sample in self.samples[parity]])
+            if len(rows) >= 8:
+                basis = np.column_stack((rows[:, 0], rows[:, 1], rows[:, 2], np.ones(len(rows))))
+                (a, b, d, c), *_ = np.linalg.lstsq(basis, rows[:, 3], rcond=None)
+                self.fit[parity], self.memory[parity] = (a, b, c), d
         self.runs += 1
 
     def edges(self):

@@ -39,12 +39,13 @@ First review
      - serious
      - Every edge is one gate delay from the last, and the main hold is split into even and odd
        holds behind one full-rate master switch.
-     - benches/blocks/clk_timing.sp at tt, slow and fast against the plan's table; the lane bench at every corner
+     - clk_timing bench at every corner of both configurations (rows clk_interlock, share_gate_peak, share_gate_time_constants); the lane bench at every corner
    * - R4
      - Bottom-plate sampling left the main hold floating through the share.
      - serious
      - Dropped. One series master switch per side sets every sampling instant.
-     - benches/blocks/th_hold.sp (even-to-odd skew of the held instants under 0.001 ps); the lane bench's clock run logs the smp edge of each parity
+     - the lane bench's clock run logs the smp edge of each parity (the hold-gain block bench that
+       also read the even-to-odd skew of the held instants was removed)
    * - R5
      - An operating point taken at the first bit charged the coupling capacitors one amplitude
        off, and about half the bits failed.
@@ -97,7 +98,8 @@ First review
      - The plan contradicted itself on whether a comparator evaluates during a share.
      - minor
      - The share ends before the comparator pulse.
-     - benches/blocks/clk_timing.sp: the share ends before the cke pulse
+     - clk_timing bench, row clk_interlock (share_comp and share_comp_odd: the share ends before the
+       comparator clock of its parity)
    * - R13
      - Kickback from comparators that resolve together shifts the outer thresholds by up to
        about 15 mV, which a single-comparator bench never sees.
@@ -109,7 +111,8 @@ First review
      - minor
      - Hold gain at 591 MHz of at least 0.97, and the SNDR from 0.75 to 0.9 full scale recorded
        beside the row.
-     - sndr bench at slow (row sndr), make sndr-sweep from 0.75 to 0.9 full scale; benches/blocks/th_hold.sp gives a hold gain of 0.955 at slow, below the 0.97 (pending key hold_gain_591mhz)
+     - sndr bench at slow (row sndr), make sndr-sweep from 0.75 to 0.9 full scale; the hold-gain
+       block bench ran on ideal phases and was removed, and no bench reads the hold gain now
    * - R15
      - Trim codes found on the model fit the lane only if the model holds the lane's own
        comparators.
@@ -151,7 +154,8 @@ Second review
        between tt and slow, and drains it.
      - serious
      - rx_clk interlocks the phases in logic: tme rises only after tmo and every tbo have fallen, and tmo only after tme and every tbe.
-     - benches/blocks/clk_timing.sp at tt, slow and fast, which reports the interlock margins (outside CI: pending key clk_interlock_row); the lane bench at every corner
+     - clk_timing bench, row clk_interlock at every corner of both configurations (interlock_tmo and
+       interlock_tme among its margins); the lane bench at every corner
    * - S2
      - 127 compared bits test each PRBS7 pattern on only one of the two interleaved paths.
      - serious
@@ -208,8 +212,8 @@ changed plan was read once more, independently of its drafting.
      - serious
      - Every bank gate takes the main hold's own track pre-driver, so both freeze on one edge; bit
        2's bank track driver is sized up for the wiring of its drawn gate line.
-     - benches/blocks/clk_timing.sp (freeze_skew_even and freeze_skew_odd, schematic rx_th); th bench
-       on the extracted rx_th
+     - clk_timing bench (freeze_skew_even and freeze_skew_odd, printed at every corner, rx_th
+       extracted); th bench on the extracted rx_th
    * - R23
      - Six time constants cannot be had in the realised windows at slow.
      - serious
@@ -351,25 +355,43 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
      - The bit-2 share gate is a runt at fast with the kit cells inside rx_clk extracted (63 ps at
        half swing, 1.17 V peak), and code 7 reads 0.833.
      - serious
-     - Open.
-     - pending clk_share_pulse and rx_th:spec:alpha_error
+     - Two kit inverters lie between d2 and the share-end tap of rx_clk's delay line, and the line
+       ends two stages earlier so that the main hold reset keeps its place. Each share gate peaks at
+       1.02 of the supply or more and stays above 90% of it for 5.7 share time constants or more at
+       every corner, with the kit cells extracted and with rx_clk's wiring raised by half.
+     - clk_timing bench rows share_gate_peak and share_gate_time_constants in both configurations
+       (the receiver's at clk_wire 1 and 1.5); th bench row alpha_error in both configurations;
+       doc/failures/clk-share-runt.md
    * - R42
      - No internal net of rx_clk carries a wire load.
      - serious
-     - Open.
-     - pending clk_wire_loads
+     - Every net of rx_clk carries an estimated wire load from a floor plan beside rx_th's left edge
+       (datasheet, floor plan and wiring of rx_clk), scaled by the parameter clk_wire. With the
+       loads raised by half the th bench at fast reads alpha_error 0.0131 and the interlock margins
+       stay at 21.8 ps or more.
+     - clk_timing bench at clk_wire 1.5 at every corner in CI; th bench at fast with clk_wire=1.5
+       through signoff sim on commit 77811e7
    * - R43
      - Code 7 spans 0.833 to 0.911 over corners, and the shared-node route outside rx_th is estimated
        at 6 fF against the drawn bus density.
      - serious
-     - Open.
-     - pending shared_node_route and rx_th:spec:alpha_error
+     - The shared-node route is estimated at 30 um of the hold bus's 0.6 fF/um (18 fF a node), and
+       each bank plate's replica segments were trimmed in place from 13.3 to 11.3 um, which centres
+       the spread: code 7 reads 0.864 / 0.887 / 0.859 (tt / slow / fast) in the receiver's
+       configuration.
+     - th bench row alpha_error in both configurations (0.0115 / 0.0122 / 0.0160 and 0.0115 / 0.0165
+       / 0.0163 through signoff sim on commit 77811e7); the lane bench's in-place alpha run at every
+       corner
    * - R44
      - The comparator trim is calibrated at one temperature, and at ss its step moves from 2.40 to
        3.31 mV between -40 and 125 C.
      - serious
-     - Open.
-     - pending trim_over_temperature and trim_step_slow_cold
+     - An offset case calibrates at -40 C and reads at 125 C at ss and 1.14 V, and the reverse. The
+       worst of 20 samples is 9.30 mV, within the 10 mV row with almost no margin. Three trims were
+       tried in place of the PMOS units; the best, a switched 0.35 fF linear unit, needs a drawn
+       capacitor and is not in the product.
+     - offset_temperature bench, row offset_over_temperature at slow;
+       doc/failures/trim-over-temperature.md; pending trim_step_slow_cold
    * - R45
      - clk150 reached no port, so a host could not clock the register port.
      - serious
@@ -394,14 +416,17 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
    * - R48
      - The kit's install path is written into decks and script fallbacks.
      - minor
-     - Open.
-     - pending kit_path_in_decks
+     - Every deck includes the kit's cells from $PDK_ROOT, which ngspice expands, and the sizing,
+       layout and plot scripts stop with a message when PDK_ROOT is not set.
+     - the decks as run by signoff in CI (signoff drops their kit includes and supplies its own); a
+       deck run by hand with a wrong PDK_ROOT stops on the include
    * - R49
      - The hold-gain bench runs on ideal phases, SNDR and alpha see no mismatch, banks keep about 1%
        of the crossed value at slow, and the offset bench holds its input through the pulse.
      - minor
-     - Open.
-     - pending hold_gain_591mhz
+     - The hold-gain bench is removed. Mismatch in SNDR and alpha, the bank's memory at slow and the
+       offset bench's held input stay open.
+     - pending sndr_alpha_mismatch, bank_memory_slow and offset_bench_input_hold
    * - R50
      - CI ran about twenty ngspice processes on 8 cores, and the lane's CPU figure moves between runs.
      - minor
@@ -410,8 +435,10 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
    * - R51
      - The rl bench's operating point converges only through the transient fallback.
      - minor
-     - Open.
-     - pending rl_operating_point
+     - The rl bench gives every node 1 Tohm to ground (.option rshunt), so the holding nodes of Mo
+       and Bo have a DC path and the operating point converges at once; the route past the
+       comparators is the 18 fF of rx_fe.
+     - rl bench, row return_loss at every corner; the termination-width fault
    * - R52
      - ``benches/lane.py`` holds block measurements, threshold search, training and the lane runs in
        one file.
@@ -446,8 +473,14 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
    * - R56
      - An interlock row held only above zero cannot see a runt share pulse.
      - serious
-     - Open.
-     - pending clk_interlock_row
+     - The clk_timing bench is part of both configurations, with rows for the least interlock margin
+       (above 0 ps), each share gate's peak (at least 0.95 of the supply) and its time above 90% of
+       the supply (at least 4 share time constants of one bank unit into a main hold, from a replica
+       at each corner). The receiver's configuration holds them at clk_wire 1 and 1.5, rx_th's with
+       the kit cells extracted.
+     - clk_timing bench rows clk_interlock, share_gate_peak and share_gate_time_constants at every
+       corner of both configurations; tests/test_clk_timing.py runs the deck's measures on ideal
+       phases with known answers
    * - R57
      - The lane's codes come from a model with the plan's thresholds in operation.
      - serious

@@ -385,12 +385,13 @@ def test_model_figures_take_each_cable_at_the_codes_the_logic_trained_to(tmp_pat
 # THRESHOLD SEARCH
 
 class FakeRun:
-    """Shared node a e(n) + b e(n-1) + c with a small bend, seven comparators a bank at known thresholds, each
-    decision of 1 lowering the comparator's next threshold by memory and each 0 raising it as much."""
+    """Shared node a e(n) + b e(n-1) + before e(n-2) + c with a small bend, seven comparators a bank at known
+    thresholds, each decision of 1 lowering the comparator's next threshold by memory and each 0 raising it as much."""
 
-    def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0, bend=0.01):
+    def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0, bend=0.01,
+                 before=0.0):
         self.y = np.array([a[n % 2] * emf[n] + b[n % 2] * (emf[n - 1] if n else 0.0) + c[n % 2] + bend * emf[n] ** 3
-                           for n in range(len(emf))])
+                           + before * (emf[n - 2] if n >= 2 else 0.0) for n in range(len(emf))])
         self.decided = []
         for n, y in enumerate(self.y):
             previous = self.decided[n - 2] if n >= 2 else np.zeros(7, dtype=int)
@@ -426,6 +427,22 @@ def test_sweep_from_expected_brackets_reaches_a_threshold_outside_them():
         emf = sweep.levels(sweep.targets())
         sweep.take(FakeRun(emf, thresholds, memory=0.75e-3), emf)
     assert np.abs(sweep.thresholds() - thresholds).max() < 0.75e-3
+
+
+# A bank that keeps part of the sample before last moves a lone probe after the span's end by a few mV.
+@pytest.mark.parametrize("before", [0.0, 0.006, -0.006])
+def test_sweep_fits_what_the_bank_keeps_from_the_sample_before_last(before):
+    thresholds = link_plan(0.04)
+    thresholds[1, 6] += 0.003
+    fit = {0: (0.33, -0.16, 0.002), 1: (0.31, -0.15, -0.001)}
+    sweep = lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), lane.RESOLUTION, fit,
+                       lane.plan_starts(Supply(), np.zeros((2, 8)), 4), afters=(0,))
+    while sweep.open() or sweep.runs == 0:
+        assert sweep.runs <= lane.STAGES + lane.SPARE
+        emf = sweep.levels(sweep.targets())
+        sweep.take(FakeRun(emf, thresholds, memory=0.25e-3, bend=0.005, before=before), emf)
+    assert np.abs(sweep.thresholds() - thresholds).max() < 1e-3
+    assert sweep.memory[1] == pytest.approx(before, abs=2.5e-3)
 
 
 def test_sweep_refuses_a_sample_without_a_comparator_edge():

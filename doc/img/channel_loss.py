@@ -1,5 +1,6 @@
 """Generates channel_loss.png, the differential insertion loss of benches/channel_10m.sp from an ngspice AC run."""
 
+import argparse
 import os
 import subprocess
 import tempfile
@@ -51,6 +52,9 @@ def sweep():
 
 
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--source", required=True, help="the commit whose channel netlist made the plot, printed under it")
+    args = parser.parse_args()
     freq, loss = sweep()
     at_mark = np.interp(MARK, freq, loss)
 
@@ -66,6 +70,7 @@ def main():
     axes.set_title("10 m twinax model, 50 ohm terminations")
     axes.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
+    figure.text(0.01, 0.005, f"source: {args.source}", fontsize=7, color="0.35")
     figure.savefig(HERE / "channel_loss.png")
 
 

@@ -16,6 +16,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("samples", nargs="?", default="build/lane-tt/spec/lane/tt/eye.json")
     parser.add_argument("--out", default=str(HERE / "eye_lane.png"))
+    parser.add_argument("--source", required=True, help="the run that wrote the samples, printed under the plot")
     args = parser.parse_args()
     eye = json.loads(Path(args.samples).read_text())
     bits, previous = np.array(eye["bits"]), np.array(eye["previous"])
@@ -34,6 +35,7 @@ def main():
     axes[0].set_ylabel("shared node at the comparator edge (mV)")
     axes[1].legend(fontsize=7, loc="lower right")
     figure.tight_layout()
+    figure.text(0.01, 0.005, f"source: {args.source}", fontsize=7, color="0.35")
     figure.savefig(args.out)
 
 

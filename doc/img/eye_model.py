@@ -41,6 +41,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", type=Path, help="kit model header; the tt corner of PDK_ROOT when left out")
     parser.add_argument("--out", type=Path, default=Path(__file__).with_suffix(".png"))
+    parser.add_argument("--source", required=True, help="the commit whose netlists and model made the plot, printed under it")
     arguments = parser.parse_args()
 
     with tempfile.TemporaryDirectory() as scratch:
@@ -82,6 +83,7 @@ def main():
     axes.legend(fontsize=7, loc="lower left", ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
+    figure.text(0.01, 0.005, f"source: {arguments.source}", fontsize=7, color="0.35")
     figure.savefig(arguments.out)
 
 

@@ -25,6 +25,7 @@ def read_trace(path):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", nargs="?", default="build/signoff/gompae/spec/model/tt")
+    parser.add_argument("--source", required=True, help="the run that wrote the folder, printed under each plot")
     args = parser.parse_args()
     folder = Path(args.folder)
 
@@ -40,6 +41,7 @@ def main():
     axes[2].set_xlabel("word from reset release")
     axes[0].set_title("model bench, tt: sign-sign loops, then the margin scan", fontsize=10)
     figure.tight_layout()
+    figure.text(0.01, 0.005, f"source: {args.source}", fontsize=7, color="0.35")
     figure.savefig(HERE / "training.png")
 
     tub = json.loads((folder / "bathtub.json").read_text())
@@ -51,6 +53,7 @@ def main():
     axis.set_ylabel("log10 error-rate estimate")
     axis.set_title(f"14 dB cable, {tub['corner']}, alpha {tub['alpha']}, tap {tub['tap']} (model, clipped at -40)")
     figure.tight_layout()
+    figure.text(0.01, 0.005, f"source: {args.source}", fontsize=7, color="0.35")
     figure.savefig(HERE / "bathtub.png")
 
 

@@ -151,30 +151,32 @@ model's best, and a listed miss is a failing case kept in the bench with its rea
 
 ## Crossed corners
 
-Each block's shortest bench was also run once outside CI, through `signoff sim` from a scratch
-configuration, at the crossings that the specification's ranges allow: slow and cold (ss, 1.14 V,
--40 C, wcs), fast and hot at low supply (ff, 1.14 V, 125 C, bcs), and the passives against the
-transistors (ss with bcs at 1.14 V and 125 C, ff with wcs at 1.26 V and -40 C). The locked corners are
-unchanged. No specification row failed at any crossing. All figures are schematic.
+The receiver's blocks were also run outside CI at the crossings that the specification's ranges
+allow: slow and cold (ss, 1.14 V, -40 C, wcs), fast and hot at low supply (ff, 1.14 V, 125 C, bcs),
+and the passives against the transistors (ss with bcs at 1.14 V and 125 C, ff with wcs at 1.26 V and
+-40 C). `make crossed` runs the clk_timing, th, rl and offset benches there from
+`signoff/crossed.toml`; the locked corners are unchanged. Only the clk_timing bench was run on the
+present circuits (`signoff sim signoff/crossed.toml clk_timing` on commit 77811e7, rx_th extracted);
+the other rows ran on the circuits before commit d43ea79, with rx_th as a schematic, and stand as of
+that commit until `make crossed` is run again.
 
-| Bench | Worst figure at the crossings | Limit or plan |
-|---|---|---|
-| th, alpha_error | 0.0078 at slow and cold on all codes, 0.0013 to 0.0069 on codes 0 and 7 at the other three | 0.04 |
-| rl, return_loss | 17.78 to 18.48 dB | at least 14 dB |
-| sndr | 19.0 to 20.0 dB | at least 16 dB |
-| offset, 20 samples | 1.44 mV at slow and cold | at most 10 mV |
-| enc_codes, demux_order | no wrong code or word | |
-| comp_threshold | trim step 2.4 mV at slow and cold (range about +-36 mV), 0.5 to 1.5 mV of decision memory | plan 4 mV +-30% |
-| comp_dynamics | 811 ps to resolve 1 mV at slow and cold | |
-| rx_clk alpha steps (a scratch deck that steps alpha through rx_clk, not kept in the project) | every share follows the code two captures later at slow and cold and at fast, hot and low | |
-| clk_timing | every margin positive, the smallest 37.8 ps (share to comparator clock, ff with wcs); freeze skew at most 1.6 ps (fast, hot and low); slow and cold run with rshunt=1e12 | margins above zero |
+| Bench | Worst figure at the crossings | Limit or plan | Run |
+|---|---|---|---|
+| clk_timing | least interlock margin 20.0 ps (ff with wcs), share gates at 1.018 of the supply or more and above 90% of it for 5.7 share time constants or more (5.68 at fast, hot and low); slow and cold now finds its operating point by a transient start | margins above zero, peak 0.95, 4 time constants | commit 77811e7 |
+| th, alpha_error | 0.0078 at slow and cold on all codes, 0.0013 to 0.0069 on codes 0 and 7 at the other three | 0.04 | before d43ea79 |
+| rl, return_loss | 17.78 to 18.48 dB | at least 14 dB | before d43ea79 |
+| sndr | 19.0 to 20.0 dB | at least 16 dB | before d43ea79 |
+| offset, 20 samples | 1.44 mV at slow and cold | at most 10 mV | before d43ea79 |
+| enc_codes, demux_order | no wrong code or word | | before d43ea79 |
+| comp_threshold | trim step 2.4 mV at slow and cold (range about +-36 mV), 0.5 to 1.5 mV of decision memory | plan 4 mV +-30% | before d43ea79 |
+| comp_dynamics | 811 ps to resolve 1 mV at slow and cold | | before d43ea79 |
+| rx_clk alpha steps (a scratch deck that steps alpha through rx_clk, not kept in the project) | every share follows the code two captures later at slow and cold and at fast, hot and low | | d43ea79 |
 
-These rows ran on the circuits before commit d43ea79 changed rx_clk's alpha flops, except the alpha
-steps and clk_timing, which ran on the new flop. Three things stand in `signoff/pending`: the trim step
-at slow and cold (trim_step_slow_cold), rx_clk's block benches needing a shunt conductance to find an
-operating point at slow and cold (clk_slow_cold_operating_point), and clk_alpha.sp, which takes its
-alpha change time from the supply and so misses its target at fast, hot and low supply
-(clk_alpha_bench_fast_hot_low).
+rx_comp, rx_enc and rx_demux have not changed since those runs; rx_th, rx_clk and the shared-node
+route have. Three things stand in `signoff/pending`: the trim step at slow and cold
+(trim_step_slow_cold), rx_clk's block benches that still take a DC operating point and find none at
+slow and cold (clk_slow_cold_operating_point), and clk_alpha.sp, which takes its alpha change time
+from the supply and so misses its target at fast, hot and low supply (clk_alpha_bench_fast_hot_low).
 
 ## Using it
 

@@ -232,15 +232,15 @@ schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track
 | rx_dig after Yosys synth | 7,535 cells, 828 flops, no latch | | | Yosys read_slang and synth on commit 5ab0a6d | RTL |
 | rx_th area and wiring | 11,912 um2, 1,042 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
-| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench | schematic |
-| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench | schematic |
-| Comparator input noise | 1.09 mV | | | comp_noise block bench | schematic |
+| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
+| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
+| Comparator input noise | 1.09 mV | | | comp_noise block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
 | Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench, commit d43ea79 | schematic |
 | Tracking window, bank / main hold | 469 / 500 ps | 340 / 384 ps | 559 / 582 ps | clk_timing block bench, commit d43ea79 | schematic |
 | rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench, commit d43ea79 | schematic |
-| Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench | schematic |
-| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion | schematic |
-| Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion | schematic, before rx_th was drawn |
+| Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench on commit 2736d3c, whose rx_enc is the present one | schematic |
+| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion on commit ed8fe7b; rx_clk keeps its count on commit 77811e7 (two inverters a side added to its delay line, two removed) | schematic |
+| Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion on commit ed8fe7b | schematic, before rx_th was drawn |
 | rx_th devices | 224 transistors (one a finger) and 60 MIM units, against 96 transistors and 60 units in its schematic | | | extraction through signoff | extracted layout |
 
 A short run proves no low error rate,
