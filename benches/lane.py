@@ -513,7 +513,10 @@ class Sweep:
 
     def open(self):
         """Edges still wider than the resolution, {(parity, k, after): (low, high)}, where a missing side is taken
-        from the other edge, which lies at most BAND away (a decision of 1 lowers the next threshold)."""
+        from the other edge, which lies at most BAND away (a decision of 1 lowers the next threshold). An edge where
+        both decisions occur over a band no wider than BAND is closed, because no probe narrows a band: the level
+        history moves the threshold that far (the other parity's sample couples into a held node while its
+        comparators integrate), and the threshold is the band's middle."""
         found = {}
         for parity in (0, 1):
             for k in range(1, 8):
@@ -521,6 +524,8 @@ class Sweep:
                 for after in self.afters:
                     low, high = edges[after]
                     if not (np.isnan(low) or np.isnan(high) or abs(high - low) > self.resolution):
+                        continue
+                    if low - high <= BAND and not (high - low > self.resolution):
                         continue
                     other_low, other_high = edges[1 - after]
                     shift = BAND if after == 0 else -BAND
@@ -636,6 +641,11 @@ def search_thresholds(corner, timing, sweeps):
             brackets = "; ".join(f"{'eo'[p]}{k} after {after}: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
                                  for (p, k, after), (low, high) in sweep.open().items())
             raise readout.ReadoutError(f"{sweep.name}: thresholds not within {sweep.resolution * 1e3:g} mV after {sweep.runs} runs: {brackets}")
+        bands = {(p, k, after): sweep.bracket(p, k, after) for p in (0, 1) for k in range(1, 8) for after in sweep.afters}
+        bands = {key: low - high for key, (low, high) in bands.items() if low - high > sweep.resolution}
+        if bands:
+            corner.step(f"{sweep.name}: bands where both decisions occur, mV "
+                        + ", ".join(f"{'eo'[p]}{k} after {after} {width * 1e3:.2f}" for (p, k, after), width in bands.items()))
         if len(sweep.afters) == 2:
             band = sweep.edges()
             corner.step(f"{sweep.name}: gap between the thresholds after a 0 and after a 1, mV {np.round((band[0] - band[1]) * 1e3, 2).tolist()}")

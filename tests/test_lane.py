@@ -389,13 +389,14 @@ class FakeRun:
     thresholds, each decision of 1 lowering the comparator's next threshold by memory and each 0 raising it as much."""
 
     def __init__(self, emf, thresholds, a=(0.33, 0.31), b=(-0.16, -0.15), c=(0.002, -0.001), memory=0.0, bend=0.01,
-                 before=0.0):
+                 before=0.0, coupling=0.0):
         self.y = np.array([a[n % 2] * emf[n] + b[n % 2] * (emf[n - 1] if n else 0.0) + c[n % 2] + bend * emf[n] ** 3
                            + before * (emf[n - 2] if n >= 2 else 0.0) for n in range(len(emf))])
         self.decided = []
         for n, y in enumerate(self.y):
             previous = self.decided[n - 2] if n >= 2 else np.zeros(7, dtype=int)
-            self.decided.append((y > thresholds[n % 2] + memory * (1 - 2 * previous)).astype(int))
+            moved = coupling * (emf[n - 1] if n else 0.0)
+            self.decided.append((y + moved > thresholds[n % 2] + memory * (1 - 2 * previous)).astype(int))
 
     def decisions(self, n):
         return self.decided[n]
@@ -443,6 +444,43 @@ def test_sweep_fits_what_the_bank_keeps_from_the_sample_before_last(before):
         sweep.take(FakeRun(emf, thresholds, memory=0.25e-3, bend=0.005, before=before), emf)
     assert np.abs(sweep.thresholds() - thresholds).max() < 1e-3
     assert sweep.memory[1] == pytest.approx(before, abs=2.5e-3)
+
+
+# The other parity's level couples into a held node while its comparators integrate, so the decision at one held
+# level depends on that level: a band where both decisions occur, which no probe narrows.
+def banded_sweep(width):
+    """A sweep whose every edge is bracketed within 1 mV but comparator 7 of the odd bank, which decided 1 at 118 mV
+    and 0 at 118 mV + width."""
+    sweep = lane.Sweep("test", 4, np.zeros((2, 7), dtype=int), lane.RESOLUTION, {0: (0.3, 0.0, 0.0), 1: (0.3, 0.0, 0.0)},
+                       afters=(0,))
+    after = np.zeros(7, dtype=int)
+    plan = (np.arange(1, 8) - 4) * 0.04
+    for parity in (0, 1):
+        for k in range(1, 8):
+            if (parity, k) == (1, 7):
+                levels, decisions = (0.118 + width, 0.118), (0, 1)
+            else:
+                levels, decisions = (plan[k - 1] - 0.0005, plan[k - 1] + 0.0005), (0, 1)
+            for level, decision in zip(levels, decisions):
+                decided = (level > plan).astype(int)
+                decided[k - 1] = decision
+                if parity == 1 and k != 7:
+                    decided[6] = int(level > 0.118 + width)
+                sweep.samples[parity].append((0.0, 0.0, level, decided, after, 0.0))
+    sweep.runs = 1
+    return sweep
+
+
+def test_sweep_closes_a_band_no_wider_than_band_at_its_middle():
+    sweep = banded_sweep(0.0044)
+    assert sweep.open() == {}
+    assert sweep.thresholds()[1, 6] == pytest.approx(0.1202, abs=1e-6)
+    assert sweep.thresholds()[0, 6] == pytest.approx(0.12, abs=1e-6)
+
+
+def test_sweep_keeps_a_band_wider_than_band_open():
+    sweep = banded_sweep(lane.BAND + 0.001)
+    assert list(sweep.open()) == [(1, 7, 0)]
 
 
 def test_sweep_refuses_a_sample_without_a_comparator_edge():

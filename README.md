@@ -188,13 +188,16 @@ Two commands do the whole set-up on a fresh machine of this kind:
 | `make check` | runs the unit tests, builds the rx_th layout, then `signoff run` on `signoff/gompae.toml` and, beside it, on rx_th's own `signoff/rx_th.toml`, and prints the open items |
 
 Both install the Python packages in `requirements.txt` first, and `.ci/run` checks the tools and calls
-`make check`. Two sweeps stay outside CI, and their results are kept in the documents, and the logic bench can be run alone:
+`make check`. Three sweeps stay outside CI, and their results are kept in the documents; the logic
+bench can be run alone, and the plots are drawn from a run's folders:
 
 | Command | What it does |
 |---|---|
 | `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
+| `make crossed` | runs the clk_timing, th, rl and offset benches at the four crossed corners of `signoff/crossed.toml` |
 | `make logic` | runs the logic bench alone: Yosys, the reset test and the cocotb cases around the model (about 2 CPU minutes) |
+| `make plots SOURCE='...'` | redraws the plots from the folders that `make check` leaves, with SOURCE printed under each |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
 command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (the kit's PCells and DRC
