@@ -309,8 +309,8 @@ Review after the logic and the layout
 The landed lane was read and run again after the logic and the layout of rx_th: a clean-clone run,
 three readings (circuits and layout, logic and model, documents and tests), and transistor lanes and
 trainings on cases that the benches did not hold. A second reading of the changed plan added R53 to
-R57. Findings R41 to R44 and R47 to R52 wait for the repairs of rx_clk, the shared-node route, the trim
-over temperature and CI's time, and name their keys in ``signoff/pending``.
+R57. The repairs of rx_clk, the shared-node route, the trim over temperature and CI's time are in the
+rows below; a finding still open names its key in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -377,11 +377,13 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
      - serious
      - The shared-node route is estimated at 30 um of the hold bus's 0.6 fF/um (18 fF a node), and
        each bank plate's replica segments were trimmed in place from 13.3 to 11.3 um, which centres
-       the spread: code 7 reads 0.864 / 0.887 / 0.859 (tt / slow / fast) in the receiver's
-       configuration.
+       the th bench's spread: code 7 reads 0.864 / 0.887 / 0.860 (tt / slow / fast) in the
+       receiver's configuration. The lane's in-place alpha run, whose steps are three samples apart,
+       reads code 7 up to 0.944 at slow, because a bank keeps part of its shared value over its
+       shorter track window there; that stays open.
      - th bench row alpha_error in both configurations (0.0115 / 0.0122 / 0.0160 and 0.0115 / 0.0165
-       / 0.0163 through signoff sim on commit 77811e7); the lane bench's in-place alpha run at every
-       corner
+       / 0.0163 in the clean-clone run of 7d1f06f); the lane bench's in-place alpha run at every
+       corner (0.0153 / 0.0686 / 0.0177, pending lane_in_place_alpha_slow and bank_memory_slow)
    * - R44
      - The comparator trim is calibrated at one temperature, and at ss its step moves from 2.40 to
        3.31 mV between -40 and 125 C.
@@ -411,8 +413,14 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
      - Figures without a run or from circuits that have changed since, plots without their source,
        unmarked generated cases, a test that cannot fail, a silent corner default.
      - minor
-     - Partly: the logic cases and the training trace name their generator and run.
-     - pending figures_of_old_circuits and lane_bench_corner_default
+     - Figures name their runs and circuits: the block benches' rows in the datasheet and the
+       crossed-corner table carry the commit they ran on, the review rows cite the clean-clone run
+       of 7d1f06f or their own runs, each plot prints its source and make plots requires one, the
+       logic cases carry their generator, the test that could not fail now compares the CPU figure
+       with the process's own, and the lane bench fails without a corner like its other inputs.
+     - tests/test_readout.py (CPU figure against the children's rusage), tests/test_lane.py (missing
+       SIGNOFF_CORNER fails), tests/cases/logic_*.json (generator key); README, datasheet and plots
+       as of the run of 7d1f06f
    * - R48
      - The kit's install path is written into decks and script fallbacks.
      - minor
@@ -430,8 +438,13 @@ over temperature and CI's time, and name their keys in ``signoff/pending``.
    * - R50
      - CI ran about twenty ngspice processes on 8 cores, and the lane's CPU figure moves between runs.
      - minor
-     - Open.
-     - pending ci_time
+     - The model and lane benches simulate each shared block deck once (content-keyed, in the run's
+       spec folder), so the model bench spends no CPU of its own on clock, alpha and noise runs;
+       rx_th's configuration runs at a lower priority beside the receiver's. The whole clean-clone
+       run of 7d1f06f took 36 minutes, and the lane took 4.34 / 3.67 / 4.89 CPU s a UI
+       (tt / slow / fast) with its decks rerun on otherwise idle cores.
+     - tests/test_spice_share.py; the clean-clone run of 7d1f06f; pending ci_time for the 30 minutes
+       aimed at
    * - R51
      - The rl bench's operating point converges only through the transient fallback.
      - minor

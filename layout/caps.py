@@ -31,15 +31,19 @@ def value(text):
 
 
 def read(path):
-    """Total wiring capacitance of each net in farads, the pairwise capacitors and the ports.
-    The extraction names the plates of parallel slices after their place, not their instance."""
+    """Total wiring capacitance of each net in farads, the pairwise capacitors and the ports, from the rx_th
+    subcircuit alone (a bench's cells file holds the other blocks too). The extraction names the plates of parallel
+    slices after their place, not their instance."""
     text = Path(path).read_text()
     head = re.search(r"^\.subckt rx_th (.*)$", text, re.M)
     if not head:
         raise ValueError(f"{path} holds no rx_th subcircuit")
     ports = set(head.group(1).split())
+    end = re.compile(r"^\.ends\b", re.M | re.I).search(text, head.end())
+    if not end:
+        raise ValueError(f"{path} has no .ends after its rx_th subcircuit")
     total, pair = defaultdict(float), defaultdict(float)
-    for line in text.splitlines():
+    for line in text[head.end():end.start()].splitlines():
         if not line[:1] in ("C", "c"):
             continue
         fields = line.split()

@@ -68,3 +68,17 @@ def test_garbled_and_missing_fail(tmp_path):
         caps.table(empty)
     with pytest.raises(FileNotFoundError):
         caps.table(tmp_path / "absent.spice")
+
+
+def test_capacitors_of_other_subcircuits_are_left_out(tmp_path):
+    path = netlist(tmp_path, ["4f"] * 28)
+    path.write_text(path.read_text() + ".subckt rx_clk_line in out vss params: wire=1\nc1 out vss {wire*0.6f}\nC2 sep vss 1p\n.ends\n")
+    text = caps.table(path)
+    assert row(text, "sep") == ["sep", "12.0", "10.0", "4.0"]
+
+
+def test_a_subcircuit_without_ends_fails(tmp_path):
+    path = netlist(tmp_path, ["4f"] * 28)
+    path.write_text(path.read_text().replace(".ends\n", ""))
+    with pytest.raises(ValueError, match="ends"):
+        caps.table(path)

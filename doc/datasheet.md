@@ -167,7 +167,7 @@ rx_th is the one block drawn, because its parasitics set alpha. `layout/rx_th.py
 on the kit's PCells (`make layout` writes `build/gds/rx_th.gds`, which is not committed), and
 `signoff/rx_th.toml` checks it alone: the kit's DRC deck finds no violation, Magic and netgen match it
 to `circuits/rx_th.sp` (156 devices after merging, 27 ports), and its capacitance extraction is the
-rx_th that every bench of both configurations simulates. It is 134.6 by 88.5 um (11,912 um2), with 1,042 fF of wiring in all.
+rx_th that every bench of both configurations simulates. It is 134.6 by 88.5 um (11,912 um2).
 
 ![rx_th layout](img/rx_th_layout.png)
 
@@ -184,62 +184,70 @@ wiring; their length was trimmed in place with the th bench on the extraction
 (`doc/failures/th-layout-hold-wiring.md`). The masters and their dummies sit at the left between the
 halves, the slave and reset switches at the left end of each half.
 
-Wiring capacitance of the shared nodes and bank plates, from the extraction, beside the estimates
-the schematic carried before the block was drawn (written by `python3 layout/caps.py` from
-`build/extracted/rx_th.spice`; device and MIM capacitance not included):
+Wiring capacitance of the shared nodes and bank plates, from the extraction in the clean-clone run
+of 7d1f06f, beside the estimates the schematic carried before the block was drawn (written by
+`python3 layout/caps.py` from a bench's `cells.spice`; device and MIM capacitance not included):
 
 | node | wiring, fF | of which to vss, fF | schematic estimate, fF |
 |---|---|---|---|
 | sep | 60.9 | 41.6 | 4.0 |
-| sen | 61.4 | 40.3 | 4.0 |
+| sen | 61.4 | 40.4 | 4.0 |
 | sop | 61.3 | 40.3 | 4.0 |
-| son | 61.0 | 41.6 | 4.0 |
+| son | 61.0 | 41.7 | 4.0 |
 | trkp | 83.1 | 45.1 | 8.0 |
 | trkn | 82.0 | 41.8 | 8.0 |
-| bank plates (28), least to most | 11.55 to 11.69 | 8.13 to 8.37 | 0.5 |
+| bank plates (28), least to most | 10.59 to 10.70 | 7.21 to 7.42 | 0.5 |
 
 ## Figures
 
 rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit f6f1f12, started on
-2026-12-21, which ended SIGNOFF OPEN (see the README). Its circuits are those of the earlier run of
-16d3fb9, and the rows of the block benches read the same figures in both. The lane ran on the codes that the logic found
-on the model at each corner. The block benches are single runs outside the configuration, on the
-schematic of rx_th before it was drawn and on rx_clk before its bit-2 bank track driver was sized up.
+sign-off figures come from the whole `.ci/run` on a clean clone of commit 7d1f06f, started on
+2026-12-22, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
+on the model at each corner. The block benches are single runs outside the configuration, each on
+the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
-| Return loss, worst to 600 MHz | 17.43 / 16.84 / 17.43 dB | | | sign-off, rl bench (tt / slow / fast) | schematic, rx_th extracted |
-| Realised alpha error, rx_clk phases behind the pad | 0.0099 / 0.0284 / 0.0140 | | | sign-off, th bench (tt / slow / fast) | schematic, rx_th extracted |
-| The same with the kit cells in rx_clk extracted | 0.0149 / 0.0245 / 0.0424 (open at fast) | | | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
-| Held common mode below vcm | 13 to 26 / 12 to 23 / 18 to 35 mV | | | sign-off, th bench (tt / slow / fast) | schematic, rx_th extracted |
-| Realised alpha error in the lane bench | 0.0056 / 0.0357 / 0.0103 | | | sign-off, lane bench alpha run (tt / slow / fast) | schematic, rx_th extracted |
-| ckp to master opening | 121.7 / 156.8 / 99.5 ps | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
-| Comparator offset after trim, worst of 20 samples | 2.15 / 1.85 / 2.42 mV | | | sign-off, offset bench (tt / slow / fast) | schematic |
+| Return loss, worst to 600 MHz | 17.40 dB | 16.82 dB | 17.40 dB | sign-off, rl bench | schematic, rx_th extracted |
+| Realised alpha error, rx_clk phases behind the pad | 0.0115 | 0.0122 | 0.0160 | sign-off, th bench | schematic, rx_th extracted |
+| The same with the kit cells in rx_clk extracted | 0.0115 | 0.0165 | 0.0163 | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
+| The same with rx_clk's wiring raised by half | | | 0.0131 | th bench at clk_wire=1.5, signoff sim on the circuits of 77811e7 | schematic, rx_th extracted |
+| Held common mode below vcm | 12 to 24 mV | 13 to 22 mV | 17 to 32 mV | sign-off, th bench | schematic, rx_th extracted |
+| Realised alpha error in the lane bench (code 7 even and odd) | 0.0153 (0.863, 0.860) | 0.0686 (0.919, 0.944) | 0.0177 (0.860, 0.857) | sign-off, lane bench alpha run | schematic, rx_th extracted |
+| ckp to master opening | 123.1 ps | 159.0 ps | 100.5 ps | sign-off, lane bench | schematic, rx_th extracted |
+| Least rx_clk interlock margin | 24.8 ps | 30.9 ps | 20.1 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| The same with the wiring raised by half, and with the kit cells extracted | 27.3, 27.0 ps | 34.5, 33.1 ps | 21.8, 22.2 ps | sign-off, clk_timing bench in both configurations | as above |
+| Share gate peak over the supply, least of six | 1.026 | 1.026 | 1.024 | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Share gate above 90% of the supply, least of six | 112.7 ps (6.73 time constants) | 160.6 ps (5.75) | 79.7 ps (7.19) | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Share time constant, one bank unit into a main hold | 16.8 ps | 27.9 ps | 11.1 ps | sign-off, clk_timing bench replica | kit devices |
+| Main hold and bank freeze skew | 8.1 ps | 11.6 ps | 5.7 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Tracking window, bank / main hold | 402 / 472 ps | 247 / 346 ps | 511 / 561 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
+| Offset with the trim found at one end of the temperature range and read at the other, worst of 20 samples | | 9.30 mV (5.68 mV the reverse) | | sign-off, offset_temperature bench at ss and 1.14 V | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
-| PRBS7 errors in compared bits, two runs a corner | 0 / 0 / 0 in 258 / 258 / 258 | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
-| Vertical opening at the shared node, transistors and model | 163.5 / 164.3 / 162.1 and 152.3 / 156.4 / 147.4 mV | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted, and model |
-| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.1 / 73.4 / 71.6 and 71.3 / 70.6 / 68.8 mV | | | sign-off, lane bench (tt / slow / fast) at alpha 4, tap 0 | schematic, rx_th extracted, and model |
-| Front-end energy | 5.37 (4.65 / 6.19 at slow / fast) pJ/bit | | | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI | 5.70 / 4.64 / 6.84 s | | | sign-off, lane bench (tt / slow / fast) | schematic, rx_th extracted |
-| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 11,706 / 7,991 / 9,307 words | | | sign-off, model bench (tt / slow / fast) | model |
-| Model margin at the trained codes and at the best, 14 dB cable | 74.0 / 74.7 / 71.2 mV at alpha 4, tap 0, equal to the best | | | sign-off, model bench (tt / slow / fast), noise-free | model |
-| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | | | sign-off, model bench (tt / slow / fast), noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -196.1 / -159.3 / -227.6 | | | sign-off, model bench (tt / slow / fast), at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
+| PRBS7 errors in compared bits, two runs a corner | 0 in 258 | 0 in 258 | 0 in 258 | sign-off, lane bench | schematic, rx_th extracted |
+| Vertical opening at the shared node, transistors and model | 166.1 and 151.2 mV | 160.8 and 154.7 mV | 162.3 and 146.9 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
+| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.6 and 71.7 mV | 73.1 and 69.4 mV | 72.1 and 69.5 mV | sign-off, lane bench at alpha 4, tap 0 | schematic, rx_th extracted, and model |
+| Thresholds in operation, worst distance from (k-4) LSB | 7.90 mV | 6.11 mV | 10.32 mV (open) | sign-off, lane bench threshold runs | schematic, rx_th extracted |
+| Comparator trim step in place | 3.90 to 4.66 mV | 3.48 to 4.07 mV | 4.57 to 5.22 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
+| Front-end energy | 5.58 pJ/bit | 4.84 pJ/bit | 6.44 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
+| Lane CPU a simulated UI, on idle cores and in CI | 4.34 and 3.98 s | 3.67 and 3.36 s | 4.89 and 4.60 s | the CI run's six lane decks rerun together on otherwise idle cores, and the lane bench in CI | schematic, rx_th extracted |
+| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 7,727 words | 7,568 words | 9,346 words | sign-off, model bench | model |
+| Model margin at the trained codes and at the best, 14 dB cable | 74.5 mV | 73.6 mV | 72.1 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
+| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
+| log10 error-rate estimate, 20 dB cable | -188.3 | -151.0 | -219.9 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
 | Logic bench cases failed, outputs unknown after reset | 0 of 25 (3 margin misses, 1 listed miss), 0 | | | sign-off, logic bench | RTL and model |
-| rx_dig after Yosys synth | 7,535 cells, 828 flops, no latch | | | Yosys read_slang and synth on commit 5ab0a6d | RTL |
-| rx_th area and wiring | 11,912 um2, 1,042 fF | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
+| rx_dig after Yosys synth | 7,535 cells, 828 flops, no latch | | | Yosys read_slang and synth on commit 5ab0a6d, whose RTL is the present one | RTL |
+| rx_th area and wiring | 11,912 um2 | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
-| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
-| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
-| Comparator input noise | 1.09 mV | | | comp_noise block bench on commit 2736d3c, whose rx_comp is the present one | schematic |
-| Main hold and bank freeze skew | 0.9 ps | 0.8 ps | 1.2 ps | clk_timing block bench, commit d43ea79 | schematic |
-| Tracking window, bank / main hold | 469 / 500 ps | 340 / 384 ps | 559 / 582 ps | clk_timing block bench, commit d43ea79 | schematic |
-| rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench, commit d43ea79 | schematic |
-| Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench on commit 2736d3c, whose rx_enc is the present one | schematic |
-| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion on commit ed8fe7b; rx_clk keeps its count on commit 77811e7 (two inverters a side added to its delay line, two removed) | schematic |
+| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c | schematic |
+| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench on commit 2736d3c | schematic |
+| Comparator input noise | 1.09 mV | | | comp_noise block bench on commit 2736d3c, and the lane bench's noise run in CI | schematic |
+| Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench on commit 2736d3c | schematic |
+| rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench on commit d43ea79, before rx_clk carried wire loads | schematic |
+| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion on commit ed8fe7b; rx_clk keeps its count (two inverters a side added to its delay line, two removed) | schematic |
 | Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion on commit ed8fe7b | schematic, before rx_th was drawn |
 | rx_th devices | 224 transistors (one a finger) and 60 MIM units, against 96 transistors and 60 units in its schematic | | | extraction through signoff | extracted layout |
 
