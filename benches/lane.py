@@ -525,7 +525,7 @@ class Sweep:
                     low, high = edges[after]
                     if not (np.isnan(low) or np.isnan(high) or abs(high - low) > self.resolution):
                         continue
-                    if low - high <= BAND and not (high - low > self.resolution):
+                    if 0 < low - high <= BAND:
                         continue
                     other_low, other_high = edges[1 - after]
                     shift = BAND if after == 0 else -BAND
@@ -538,6 +538,17 @@ class Sweep:
                         low, high = low - BAND / 2, high + BAND / 2
                     found[parity, k, after] = (low, high)
         return found
+
+    def bands(self):
+        """Edges whose decisions overlap over more than the resolution, {(parity, k, after): width}."""
+        widths = {}
+        for parity in (0, 1):
+            for k in range(1, 8):
+                for after in self.afters:
+                    low, high = self.bracket(parity, k, after)
+                    if low - high > self.resolution:
+                        widths[parity, k, after] = low - high
+        return widths
 
     def targets(self):
         """Levels of the next run on each bank, in order. The probes of edges after a 1 fall from the top of the span
@@ -641,8 +652,7 @@ def search_thresholds(corner, timing, sweeps):
             brackets = "; ".join(f"{'eo'[p]}{k} after {after}: {low * 1e3:.2f} to {high * 1e3:.2f} mV"
                                  for (p, k, after), (low, high) in sweep.open().items())
             raise readout.ReadoutError(f"{sweep.name}: thresholds not within {sweep.resolution * 1e3:g} mV after {sweep.runs} runs: {brackets}")
-        bands = {(p, k, after): sweep.bracket(p, k, after) for p in (0, 1) for k in range(1, 8) for after in sweep.afters}
-        bands = {key: low - high for key, (low, high) in bands.items() if low - high > sweep.resolution}
+        bands = sweep.bands()
         if bands:
             corner.step(f"{sweep.name}: bands where both decisions occur, mV "
                         + ", ".join(f"{'eo'[p]}{k} after {after} {width * 1e3:.2f}" for (p, k, after), width in bands.items()))

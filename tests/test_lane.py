@@ -474,6 +474,7 @@ def banded_sweep(width):
 def test_sweep_closes_a_band_no_wider_than_band_at_its_middle():
     sweep = banded_sweep(0.0044)
     assert sweep.open() == {}
+    assert sweep.bands() == {(1, 7, 0): pytest.approx(0.0044)}
     assert sweep.thresholds()[1, 6] == pytest.approx(0.1202, abs=1e-6)
     assert sweep.thresholds()[0, 6] == pytest.approx(0.12, abs=1e-6)
 
