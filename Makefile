@@ -1,7 +1,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps layout lane logic check test signoff reference sndr-sweep crossed tables plots clean
+.PHONY: deps layout lane logic flow check test signoff reference sndr-sweep crossed tables plots clean
 
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -13,6 +13,10 @@ lane: deps
 # The logic bench alone: Yosys, the reset test and the cocotb cases around the model
 logic: deps
 	signoff sim signoff/gompae.toml logic --out build/logic
+
+# rx_dig through OpenROAD-flow-scripts, timed at slow and fast (build/flow; FLOW_CORES threads)
+flow:
+	signoff sim signoff/gompae.toml flow --out build/flow
 
 # The GDS of rx_th, built from its script and never committed
 layout: deps
@@ -48,11 +52,15 @@ crossed: layout
 tables:
 	$(PYTHON) sizing/sweep.py
 
+# The routed logic of the flow bench in the last sign-off run
+FLOW_GDS ?= build/signoff/gompae/spec/flow/tt/orfs/results/ihp-sg13g2/rx_dig/base/6_final.gds
+
 # The training trace, bathtub and lane eye come from the model and lane benches' folders at tt, which make check
 # leaves. SOURCE names the run or commit that the plots come from and is printed under each plot.
 plots: layout
 	test -n "$(SOURCE)" || { echo "make plots SOURCE='run of COMMIT'" >&2; exit 1; }
 	$(PYTHON) doc/img/layout.py
+	$(PYTHON) doc/img/layout.py $(FLOW_GDS) doc/img/rx_dig_layout.png
 	$(PYTHON) doc/img/channel_loss.py --source "$(SOURCE)"
 	$(PYTHON) doc/img/eye_model.py --source "$(SOURCE)"
 	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"

@@ -18,9 +18,16 @@ module rx_gear (
   assign rst_sync_n = rst_pipe[1];
 
   // DIVIDER
+  logic div;
+
   always_ff @(posedge clk300 or negedge rst_sync_n)
-    if (!rst_sync_n) clk150 <= 1'b0;
-    else             clk150 <= ~clk150;
+    if (!rst_sync_n) div <= 1'b0;
+    else             div <= ~div;
+
+  rx_clkbuf clk150_drive (
+      .a (div),
+      .y (clk150)
+  );
 
   // PAIRING
   // The pair loads on the clk300 edges at which clk150 falls, so it holds for a

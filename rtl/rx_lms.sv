@@ -45,32 +45,49 @@ module rx_lms #(
   // so e(n) >= 0 is code - tap s(n-1) - level s(n) >= 4.
   logic [9:0]        history;
   logic [7:0]        above;
-  logic signed [4:0] tap_update;
-  logic signed [4:0] alpha_update;
-  logic signed [4:0] level_update;
+  logic [3:0]        tap_votes;
+  logic [3:0]        alpha_votes;
+  logic [3:0]        level_votes;
   logic signed [3:0] level_code;
+
+  logic [7:0]        tap_agree, alpha_agree, level_agree;
 
   assign history = {bits, earlier};
 
-  always_comb begin
-    logic signed [6:0] value_n;
-    logic signed [6:0] tap_term;
-    logic signed [6:0] level_term;
-    tap_update   = '0;
-    alpha_update = '0;
-    level_update = '0;
+  // The code and its tap term are added before the level arrives, and each sign
+  // of the level term gives one bound, so that one compare follows the level.
+  logic signed [6:0] tap_term;
+  logic signed [6:0] level_term;
+  logic signed [6:0] bound [2];   // against 4 - level for s(n) > 0, 4 + level for s(n) < 0
+
+  assign tap_term   = {{4{decided_tap[2]}}, decided_tap};
+  assign level_term = {3'b000, level_code};
+  assign bound[0]   = 7'sd4 - level_term;
+  assign bound[1]   = 7'sd4 + level_term;
+
+  always_comb
     for (int k = 0; k < 8; k++) begin
-      tap_term   = {{4{decided_tap[2]}}, decided_tap};
-      level_term = {3'b000, level_code};
-      value_n    = $signed({4'b0000, word[3*k +: 3]})
-                 + (history[k+1] ? -tap_term : tap_term)
-                 + (history[k+2] ? -level_term : level_term);
-      above[k]   = value_n >= 7'sd4;
-      tap_update   = tap_update + ((above[k] == history[k+1]) ? 5'sd1 : -5'sd1);
-      alpha_update = alpha_update + ((above[k] == history[k]) ? 5'sd1 : -5'sd1);
-      level_update = level_update + ((above[k] == history[k+2]) ? 5'sd1 : -5'sd1);
+      logic signed [6:0] code_k;
+      code_k         = $signed({4'b0000, word[3*k +: 3]});
+      above[k]       = (history[k+1] ? code_k - tap_term : code_k + tap_term) >= bound[history[k+2]];
+      tap_agree[k]   = above[k] == history[k+1];
+      alpha_agree[k] = above[k] == history[k];
+      level_agree[k] = above[k] == history[k+2];
     end
-  end
+
+  // The votes of each loop are counted by a tree, since a chain of eight adds
+  // sets the word clock's longest path.
+  function automatic logic [3:0] count(input logic [7:0] agree);
+    logic [1:0] pair [4];
+    logic [2:0] quad [2];
+    for (int i = 0; i < 4; i++) pair[i] = 2'(agree[2*i]) + 2'(agree[2*i+1]);
+    for (int i = 0; i < 2; i++) quad[i] = 3'(pair[2*i]) + 3'(pair[2*i+1]);
+    return 4'(quad[0]) + 4'(quad[1]);
+  endfunction
+
+  assign tap_votes   = count(tap_agree);
+  assign alpha_votes = count(alpha_agree);
+  assign level_votes = count(level_agree);
 
   // DATA LEVEL
   // The level follows the median of the data within 1 to 3 LSB, so that the
@@ -83,7 +100,7 @@ module rx_lms #(
       .clear   (1'b0),
       .load    (clear),
       .value   ({1'b0, level}),
-      .update  (level_update),
+      .votes   (level_votes),
       .step    (12'd8),
       .code    (level_code),
       .dwelt   (),
@@ -103,7 +120,7 @@ module rx_lms #(
       .clear,
       .load    (load_alpha),
       .value   ({1'b0, alpha_value}),
-      .update  (alpha_update),
+      .votes   (alpha_votes),
       .step    (alpha_step),
       .code    (alpha_code),
       .dwelt   (alpha_long),
@@ -123,7 +140,7 @@ module rx_lms #(
       .clear,
       .load    (load_tap),
       .value   (tap_start),
-      .update  (tap_update),
+      .votes   (tap_votes),
       .step    (tap_step),
       .code    (tap_code),
       .dwelt   (tap_long),

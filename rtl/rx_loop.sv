@@ -13,7 +13,7 @@ module rx_loop #(
     input  logic              clear,    // accumulator, settling count and dwell only
     input  logic              load,
     input  logic signed [3:0] value,
-    input  logic signed [4:0] update,   // -8 to 8, one word of sign-sign products
+    input  logic [3:0]        votes,    // agreements among one word's eight sign products, 0 to 8
     input  logic [11:0]       step,
     output logic signed [3:0] code,
     output logic signed [3:0] dwelt,    // the code held longest since the first turn-back
@@ -24,16 +24,35 @@ module rx_loop #(
   localparam int CODES = HIGH - LOW + 1;
 
   // ACCUMULATOR
+  // A word moves the sum by twice its votes less eight. The sum is compared with
+  // each step before the votes arrive, so that only a 4-bit compare of the votes
+  // follows them on the word clock's longest path.
   logic signed [14:0] sum;
   logic signed [14:0] total;
+  logic signed [15:0] below_up;     // sum less the step
+  logic signed [15:0] above_down;   // sum plus the step
+  logic               up_sure, up_near, down_sure, down_near;
+  logic signed [5:0]  up_twice, down_twice;
+  logic [3:0]         up_votes;     // fewest votes that cross up
+  logic [3:0]         down_votes;   // most votes that cross down
   logic               up;
   logic               down;
   logic               crossed;
 
-  assign total   = sum + 15'(update);
-  assign up      = total >= $signed({3'b000, step});
-  assign down    = total <= -$signed({3'b000, step});
-  assign crossed = enable && (up || down);
+  assign total      = sum + $signed({10'b0, votes, 1'b0}) - 15'sd8;
+  assign below_up   = 16'(sum) - $signed({4'b0000, step});
+  assign above_down = 16'(sum) + $signed({4'b0000, step});
+  assign up_sure    = below_up >= 16'sd8;
+  assign up_near    = below_up >= -16'sd8 && !up_sure;
+  assign up_twice   = 6'sd9 - $signed(below_up[5:0]);
+  assign up_votes   = up_twice[4:1];
+  assign down_sure  = above_down <= -16'sd8;
+  assign down_near  = above_down <= 16'sd8 && !down_sure;
+  assign down_twice = 6'sd8 - $signed(above_down[5:0]);
+  assign down_votes = down_twice[4:1];
+  assign up         = up_sure || (up_near && votes >= up_votes);
+  assign down       = down_sure || (down_near && votes <= down_votes);
+  assign crossed    = enable && (up || down);
 
   // STEP AND SETTLING
   localparam int WIDTH = $clog2(TURNS + 1);
@@ -111,15 +130,34 @@ module rx_loop #(
     end
 
   // The present code until a turn-back has been seen; the lower code wins a tie.
+  // A tree of three compare levels, since a chain of eight sets the word clock's
+  // longest path.
+  localparam int SLOTS = 8;
+
+  logic [11:0] most [SLOTS];
+  logic [2:0]  index [SLOTS];
+
   always_comb begin
-    logic [11:0] most;
-    dwelt = code;
-    most  = '0;
-    for (int c = 0; c < CODES; c++)
-      if (dwell[c] > most) begin
-        most  = dwell[c];
-        dwelt = 4'(LOW + c);
+    for (int s = 0; s < SLOTS; s++) begin
+      most[s]  = '0;
+      index[s] = 3'(s);
+    end
+    for (int c = 0; c < CODES; c++) most[c] = dwell[c];
+    for (int s = 0; s < SLOTS; s = s + 2)
+      if (most[s + 1] > most[s]) begin
+        most[s]  = most[s + 1];
+        index[s] = index[s + 1];
       end
+    for (int s = 0; s < SLOTS; s = s + 4)
+      if (most[s + 2] > most[s]) begin
+        most[s]  = most[s + 2];
+        index[s] = index[s + 2];
+      end
+    if (most[4] > most[0]) begin
+      most[0]  = most[4];
+      index[0] = index[4];
+    end
+    dwelt = (most[0] == '0) ? code : 4'(LOW + int'(index[0]));
   end
 
 endmodule

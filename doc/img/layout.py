@@ -1,6 +1,6 @@
-"""Writes doc/img/rx_th_layout.png, a picture of the rx_th layout that layout/rx_th.py builds.
+"""Writes a picture of a layout: by default doc/img/rx_th_layout.png from the GDS that layout/rx_th.py builds.
 
-    python3 doc/img/layout.py [build/gds/rx_th.gds]
+    python3 doc/img/layout.py [GDS [PNG]]
 
 KLayout draws it with the kit's layer colours; this script runs KLayout on itself.
 """
@@ -27,7 +27,7 @@ if __name__ == "__main__":
     if not gds.is_file():
         raise SystemExit(f"no layout at {gds}: run make layout first")
     kit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout"
-    png = HERE / "rx_th_layout.png"
+    png = Path(sys.argv[2] if len(sys.argv) > 2 else HERE / "rx_th_layout.png").resolve()
     subprocess.run(["klayout", "-zz", "-rd", f"gds={gds}", "-rd", f"png={png}",
                     "-rd", f"lyp={kit / 'tech/sg13g2.lyp'}", "-r", str(Path(__file__).resolve())], check=True)
     if not png.is_file() or png.stat().st_size == 0:

@@ -1,0 +1,4 @@
+# Global routing on Metal2 to Metal5 with a layer adjustment of 0.3, which
+# leaves the detailed router room on tracks that now match the cells' grid.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""rx_dig through the stock OpenROAD flow on ihp-sg13g2, then timed at slow and fast.
+
+The flow bench: runs $FLOW_HOME's Makefile with flow/config.mk in a run folder, times the
+routed layout once for each library corner with that corner alone loaded (flow/timing.tcl),
+counts the detailed router's violations, and prints
+
+    setup_slack_ns = worst setup or recovery slack over slow and fast
+    hold_slack_ns = worst hold or removal slack over slow and fast
+    route_violations = violations left by the detailed router
+
+Any step that fails, or a report that is missing or can't be read, ends the run with exit 1.
+"""
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PLATFORM = "ihp-sg13g2"
+DESIGN = "rx_dig"
+# The library corners that the flow repairs against, and that the figures are timed at.
+LIBRARIES = {
+    "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
+    "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
+}
+
+
+class FlowError(Exception):
+    pass
+
+
+def route_violations(report, log):
+    """Violations left by the detailed router: the entries of its final DRC report, which must
+    agree with the last count in its log."""
+    entries = len(re.findall(r"^\s*violation type:", report, re.M))
+    counts = re.findall(r"Number of violations = (\d+)", log)
+    if not counts:
+        raise FlowError("the detailed router's log gives no count of violations")
+    if int(counts[-1]) != entries:
+        raise FlowError(f"the router's log ends at {counts[-1]} violations and its report lists {entries}")
+    return entries
+
+
+def corner_figures(text, corner):
+    """Setup slack, hold slack (ns) and unannotated nets from flow/timing.tcl's output at one corner."""
+    found = {}
+    for name, value in re.findall(rf"^figure {corner} (\w+) (\S+)$", text, re.M):
+        if name in found:
+            raise FlowError(f"{corner}: {name} printed twice")
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise FlowError(f"{corner}: {name} is not a number: {value!r}") from None
+    missing = {"setup_slack_ns", "hold_slack_ns", "unannotated_nets"} - set(found)
+    if missing:
+        raise FlowError(f"{corner}: the timer printed no {', '.join(sorted(missing))}")
+    return found["setup_slack_ns"], found["hold_slack_ns"], int(found["unannotated_nets"])
+
+
+def worst(corners):
+    """Worst setup and hold slack over the corners, from {corner: (setup, hold)}."""
+    if not corners:
+        raise FlowError("no corner was timed")
+    return min(setup for setup, _ in corners.values()), min(hold for _, hold in corners.values())
+
+
+def run(command, log, env, cwd):
+    with open(log, "w") as handle:
+        done = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=cwd)
+    if done.returncode != 0:
+        tail = Path(log).read_text(errors="replace")[-3000:]
+        raise FlowError(f"{' '.join(map(str, command[:3]))} ... failed (exit {done.returncode}), see {log}:\n{tail}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--out", help="run folder (default $SIGNOFF_DIR, else build/flow)")
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("FLOW_CORES", "3")),
+                        help="cores for the flow's own threads (default $FLOW_CORES or 3)")
+    parser.add_argument("--timing-only", action="store_true",
+                        help="time and count the routed result already in the run folder, without running the flow")
+    args = parser.parse_args()
+    folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+
+    flow_home = os.environ.get("FLOW_HOME")
+    if not flow_home or not Path(flow_home, "Makefile").is_file():
+        raise FlowError("FLOW_HOME does not name OpenROAD-flow-scripts' flow folder")
+    for tool in ("make", "openroad", "yosys", "klayout"):
+        if shutil.which(tool) is None:
+            raise FlowError(f"{tool} is not on PATH")
+
+    work = folder / "orfs"
+    env = dict(os.environ, TMPDIR="/tmp")
+    if not args.timing_only:
+        if work.exists():
+            shutil.rmtree(work)
+        work.mkdir()
+        make = ["make", "-f", str(Path(flow_home, "Makefile")), f"DESIGN_CONFIG={ROOT / 'flow' / 'config.mk'}",
+                f"PROJECT={ROOT}", f"WORK_HOME={work}", f"NUM_CORES={args.cores}"]
+        run(make, folder / "make.log", env, work)
+
+    results = work / "results" / PLATFORM / DESIGN / "base"
+    reports = work / "reports" / PLATFORM / DESIGN / "base"
+    logs = work / "logs" / PLATFORM / DESIGN / "base"
+    odb, spef = results / "6_final.odb", results / "6_final.spef"
+    for path in (odb, spef, reports / "5_route_drc.rpt", logs / "5_2_route.log"):
+        if not path.is_file():
+            raise FlowError(f"the flow left no {path}")
+
+    violations = route_violations((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
+
+    platform = Path(flow_home) / "platforms" / PLATFORM / "lib"
+    slacks = {}
+    for corner, library in LIBRARIES.items():
+        timing_env = dict(env, FLOW_ODB=str(odb), FLOW_SPEF=str(spef), FLOW_SDC=str(ROOT / "flow" / "rx_dig.sdc"),
+                          FLOW_LIB=str(platform / library), FLOW_CORNER=corner)
+        log = folder / f"timing_{corner}.log"
+        run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")], log, timing_env, folder)
+        setup, hold, unannotated = corner_figures(log.read_text(), corner)
+        if unannotated:
+            raise FlowError(f"{corner}: {unannotated} nets with loads have no extracted parasitics, see {log}")
+        slacks[corner] = setup, hold
+        print(f"# {corner}: setup {slacks[corner][0]:.4f} ns, hold {slacks[corner][1]:.4f} ns", flush=True)
+
+    setup, hold = worst(slacks)
+    print(f"setup_slack_ns = {setup:.4f}")
+    print(f"hold_slack_ns = {hold:.4f}")
+    print(f"route_violations = {violations}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except FlowError as error:
+        print(f"flow: {error}", file=sys.stderr)
+        sys.exit(1)
