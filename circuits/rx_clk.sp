@@ -267,19 +267,21 @@ xs0d share<0> share_n<0> vdd vss sg13g2_inv_8
 * load like that hold's driver, so that the hold and its units freeze on one edge. Bit 2 is sized
 * up for the 39 fF of wiring on its drawn line (th bench on the extracted rx_th: at 14u its four-unit
 * slices froze late and read alpha 3 to 4.5% high); sizing every bit to its drawn load loaded the
-* shared pre-driver so much that code 7 lost 0.07 to 0.11.
+* shared pre-driver so much that code 7 lost 0.07 to 0.11. The PMOS on the enable is twice the one
+* on the pre-driver, because the enable comes last and sets when the bank starts to track. Widening
+* the pre-driver's PMOS as well gained the bank 4 ps at slow and cost the main hold 12 ps.
 xbo2 bank_off<2> share_done alpha_track<2> vdd vss rx_clk_nand2_enable
 xbo1 bank_off<1> share_done alpha_track<1> vdd vss rx_clk_nand2_enable
 xbo0 bank_off<0> share_done alpha_track<0> vdd vss rx_clk_nand2_enable
-xbt2pb bank_mid<2> bank_off<2> vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5
+xbt2pb bank_mid<2> bank_off<2> vdd vdd sg13_lv_pmos w=40u l=0.13u ng=10
 xbt2pa other_track<2> track_other_n bank_mid<2> vdd sg13_lv_pmos w=20u l=0.13u ng=5
 xbt2na other_track<2> track_other_n vss vss sg13_lv_nmos w=20u l=0.13u ng=5
 xbt2nb other_track<2> bank_off<2> vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbt1pb bank_mid<1> bank_off<1> vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
+xbt1pb bank_mid<1> bank_off<1> vdd vdd sg13_lv_pmos w=24u l=0.13u ng=8
 xbt1pa other_track<1> track_other_n bank_mid<1> vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xbt1na other_track<1> track_other_n vss vss sg13_lv_nmos w=10.5u l=0.13u ng=3
 xbt1nb other_track<1> bank_off<1> vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xbt0pb bank_mid<0> bank_off<0> vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
+xbt0pb bank_mid<0> bank_off<0> vdd vdd sg13_lv_pmos w=20u l=0.13u ng=4
 xbt0pa other_track<0> track_other_n bank_mid<0> vdd sg13_lv_pmos w=10u l=0.13u ng=2
 xbt0na other_track<0> track_other_n vss vss sg13_lv_nmos w=8.5u l=0.13u ng=2
 xbt0nb other_track<0> bank_off<0> vss vss sg13_lv_nmos w=1u l=0.13u ng=1

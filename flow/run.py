@@ -8,10 +8,12 @@ counts the detailed router's violations, and prints
     setup_slack_ns = worst setup or recovery slack over slow and fast
     hold_slack_ns = worst hold or removal slack over slow and fast
     route_violations = violations left by the detailed router
+    cells, area_um2 = the routed logic's standard cells (fill aside) and their area
 
 Any step that fails, or a report that is missing or can't be read, ends the run with exit 1.
 """
 import argparse
+import json
 import os
 import re
 import shutil
@@ -61,6 +63,15 @@ def corner_figures(text, corner):
     return found["setup_slack_ns"], found["hold_slack_ns"], int(found["unannotated_nets"])
 
 
+def design_size(report):
+    """Standard cells (fill aside) and their area in um2, from the flow's 6_report.json."""
+    try:
+        metrics = json.loads(report)
+        return int(metrics["finish__design__instance__count"]), float(metrics["finish__design__instance__area"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise FlowError(f"the flow's final report gives no cell count or area: {error}") from None
+
+
 def worst(corners):
     """Worst setup and hold slack over the corners, from {corner: (setup, hold)}."""
     if not corners:
@@ -108,11 +119,12 @@ def main():
     reports = work / "reports" / PLATFORM / DESIGN / "base"
     logs = work / "logs" / PLATFORM / DESIGN / "base"
     odb, spef = results / "6_final.odb", results / "6_final.spef"
-    for path in (odb, spef, reports / "5_route_drc.rpt", logs / "5_2_route.log"):
+    for path in (odb, spef, reports / "5_route_drc.rpt", logs / "5_2_route.log", logs / "6_report.json"):
         if not path.is_file():
             raise FlowError(f"the flow left no {path}")
 
     violations = route_violations((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
+    cells, area = design_size((logs / "6_report.json").read_text())
 
     platform = Path(flow_home) / "platforms" / PLATFORM / "lib"
     slacks = {}
@@ -131,6 +143,8 @@ def main():
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"route_violations = {violations}")
+    print(f"cells = {cells}")
+    print(f"area_um2 = {area:.0f}")
 
 
 if __name__ == "__main__":

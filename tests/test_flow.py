@@ -84,3 +84,16 @@ def test_worst_is_the_least_of_each_slack_in_either_order(order):
 def test_no_corner_fails():
     with pytest.raises(flow.FlowError):
         flow.worst({})
+
+
+# SIZE
+
+def test_design_size_is_read():
+    report = '{"finish__design__instance__count": 10081, "finish__design__instance__area": 139524.3, "x": 1}'
+    assert flow.design_size(report) == (10081, 139524.3)
+
+
+@pytest.mark.parametrize("report", ["", "{", '{"finish__design__instance__count": 10081}'])
+def test_missing_or_garbled_size_fails(report):
+    with pytest.raises(flow.FlowError):
+        flow.design_size(report)

@@ -83,6 +83,7 @@ The run of 28f8ff5 before it, whose only difference is the threshold search's ru
 | heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
 | ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -188.3 / -151.0 / -219.9 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
 | logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 25 cases failed (3 margin misses and 1 listed miss, below), 0 unknown outputs | logic bench: Yosys read, reset test and 25 cocotb cases around the model | RTL and model |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | FLOW_README | flow bench: rx_dig through the stock OpenROAD flow, timed at slow and at fast with a 5% derate | routed logic, extracted |
 | rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
 | rx_clk interlock (project goal) | above 0 ps | 24.8 / 30.9 / 20.1 ps, and 27.3 / 34.5 / 21.8 ps with rx_clk's wiring raised by half; 27.0 / 33.1 / 22.2 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
@@ -214,13 +215,14 @@ bench can be run alone, and the plots are drawn from a run's folders:
 | `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 | `make crossed` | runs the clk_timing, th, rl and offset benches at the four crossed corners of `signoff/crossed.toml` |
+| `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 15 minutes on 4 cores) |
 | `make logic` | runs the logic bench alone: Yosys, the reset test and the cocotb cases around the model (about 2 CPU minutes) |
 | `make plots SOURCE='...'` | redraws the plots from the folders that `make check` leaves, with SOURCE printed under each |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
 command), ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, KLayout (the kit's PCells and DRC
 deck), Magic and Netgen (LVS and extraction through signoff), Icarus Verilog, Yosys with its built-in
-read_slang, and Python 3 with numpy, scipy, matplotlib, pytest, cocotb and gdstk (installed from
+read_slang, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (the flow bench), and Python 3 with numpy, scipy, matplotlib, pytest, cocotb and gdstk (installed from
 `requirements.txt`). Only a last line of `SIGNOFF PASS` from `signoff run` is a
 sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in
 `signoff/pending`, which is not a sign-off.
@@ -233,6 +235,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), and `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction |
 | `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
+| `flow/` | the flow bench `run.py`, its flow settings, timing constraints and timing script, and the kit buffer that carries the word clock |
 | `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, sequencer, offset calibration, trim decode, sign-sign LMS, PRBS checker and registers |
 | `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |
 | `signoff/` | the receiver's and rx_th's sign-off configurations, the crossed-corner configuration, the copy of the locked limits, and the open items |
@@ -257,3 +260,5 @@ that `make check` leaves.
   from reset through the sign-sign loops and the margin scan, and the error-rate estimate against the
   sampling time on the 14 dB cable at the trained codes, both from the model bench at tt in the
   clean-clone `.ci/run` of commit 7d1f06f (`doc/img/training.py` reads its run folder).
+- `doc/img/rx_dig_layout.png`: the routed rx_dig of the flow bench in FLOW_PLOT_RUN (`doc/img/layout.py`
+  renders the flow's `6_final.gds` with KLayout).

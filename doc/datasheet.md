@@ -122,6 +122,42 @@ runs see exactly the calibrated thresholds.
 | 0x0A | SCAN_SCORE | RO | 0 | score of the codes the scan kept, 16 a comparator pitch |
 | 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
 
+## Logic through the flow
+
+rx_dig goes through the stock OpenROAD flow on the kit's standard cells with `make flow` (the flow
+bench, `flow/run.py` with `flow/config.mk`). The flow repairs setup at the slow library corner
+(1.08 V, 125 C) and hold at the fast one (1.32 V, -40 C) in one run. The bench then times the routed
+layout once at each corner with that corner's Liberty alone loaded, the constraints of
+`flow/rx_dig.sdc` and the SPEF that the flow extracts, because with both corners in one session the
+divided clock's latency mixes them. A net with loads and no parasitics, a missing report or a
+failed step fails the bench.
+
+| Constraint | Value | Reason |
+|---|---|---|
+| clk300 | 3.333 ns | the demux's word clock |
+| clk150 | clk300 divided by two, generated on the output of the kit buffer after the divider register | the word clock |
+| Uncertainty | 0.10 ns setup, 0.05 ns hold | |
+| Derate | 5%, early and late, on every cell and net | |
+| d300 | 0.05 to 0.40 ns after the falling edge of clk300 | the demux launches on that edge |
+| reg_addr, reg_wdata, reg_wr | 0.2 to 1.5 ns after clk150 at its port | the host's clock-to-output |
+| word, bits, flags, reg_rdata, alpha, trim, cal, sel | 1.0 ns setup and 0.2 ns hold before the next clk150 at its port | the host's and rx_clk's capture |
+| rst_n | at most one clk300 period to the synchroniser, no hold | asynchronous assertion |
+| Release into clk150 | recovery only | the divider is held in reset, so clk150 has no edge until one clk300 period after the release |
+| Port drive and load | sg13g2_buf_4, 10 fF | |
+
+| Figure | slow | fast | Run |
+|---|---|---|---|
+| Worst setup or recovery slack | FLOW_SETUP_SLOW ns | FLOW_SETUP_FAST ns | FLOW_RUN |
+| Worst hold or removal slack | FLOW_HOLD_SLOW ns | FLOW_HOLD_FAST ns | FLOW_RUN |
+| Detailed-route violations | FLOW_VIOLATIONS | | FLOW_RUN |
+| Standard cells (fill aside), area | FLOW_CELLS, FLOW_AREA um2 | | FLOW_RUN |
+
+The core is 525 by 522 um at 50% cell utilisation, with the power ring inside the 17.5 um margin.
+Three reductions in the adaptation loops first missed setup at slow by up to 3.5 ns and were
+rewritten as trees proven equal to the chains they replace (`doc/failures/logic-word-clock-paths.md`).
+
+![rx_dig layout](img/rx_dig_layout.png)
+
 ## Floor plan and wiring of rx_clk
 
 rx_clk is not drawn. Its wire loads are estimated from a floor plan in which it takes a column
@@ -254,3 +290,24 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 A short run proves no low error rate,
 and the error rates of the model are estimates with the noise and jitter stated. The rows still open,
 and the reason for each, are listed in `signoff/pending`.
+
+## Plots
+
+Each plot prints the run it comes from under it (`make plots`).
+
+The channel's insertion loss, from an AC run of the channel netlist:
+
+![channel loss](img/channel_loss.png)
+
+The model's eye at the equaliser output, and the lane's shared-node samples at tt beside the model's:
+
+![model eye](img/eye_model.png)
+
+![lane eye](img/eye_lane.png)
+
+Training from reset at tt on the model, and the error-rate estimate against the sampling time at the
+trained codes:
+
+![training trace](img/training.png)
+
+![bathtub](img/bathtub.png)
