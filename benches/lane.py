@@ -672,32 +672,37 @@ def first_fit(alpha, gain, base, ratio, code):
 
 WALK = list(range(-link.TRIM_RANGE, link.TRIM_RANGE + 1))  # signed trim steps, one a comparator clock
 NEAR_WALK = list(range(-7, 8))  # walked first; the whole range only where a comparator does not flip inside it
+INTEGRATING = [f"v(xrx.xcq{bank}{k}.{node})" for bank in "eo" for k in range(1, 8) for node in ("da", "db")]
+LATCH_START = 0.3  # of the supply, on the leading integrating node, where the walk reads the latch's imbalance
 
 
 def calibration_walk(corner, timing, walk=WALK, name="calibration"):
-    """With cal high, every comparator's decision at each signed trim step of a walk, all fourteen at once,
-    [parity, k-1, step]. Each bank's trims change in the middle of its comparators' reset."""
+    """With cal high, every comparator's decision and its latch's starting imbalance at each signed trim step of a
+    walk, all fourteen at once, each [parity, k-1, step]. Each bank's trims change in the middle of its comparators'
+    reset."""
     levels = [0.0] * (LEAD + 2 * len(walk) + 4)
     instant = FIRST_EDGE + timing.aperture + 2 * UI
     changes = {bank: [instant + (LEAD + bank + 2 * at) * UI + timing.quiet(bank) for at in range(1, len(walk))] for bank in (0, 1)}
     trims = []
     for bank in (0, 1):
         trims += [[(0.0, link.sign_magnitude(walk[0]))] + [(when, link.sign_magnitude(step)) for when, step in zip(changes[bank], walk[1:])]] * 7
-    run = pattern_run(corner, name, levels, timing, cal=1, trims=trims)
-    return walk_decisions(run, changes)
+    run = pattern_run(corner, name, levels, timing, cal=1, trims=trims, vectors=INTEGRATING)
+    return walk_decisions(run, changes), walk_imbalances(run, changes)
 
 
-def walk_decisions(run, changes):
-    """Decisions [bank, k-1, step] of a trim walk whose steps start at changes[bank], each the last evaluation before
-    the next step, read before the evaluation after it. Fails where a change meets an evaluation."""
+def walk_evaluations(run, changes):
+    """The comparator clock's rising edge that decides each step of a trim walk, [bank][step], the last before the
+    next step, and the following edge, before which its decisions are read. Fails where a change meets an
+    evaluation."""
     time = run.table["time"]
-    decided = np.zeros((2, 7, len(changes[0]) + 1), dtype=int)
+    found = []
     for bank, clock in enumerate(("cke", "cko")):
         rising = readout.crossings(time, run.table[clock], run.vdd / 2, rising=True)
         for when in changes[bank]:
             if np.interp(when, time, run.table[clock]) > run.vdd / 2 or np.any(np.abs(rising - when) < 50e-12):
                 raise readout.ReadoutError(f"a trim change at {when * 1e9:.3f} ns meets a {clock} evaluation")
         ends = list(changes[bank]) + [run.when[-1] + UI]
+        edges = []
         for at, end in enumerate(ends):
             before = rising[rising < end]
             if len(before) == 0 or (at and before[-1] < changes[bank][at - 1]):
@@ -705,9 +710,41 @@ def walk_decisions(run, changes):
             after = rising[rising > before[-1]]
             if len(after) == 0:
                 raise readout.ReadoutError(f"the trim walk ends before the last decision of {clock} is read")
-            moment = after[0] - 10e-12
+            edges.append((before[-1], after[0]))
+        found.append(edges)
+    return found
+
+
+def walk_decisions(run, changes):
+    """Decisions [bank, k-1, step] of a trim walk whose steps start at changes[bank], each the last evaluation before
+    the next step, read before the evaluation after it."""
+    time = run.table["time"]
+    decided = np.zeros((2, 7, len(changes[0]) + 1), dtype=int)
+    for bank, edges in enumerate(walk_evaluations(run, changes)):
+        for at, (_, following) in enumerate(edges):
+            moment = following - 10e-12
             decided[bank, :, at] = [np.interp(moment, time, run.table[f"v(q{'eo'[bank]}{k})"]) > run.vdd / 2 for k in range(1, 8)]
     return decided
+
+
+def walk_imbalances(run, changes):
+    """The latch's starting imbalance [bank, k-1, step] at each step's evaluation: db - da where the first of the
+    two integrating nodes reaches LATCH_START of the supply, positive where the comparator decides 1."""
+    time, level = run.table["time"], LATCH_START * run.vdd
+    imbalance = np.full((2, 7, len(changes[0]) + 1), np.nan)
+    for bank, edges in enumerate(walk_evaluations(run, changes)):
+        for k in range(1, 8):
+            da, db = (run.table[f"v(xrx.xcq{'eo'[bank]}{k}.{node})"] for node in ("da", "db"))
+            lead = np.maximum(da, db)
+            for at, (rise, following) in enumerate(edges):
+                inside = np.flatnonzero((time > rise) & (time < following))
+                crossed = inside[lead[inside] > level]
+                if len(crossed) == 0 or crossed[0] == inside[0]:
+                    raise readout.ReadoutError(f"comparator {'eo'[bank]}{k} never starts its latch in step {at} of the trim walk")
+                end = crossed[0]
+                moment = time[end - 1] + (level - lead[end - 1]) * (time[end] - time[end - 1]) / (lead[end] - lead[end - 1])
+                imbalance[bank, k - 1, at] = np.interp(moment, time, db) - np.interp(moment, time, da)
+    return imbalance
 
 
 # MODEL FIGURES FROM THE BLOCKS
@@ -733,14 +770,15 @@ def comparator_noise(corner):
     return sigma
 
 
-def walk_flips(walk, codes=WALK):
+def walk_flips(walk, imbalance, codes=WALK):
     """Calibration flip points in trim steps and the trim sign of each comparator, [parity, k-1]. With cal high a
     comparator's decision falls as its threshold rises, so a walk whose decision falls with the code marks a trim
-    that raises the threshold."""
+    that raises the threshold. The flip point is where the latch's imbalance crosses zero, since the decisions alone
+    place it only between two codes, and the model then sees a tie between them that the comparator does not have."""
     middle, sign = np.zeros((2, 7)), np.zeros((2, 7), dtype=int)
     for parity in (0, 1):
         for at in range(7):
-            middle[parity, at], direction = readout.flip_point(codes, walk[parity, at])
+            middle[parity, at], direction = readout.interpolated_flip(codes, walk[parity, at], imbalance[parity, at])
             sign[parity, at] = -direction
     return middle, sign
 
@@ -762,12 +800,13 @@ def plan_starts(corner, base, code, shift=0.0, spread=0.0):
 def calibration_flips(corner, timing):
     """Flip points and trim signs from a walk over the middle of the range, or over the whole range where a
     comparator does not flip inside the middle."""
-    near = calibration_walk(corner, timing, NEAR_WALK, "calibration")
+    near, imbalance = calibration_walk(corner, timing, NEAR_WALK, "calibration")
     try:
-        return walk_flips(near, NEAR_WALK)
+        return walk_flips(near, imbalance, NEAR_WALK)
     except readout.ReadoutError as error:
         corner.step(f"calibration: {error}; walking the whole trim range")
-    return walk_flips(calibration_walk(corner, timing, WALK, "calibration_whole"), WALK)
+    whole, imbalance = calibration_walk(corner, timing, WALK, "calibration_whole")
+    return walk_flips(whole, imbalance, WALK)
 
 
 def first_blocks(corner, pulse, walk=True):
@@ -784,7 +823,7 @@ def first_blocks(corner, pulse, walk=True):
     measured = ("aperture", "alpha", "gain", "noise_rms")
     if walk:
         (middle, trim_sign), = walked
-        corner.step(f"calibration flips between trim steps {middle.tolist()}, trim sign {trim_sign.tolist()}")
+        corner.step(f"calibration flips between trim steps {np.round(middle, 3).tolist()}, trim sign {trim_sign.tolist()}")
         measured += ("cal_thresholds", "trim_sign")
     else:
         middle, trim_sign = np.zeros((2, 7)), -np.ones((2, 7), dtype=int)

@@ -105,6 +105,34 @@ def flip_point(codes, decided):
     return direction * threshold_from_decisions(direction * codes, decided), direction
 
 
+def interpolated_flip(codes, decided, imbalance):
+    """Where a comparator's decision reverses along a walk of trim codes, to a fraction of a code: the zero of the
+    latch's starting imbalance (positive where it decides 1), interpolated between the two adjacent codes where it
+    changes sign, and the direction as flip_point gives it. The imbalance must agree with every decision and change
+    sign exactly once."""
+    codes = np.asarray(codes, dtype=float)
+    imbalance = np.asarray(imbalance, dtype=float)
+    decided = np.asarray(decided)
+    if codes.ndim != 1 or codes.shape != imbalance.shape or codes.shape != decided.shape or len(codes) < 2:
+        raise ReadoutError("codes, decisions and imbalances must be matching 1-D arrays of two points or more")
+    if not np.all(np.isfinite(imbalance)) or not np.all(np.isfinite(codes)):
+        raise ReadoutError("codes and imbalances must be finite")
+    _, direction = flip_point(codes, decided)
+    order = np.argsort(codes)
+    codes, imbalance, decided = codes[order], imbalance[order], decided[order]
+    if np.any(np.diff(codes) <= 0):
+        raise ReadoutError("a walk visits each code once")
+    if np.any((imbalance > 0) != (decided == 1)):
+        raise ReadoutError("the latch's imbalance and the decision disagree in sign at code "
+                           f"{codes[(imbalance > 0) != (decided == 1)][0]:g}")
+    changes = np.flatnonzero(np.diff(np.sign(imbalance)) != 0)
+    if len(changes) != 1:
+        raise ReadoutError(f"the latch's imbalance changes sign {len(changes)} times along the walk")
+    at = changes[0]
+    low, high = imbalance[at], imbalance[at + 1]
+    return float(codes[at] + (codes[at + 1] - codes[at]) * low / (low - high)), direction
+
+
 def pulsed(time, signal, starts, stops, level):
     """For each window [start, stop] in s, whether signal rises above level inside it."""
     time = np.asarray(time, dtype=float)

@@ -149,8 +149,9 @@ def calibrate(params):
     With cal high every comparator sees zero against its threshold in calibration, and the walk starts at
     trim 0 and steps the way the majority of decisions pushes until the majority reverses between two
     adjacent codes. It keeps the code whose threshold lies nearer zero, which is the code nearer an even split
-    whatever the noise. A tie keeps the code reached first, the one of smaller magnitude; a noiseless
-    transient only finds the code where the decision flips, so its threshold lies midway and always ties.
+    whatever the noise. A tie keeps the code reached first, the one of smaller magnitude. The lane bench
+    places the threshold in calibration between two codes by the latch's starting imbalance, since the
+    decisions of a noiseless transient alone would put it midway and always tie.
     A walk that reaches either end with the majority still pushing outward is a failure, as cal_fail."""
     trim = np.zeros((2, COMPARATORS), dtype=int)
     failed = []

@@ -527,9 +527,10 @@ def test_alpha_figures_refuse_a_missing_sample():
 
 # CALIBRATION WALK
 
-def walk_run(flips, steps=5, clash=False):
+def walk_run(flips, steps=5, clash=False, lean=None):
     """Two banks clocked every 2 UI (even rising 0.4 UI after even openings, odd 1 UI later), trims changing
-    1.5 UI after each opening of their bank, and comparator k deciding high from walk step flips[bank][k-1] on."""
+    1.5 UI after each opening of their bank, and comparator k deciding high from walk step flips[bank][k-1] on.
+    Its integrating nodes rise from the clock edge, db leading da by lean(bank, k, step) V at every instant."""
     time = np.arange(0, 1e-9 + (2 * steps + 8) * UI, 1e-12)
     when = 1e-9 + UI * np.arange(2 * steps + 4)
     table = {"time": time, "cke": np.zeros(len(time)), "cko": np.zeros(len(time))}
@@ -543,6 +544,13 @@ def walk_run(flips, steps=5, clash=False):
                 name = f"v(q{'eo'[bank]}{k})"
                 table.setdefault(name, np.zeros(len(time)))
                 table[name][time >= rise + 0.1 * UI] = VDD * (step >= flips[bank][k - 1])
+                if lean is None:
+                    continue
+                da, db = (table.setdefault(f"v(xrx.xcq{'eo'[bank]}{k}.{node})", np.zeros(len(time))) for node in ("da", "db"))
+                inside = (time >= rise) & (time < rise + 0.9 * UI)
+                ramp = np.clip((time[inside] - rise) / 100e-12, 0, 1) * VDD
+                da[inside] = ramp
+                db[inside] = ramp + lean(bank, k, step)
     run = Samples(None, None)
     run.table, run.when, run.vdd = table, when, VDD
     return run, changes
@@ -555,6 +563,25 @@ def test_walk_decisions_follow_each_comparator_in_its_own_bank():
     for bank in (0, 1):
         for k in range(7):
             assert list(decided[bank, k]) == [int(step >= flips[bank][k]) for step in range(5)]
+
+
+def test_walk_imbalances_read_each_comparator_at_its_own_steps():
+    def lean(bank, k, step):
+        return 1e-3 * (step - 2 + 0.1 * k) * (1 if bank == 0 else -2)
+
+    run, changes = walk_run([[2] * 7, [2] * 7], lean=lean)
+    imbalance = lane.walk_imbalances(run, changes)
+    for bank in (0, 1):
+        for k in range(1, 8):
+            assert imbalance[bank, k - 1] == pytest.approx([lean(bank, k, step) for step in range(5)], abs=2e-6)
+
+
+def test_walk_imbalances_refuse_a_latch_that_never_starts():
+    run, changes = walk_run([[2] * 7, [2] * 7], lean=lambda bank, k, step: 0.0)
+    run.table["v(xrx.xcqo3.da)"][:] = 0.0
+    run.table["v(xrx.xcqo3.db)"][:] = 0.0
+    with pytest.raises(readout.ReadoutError, match="o3 never starts"):
+        lane.walk_imbalances(run, changes)
 
 
 def test_walk_decisions_refuse_a_change_during_an_evaluation():
@@ -622,17 +649,20 @@ def link_plan(lsb):
     return np.tile((np.arange(1, 8) - 4) * lsb, (2, 1))
 
 
-def test_walk_flips_give_the_middle_and_the_trim_sign():
-    walk = np.zeros((2, 7, len(lane.WALK)), dtype=int)
-    codes = np.array(lane.WALK)
-    walk[:, :, :] = (codes < 3)              # decision falls with the code: the trim raises the threshold
-    walk[1, 6] = (codes > -5)                # rises with the code: the trim lowers it
-    middle, sign = lane.walk_flips(walk)
-    assert middle[0, 0] == pytest.approx(2.5) and sign[0, 0] == 1
-    assert middle[1, 6] == pytest.approx(-4.5) and sign[1, 6] == -1
+def test_walk_flips_take_the_imbalance_zero_and_the_trim_sign():
+    codes = np.array(lane.NEAR_WALK, dtype=float)
+    imbalance = np.empty((2, 7, len(codes)))
+    imbalance[0] = 6e-3 * (codes + 0.005)    # decides 1 at code 0, just: the trim lowers the threshold
+    imbalance[1] = 6e-3 * (codes - 0.007)    # decides 0 at code 0, just
+    imbalance[1, 2] = -5e-3 * (codes - 2.6)  # falls with the code: the trim raises it
+    walk = (imbalance > 0).astype(int)
+    middle, sign = lane.walk_flips(walk, imbalance, lane.NEAR_WALK)
+    assert middle[0] == pytest.approx([-0.005] * 7) and np.all(sign[0] == -1)
+    assert middle[1, 0] == pytest.approx(0.007) and sign[1, 0] == -1
+    assert middle[1, 2] == pytest.approx(2.6) and sign[1, 2] == 1
     walk[0, 3] = 1
     with pytest.raises(readout.ReadoutError, match="stays 1"):
-        lane.walk_flips(walk)
+        lane.walk_flips(walk, imbalance, lane.NEAR_WALK)
 
 
 def test_calibration_walks_the_whole_range_only_where_the_middle_has_no_flip(monkeypatch):
@@ -642,7 +672,8 @@ def test_calibration_walks_the_whole_range_only_where_the_middle_has_no_flip(mon
     def walk(corner, timing, codes, name):
         walked.append(name)
         codes = np.array(codes)
-        return (codes[None, None, :] < flips[:, :, None]).astype(int)
+        imbalance = flips[:, :, None] - codes[None, None, :]
+        return (imbalance > 0).astype(int), imbalance
 
     class Steps:
         def step(self, text):
@@ -651,10 +682,10 @@ def test_calibration_walks_the_whole_range_only_where_the_middle_has_no_flip(mon
     monkeypatch.setattr(lane, "calibration_walk", walk)
     middle, sign = lane.calibration_flips(Steps(), None)
     assert walked == ["calibration"] and np.all(middle == 0.5) and np.all(sign == 1)
-    flips[1, 2] = -10.5
+    flips[1, 2] = -10.25
     walked.clear()
     middle, sign = lane.calibration_flips(Steps(), None)
-    assert walked == ["calibration", "calibration_whole"] and middle[1, 2] == -10.5
+    assert walked == ["calibration", "calibration_whole"] and middle[1, 2] == pytest.approx(-10.25)
 
 
 def test_alpha_decks_merge_by_code(monkeypatch):

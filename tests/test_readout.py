@@ -160,6 +160,36 @@ def test_flip_point_gives_the_middle_and_the_direction():
         readout.flip_point(codes, np.ones(31, dtype=int))
 
 
+def test_interpolated_flip_finds_the_imbalance_zero_between_codes():
+    codes = np.arange(-7, 8)
+    rising = 6e-3 * (codes + 0.2)
+    assert readout.interpolated_flip(codes, (rising > 0).astype(int), rising) == (pytest.approx(-0.2), 1)
+    falling = -5e-3 * (codes - 0.3)
+    assert readout.interpolated_flip(codes, (falling > 0).astype(int), falling) == (pytest.approx(0.3), -1)
+    order = codes[::-1]
+    backward = 6e-3 * (order - 0.45)
+    assert readout.interpolated_flip(order, (backward > 0).astype(int), backward) == (pytest.approx(0.45), 1)
+
+
+def test_interpolated_flip_refuses_a_disagreeing_or_garbled_walk():
+    codes = np.arange(-7, 8)
+    imbalance = 6e-3 * (codes + 0.2)
+    decided = (imbalance > 0).astype(int)
+    wrong = decided.copy()
+    wrong[7] = 0
+    with pytest.raises(readout.ReadoutError, match="disagree"):
+        readout.interpolated_flip(codes, wrong, imbalance)
+    twice = np.where(codes > 4, -1e-3, imbalance)
+    with pytest.raises(readout.ReadoutError):
+        readout.interpolated_flip(codes, (twice > 0).astype(int), twice)
+    with pytest.raises(readout.ReadoutError, match="finite"):
+        readout.interpolated_flip(codes, decided, np.where(codes == 2, np.nan, imbalance))
+    with pytest.raises(readout.ReadoutError, match="matching"):
+        readout.interpolated_flip(codes, decided, imbalance[:-1])
+    with pytest.raises(readout.ReadoutError, match="stays"):
+        readout.interpolated_flip(codes, np.ones(15, dtype=int), np.full(15, 1e-3))
+
+
 def test_pulsed_sees_a_pulse_only_inside_its_window():
     time = np.linspace(0, 10e-9, 1001)
     gate = np.where((time > 2e-9) & (time < 2.3e-9), 1.2, 0.0)

@@ -15,6 +15,7 @@ whole range with `cal` high, one code a comparator clock, and reads the code whe
 flips. The trim step and sign come from the thresholds in operation at trim 0 and at twelve steps.
 `model.link.calibrate` then walks as the logic does, from code 0 until the majority reverses, and
 keeps the code nearer an even split. A noiseless transient gives only the flip code, so the threshold
-in calibration is taken midway between the two codes and the tie keeps the code reached first, the
-one of smaller magnitude. The model and the lane then decide on the thresholds in operation with
+in calibration was first taken midway between the two codes, which made every comparator a tie in
+the model; it is now read from the latch's starting imbalance, interpolated between the two codes
+(Lane bench: thresholds in operation beyond the goal at fast). The model and the lane then decide on the thresholds in operation with
 those trims, and the lane bench measures them again with the trims applied.
