@@ -379,11 +379,13 @@ rows below; a finding still open names its key in ``signoff/pending``.
        each bank plate's replica segments were trimmed in place from 13.3 to 11.3 um, which centres
        the th bench's spread: code 7 reads 0.864 / 0.887 / 0.860 (tt / slow / fast) in the
        receiver's configuration. The lane's in-place alpha run, whose steps are three samples apart,
-       reads code 7 up to 0.944 at slow, because a bank keeps part of its shared value over its
-       shorter track window there; that stays open.
-     - th bench row alpha_error in both configurations (0.0115 / 0.0122 / 0.0160 and 0.0115 / 0.0165
-       / 0.0163 in the clean-clone run of 7d1f06f); the lane bench's in-place alpha run at every
-       corner (0.0153 / 0.0686 / 0.0177, pending lane_in_place_alpha_slow and bank_memory_slow)
+       read code 7 up to 0.944 at slow, because a bank keeps part of its shared value over its
+       shorter track window there. With the bank track gates' enable-side PMOS doubled the bank
+       tracks 264 ps at slow against 247 ps, and code 7 reads up to 0.921; that stays open.
+     - th bench row alpha_error in both configurations (0.0130 / 0.0092 / 0.0171 and 0.0131 / 0.0097
+       / 0.0174 in the clean-clone run of f630723); the lane bench's in-place alpha run at every
+       corner (0.0178 / 0.0456 / 0.0190, pending lane_in_place_alpha_slow and bank_memory_slow);
+       doc/failures/clk-bank-window-slow.md
    * - R44
      - The comparator trim is calibrated at one temperature, and at ss its step moves from 2.40 to
        3.31 mV between -40 and 125 C.
@@ -420,7 +422,7 @@ rows below; a finding still open names its key in ``signoff/pending``.
        with the process's own, and the lane bench fails without a corner like its other inputs.
      - tests/test_readout.py (CPU figure against the children's rusage), tests/test_lane.py (missing
        SIGNOFF_CORNER fails), tests/cases/logic_*.json (generator key); README, datasheet and plots
-       as of the run of 7d1f06f
+       as of the run of f630723
    * - R48
      - The kit's install path is written into decks and script fallbacks.
      - minor
@@ -432,8 +434,10 @@ rows below; a finding still open names its key in ``signoff/pending``.
      - The hold-gain bench runs on ideal phases, SNDR and alpha see no mismatch, banks keep about 1%
        of the crossed value at slow, and the offset bench holds its input through the pulse.
      - minor
-     - The hold-gain bench is removed. Mismatch in SNDR and alpha, the bank's memory at slow and the
-       offset bench's held input stay open.
+     - The hold-gain bench is removed. The bank's track window at slow is 264 ps against 247 ps, after
+       three attempts on it (the enable-side PMOS of the bank track gates doubled is kept), and the
+       memory it leaves, 3 to 8% from code 4 to code 7 in the lane's alpha run, stays open with
+       mismatch in SNDR and alpha and the offset bench's held input.
      - pending sndr_alpha_mismatch, bank_memory_slow and offset_bench_input_hold
    * - R50
      - CI ran about twenty ngspice processes on 8 cores, and the lane's CPU figure moves between runs.
@@ -442,9 +446,11 @@ rows below; a finding still open names its key in ``signoff/pending``.
        spec folder), so the model bench spends no CPU of its own on clock, alpha and noise runs;
        rx_th's configuration runs at a lower priority beside the receiver's. The whole clean-clone
        run of 7d1f06f took 36 minutes, and the lane took 4.34 / 3.67 / 4.89 CPU s a UI
-       (tt / slow / fast) with its decks rerun on otherwise idle cores.
-     - tests/test_spice_share.py; the clean-clone run of 7d1f06f; pending ci_time for the 30 minutes
-       aimed at
+       (tt / slow / fast) with its decks rerun on otherwise idle cores. With the flow bench beside
+       the lane, the clean-clone run of f630723 took 47 minutes and the lane 4.54 / 3.84 / 5.23 CPU s
+       a UI in CI.
+     - tests/test_spice_share.py; the clean-clone runs of 7d1f06f and f630723; pending ci_time for
+       the 30 minutes aimed at
    * - R51
      - The rl bench's operating point converges only through the transient fallback.
      - minor

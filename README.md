@@ -55,89 +55,94 @@ corner. The sampling phase is the model's eye centre, because the CDR is a later
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
-capacitance extraction (Magic, through signoff), while the other blocks are schematics, so
+capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 7d1f06f
-(2026-12-22), with shared/ beside it and an empty HOME. It ended SIGNOFF OPEN after 36 minutes
-of CI wall time: every row of `signoff/gompae.toml` with a bench was met at every corner it holds,
-seven of its eight project goals were met (the thresholds in operation miss at fast, below), its
-three planted faults were caught (termination width, share crossing, tap sign), and rx_th's own
-`signoff/rx_th.toml` ended SIGNOFF PASS: DRC, LVS, extraction, its alpha row and its clock rows at
-every corner, and its planted fault (a missing via). What stays open is listed in `signoff/pending`.
-The run of 28f8ff5 before it, whose only difference is the threshold search's rule for a band
-(`doc/failures/lane-threshold-band.md`), gave the same figures at slow and fast and stopped at tt.
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit f630723
+(2026-12-22), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS after 47 minutes
+of CI wall time: every row of `signoff/gompae.toml` was met at every corner it holds, the three flow
+rows among them, all eight of its project goals were met, its three planted faults were caught
+(termination width, share crossing, tap sign), and rx_th's own `signoff/rx_th.toml` ended SIGNOFF
+PASS: DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its planted fault
+(a missing via). The project's own items in `signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open. The run of 30c9bc4 before it gave the same figures and stopped on the tap-sign fault, whose
+patch no longer applied after the rewrite of the error signs.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
 | channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
 | return_loss | at least 14 dB to 600 MHz | 17.40 / 16.82 / 17.40 dB | rl bench, rx_th at code 7 tracking | schematic, rx_th extracted |
-| alpha_error | at most 0.04 | 0.0115 / 0.0122 / 0.0160 (code 7 0.864 / 0.887 / 0.860) | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
-| alpha_error of rx_th's own configuration | at most 0.04 | 0.0115 / 0.0165 / 0.0163 | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
+| alpha_error | at most 0.04 | 0.0130 / 0.0092 / 0.0171 (code 7 0.862 / 0.884 / 0.858 even) | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
+| alpha_error of rx_th's own configuration | at most 0.04 | 0.0131 / 0.0097 / 0.0174 | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV | offset bench, trim search as the logic does it | schematic |
 | offset over temperature (project goal) | at most 10 mV, 20 mismatch samples at slow | 9.30 mV (trimmed at -40 C, read at 125 C; 5.68 mV the reverse) | offset_temperature bench at ss and 1.14 V | schematic |
 | sndr | at least 16 dB at slow | 19.98 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic, rx_th extracted |
 | prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
-| veye_agreement | at most 20% | 8.96 / 3.80 / 9.50 % (model 151.2 / 154.7 / 146.9 mV, transistors 166.1 / 160.8 / 162.3 mV) | lane bench, even start | schematic, rx_th extracted, and model |
-| energy | at most 16 pJ/bit at tt | 5.58 (4.84 / 6.44 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
-| settle | at most 50,000 words | 7,727 / 7,568 / 9,346 words | model bench, rx_dig trained from reset in Icarus on the model of that corner, to the end of the margin scan | model |
+| veye_agreement | at most 20% | 9.11 / 3.89 / 9.44 % (model 151.1 / 155.7 / 146.8 mV, transistors 166.2 / 162.0 / 162.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
+| energy | at most 16 pJ/bit at tt | 5.62 (4.87 / 6.48 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
+| settle | at most 50,000 words | 7,062 / 5,530 / 9,347 words | model bench, rx_dig trained from reset in Icarus on the model of that corner, to the end of the margin scan | model |
 | heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
-| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -188.3 / -151.0 / -219.9 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -187.4 / -154.5 / -219.4 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
 | logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 25 cases failed (3 margin misses and 1 listed miss, below), 0 unknown outputs | logic bench: Yosys read, reset test and 25 cocotb cases around the model | RTL and model |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | FLOW_README | flow bench: rx_dig through the stock OpenROAD flow, timed at slow and at fast with a 5% derate | routed logic, extracted |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | setup 0.203 ns (slow; 1.099 ns at fast), hold 0.063 ns (slow; 0.073 ns at fast), 0 violations; 10,081 cells, 139,524 um2 | flow bench: rx_dig through the stock OpenROAD flow, timed at slow and at fast, each with its Liberty alone, a 5% derate and the extracted SPEF | routed logic, extracted |
 | rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
-| rx_clk interlock (project goal) | above 0 ps | 24.8 / 30.9 / 20.1 ps, and 27.3 / 34.5 / 21.8 ps with rx_clk's wiring raised by half; 27.0 / 33.1 / 22.2 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
+| rx_clk interlock (project goal) | above 0 ps | 22.9 / 28.2 / 18.6 ps, and 25.4 / 31.7 / 20.4 ps with rx_clk's wiring raised by half; 25.1 / 30.3 / 20.8 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
-| share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.50 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
-| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.5 / 73.6 / 72.1 mV | model bench, noise-free margin on the 14 dB cable at the trained codes against the best of every alpha and tap | model |
-| least margin (project goal) | at least 40 mV | 75.6 / 73.1 / 72.1 mV (model at the same samples 71.7 / 69.4 / 69.5 mV) | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 7.90 / 6.11 / 10.32 mV (open at fast) | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
+| share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.51 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
+| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.6 / 74.9 / 72.2 mV | model bench, noise-free margin on the 14 dB cable at the trained codes against the best of every alpha and tap | model |
+| least margin (project goal) | at least 40 mV | 75.3 / 74.2 / 72.2 mV (model at the same samples 71.3 / 71.9 / 69.6 mV) | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 4.57 / 2.23 / 7.66 mV | lane bench threshold runs with the logic's trims (all 0) at its alpha code | schematic, rx_th extracted |
 | neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
-| codes the logic found | | alpha 4, tap 0 at every corner, settled after 7,572 / 5,948 / 6,123 words | lane bench training | model |
-| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner, with other trims, so measured_training_same is 0 | lane bench, second training | model |
-| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.7 / 42.9 / 40.6 mV, the model's best, heye 0.59 / 0.56 / 0.59 UI | model bench, training_20db | model |
+| codes the logic found | | alpha 4, tap 0 and every trim at 0 at every corner, settled after 7,062 / 5,530 / 9,347 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner with the same trims, so measured_training_same is 1 | lane bench, second training | model |
+| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.7 / 43.2 / 40.6 mV, the model's best, heye 0.59 / 0.58 / 0.59 UI | model bench, training_20db | model |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic, before rx_th was drawn |
-| held common mode of the main holds | within 50 mV of vcm | 12 to 24 / 13 to 22 / 17 to 32 mV below | th bench | schematic, rx_th extracted |
+| held common mode of the main holds | within 50 mV of vcm | 11.7 to 23.6 / 12.5 to 21.6 / 16.9 to 31.5 mV below | th bench | schematic, rx_th extracted |
 | ckp to master opening | (model input) | 123.1 / 159.0 / 100.5 ps | lane bench clock run | schematic, rx_th extracted |
-| in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0153 / 0.0686 / 0.0177 (code 7 0.863 and 0.860, 0.919 and 0.944, 0.860 and 0.857; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
-| trim step | (model input) | 3.90 to 4.66 / 3.48 to 4.07 / 4.57 to 5.22 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 4.34 / 3.67 / 4.89 CPU s a UI with the six lane decks of the CI run rerun together on otherwise idle cores; 3.98 / 3.36 / 4.60 in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
+| in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
+| threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
+| trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 4.54 / 3.84 / 5.23 CPU s a UI in CI beside the other benches (4.85 / 4.08 / 5.52 in the run of 30c9bc4) | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
-configuration from their extracted layouts, and both now meet the alpha row and the clock rows at
-every corner: with the share pulses widened and rx_clk's wiring estimated, code 7 reads 0.864 to
-0.894 over the corners of both configurations, against 0.833 to 0.911 before. The clock rows are
-held in the receiver's configuration at rx_clk's estimated wiring and with it raised by half, and in
-rx_th's with the kit cells extracted, where a runt share pulse appeared before. The th bench at fast
-with the wiring raised by half (`signoff sim signoff/gompae.toml th --corner fast --at clk_wire=1.5`
-on the tree of 77811e7, the same circuits) reads alpha_error 0.0131.
+configuration from their extracted layouts, and both meet the alpha row and the clock rows at every
+corner. The clock rows are held in the receiver's configuration at rx_clk's estimated wiring and with
+it raised by half, and in rx_th's with the kit cells extracted. The bank track gates' enable-side
+PMOS were doubled in this run's circuits, so that the bank tracks 264 ps at slow against 247 ps
+before, at a cost of 1.5 to 2.7 ps of interlock margin (`doc/failures/clk-bank-window-slow.md`).
 
-Two figures stay open. The thresholds in operation miss the goal at fast by 0.32 mV: in the
-calibration state the even bank's comparators sit half a trim step on one side of code 0 and the odd
-bank's on the other, so the logic trims the outer comparators of the two banks a step apart, and the
-held common mode, now 3 mV nearer vcm at fast, widens the outer thresholds by 1.5% against the
-ladder. The lane's in-place alpha at slow reads code 7 0.044 and 0.069 above 7/8 on its even and odd
-banks, where the th bench reads 0.887: the lane's alpha run steps the pads three samples apart, and a
-bank, whose track window at slow shrank from 307 to 246 ps with the wider share pulse and rx_clk's
-wire loads, keeps part of its shared value into the next sample it takes. The lane still keeps 73 mV
-of least margin there.
+One figure stays open. The lane's in-place alpha at slow reads code 7 0.028 and 0.046 above 7/8 on
+its even and odd banks, where the th bench reads 0.884 and 0.878: the lane's alpha run steps the pads
+three samples apart, and a bank, which has no reset and tracks for 264 ps at slow, keeps 3 to 8% of
+its shared value into the next sample it takes. The lane still keeps 74 mV of least margin there.
+The thresholds in operation now meet their goal at every corner: the bench had placed each
+comparator's threshold in calibration midway between the two codes where its decision reverses, which
+made every comparator a tie in the model and let the logic trim half of them a step outward; it now
+reads the zero of the latch's starting imbalance, a hundredth of a step from code 0
+(`doc/failures/threshold-in-operation-fast.md`).
 
 The lane's codes come from the logic trained on a model with each comparator's measured threshold in
 calibration and the plan's thresholds in operation and trim step, and the least-margin goal is judged
 on those codes as trained. A short run proves no low error rate, and ngspice's devices are silent in
 transient. The error-rate figures are the model's estimates, with each corner's comparator noise from
 the comparator noise deck, the worst offset that the offset row allows (10 mV) taken against every
-sample, and 2 ps rms of sampling jitter assumed. The flow rows have no bench yet and stand in
-`signoff/pending`, with everything else not built.
+sample, and 2 ps rms of sampling jitter assumed.
 
 In CI the model and lane benches start on the same block decks (clock, alpha and noise), and each of
 those decks is simulated once, by the first bench to claim it, and read by the other from the spec
-folder of the run; the model bench now spends no CPU of its own on them. The six lane runs and the
-threshold runs beside them are the longest path. In the clean-clone run of 7d1f06f up to 23 ngspice processes ran at once on the 8 cores and more than 8 for 26 of its 36 minutes (sampled every 10 s); the receiver's rows took 27 minutes and its faults 6 more, while rx_th's configuration ran beside them.
+folder of the run. In the clean-clone run of f630723 up to 23 ngspice processes ran at once on the 8 cores and more than 8 for about 32 of its 47 minutes (sampled every 5 s). signoff gave the flow bench a slot 16 minutes in, and it ran for 23 minutes beside the lane runs, so the receiver's rows took 40 minutes and its faults 8 more, while rx_th's configuration ran beside them.
+
+The flow bench takes rx_dig through the stock OpenROAD flow on the kit's standard cells
+(`flow/config.mk`, constraints in `flow/rx_dig.sdc`), repairing setup at the slow library corner and
+hold at the fast one in one run, and then times the routed layout at each corner with that corner's
+Liberty alone, because with both in one session the divided word clock's latency mixes them. The
+datasheet gives the constraints and the layout. Three reductions in the adaptation loops first missed
+setup at slow by up to 3.5 ns and were rewritten as trees, proven equal to the chains they replace
+by induction in Yosys (`doc/failures/logic-word-clock-paths.md`); the logic bench's records are the
+same as before the rewrite.
 
 The logic bench runs Yosys, the reset test in Icarus and 25 cocotb cases on Icarus around the model,
-with fixed seeds. The figures below come from the logic bench of the clean-clone run of 7d1f06f
-(99 CPU s); its RTL and cases are those of f6f1f12, whose run gave the same figures. Margins are the model's
-noise-free margins on the trim lines that the logic holds after training, with each seed's
+with fixed seeds. The figures below come from the logic bench of the clean-clone run of f630723
+(142 CPU s); its records equal, case by case, those of the clean-clone run of 56b4bbf, before the loops were rewritten. Margins are the
+model's noise-free margins on the trim lines that the logic holds after training, with each seed's
 comparator offsets (12 mV rms), at the trained codes and at the best alpha and tap.
 
 | Case | What it asserts | Result |
@@ -174,9 +179,9 @@ The receiver's blocks were also run outside CI at the crossings that the specifi
 allow: slow and cold (ss, 1.14 V, -40 C, wcs), fast and hot at low supply (ff, 1.14 V, 125 C, bcs),
 and the passives against the transistors (ss with bcs at 1.14 V and 125 C, ff with wcs at 1.26 V and
 -40 C). `make crossed` runs the clk_timing, th, rl and offset benches there from
-`signoff/crossed.toml`; the locked corners are unchanged. Only the clk_timing bench was run on the
-present circuits (`signoff sim signoff/crossed.toml clk_timing` on commit 77811e7, rx_th extracted);
-the other rows ran on the circuits before commit d43ea79, with rx_th as a schematic, and stand as of
+`signoff/crossed.toml`; the locked corners are unchanged. Only the clk_timing bench was run on
+rx_clk with its wire loads (`signoff sim signoff/crossed.toml clk_timing` on commit 77811e7, rx_th
+extracted), before its bank track gates were widened in commit 11c9565; the other rows ran on the circuits before commit d43ea79, with rx_th as a schematic, and stand as of
 that commit until `make crossed` is run again.
 
 | Bench | Worst figure at the crossings | Limit or plan | Run |
@@ -248,17 +253,17 @@ Each plot prints its source under it, and `make plots SOURCE='...'` redraws them
 that `make check` leaves.
 
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`,
-  an AC run of `benches/channel_10m.sp` on commit 7d1f06f).
+  an AC run of `benches/channel_10m.sp` on commit f630723).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt with its plan parameters
-  (`doc/img/eye_model.py` on commit 7d1f06f).
+  (`doc/img/eye_model.py` on commit f630723).
 - `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit 7d1f06f, transistors beside the model (`doc/img/eye_lane.py` reads the
+  `.ci/run` of commit f630723, transistors beside the model (`doc/img/eye_lane.py` reads the
   `eye.json` that the lane bench leaves in its run folder).
-- `doc/img/rx_th_layout.png`: the drawn rx_th of commit 7d1f06f (`doc/img/layout.py` renders
+- `doc/img/rx_th_layout.png`: the drawn rx_th of commit f630723 (`doc/img/layout.py` renders
   `build/gds/rx_th.gds` with KLayout).
 - `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
   from reset through the sign-sign loops and the margin scan, and the error-rate estimate against the
   sampling time on the 14 dB cable at the trained codes, both from the model bench at tt in the
-  clean-clone `.ci/run` of commit 7d1f06f (`doc/img/training.py` reads its run folder).
-- `doc/img/rx_dig_layout.png`: the routed rx_dig of the flow bench in FLOW_PLOT_RUN (`doc/img/layout.py`
-  renders the flow's `6_final.gds` with KLayout).
+  clean-clone `.ci/run` of commit f630723 (`doc/img/training.py` reads its run folder).
+- `doc/img/rx_dig_layout.png`: the routed rx_dig of the flow bench in the clean-clone `.ci/run` of
+  commit f630723 (`doc/img/layout.py` renders the flow's `6_final.gds` with KLayout).

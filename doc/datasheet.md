@@ -147,10 +147,10 @@ failed step fails the bench.
 
 | Figure | slow | fast | Run |
 |---|---|---|---|
-| Worst setup or recovery slack | FLOW_SETUP_SLOW ns | FLOW_SETUP_FAST ns | FLOW_RUN |
-| Worst hold or removal slack | FLOW_HOLD_SLOW ns | FLOW_HOLD_FAST ns | FLOW_RUN |
-| Detailed-route violations | FLOW_VIOLATIONS | | FLOW_RUN |
-| Standard cells (fill aside), area | FLOW_CELLS, FLOW_AREA um2 | | FLOW_RUN |
+| Worst setup or recovery slack | 0.203 ns | 1.099 ns | sign-off, flow bench |
+| Worst hold or removal slack | 0.063 ns | 0.073 ns | sign-off, flow bench |
+| Detailed-route violations | 0 | | sign-off, flow bench |
+| Standard cells (fill aside), area | 10,081 (828 flops), 139,524 um2 | | sign-off, flow bench |
 
 The core is 525 by 522 um at 50% cell utilisation, with the power ring inside the 17.5 um margin.
 Three reductions in the adaptation loops first missed setup at slow by up to 3.5 ns and were
@@ -236,10 +236,10 @@ of 7d1f06f, beside the estimates the schematic carried before the block was draw
 
 ## Figures
 
-rx_th is drawn and every bench simulates its extraction; the other blocks are schematics.
+rx_th is drawn and every bench simulates its extraction; the other analog blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit 7d1f06f, started on
-2026-12-22, which ended SIGNOFF OPEN (see the README). The lane ran on the codes that the logic found
+sign-off figures come from the whole `.ci/run` on a clean clone of commit f630723, started on
+2026-12-22, which ended SIGNOFF PASS (see the README). The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
 the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
 
@@ -247,35 +247,36 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
 | Return loss, worst to 600 MHz | 17.40 dB | 16.82 dB | 17.40 dB | sign-off, rl bench | schematic, rx_th extracted |
-| Realised alpha error, rx_clk phases behind the pad | 0.0115 | 0.0122 | 0.0160 | sign-off, th bench | schematic, rx_th extracted |
-| The same with the kit cells in rx_clk extracted | 0.0115 | 0.0165 | 0.0163 | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
-| The same with rx_clk's wiring raised by half | | | 0.0131 | th bench at clk_wire=1.5, signoff sim on the circuits of 77811e7 | schematic, rx_th extracted |
-| Held common mode below vcm | 12 to 24 mV | 13 to 22 mV | 17 to 32 mV | sign-off, th bench | schematic, rx_th extracted |
-| Realised alpha error in the lane bench (code 7 even and odd) | 0.0153 (0.863, 0.860) | 0.0686 (0.919, 0.944) | 0.0177 (0.860, 0.857) | sign-off, lane bench alpha run | schematic, rx_th extracted |
+| Realised alpha error, rx_clk phases behind the pad | 0.0130 | 0.0092 | 0.0171 | sign-off, th bench | schematic, rx_th extracted |
+| The same with the kit cells in rx_clk extracted | 0.0131 | 0.0097 | 0.0174 | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
+| The same with rx_clk's wiring raised by half | | | 0.0131 | th bench at clk_wire=1.5, signoff sim on the circuits of 77811e7, before the bank track gates were widened | schematic, rx_th extracted |
+| Held common mode below vcm | 11.7 to 23.6 mV | 12.5 to 21.6 mV | 16.9 to 31.5 mV | sign-off, th bench | schematic, rx_th extracted |
+| Realised alpha error in the lane bench (code 7 even and odd) | 0.0178 (0.861, 0.857) | 0.0456 (0.903, 0.921) | 0.0190 (0.858, 0.856) | sign-off, lane bench alpha run | schematic, rx_th extracted |
 | ckp to master opening | 123.1 ps | 159.0 ps | 100.5 ps | sign-off, lane bench | schematic, rx_th extracted |
-| Least rx_clk interlock margin | 24.8 ps | 30.9 ps | 20.1 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
-| The same with the wiring raised by half, and with the kit cells extracted | 27.3, 27.0 ps | 34.5, 33.1 ps | 21.8, 22.2 ps | sign-off, clk_timing bench in both configurations | as above |
+| Least rx_clk interlock margin | 22.9 ps | 28.2 ps | 18.6 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| The same with the wiring raised by half, and with the kit cells extracted | 25.4, 25.1 ps | 31.7, 30.3 ps | 20.4, 20.8 ps | sign-off, clk_timing bench in both configurations | as above |
 | Share gate peak over the supply, least of six | 1.026 | 1.026 | 1.024 | sign-off, clk_timing bench | schematic, rx_th extracted |
 | Share gate above 90% of the supply, least of six | 112.7 ps (6.73 time constants) | 160.6 ps (5.75) | 79.7 ps (7.19) | sign-off, clk_timing bench | schematic, rx_th extracted |
 | Share time constant, one bank unit into a main hold | 16.8 ps | 27.9 ps | 11.1 ps | sign-off, clk_timing bench replica | kit devices |
-| Main hold and bank freeze skew | 8.1 ps | 11.6 ps | 5.7 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
-| Tracking window, bank / main hold | 402 / 472 ps | 247 / 346 ps | 511 / 561 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Main hold and bank freeze skew | 7.7 ps | 11.1 ps | 5.3 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
+| Tracking window, bank / main hold | 414 / 472 ps | 264 / 345 ps | 520 / 562 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
 | Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
 | Offset with the trim found at one end of the temperature range and read at the other, worst of 20 samples | | 9.30 mV (5.68 mV the reverse) | | sign-off, offset_temperature bench at ss and 1.14 V | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
 | PRBS7 errors in compared bits, two runs a corner | 0 in 258 | 0 in 258 | 0 in 258 | sign-off, lane bench | schematic, rx_th extracted |
-| Vertical opening at the shared node, transistors and model | 166.1 and 151.2 mV | 160.8 and 154.7 mV | 162.3 and 146.9 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
-| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.6 and 71.7 mV | 73.1 and 69.4 mV | 72.1 and 69.5 mV | sign-off, lane bench at alpha 4, tap 0 | schematic, rx_th extracted, and model |
-| Thresholds in operation, worst distance from (k-4) LSB | 7.90 mV | 6.11 mV | 10.32 mV (open) | sign-off, lane bench threshold runs | schematic, rx_th extracted |
-| Comparator trim step in place | 3.90 to 4.66 mV | 3.48 to 4.07 mV | 4.57 to 5.22 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
-| Front-end energy | 5.58 pJ/bit | 4.84 pJ/bit | 6.44 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI, on idle cores and in CI | 4.34 and 3.98 s | 3.67 and 3.36 s | 4.89 and 4.60 s | the CI run's six lane decks rerun together on otherwise idle cores, and the lane bench in CI | schematic, rx_th extracted |
-| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 7,727 words | 7,568 words | 9,346 words | sign-off, model bench | model |
-| Model margin at the trained codes and at the best, 14 dB cable | 74.5 mV | 73.6 mV | 72.1 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
+| Vertical opening at the shared node, transistors and model | 166.2 and 151.1 mV | 162.0 and 155.7 mV | 162.1 and 146.8 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
+| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.3 and 71.3 mV | 74.2 and 71.9 mV | 72.2 and 69.6 mV | sign-off, lane bench at alpha 4, tap 0 | schematic, rx_th extracted, and model |
+| Thresholds in operation, worst distance from (k-4) LSB | 4.57 mV | 2.23 mV | 7.66 mV | sign-off, lane bench threshold runs | schematic, rx_th extracted |
+| Comparator trim step in place | 3.87 to 4.53 mV | 3.43 to 3.88 mV | 4.57 to 5.08 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
+| Threshold in calibration, from the latch's starting imbalance, even / odd bank | -0.004 / +0.009 trim steps | 0.000 / +0.011 | -0.005 / +0.007 | sign-off, lane bench calibration walk | schematic, rx_th extracted |
+| Front-end energy | 5.62 pJ/bit | 4.87 pJ/bit | 6.48 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
+| Lane CPU a simulated UI, in CI | 4.54 s | 3.84 s | 5.23 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
+| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 7,062 words | 5,530 words | 9,347 words | sign-off, model bench | model |
+| Model margin at the trained codes and at the best, 14 dB cable | 74.6 mV | 74.9 mV | 72.2 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -188.3 | -151.0 | -219.9 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
+| log10 error-rate estimate, 20 dB cable | -187.4 | -154.5 | -219.4 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
 | Logic bench cases failed, outputs unknown after reset | 0 of 25 (3 margin misses, 1 listed miss), 0 | | | sign-off, logic bench | RTL and model |
-| rx_dig after Yosys synth | 7,535 cells, 828 flops, no latch | | | Yosys read_slang and synth on commit 5ab0a6d, whose RTL is the present one | RTL |
+| rx_dig routed | 10,081 cells (828 flops), 139,524 um2 | setup 0.203 ns, hold 0.063 ns | setup 1.099 ns, hold 0.073 ns | sign-off, flow bench, timed at each library corner alone | routed logic, extracted |
 | rx_th area and wiring | 11,912 um2 | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c | schematic |
