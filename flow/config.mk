@@ -17,8 +17,8 @@ export SDC_FILE      = $(PROJECT)/flow/rx_dig.sdc
 export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.05
 
-# About 7,000 cells: a square core of about 200 um, with the power ring inside
-# the 17.5 um margin.
+# About 10,000 cells: a square core of about 525 um at half utilisation, with
+# the power ring inside the 17.5 um margin.
 export CORE_UTILIZATION = 45
 export PLACE_DENSITY    = 0.60
 

@@ -58,7 +58,7 @@ module rx_lms #(
   // of the level term gives one bound, so that one compare follows the level.
   logic signed [6:0] tap_term;
   logic signed [6:0] level_term;
-  logic signed [6:0] bound [2];   // against 4 - level for s(n) > 0, 4 + level for s(n) < 0
+  logic signed [6:0] bound [2];   // 4 - level where s(n) < 0, 4 + level where s(n) > 0
 
   assign tap_term   = {{4{decided_tap[2]}}, decided_tap};
   assign level_term = {3'b000, level_code};
