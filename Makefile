@@ -1,5 +1,9 @@
 PYTHON ?= python3
-JOBS ?= $(shell nproc)
+# signoff keeps four more runs going than there are cores, so that the flow bench, the longest run, gets a slot at
+# the start rather than after the specification's own benches; with one run a core it started 20 minutes late in the
+# clean-clone run of ad06cc1. The flow routes on four threads.
+SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+export FLOW_CORES ?= 4
 
 .PHONY: deps layout lane logic flow check test signoff reference sndr-sweep crossed tables plots clean
 
@@ -27,11 +31,11 @@ check: deps test layout signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# rx_th's own configuration (DRC, LVS, its alpha and clock rows on three cores) runs beside the receiver's at a
-# lower priority, so that the receiver's lane benches, the longest path, keep their cores
+# rx_th's own configuration (DRC, LVS, its alpha and clock rows, three runs at a time) runs beside the receiver's at
+# the same priority: at a lower one its alpha run at tt got a tenth of a core and passed its 60 minutes
 signoff: layout
-	nice -n 10 signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
-	signoff run signoff/gompae.toml -j $(JOBS); gompae=$$?; \
+	signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
+	signoff run signoff/gompae.toml -j $(SIGNOFF_JOBS); gompae=$$?; \
 	wait $$th; rxth=$$?; cat build/rx_th.signoff.log; \
 	echo "rx_th: exit $$rxth, gompae: exit $$gompae"; test $$gompae -eq 0 -a $$rxth -eq 0
 	@echo "Open items (signoff/pending):"
@@ -55,7 +59,7 @@ tables:
 # The routed logic of the flow bench in the last sign-off run
 FLOW_GDS ?= build/signoff/gompae/spec/flow/tt/orfs/results/ihp-sg13g2/rx_dig/base/6_final.gds
 
-# The training trace, bathtub and lane eye come from the model and lane benches' folders at tt, which make check
+# The training trace, CDR lock, bathtub and lane eye come from the model and lane benches' folders at tt, which make check
 # leaves. SOURCE names the run or commit that the plots come from and is printed under each plot.
 plots: layout
 	test -n "$(SOURCE)" || { echo "make plots SOURCE='run of COMMIT'" >&2; exit 1; }
@@ -64,6 +68,7 @@ plots: layout
 	$(PYTHON) doc/img/channel_loss.py --source "$(SOURCE)"
 	$(PYTHON) doc/img/eye_model.py --source "$(SOURCE)"
 	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"
+	$(PYTHON) doc/img/cdr_lock.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"
 	$(PYTHON) doc/img/eye_lane.py build/signoff/gompae/spec/lane/tt/eye.json --source "$(SOURCE)"
 
 clean:

@@ -93,6 +93,30 @@ X2 s1 s2 twinax_section
 X3 s2 b twinax_section
 .ends
 
+.subckt twinax5m inp inn outp outn
+* 7.14 dB at 600 MHz between 50 ohm terminations, the 5 m cable
+* BULK DELAY
+Tbulkp inp 0 ladp 0 Z0=50 TD=22.15n rel=10
+Tbulkn inn 0 ladn 0 Z0=50 TD=22.15n rel=10
+
+* LOSS
+Xladp ladp acp twinax_ladder5
+Xladn ladn acn twinax_ladder5
+
+* AC COUPLING
+Cacp acp outp 10n
+Cacn acn outn 10n
+.ends
+
+* sections of twinax_section in channel_10m.sp, 1 m each
+.subckt twinax_ladder5 a b
+X1 a s1 twinax_section
+X2 s1 s2 twinax_section
+X3 s2 s3 twinax_section
+X4 s3 s4 twinax_section
+X5 s4 b twinax_section
+.ends
+
 .subckt twinax35m inp inn outp outn
 * 49.84 dB at 600 MHz, where the eye stays closed at every alpha code and tap
 * BULK DELAY

@@ -30,6 +30,9 @@ CIRCUITS = [ROOT / "circuits/rx_fe.sp", ROOT / "circuits/rx_top.sp", ROOT / "ben
 CABLES = [ROOT / "benches/channel_10m.sp", ROOT / "benches/channel_long.sp", ROOT / "benches/tx.sp"]
 CABLE_20DB = "twinax14m"
 SEED = 1  # of the model's comparator noise in training
+# The CDR starts a quarter UI before the model's chosen sample time, on the eye's early slope, so that training shows
+# it pulling in to its own lock point rather than starting where the model already placed the phase.
+START_PHASE = 0.25  # UI from grid index 0; 0.5 is the chosen sample time
 TRAINING_BUDGET = 65536  # words from reset, over every restart after a failure flag
 OFFSET_ROW = 10e-3  # V, the worst comparator offset after trim that the offset row allows
 SHARED = ["sep", "sen", "sop", "son", "cke", "cko", "smp"]
@@ -54,21 +57,6 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ["SIGNOFF_CORNER"]
         self.cpu = {}
-        # The model and lane benches start on the same block decks, so a signoff run simulates each of them once,
-        # in the first bench to claim it, and keeps the outcome in its spec folder, which every run empties.
-        spec = self.folder.resolve().parent.parent
-        self.shared = spec / "shared_runs" if spec.name == "spec" else None
-
-    def run(self, name, body, includes, share=True):
-        """Runs one deck in this corner's folder and returns its log. A shared deck that another bench has claimed
-        costs this bench no CPU time."""
-        if not (share and self.shared):
-            log, self.cpu[name] = spice.run(name, body, self.folder, includes)
-            return log
-        log, self.cpu[name], origin = spice.shared_run(name, body, self.folder, includes, self.shared)
-        if origin:
-            self.step(f"{name}: reused the same deck's run in {origin}")
-        return log
 
     def simulate(self, name, lines, vectors, whole, span):
         """Runs a deck of span UI and returns its waveforms by the names asked for, with the front end's nets
@@ -76,8 +64,7 @@ class Corner:
         names = [probe(vector, whole) if vector in SHARED else vector for vector in vectors]
         self.step(f"{name}: {span:.0f} UI of the {'whole lane' if whole else 'front end'}")
         body = "\n".join(lines + save(names, f"{name}.txt", whole))
-        # Whole-lane decks always run here, because their own CPU time gives the lane's CPU a UI
-        self.run(name, body, [self.header, self.netlist, *CIRCUITS], share=not whole)
+        _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
         self.step(f"{name}: done in {self.cpu[name]:.0f} CPU s")
         table = spice.read_table(self.folder / f"{name}.txt", ["time", *map(column, names)])
         return {vector: table[column(name)] for vector, name in zip(["time", *vectors], ["time", *names])}
@@ -759,7 +746,7 @@ def comparator_noise(corner):
     """Input-referred comparator noise in V rms, from the comparator noise deck with this corner's models."""
     deck = (ROOT / "benches/blocks/comp_noise.sp").read_text().splitlines()
     body = [line for line in deck[1:] if not line.lower().startswith(".include") and line.strip().lower() != ".end"]
-    log = corner.run("noise", "\n".join(body), [corner.header, corner.netlist])
+    log, corner.cpu["noise"] = spice.run("noise", "\n".join(body), corner.folder, [corner.header, corner.netlist])
     found = re.search(r"^noise_sigma_mv = (\S+)", log, re.M)
     if not found:
         raise spice.SimulationError("the comparator noise deck printed no noise_sigma_mv")
@@ -882,27 +869,50 @@ def thresholds_in_place(corner, first, logic):
     phase, best, tap, predicted = search.choose(first["pulse"], params, trim=steps)
     corner.step(f"model's choice on the measured thresholds: phase {phase * 1e12:.1f} ps, alpha {best}, tap {tap}, "
                 f"predicted opening {predicted * 1e3:.1f} mV")
-    again = train(corner, "training_measured", params, first["pulse"], first["phase"])
+    again = train(corner, "training_measured", params, first["pulse"], phase)
     return {"params": params, "phase": phase, "threshold_error": error, "again": again}
 
 
 # TRAINING ON THE MODEL
 
-def train(corner, name, params, pulse, phase, trace=False):
-    """The logic trained from reset on the model's front end at this corner, through cocotb: its flags, settle
-    words and the alpha, tap and trim lines it ends with."""
+def train(corner, name, params, pulse, phase, trace=False, jitter=False):
+    """The logic trained from reset on the model's front end at this corner, through cocotb, with its CDR finding the
+    sampling phase: its flags, settle words, the alpha, tap and trim lines it ends with, and the sample time that the
+    CDR holds (held_time, s) and that less the model's chosen one (cdr_phase, s). The phase tables are centred on the
+    model's choice at phase, and the CDR starts START_PHASE UI from grid index 0. Without a lock the held time is
+    where the CDR ended. With jitter the result carries the jitter tolerance at each of training.JITTER_HZ."""
     sample_time = phase + params.aperture
     main = plant.fold(pulse.filtered(params.tau_main, params.track_main), sample_time)
     bank = plant.fold(pulse.filtered(params.tau_bank, params.track_bank), sample_time)
+    main_phases, bank_phases = plant.phase_tables(pulse, params, sample_time)
+    described = plant.case(params, main, bank, SEED, main_phases=main_phases, bank_phases=bank_phases,
+                           phase_origin_s=sample_time - params.ui / 2, phase_start=START_PHASE, corner=corner.name,
+                           phase_ps=1e12 * phase)
     case = corner.folder / f"{name}.json"
-    case.write_text(json.dumps(plant.case(params, main, bank, SEED, corner=corner.name, phase_ps=1e12 * phase)))
-    corner.step(f"{name}: the logic trains on the model")
+    case.write_text(json.dumps(described))
+    corner.step(f"{name}: the logic trains on the model, its CDR starting {START_PHASE - 0.5:+.2f} UI from the "
+                f"model's chosen sample time")
     result = training.train(case, corner.folder / name, trace=corner.folder / f"{name}_trace.csv" if trace else None,
-                            budget=TRAINING_BUDGET)
+                            budget=TRAINING_BUDGET, jitter=jitter)
+    front = plant.from_case(json.loads(case.read_text()))
+    theta = result["theta"] if result["theta"] is not None else result["end_theta"]
+    result["held_time"] = held_time(front, theta)
+    result["cdr_phase"] = result["held_time"] - sample_time
     corner.step(f"{name}: flags {result['flags']}, settle words {result['settle_words']}, alpha {result['alpha']}, "
                 f"tap {result['tap']}, trim codes {result['trim_codes']}, after {result['words']} words in "
-                f"{result['attempts']} attempts")
+                f"{result['attempts']} attempts; CDR {'locked' if result['theta'] is not None else 'not locked, ended'} "
+                f"at theta {theta:.4f} UI, {1e12 * result['cdr_phase']:+.1f} ps from the model's choice, "
+                f"first lock at word {result['lock_words']}")
     return result
+
+
+def held_time(front, theta):
+    """Sample time in s that the CDR holds at theta UI from grid index 0, taken within the UI of the phase grid. A
+    whole UI of code wraps moves every sample on to the next bit, which the logic's word alignment and checker follow,
+    while the model's survey compares each sample with its own bit."""
+    if theta is None or isinstance(theta, bool) or not np.isfinite(theta):
+        raise ValueError(f"theta {theta!r} is not a phase")
+    return front.sample_time(float(theta) % 1.0)
 
 
 def trained(result):
@@ -938,60 +948,113 @@ def margin_shortfall(survey, sample_time, alpha, tap, trim):
             "best_alpha": best_alpha, "best_tap": best_tap}
 
 
+def phase_figures(survey, chosen, held, alpha, tap, trim):
+    """The sample time that the CDR holds less the model's chosen one, in ps, and noise-free margins in mV at the
+    trained codes and trims: at the held time, the best over the UI around the chosen time, and how far the held
+    margin falls short of that best."""
+    if alpha not in range(link.CODES) or tap not in search.RTL_TAPS:
+        raise ValueError(f"alpha {alpha} or tap {tap} is not a code of the logic")
+    if not np.isfinite(chosen) or not np.isfinite(held) or abs(held - chosen) > survey.params.ui / 2:
+        raise ValueError(f"the held sample time {held!r} s is not within half a UI of the chosen {chosen!r} s")
+    at_held = search.margin(survey, held, alpha, tap, trim)
+    best_time, best = search.best_sample_time(survey, chosen, alpha, tap, trim)
+    return {"cdr_phase_ps": 1e12 * (held - chosen), "cdr_margin_mv": 1e3 * at_held, "best_phase_margin_mv": 1e3 * best,
+            "cdr_margin_shortfall_mv": 1e3 * (best - at_held), "best_phase_ps": 1e12 * (best_time - chosen)}
+
+
+def jitter_figures(result):
+    """Jitter tolerance in UI peak to peak at each frequency of the sweeps, by name."""
+    found = result["jitter_ui_pp"]
+    if len(found) != len(training.JITTER_HZ):
+        raise ValueError(f"jitter tolerance at {len(found)} frequencies, not {len(training.JITTER_HZ)}")
+    return {f"jtol_{hz / 1e6:g}mhz_ui_pp": float(value) for hz, value in zip(training.JITTER_HZ, found)}
+
+
 def model_figures(corner, first):
     """Training from reset on the model with the blocks measured here, on the 14 dB cable and, side by side, on the
-    20 dB cable at the model's phase there. On each cable the model's margin and error-rate estimate are taken at
-    the codes and trims that the logic trained to: the noise-free margin against the best codes, the horizontal
-    opening at a 1e-12 estimate and the estimate itself, with the comparator noise, the worst offset that the offset
-    row allows and the assumed sampling jitter."""
+    20 dB cable, each with its CDR pulling in from off the model's choice on that cable. On each cable the model's
+    margin and error-rate estimate are taken at the codes and trims that the logic trained to and at the sample time
+    that its CDR holds: the noise-free margin against the best codes and against the best sample time, the
+    horizontal opening at a 1e-12 estimate and the estimate itself, with the comparator noise, the worst offset that
+    the offset row allows and the assumed sampling jitter. The 14 dB training then gives the loop's tolerance of
+    sinusoidal jitter."""
     params, pulse, phase = first["params"], first["pulse"], first["phase"]
     longer = channel_pulse(corner, CABLE_20DB)
     far_phase, far_alpha, far_tap, _ = search.choose(longer, params, trim=first["trim"])
     corner.step(f"model's choice on the 20 dB cable: phase {far_phase * 1e12:.1f} ps, alpha {far_alpha}, tap {far_tap}")
-    result, far_result = together(lambda: train(corner, "training", params, pulse, phase, trace=True),
+    result, far_result = together(lambda: train(corner, "training", params, pulse, phase, trace=True, jitter=True),
                                   lambda: train(corner, "training_20db", params, longer, far_phase))
 
     # 14 DB CABLE
     # Alpha and tap count as settled once adaptation has ended in an attempt that locks. Without a lock within the
-    # budget the figure is every word run, a bound that the row then fails.
+    # budget the figure is every word run, a bound that the row then fails; so is the lock word without any lock.
     settled = trained(result)
     if not settled:
-        corner.step(f"training did not lock within {TRAINING_BUDGET} words; settle_words is the {result['words']} words run")
+        corner.step(f"training did not lock within {TRAINING_BUDGET} words; settle_words is the {result['words']} words "
+                    "run, and the phase figures are where the CDR ended")
+    locked_at = result["lock_words"] if result["lock_words"] is not None else result["words"]
     figures = {"settle_words": result["settle_words"] if settled else result["words"], "trained_alpha": result["alpha"],
-               "trained_tap": result["tap"], "locked": int(settled), "attempts": result["attempts"]}
+               "trained_tap": result["tap"], "locked": int(settled), "attempts": result["attempts"],
+               "lock_words": locked_at}
 
     survey = search.Survey(pulse, params)
     steps = plant.line_steps(result["trim_lines"])
-    sample_time = phase + params.aperture
-    figures["heye_ui"] = search.horizontal_opening(survey, sample_time, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
-    times, rates = search.bathtub(survey, sample_time, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
+    chosen, held = phase + params.aperture, result["held_time"]
+    held_phase = phase_figures(survey, chosen, held, result["alpha"], result["tap"], steps)
+    corner.step(f"CDR holds {held_phase['cdr_phase_ps']:+.1f} ps from the model's choice, margin "
+                f"{held_phase['cdr_margin_mv']:.1f} mV there; the best over the UI at the trained codes is "
+                f"{held_phase['best_phase_margin_mv']:.1f} mV at {held_phase['best_phase_ps']:+.1f} ps")
+    figures |= {name: value for name, value in held_phase.items() if name != "best_phase_ps"}
+    figures["heye_ui"] = search.horizontal_opening(survey, held, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
+    times, rates = search.bathtub(survey, held, result["alpha"], result["tap"], trim=steps, offset=OFFSET_ROW)
     (corner.folder / "bathtub.json").write_text(json.dumps({"corner": corner.name, "ui": times.tolist(), "log10_ber": rates.tolist(),
-                                                            "alpha": result["alpha"], "tap": result["tap"]}))
-    shortfall = margin_shortfall(survey, sample_time, result["alpha"], result["tap"], steps)
-    corner.step(f"noise-free margin at the trained alpha {result['alpha']}, tap {result['tap']}: {shortfall['trained_margin_mv']:.1f} mV; "
-                f"best {shortfall['best_margin_mv']:.1f} mV at alpha {shortfall['best_alpha']}, tap {shortfall['best_tap']}")
+                                                            "alpha": result["alpha"], "tap": result["tap"],
+                                                            "cdr_phase_ps": held_phase["cdr_phase_ps"]}))
+    shortfall = margin_shortfall(survey, held, result["alpha"], result["tap"], steps)
+    corner.step(f"noise-free margin at the held sample time and the trained alpha {result['alpha']}, tap {result['tap']}: "
+                f"{shortfall['trained_margin_mv']:.1f} mV; best {shortfall['best_margin_mv']:.1f} mV at alpha "
+                f"{shortfall['best_alpha']}, tap {shortfall['best_tap']}")
     figures |= shortfall
 
+    # JITTER TOLERANCE
+    figures |= jitter_figures(result)
+    for sweep, found in zip(result["jitter"], result["jitter_ui_pp"]):
+        last = sweep["steps"][-1] if sweep["steps"] else None
+        ending = ("the training before it did not lock" if last is None else
+                  "every amplitude passed" if training.step_passes(last) else
+                  f"{last['ui_pp']} UI lost the lock" if last["lost"] else
+                  f"{last['ui_pp']} UI failed with {last['errors_after'] - last['errors_before']} new checker mismatches")
+        corner.step(f"jitter tolerance at {sweep['hz'] / 1e6:g} MHz: {found} UI pp, {training.hold_words(sweep['hz'])} "
+                    f"words an amplitude; {ending}")
+    corner.step(f"the jitter tolerance is taken with the comparator noise alone ({1e3 * float(np.mean(params.noise_rms)):.3f} "
+                "mV rms, noise_mv), no random jitter and no comparator offset beyond the case's (none), on the "
+                "14 dB cable")
+
     # 20 DB CABLE
-    # These figures gate nothing, so they are given at the codes the logic ended with even without a lock.
+    # These figures gate nothing, so they are given at the codes and phase the logic ended with even without a lock.
     far_settled = trained(far_result)
     if not far_settled:
         corner.step(f"training on the 20 dB cable did not lock within {TRAINING_BUDGET} words (flags {far_result['flags']}); "
-                    "its figures are at the codes it ended with")
+                    "its figures are at the codes and phase it ended with")
     far = search.Survey(longer, params)
     far_steps = plant.line_steps(far_result["trim_lines"])
-    far_time = far_phase + params.aperture
+    far_time = far_result["held_time"]
     far_codes = (far_result["alpha"], far_result["tap"])
     far_margins = margin_shortfall(far, far_time, *far_codes, far_steps)
-    corner.step(f"20 dB cable: noise-free margin {far_margins['trained_margin_mv']:.1f} mV at the trained alpha {far_codes[0]}, "
-                f"tap {far_codes[1]}, {1e3 * search.margin(far, far_time, far_alpha, far_tap, far_steps):.1f} mV at the model's "
+    far_phase_figures = phase_figures(far, far_phase + params.aperture, far_time, *far_codes, far_steps)
+    corner.step(f"20 dB cable: CDR holds {far_phase_figures['cdr_phase_ps']:+.1f} ps from the model's choice; noise-free "
+                f"margin there {far_margins['trained_margin_mv']:.1f} mV at the trained alpha {far_codes[0]}, tap "
+                f"{far_codes[1]}, {1e3 * search.margin(far, far_time, far_alpha, far_tap, far_steps):.1f} mV at the model's "
                 f"alpha {far_alpha}, tap {far_tap}, best {far_margins['best_margin_mv']:.1f} mV at alpha "
-                f"{far_margins['best_alpha']}, tap {far_margins['best_tap']}")
+                f"{far_margins['best_alpha']}, tap {far_margins['best_tap']}; best over the UI at the trained codes "
+                f"{far_phase_figures['best_phase_margin_mv']:.1f} mV at {far_phase_figures['best_phase_ps']:+.1f} ps")
     figures |= {"log10_ber_20db": search.log10_error_rate(far, far_time, *far_codes, trim=far_steps, offset=OFFSET_ROW),
                 "heye_ui_20db": search.horizontal_opening(far, far_time, *far_codes, trim=far_steps, offset=OFFSET_ROW),
                 "alpha_20db": far_codes[0], "tap_20db": far_codes[1], "locked_20db": int(far_settled),
                 "model_alpha_20db": far_alpha, "model_tap_20db": far_tap, "margin_20db_mv": far_margins["trained_margin_mv"],
-                "best_margin_20db_mv": far_margins["best_margin_mv"]}
+                "best_margin_20db_mv": far_margins["best_margin_mv"],
+                "cdr_phase_20db_ps": far_phase_figures["cdr_phase_ps"],
+                "cdr_margin_shortfall_20db_mv": far_phase_figures["cdr_margin_shortfall_mv"]}
     figures |= {"noise_mv": 1e3 * float(np.mean(params.noise_rms)), "offset_mv": 1e3 * OFFSET_ROW,
                 "jitter_ps": 1e12 * search.JITTER_RMS}
     return figures | defaults(params)
@@ -1025,11 +1088,17 @@ def odd_start_y(bits, pulse, params, phase, alpha, tap, steps):
     return link.simulate(bits, pulse, swapped, phase, alpha, tap, seed=1, trim=np.asarray(steps)[::-1]).y
 
 
+def lane_phase(first, logic):
+    """The lane's phase in s, transmitter bit start to ckp edge: the sample time that the logic's CDR holds on the
+    model, less the delay from ckp to the master opening."""
+    return logic["held_time"] - first["timing"].aperture
+
+
 def lane_figures(corner, first, measured, logic, bits, tables):
     """Errors through the DFE at the logic's tap and at the neighbouring taps where the model predicts an open eye,
     the eye against the model's, the least margin of both runs from the DFE's thresholds in operation, and the
-    energy of the lane runs."""
-    params, phase, alpha, tap = measured["params"], first["phase"], logic["alpha"], logic["tap"]
+    energy of the lane runs, all at the phase that the logic's CDR holds on the model."""
+    params, phase, alpha, tap = measured["params"], lane_phase(first, logic), logic["alpha"], logic["tap"]
     pulse, tck, steps = first["pulse"], first["timing"].aperture, plant.line_steps(logic["trim_lines"])
     words = {name: read_codes(table, corner.vdd) for name, table in zip(("even", "odd"), tables)}
 
@@ -1087,6 +1156,7 @@ def lane_figures(corner, first, measured, logic, bits, tables):
                "pj_per_bit": measure.energy_pj_per_bit(charge, corner.vdd, span / UI),
                "cpu_s_per_bit": lane_cpu / (2 * (LANE_BITS + CLOCK_LEAD + TAIL)), "bits_simulated": 2 * LANE_BITS,
                "veye_model_mv": 1e3 * eye_model, "veye_transistors_mv": 1e3 * eye_transistors, "phase_ps": 1e12 * phase,
+               "cdr_phase_ps": 1e12 * (phase - first["phase"]),
                "least_margin_mv": 1e3 * least, "least_margin_model_mv": 1e3 * least_model}
     if neighbours:
         figures |= {"neighbour_tap_errors": neighbour_errors, "neighbour_taps": len(neighbours)}
@@ -1096,8 +1166,8 @@ def lane_figures(corner, first, measured, logic, bits, tables):
 def run(corner, mode):
     """Block measurements and the model. The model bench trains the logic on the model and gives the model's
     figures. The lane bench trains the logic on the model with the plan's thresholds in operation and trim step,
-    runs both lanes on its codes, and meanwhile measures the thresholds with its trims and the trim steps, and
-    trains the logic once more on the model with them."""
+    runs both lanes on its codes at the phase that its CDR holds, and meanwhile measures the thresholds with its
+    trims and the trim steps, and trains the logic once more on the model with them."""
     first = first_blocks(corner, channel_pulse(corner), walk=mode == "lane")
     if mode == "model":
         figures = model_figures(corner, first)
@@ -1106,7 +1176,7 @@ def run(corner, mode):
         if not trained(logic):
             raise measure.MeasureError(f"the logic did not train on the model: flags {logic['flags']}")
         measured, (bits, tables) = together(lambda: thresholds_in_place(corner, first, logic),
-                                            lambda: lane_runs(corner, first["phase"], logic))
+                                            lambda: lane_runs(corner, lane_phase(first, logic), logic))
         again = measured["again"]
         same = trained(again) and [again[key] for key in ("alpha", "tap", "trim_lines")] == [logic[key] for key in ("alpha", "tap", "trim_lines")]
         corner.step(f"training on the measured thresholds {'gives the same codes' if same else 'gives other codes'}")
@@ -1114,7 +1184,8 @@ def run(corner, mode):
                    "settle_words": logic["settle_words"], "tck2smp_ps": 1e12 * first["timing"].aperture,
                    "phase_choice_shift_ps": 1e12 * (measured["phase"] - first["phase"]),
                    "measured_training_alpha": again["alpha"], "measured_training_tap": again["tap"],
-                   "measured_training_same": int(same)}
+                   "measured_training_same": int(same),
+                   "measured_training_cdr_phase_ps": 1e12 * again["cdr_phase"]}
         figures |= lane_figures(corner, first, measured, logic, bits, tables)
     lanes = ("lane_even", "lane_odd")
     figures["cpu_s_blocks"] = sum(cpu for name, cpu in corner.cpu.items() if name not in lanes)

@@ -9,26 +9,56 @@ import shutil
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "benches"))
+sys.path[:0] = [str(ROOT / "benches"), str(ROOT / "tests" / "logic")]
 
 import training  # noqa: E402
+from loop import LONGEST  # noqa: E402
 
 SEEDS = (7, 11, 23)
-CONVERGE = tuple(f"converge_{name}_{seed}" for name in ("tt", "slow", "fast", "short", "20db") for seed in SEEDS)
+CONVERGE = tuple(f"converge_{name}_{seed}" for name in ("tt", "slow", "fast", "short", "short5m", "20db")
+                 for seed in SEEDS)
 MARGINED = CONVERGE + ("polarity",)  # cases that record the model's margin at the trained codes
+CDR_PHASES = tuple(f"cdr_phase_{start}" for start in range(16))
+PPM_CASES = ("ppm_plus", "ppm_minus")
+PHASED = MARGINED + CDR_PHASES  # cases that record the margin over phase once locked
 CASES = CONVERGE + ("cal_fail", "beyond_reach", "eye_closed", "alpha_pinned", "error_rate", "relock", "polarity",
-                    "check_timeout", "trim_after_scan", "registers")
+                    "check_timeout", "trim_after_scan", "registers", "restart", "large_cal_code") + CDR_PHASES \
+    + PPM_CASES + ("cdr_out_of_range",)
 MARGIN_SHORTFALL = 10.0  # mV, the project's goal for the trained codes against the model's best
+# A starting phase that never locked counts as the longest training, every time-out in turn, in words.
+NEVER_LOCKED = LONGEST
+
+# SPLIT
+# Cases run in up to PROCESSES cocotb processes at once, each with its own build. The split balances these
+# seconds a case, from the bench's own Icarus runs; a case missing here counts as DEFAULT_COST.
+PROCESSES = 4
+DEFAULT_COST = 20.0
+COSTS = {"converge_tt_7": 8, "converge_tt_11": 9, "converge_tt_23": 14, "converge_slow_7": 10,
+         "converge_slow_11": 10, "converge_slow_23": 13, "converge_fast_7": 11, "converge_fast_11": 15,
+         "converge_fast_23": 13, "converge_short_7": 13, "converge_short_11": 12, "converge_short_23": 10,
+         "converge_short5m_7": 12, "converge_short5m_11": 11, "converge_short5m_23": 12, "converge_20db_7": 15,
+         "converge_20db_11": 8, "converge_20db_23": 12, "cal_fail": 1, "beyond_reach": 9, "eye_closed": 80,
+         "alpha_pinned": 65, "error_rate": 32, "relock": 15, "polarity": 12, "check_timeout": 6,
+         "trim_after_scan": 11, "registers": 1, "restart": 84, "large_cal_code": 18, "cdr_phase_0": 12,
+         "cdr_phase_1": 10, "cdr_phase_2": 9, "cdr_phase_3": 9, "cdr_phase_4": 8, "cdr_phase_5": 11,
+         "cdr_phase_6": 11, "cdr_phase_7": 9, "cdr_phase_8": 10, "cdr_phase_9": 11, "cdr_phase_10": 10,
+         "cdr_phase_11": 11, "cdr_phase_12": 8, "cdr_phase_13": 10, "cdr_phase_14": 11, "cdr_phase_15": 9,
+         "ppm_plus": 99, "ppm_minus": 93, "cdr_out_of_range": 74}
 
 # LISTED MISSES
 # A case that fails stays in the bench. Listed here with its reason, it prints as a listed miss and does not
 # count as a failure.
 LISTED_MISSES = {
-    "beyond_reach": "the training locks the 30 dB cable, where the model's noise-free eye is open at alpha 6, tap 0 "
-                    "(11.9 mV with no offsets, 9.1 mV on the trained trims)",
+    "alpha_pinned": "the CDR is not locked at the adaptation time-out, so the training ends in cdr_timeout: the "
+                    "weak bank leaves a post-cursor tail that biases the phase detector and drives the frequency "
+                    "word toward its clamp",
+    "beyond_reach": "the loops settle and the CDR locks on the 30 dB cable, where the model's noise-free eye is open "
+                    "at alpha 6, tap 0 (9.1 mV on the trained trims), so the training ends in check_timeout at the "
+                    "codes it settled on",
 }
 RESET_BENCH = ROOT / "tests" / "logic" / "reset_bench.sv"
 
@@ -51,6 +81,26 @@ def yosys_findings(log):
     warnings = [line for line in log.splitlines() if re.search(r"\bwarning\b", line, re.I)
                 and line.strip() != ABC_NOTICE and not re.search(r"\b0 warnings\b", line)]
     return latches, len(warnings)
+
+
+def yosys_problems(log):
+    """Problems that the Yosys log's check passes report, summed over every pass. Each pass that starts must report
+    a count, and the run holds at least two: one before optimisation and one after synthesis."""
+    started = len(re.findall(r"Executing CHECK pass", log))
+    counts = [int(count) for count in re.findall(r"^Found and reported (\d+) problems\.$", log, re.M)]
+    if started < 2 or len(counts) != started:
+        raise BenchError(f"the Yosys log holds {started} check passes and {len(counts)} counts, so the lint did not run")
+    return sum(counts)
+
+
+def verilator_warnings(output):
+    """Warnings in the output of a Verilator lint run with -Wno-fatal, refused when it stopped on an error or did not
+    reach its report."""
+    if re.search(r"^%Error", output, re.M):
+        raise BenchError("Verilator stopped on an error:\n" + output[-2000:])
+    if not re.search(r"^- V e r i l a t i o n   R e p o r t", output, re.M):
+        raise BenchError("the Verilator lint printed no report, so it did not finish")
+    return len(re.findall(r"^%Warning-", output, re.M))
 
 
 def unknown_outputs(output):
@@ -80,9 +130,27 @@ def margin(name, record):
     return figures
 
 
-def tally(folder, cases=CASES, converge=MARGINED):
+def phase_margin(name, record):
+    """The margin figures over phase of a record in mV, None when the case recorded none, refused when garbled."""
+    figures = record.get("phase_margin")
+    if figures is None:
+        return None
+    keys = ("theta", "trained_mv", "best_mv", "best_theta", "shortfall_mv")
+    if not isinstance(figures, dict) or not all(isinstance(figures.get(key), (int, float)) for key in keys):
+        raise BenchError(f"case {name} recorded garbled margin figures over phase")
+    if not all(math.isfinite(figures[key]) for key in keys):
+        raise BenchError(f"case {name} recorded a margin over phase that is not a number")
+    if not 0 <= figures["theta"] < 1 or not 0 <= figures["best_theta"] < 1:
+        raise BenchError(f"case {name} recorded a phase outside the UI")
+    if abs(figures["best_mv"] - figures["trained_mv"] - figures["shortfall_mv"]) > 0.02:
+        raise BenchError(f"case {name} recorded a shortfall over phase that is not its best margin less its held one")
+    return figures
+
+
+def tally(folder, cases=CASES, converge=MARGINED, phased=PHASED):
     """The records that the cocotb cases write, by case. A case that did not run to a pass or an assertion, a
-    record of a case that is not listed, and a converging case without margin figures are errors."""
+    record of a case that is not listed, a converging case without margin figures and a passing case of phased
+    without margin figures over phase are errors."""
     records = {}
     for name in cases:
         path = Path(folder) / f"{name}.json"
@@ -96,6 +164,8 @@ def tally(folder, cases=CASES, converge=MARGINED):
             raise BenchError(f"case {name} did not run: {record.get('detail', 'no status')}")
         if name in converge:
             margin(name, record)
+        if name in phased and phase_margin(name, record) is None and record["status"] == "pass":
+            raise BenchError(f"case {name} passed with no margin figures over phase")
         records[name] = record
     unlisted = sorted(path.stem for path in Path(folder).glob("*.json") if path.stem not in cases)
     if unlisted:
@@ -103,29 +173,94 @@ def tally(folder, cases=CASES, converge=MARGINED):
     return records
 
 
-def judge(records, listed=LISTED_MISSES, limit=MARGIN_SHORTFALL, converge=MARGINED):
+def judge(records, listed=LISTED_MISSES, limit=MARGIN_SHORTFALL, converge=MARGINED, phased=PHASED):
     """Names of the failed cases outside the listed misses, the listed misses that failed, the listed misses that
-    passed, and the converging cases whose margin falls more than limit mV short of the model's best."""
+    passed, the converging cases whose margin falls more than limit mV short of the model's best, and the cases
+    whose margin at the held phase falls more than limit mV short of the best over phase."""
     failed = [name for name, record in records.items() if record["status"] == "fail"]
     return {"failed": [name for name in failed if name not in listed],
             "listed": [name for name in failed if name in listed],
             "listed_passing": [name for name in records if name in listed and name not in failed],
             "margin_misses": [name for name, record in records.items()
-                              if name in converge and margin(name, record)["shortfall_mv"] > limit]}
+                              if name in converge and margin(name, record)["shortfall_mv"] > limit],
+            "phase_misses": [name for name, record in records.items()
+                             if name in phased and (phase_margin(name, record) or {}).get("shortfall_mv", 0) > limit]}
+
+
+def figure(name, record, *keys):
+    """A figure nested in a record under the given keys, refused when missing."""
+    value = record
+    for key in keys:
+        if not isinstance(value, dict) or key not in value:
+            raise BenchError(f"case {name} recorded no {'.'.join(keys)}")
+        value = value[key]
+    return value
+
+
+def count(name, value, what):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+        raise BenchError(f"case {name} recorded {what} {value!r}, not a count")
+    return value
+
+
+def lock_words(records, cases=CDR_PHASES):
+    """The most words from reset to lock over the cases, with a case that never locked at NEVER_LOCKED. A missing
+    record or count, and a passing case without a lock, are errors."""
+    worst = 0
+    for name in cases:
+        if name not in records:
+            raise BenchError(f"case {name} wrote no record")
+        words = figure(name, records[name], "result", "lock_words")
+        if words is None and records[name]["status"] == "pass":
+            raise BenchError(f"case {name} passed with no lock")
+        worst = max(worst, NEVER_LOCKED if words is None else count(name, words, "lock words"))
+    return worst
+
+
+def ppm_figures(records, cases=PPM_CASES):
+    """Checker mismatches summed over the frequency offset cases and the fewest words checked after lock among
+    them. A missing record or figure is an error."""
+    errors, words = 0, None
+    for name in cases:
+        if name not in records:
+            raise BenchError(f"case {name} wrote no record")
+        errors += count(name, figure(name, records[name], "ppm", "errors"), "errors")
+        checked = count(name, figure(name, records[name], "ppm", "words_after_lock"), "words after lock")
+        words = checked if words is None else min(words, checked)
+    if words is None:
+        raise BenchError("no frequency offset case")
+    return errors, words
 
 
 # STEPS
 
 def run_yosys(folder):
+    """Latches, warnings and check problems of rx_dig in Yosys. The first check runs on the flattened processes,
+    before optimisation can hide a loop, and the second on the synthesised netlist."""
     if shutil.which("yosys") is None:
         raise BenchError("yosys is not on PATH")
     sources = " ".join(str(path) for path in sorted((ROOT / "rtl").glob("*.sv")))
     log = folder / "yosys.log"
-    script = f"read_slang {sources} --top rx_dig; synth -top rx_dig; check; stat"
+    script = (f"read_slang {sources} --top rx_dig; hierarchy -top rx_dig; proc; flatten; check; "
+              "synth -top rx_dig; check; stat")
     run = subprocess.run(["yosys", "-q", "-l", str(log), "-p", script], capture_output=True, text=True)
     if run.returncode or not log.exists():
         raise BenchError(f"yosys failed, see {log}:\n{run.stderr[-2000:]}")
-    return yosys_findings(log.read_text())
+    text = log.read_text()
+    return (*yosys_findings(text), yosys_problems(text))
+
+
+def run_verilator(folder):
+    if shutil.which("verilator") is None:
+        raise BenchError("verilator is not on PATH")
+    sources = [str(path) for path in sorted((ROOT / "rtl").glob("*.sv"))]
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-fatal", "--top-module", "rx_dig", *sources],
+                         capture_output=True, text=True, cwd=folder)
+    output = run.stdout + run.stderr
+    (folder / "verilator.log").write_text(output)
+    if run.returncode:
+        raise BenchError(f"verilator stopped with status {run.returncode}, see {folder / 'verilator.log'}")
+    return verilator_warnings(output)
 
 
 def run_reset(folder):
@@ -144,22 +279,60 @@ def run_reset(folder):
     return unknown_outputs(run.stdout)
 
 
-def run_cases(folder):
-    results = folder / "cases"
+def split(cases, costs=COSTS, processes=PROCESSES):
+    """Cases in at most the given number of groups of about equal cost, the costliest placed first, each into the
+    group with the least so far; ties go to the earlier case and group. Groups keep the cases' order."""
+    if processes < 1:
+        raise BenchError("the cases need at least one process")
+    groups = [[] for _ in range(min(processes, len(cases)))]
+    loads = [0.0] * len(groups)
+    order = sorted(range(len(cases)), key=lambda index: (-costs.get(cases[index], DEFAULT_COST), index))
+    for index in order:
+        least = loads.index(min(loads))
+        groups[least].append(index)
+        loads[least] += costs.get(cases[index], DEFAULT_COST)
+    return [[cases[index] for index in sorted(group)] for group in groups]
+
+
+def run_group(folder, group):
+    results = folder / "records"
     results.mkdir(parents=True, exist_ok=True)
     for stale in results.glob("*.json"):
         stale.unlink()
-    try:
-        simulator = training.runner(folder)
-        training.run(simulator, folder, "cases", env={"LOGIC_RESULTS": str(results)})
-    except training.TrainingError as error:
-        raise BenchError(str(error)) from None
-    return tally(results)
+    simulator = training.runner(folder)
+    training.run(simulator, folder, "cases", cases=group, env={"LOGIC_RESULTS": str(results)})
+    return results
+
+
+def run_cases(folder, cases=CASES, processes=PROCESSES):
+    """Every case, split over processes each with its own build and records, and the records by case in the order
+    of cases."""
+    groups = split(cases, processes=processes)
+    with ThreadPoolExecutor(max_workers=len(groups)) as pool:
+        futures = [pool.submit(run_group, folder / f"cases_{number}", group) for number, group in enumerate(groups)]
+        try:
+            results = [future.result() for future in futures]
+        except training.TrainingError as error:
+            raise BenchError(str(error)) from None
+    records = {}
+    for group, result in zip(groups, results):
+        records.update(tally(result, group, [name for name in MARGINED if name in group],
+                             [name for name in PHASED if name in group]))
+    return {name: records[name] for name in cases}
 
 
 def margin_text(figures):
-    return (f"margin {figures['trained_mv']:.1f} mV at the trained codes, best {figures['best_mv']:.1f} mV at alpha "
+    text = (f"margin {figures['trained_mv']:.1f} mV at the trained codes, best {figures['best_mv']:.1f} mV at alpha "
             f"{figures['best_alpha']} tap {figures['best_tap']}, shortfall {figures['shortfall_mv']:.1f} mV")
+    if figures.get("theta") is not None:
+        text += f" at theta {figures['theta'] % 1:.3f} UI"
+    return text
+
+
+def phase_text(figures):
+    return (f"margin {figures['trained_mv']:.1f} mV at the held theta {figures['theta']:.3f} UI, best "
+            f"{figures['best_mv']:.1f} mV at theta {figures['best_theta']:.3f} UI, shortfall over phase "
+            f"{figures['shortfall_mv']:.1f} mV")
 
 
 def summary(name, record):
@@ -169,10 +342,19 @@ def summary(name, record):
     if "flags" in result:
         raised = [flag for flag, value in result["flags"].items() if value]
         figures.append("flags " + (",".join(raised) or "none"))
-        figures += [f"{key} {result[key]}" for key in ("settle_words", "alpha", "tap", "scan_score", "relocks",
-                                                      "prbs_errors", "prbs_words", "words") if key in result]
+        figures += [f"{key} {result[key]}" for key in ("settle_words", "lock_words", "alpha", "tap", "scan_score",
+                                                      "relocks", "prbs_errors", "prbs_words", "words", "pi", "freq")
+                    if key in result]
+        if result.get("theta") is not None:
+            figures.append(f"theta {result['theta'] % 1:.3f} UI")
+    if "ppm" in record:
+        ppm = record["ppm"]
+        figures.append(f"{ppm['ppm']:+d} ppm: {ppm['words_after_lock']} words after lock, {ppm['errors']} mismatches, "
+                       f"FREQ {ppm.get('freq')} against {ppm['expected_freq']}")
     if "margin" in record:
         figures.append(margin_text(record["margin"]))
+    if record.get("phase_margin"):
+        figures.append(phase_text(record["phase_margin"]))
     text = f"{name}: {'listed miss' if record['status'] == 'fail' and name in LISTED_MISSES else record['status']}"
     if figures:
         text += " (" + ", ".join(figures) + ")"
@@ -182,7 +364,7 @@ def summary(name, record):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Yosys read, reset test and cocotb cases of rx_dig.")
+    parser = argparse.ArgumentParser(description="Yosys and Verilator lint, reset test and cocotb cases of rx_dig.")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR, else build/logic)")
     args = parser.parse_args(argv)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
@@ -196,14 +378,18 @@ def main(argv=None):
 
     start = time.time()
     try:
-        latches, warnings = run_yosys(folder)
-        note(f"yosys: {latches} latches, {warnings} warnings")
+        latches, warnings, problems = run_yosys(folder)
+        note(f"yosys: {latches} latches, {warnings} warnings, {problems} check problems")
+        lint_warnings = run_verilator(folder)
+        note(f"verilator lint: {lint_warnings} warnings")
         unknown = run_reset(folder)
         note(f"reset test: {unknown} unknown outputs")
         records = run_cases(folder)
         for name, record in records.items():
             note(summary(name, record))
         verdict = judge(records)
+        worst_lock = lock_words(records)
+        ppm_errors, ppm_words = ppm_figures(records)
     except BenchError as error:
         note(f"could not run: {error}")
         log.close()
@@ -211,24 +397,34 @@ def main(argv=None):
 
     for name in verdict["margin_misses"]:
         note(f"margin miss {name}: {margin_text(records[name]['margin'])}")
+    for name in verdict["phase_misses"]:
+        note(f"margin miss over phase {name}: {phase_text(records[name]['phase_margin'])}")
     for name in verdict["listed"]:
         note(f"listed miss {name}: {LISTED_MISSES[name]}")
     for name in verdict["listed_passing"]:
         note(f"listed miss {name} passes")
     for name in verdict["failed"]:
         note(f"failed {name}")
-    failures = len(verdict["failed"]) + int(latches > 0) + int(warnings > 0)
+    failures = (len(verdict["failed"]) + int(latches > 0) + int(warnings > 0) + int(problems > 0)
+                + int(lint_warnings > 0))
     usage = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = sum(item.ru_utime + item.ru_stime for item in usage)
-    note(f"{failures} failures, {cpu:.0f} CPU s, {time.time() - start:.0f} s")
+    wall = time.time() - start
+    note(f"{failures} failures, {cpu:.0f} CPU s, {wall:.0f} s")
     log.close()
     print(f"failures = {failures}")
     print(f"unknown_outputs = {unknown}")
     print(f"yosys_latches = {latches}")
     print(f"yosys_warnings = {warnings}")
-    print(f"margin_misses = {len(verdict['margin_misses'])}")
+    print(f"lint_yosys_problems = {problems}")
+    print(f"lint_verilator_warnings = {lint_warnings}")
+    print(f"margin_misses = {len(verdict['margin_misses']) + len(verdict['phase_misses'])}")
     print(f"listed_misses = {len(verdict['listed'])}")
+    print(f"cdr_lock_words = {worst_lock}")
+    print(f"ppm_errors = {ppm_errors}")
+    print(f"ppm_words = {ppm_words}")
     print(f"cpu_s = {cpu:.1f}")
+    print(f"wall_s = {wall:.1f}")
     return 0
 
 

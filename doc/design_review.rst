@@ -442,15 +442,15 @@ rows below; a finding still open names its key in ``signoff/pending``.
    * - R50
      - CI ran about twenty ngspice processes on 8 cores, and the lane's CPU figure moves between runs.
      - minor
-     - The model and lane benches simulate each shared block deck once (content-keyed, in the run's
-       spec folder), so the model bench spends no CPU of its own on clock, alpha and noise runs;
-       rx_th's configuration runs at a lower priority beside the receiver's. The whole clean-clone
+     - The model and lane benches simulated each shared block deck once (content-keyed, in the run's
+       spec folder), so the model bench spent no CPU of its own on clock, alpha and noise runs; that
+       sharing was removed again after R59. rx_th's configuration ran at a lower priority beside
+       the receiver's, until after R59 its alpha run at tt passed its time-out there. The whole clean-clone
        run of 7d1f06f took 36 minutes, and the lane took 4.34 / 3.67 / 4.89 CPU s a UI
        (tt / slow / fast) with its decks rerun on otherwise idle cores. With the flow bench beside
        the lane, the clean-clone run of f630723 took 47 minutes and the lane 4.54 / 3.84 / 5.23 CPU s
        a UI in CI.
-     - tests/test_spice_share.py; the clean-clone runs of 7d1f06f and f630723; pending ci_time for
-       the 30 minutes aimed at
+     - the clean-clone runs of 7d1f06f and f630723; pending ci_time for the 30 minutes aimed at
    * - R51
      - The rl bench's operating point converges only through the transient fallback.
      - minor
@@ -507,3 +507,83 @@ rows below; a finding still open names its key in ``signoff/pending``.
        trained them.
      - lane bench least_margin_mv and its second training (measured_training_same); pending
        training_on_measured_thresholds
+
+Review after the flow
+---------------------
+
+The landed lane was read again after the logic's flow, with the Phase recovery section of the plan.
+The findings R58 to R64 are below; a finding still open names its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R58
+     - A start written to CONTROL while the margin scan runs leaves the scan active, and its done
+       pulse about 140 words later loads alpha and tap into the new adaptation.
+     - serious
+     - The scan aborts whenever the sequencer leaves SCAN, and alpha, tap and the phase offset load
+       from it only on a done pulse in SCAN with hold clear.
+     - logic bench case restart (a start in every state of the sequencer, SCAN among them, each
+       followed by a training that locks with the settle count from the start)
+   * - R59
+     - The model and lane benches shared block runs through the run's folder, so one bench's
+       figures could rest on another's simulation.
+     - serious
+     - Each bench runs its own decks and nothing writes a cache. CI time was won back by aiming the
+       share-crossing fault at a settle row at slow alone. rx_th's configuration runs at the same
+       priority beside the receiver's, since at a lower one its alpha run at tt passed its time-out
+       in the clean-clone run of 6cd9881. Signoff keeps four more runs going than there are cores,
+       so that the flow bench starts at once: with one run a core it started 20 minutes late in the
+       clean-clone run of ad06cc1, which took 87 minutes to its faults.
+     - tests/test_lane.py (two benches of one run each run ngspice and leave nothing beside their
+       own folders); the clean-clone runs of CI
+   * - R60
+     - The scan's lift was clamped at +-15 trim steps without the search knowing, so a DFE
+       comparator with a large calibration code read a dirty edge.
+     - minor
+     - The search takes each lifted comparator's headroom from its calibration code and counts a
+       lift beyond it as a saturated edge, scored one step beyond the last lift in reach. Each
+       comparator's room is formed from its own code and the scan's two comparator indices are
+       registered, so that the headroom is a select and a least of four: a compare chain over the
+       fourteen comparators missed setup at slow by 4.95 ns.
+     - logic bench case large_cal_code (calibration code -12, scan score equal to the case without
+       the large offset)
+   * - R61
+     - The alpha lines could settle from 0.2 to 5.7 ns after clk150, so rx_clk could capture a code
+       half changed.
+     - minor
+     - A zero-cycle data check between every two alpha lines in the flow's constraints holds their
+       arrivals within 0.5 ns of one another, so that at most one of rx_clk's captures, a UI apart,
+       can take a code half changed. alpha leaves from three flops of one clock, since behind the
+       scan's select its lines missed that check by 0.65 ns in the flow's repair.
+     - flow bench figure alpha_arrival_spread_ns, held by a project goal (0.230 ns in the
+       clean-clone run of ad06cc1)
+   * - R62
+     - Yosys's check -assert reported twelve loops and Verilator's -Wall fourteen warnings, and the
+       word clock served as a data enable in rx_gear.
+     - minor
+     - The local variable is written on every path, rx_gear takes the divider's state as its enable,
+       and the register table and flag width in the datasheet follow the RTL.
+     - logic bench figures lint_yosys_problems and lint_verilator_warnings, each held at 0 by a
+       project goal
+   * - R63
+     - A bank keeps 3 to 8% of its shared value into its next sample at slow, so the lane's in-place
+       alpha at code 7 is 0.046 off there.
+     - serious
+     - Open: a bank reset to vcm before tracking, or a longer window, comes with the phase
+       interpolator and dividers.
+     - pending bank_memory_slow and lane_in_place_alpha_slow
+   * - R64
+     - On 5 and 7 m of the project's ladder the trained codes lie 10 to 40 mV below the best,
+       because the scan's score saturates where every edge passes.
+     - minor
+     - None needed for the link, since the margins left are 93 mV or more; stated in the datasheet.
+       With the CDR the short cables also give the phase detector nothing, because every code is 0
+       or 7.
+     - logic bench margin misses on the 3 m and 5 m cables

@@ -13,9 +13,15 @@ export VERILOG_FILES = $(filter-out %/rx_clkbuf.sv,$(sort $(wildcard $(PROJECT)/
 export SDC_FILE      = $(PROJECT)/flow/rx_dig.sdc
 
 # Both library corners in one run, so that setup is repaired at slow and hold
-# at fast; the margin keeps hold repair short of the last picosecond.
+# at fast. The flow's last hold repair works on global routes, so its margin
+# must cover the detailed routes' extracted load. At 0.05 ns a host input to
+# the calibration codes missed hold at slow by 5 ps.
 export CORNERS           = slow fast
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN = 0.10
+
+# Timing repair keeps the buffers it finds. Removing and putting back buffers
+# around a path it could not close stopped global routing on DRT-9419.
+export SKIP_BUFFER_REMOVAL = 1
 
 # About 10,000 cells: a square core of about 525 um at half utilisation, with
 # the power ring inside the 17.5 um margin.
@@ -35,7 +41,8 @@ export FASTROUTE_TCL = $(PROJECT)/flow/fastroute.tcl
 # Fill cells only: the decap cells break rule M1.b in the kit's DRC.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 
-# The word clock's kit buffer stays as drawn in the netlist.
+# The word clock's kit buffer stays as drawn in the netlist, and the divider's
+# data loads sit behind a kept buffer of their own.
 export PRE_FLOORPLAN_TCL = $(PROJECT)/flow/keep_clock_buffer.tcl
 
 # One seed, so that two runs of one commit place and route alike.

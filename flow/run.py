@@ -5,8 +5,10 @@ The flow bench: runs $FLOW_HOME's Makefile with flow/config.mk in a run folder, 
 routed layout once for each library corner with that corner alone loaded (flow/timing.tcl),
 counts the detailed router's violations, and prints
 
-    setup_slack_ns = worst setup or recovery slack over slow and fast
+    setup_slack_ns = worst setup or recovery slack over slow and fast, the alpha data checks included
     hold_slack_ns = worst hold or removal slack over slow and fast
+    alpha_arrival_spread_ns = latest less earliest arrival of the three alpha lines, with credit for the
+        clock tree that two paths share, worst of slow and fast
     route_violations = violations left by the detailed router
     cells, area_um2 = the routed logic's standard cells (fill aside) and their area
 
@@ -14,6 +16,7 @@ Any step that fails, or a report that is missing or can't be read, ends the run 
 """
 import argparse
 import json
+import math
 import os
 import re
 import shutil
@@ -72,11 +75,35 @@ def design_size(report):
         raise FlowError(f"the flow's final report gives no cell count or area: {error}") from None
 
 
+def alpha_spread(text, corner):
+    """Latest less earliest arrival (ns) over the three alpha lines at one corner, the widest of
+    flow/timing.tcl's 'skew' lines (the widest skew into each line, from its data checks)."""
+    found = {}
+    for line in re.findall(rf"^skew {corner} .*$", text, re.M):
+        match = re.fullmatch(rf"skew {corner} alpha\[([0-2])\] (\S+)", line)
+        if not match:
+            raise FlowError(f"{corner}: a skew line can't be read: {line!r}")
+        index = int(match[1])
+        if index in found:
+            raise FlowError(f"{corner}: alpha[{index}]'s skew printed twice")
+        try:
+            skew = float(match[2])
+        except ValueError:
+            raise FlowError(f"{corner}: alpha[{index}]'s skew is not a number: {line!r}") from None
+        if not math.isfinite(skew) or skew < 0:
+            raise FlowError(f"{corner}: alpha[{index}]'s skew of {skew} ns can't be")
+        found[index] = skew
+    if sorted(found) != [0, 1, 2]:
+        raise FlowError(f"{corner}: the timer gave the skew into alpha lines {sorted(found)}, not 0 to 2")
+    return max(found.values())
+
+
 def worst(corners):
-    """Worst setup and hold slack over the corners, from {corner: (setup, hold)}."""
+    """Worst setup slack, hold slack and alpha spread over the corners, from {corner: (setup, hold, spread)}."""
     if not corners:
         raise FlowError("no corner was timed")
-    return min(setup for setup, _ in corners.values()), min(hold for _, hold in corners.values())
+    return (min(setup for setup, _, _ in corners.values()), min(hold for _, hold, _ in corners.values()),
+            max(spread for _, _, spread in corners.values()))
 
 
 def run(command, log, env, cwd):
@@ -127,21 +154,24 @@ def main():
     cells, area = design_size((logs / "6_report.json").read_text())
 
     platform = Path(flow_home) / "platforms" / PLATFORM / "lib"
-    slacks = {}
+    figures = {}
     for corner, library in LIBRARIES.items():
         timing_env = dict(env, FLOW_ODB=str(odb), FLOW_SPEF=str(spef), FLOW_SDC=str(ROOT / "flow" / "rx_dig.sdc"),
                           FLOW_LIB=str(platform / library), FLOW_CORNER=corner)
         log = folder / f"timing_{corner}.log"
         run(["openroad", "-no_init", "-exit", str(ROOT / "flow" / "timing.tcl")], log, timing_env, folder)
-        setup, hold, unannotated = corner_figures(log.read_text(), corner)
+        text = log.read_text()
+        setup, hold, unannotated = corner_figures(text, corner)
         if unannotated:
             raise FlowError(f"{corner}: {unannotated} nets with loads have no extracted parasitics, see {log}")
-        slacks[corner] = setup, hold
-        print(f"# {corner}: setup {slacks[corner][0]:.4f} ns, hold {slacks[corner][1]:.4f} ns", flush=True)
+        alpha = alpha_spread(text, corner)
+        figures[corner] = setup, hold, alpha
+        print(f"# {corner}: setup {setup:.4f} ns, hold {hold:.4f} ns, alpha arrival spread {alpha:.4f} ns", flush=True)
 
-    setup, hold = worst(slacks)
+    setup, hold, alpha = worst(figures)
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"alpha_arrival_spread_ns = {alpha:.4f}")
     print(f"route_violations = {violations}")
     print(f"cells = {cells}")
     print(f"area_um2 = {area:.0f}")

@@ -44,12 +44,37 @@ set_output_delay -clock clk150 -reference_pin [get_ports clk150] -max 1.0 $host_
 set_output_delay -clock clk150 -reference_pin [get_ports clk150] -min -0.2 $host_out
 
 # CONTROLS TO THE ANALOG
-# alpha is retimed in rx_clk at the end of a share, and trim, cal and sel
-# change only in calibration and between trainings; each is held to the same
+# alpha is retimed in rx_clk at the end of a share, pi is retimed into the
+# phase interpolator's own clock before it is applied, and trim, cal and sel
+# change only in calibration and between trainings. Each is held to the same
 # budget as the host's outputs, so that its bits leave within one window.
-set analog_out [get_ports {alpha[*] trim[*] cal sel[*]}]
+set analog_out [get_ports {alpha[*] pi[*] trim[*] cal sel[*]}]
 set_output_delay -clock clk150 -reference_pin [get_ports clk150] -max 1.0 $analog_out
 set_output_delay -clock clk150 -reference_pin [get_ports clk150] -min -0.2 $analog_out
+
+# ALPHA SKEW
+# rx_clk captures alpha at every sample, on one side and then on the other, so
+# its captures come one UI (0.833 ns) apart. The three lines must change within
+# 0.5 ns of one another, so that at most one capture can take a code with some
+# bits new and some old. The rest of the UI covers the capture's aperture, the
+# route to rx_clk and its input gates. The window may sit anywhere against
+# clk150, and the library corners move it by more than a UI, so the bound is a
+# zero-cycle data check of each line's latest arrival against every line's
+# earliest, its own included, rather than an output delay. The check takes
+# clk150's setup uncertainty (0.10 ns) off its window, although both ends leave
+# on one edge, so the window is written as 0.6 ns to hold the skew to 0.5 ns.
+foreach from {0 1 2} {
+  foreach to {0 1 2} {
+    set_data_check -from [get_ports alpha[$from]] -to [get_ports alpha[$to]] -setup -0.6
+  }
+}
+
+# PAIR TO WORD
+# rx_gear's pair loads only on the clk300 edges at which clk150 falls, so it
+# holds for a whole clk300 period after each rising edge of clk150 that takes
+# it into the word. Its hold check is therefore against the launch one clk300
+# period after that edge, not the launch on it, which never changes the pair.
+set_multicycle_path -hold 1 -start -from [get_cells gear.pair*] -to [get_cells gear.word*]
 
 # RESET
 # rst_n asserts asynchronously and is released through the two-stage

@@ -1,7 +1,7 @@
 # Times the routed rx_dig at one library corner, with that corner's Liberty
 # alone loaded, the project's SDC and the routed layout's extracted SPEF.
 # flow/run.py sets FLOW_ODB, FLOW_SPEF, FLOW_SDC, FLOW_LIB and FLOW_CORNER,
-# and reads the lines that start with 'figure'.
+# and reads the lines that start with 'figure' or 'skew'.
 
 foreach name {FLOW_ODB FLOW_SPEF FLOW_SDC FLOW_LIB FLOW_CORNER} {
   if { ![info exists ::env($name)] } { error "$name is not set" }
@@ -40,7 +40,27 @@ check_setup -verbose
 
 report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
 report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay max -to [get_ports {alpha[*]}] -group_path_count 3 -endpoint_path_count 2 \
+  -fields {slew cap fanout} -digits 3
 
 # Setup and recovery, hold and removal: the timer's worst over every check, in ns.
 puts "figure $::env(FLOW_CORNER) setup_slack_ns [format %.4f [worst_slack -max]]"
 puts "figure $::env(FLOW_CORNER) hold_slack_ns [format %.4f [worst_slack -min]]"
+
+# ALPHA SKEW
+# The widest skew into each alpha line: its latest arrival less the earliest
+# arrival of any alpha line, its own included, with credit for the clock tree
+# that the two paths share. It is read from the SDC's data checks as the window
+# less the slack, with the output delays and the uncertainty taken away, so it
+# comes after every figure above.
+foreach port [get_ports {alpha[*]}] { unset_output_delay -clock clk150 $port }
+set_clock_uncertainty -setup 0 [all_clocks]
+for {set line 0} {$line < 3} {incr line} {
+  set ends [find_timing_paths -path_delay max -to [get_ports alpha[$line]] -group_path_count 1 -endpoint_path_count 1]
+  if { [llength $ends] != 1 || ![[lindex $ends 0] is_data_check] } {
+    error "alpha\[$line\] has no data check"
+  }
+  set end [lindex $ends 0]
+  set skew [expr { -1e9 * ([$end margin] + [$end slack]) }]
+  puts "skew $::env(FLOW_CORNER) alpha\[$line\] [format %.4f $skew]"
+}

@@ -124,6 +124,28 @@ def best_codes(survey, sample_time, trim=None, taps=RTL_TAPS):
     return best
 
 
+def best_sample_time(survey, centre, alpha_code, tap, trim=None):
+    """Sampling time (s) and margin (V) of the widest noise-free margin at one alpha code and tap over the UI around
+    centre: the best of PHASE_STEPS times from half a UI before centre, then the best of the quarter steps either side
+    of it. A tie keeps the earlier time, and a quarter step must beat it."""
+    if not np.isfinite(centre):
+        raise ValueError(f"centre {centre} is not a sampling time")
+    if int(alpha_code) != alpha_code or not 0 <= alpha_code < CODES or int(tap) != tap or tap not in RTL_TAPS:
+        raise ValueError(f"alpha {alpha_code} or tap {tap} out of range")
+    alpha_code, tap = int(alpha_code), int(tap)
+    step = survey.params.ui / PHASE_STEPS
+    times = centre + step * (np.arange(PHASE_STEPS) - PHASE_STEPS // 2)
+    found = [margin(survey, time, alpha_code, tap, trim) for time in times]
+    best = int(np.argmax(found))
+    time, widest = times[best], found[best]
+    for quarter in (-3, -2, -1, 1, 2, 3):
+        trial = times[best] + quarter * step / 4
+        value = margin(survey, trial, alpha_code, tap, trim)
+        if value > widest:
+            time, widest = trial, value
+    return float(time), float(widest)
+
+
 # LMS GRADIENTS
 
 def error_signs(codes, decisions, tap, level=DATA_LEVEL):

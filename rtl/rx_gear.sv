@@ -31,7 +31,8 @@ module rx_gear (
 
   // PAIRING
   // The pair loads on the clk300 edges at which clk150 falls, so it holds for a
-  // whole clk300 cycle on either side of the rising edge of clk150.
+  // whole clk300 cycle on either side of the rising edge of clk150. The
+  // divider's state enables it, since the word clock is no data signal.
   logic [11:0] held;
   logic [23:0] pair;
 
@@ -41,7 +42,7 @@ module rx_gear (
       pair <= '0;
     end else begin
       held <= d300;
-      if (clk150) pair <= {d300, held};
+      if (div) pair <= {d300, held};
     end
 
   // 150 MHZ WORD

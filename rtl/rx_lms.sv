@@ -85,14 +85,37 @@ module rx_lms #(
     return 4'(quad[0]) + 4'(quad[1]);
   endfunction
 
-  assign tap_votes   = count(tap_agree);
-  assign alpha_votes = count(alpha_agree);
+  // The alpha and tap votes are registered, a word of those loops' latency, so
+  // that the error slicers with their vote count and each loop's crossing have
+  // a word clock period each: in one period they missed setup at slow in the
+  // flow. While the loops are disabled the votes are held at four of eight,
+  // which moves no accumulator. A loop with late votes does not count the word
+  // after a crossing, whose votes were taken before the step: the tap loop,
+  // whose step of 16 can cross in two words, otherwise overshot into a cycle of
+  // -1, 0 and 1 that never settled on the short cables (logic bench outside
+  // CI). The level loop, which can step on every word and moves the slicers'
+  // bounds, keeps the votes of the present word.
   assign level_votes = count(level_agree);
+
+  always_ff @(posedge clk150 or negedge rst_n)
+    if (!rst_n) begin
+      tap_votes   <= 4'd4;
+      alpha_votes <= 4'd4;
+    end else if (!enable) begin
+      tap_votes   <= 4'd4;
+      alpha_votes <= 4'd4;
+    end else begin
+      tap_votes   <= count(tap_agree);
+      alpha_votes <= count(alpha_agree);
+    end
 
   // DATA LEVEL
   // The level follows the median of the data within 1 to 3 LSB, so that the
   // error slicers stay inside the eye on a long cable. It starts from the
   // LEVEL register at every adaptation and moves faster than the tap.
+  logic signed [3:0] unused_level_dwelt;
+  logic              unused_level_settled, unused_level_pushing;
+
   rx_loop #(.LOW(1), .HIGH(3), .START(2)) level_loop (
       .clk150,
       .rst_n,
@@ -103,9 +126,9 @@ module rx_lms #(
       .votes   (level_votes),
       .step    (12'd8),
       .code    (level_code),
-      .dwelt   (),
-      .settled (),
-      .pushing ()
+      .dwelt   (unused_level_dwelt),
+      .settled (unused_level_settled),
+      .pushing (unused_level_pushing)
   );
 
   // LOOPS
@@ -113,7 +136,7 @@ module rx_lms #(
   logic signed [3:0] tap_code, tap_long;
 
   // Alpha held at 0 is settled, since a short cable needs no equalisation.
-  rx_loop #(.LOW(0), .HIGH(7), .START(ALPHA_START), .LOW_SETTLES(1)) alpha_loop (
+  rx_loop #(.LOW(0), .HIGH(7), .START(ALPHA_START), .LOW_SETTLES(1), .LATE_VOTES(1)) alpha_loop (
       .clk150,
       .rst_n,
       .enable,
@@ -133,7 +156,7 @@ module rx_lms #(
 
   assign tap_start = (tap_value == 3'b100) ? -4'sd3 : {tap_value[2], tap_value};
 
-  rx_loop #(.LOW(-3), .HIGH(3), .START(TAP_START)) tap_loop (
+  rx_loop #(.LOW(-3), .HIGH(3), .START(TAP_START), .LATE_VOTES(1)) tap_loop (
       .clk150,
       .rst_n,
       .enable,
@@ -148,9 +171,14 @@ module rx_lms #(
       .pushing (tap_pushing)
   );
 
-  assign alpha       = alpha_code[2:0];
-  assign tap         = tap_code[2:0];
-  assign alpha_dwelt = alpha_long[2:0];
-  assign tap_dwelt   = tap_long[2:0];
+  // The loops' codes are 4-bit signed, and their top bits carry nothing that
+  // alpha (0 to 7) or the tap (-3 to 3) needs in three bits.
+  logic unused_code_bits;
+
+  assign alpha            = alpha_code[2:0];
+  assign tap              = tap_code[2:0];
+  assign alpha_dwelt      = alpha_long[2:0];
+  assign tap_dwelt        = tap_long[2:0];
+  assign unused_code_bits = alpha_code[3] ^ alpha_long[3] ^ tap_code[3] ^ tap_long[3];
 
 endmodule

@@ -5,7 +5,8 @@ module rx_loop #(
     parameter int START       = 0,
     parameter int TURNS       = 3,  // turn-backs in a row that count as settled
     parameter int QUIET       = 4096,  // words without a step that count as settled
-    parameter bit LOW_SETTLES = 0   // pushing down at LOW counts as a turn-back, not as out of reach
+    parameter bit LOW_SETTLES = 0,  // pushing down at LOW counts as a turn-back, not as out of reach
+    parameter bit LATE_VOTES  = 0   // votes arrive a word late: the word after a crossing is not counted
 ) (
     input  logic              clk150,
     input  logic              rst_n,
@@ -32,7 +33,6 @@ module rx_loop #(
   logic signed [15:0] below_up;     // sum less the step
   logic signed [15:0] above_down;   // sum plus the step
   logic               up_sure, up_near, down_sure, down_near;
-  logic signed [5:0]  up_twice, down_twice;
   logic [3:0]         up_votes;     // fewest votes that cross up
   logic [3:0]         down_votes;   // most votes that cross down
   logic               up;
@@ -44,12 +44,10 @@ module rx_loop #(
   assign above_down = 16'(sum) + $signed({4'b0000, step});
   assign up_sure    = below_up >= 16'sd8;
   assign up_near    = below_up >= -16'sd8 && !up_sure;
-  assign up_twice   = 6'sd9 - $signed(below_up[5:0]);
-  assign up_votes   = up_twice[4:1];
+  assign up_votes   = 4'((6'sd9 - $signed(below_up[5:0])) >> 1);
   assign down_sure  = above_down <= -16'sd8;
   assign down_near  = above_down <= 16'sd8 && !down_sure;
-  assign down_twice = 6'sd8 - $signed(above_down[5:0]);
-  assign down_votes = down_twice[4:1];
+  assign down_votes = 4'((6'sd8 - $signed(above_down[5:0])) >> 1);
   assign up         = up_sure || (up_near && votes >= up_votes);
   assign down       = down_sure || (down_near && votes <= down_votes);
   assign crossed    = enable && (up || down);
@@ -72,10 +70,41 @@ module rx_loop #(
   assign floor   = LOW_SETTLES && at_stop && !up;
   assign settled = turns == WIDTH'(TURNS) || (quiet == 13'(QUIET) && !pushing);
 
+  // The code and the accumulator answer a crossing on its word. The settling
+  // count, the quiet count and the push follow it a word later, from the
+  // crossing as registered, so that the votes' slicers and count reach only
+  // one-bit registers on the word clock's longest path: updated on the word of
+  // the crossing they missed setup at slow by 0.24 ns in the flow.
+  logic crossing, rising, stopped, floored;
+
   always_ff @(posedge clk150 or negedge rst_n)
     if (!rst_n) begin
-      sum     <= '0;
-      code    <= 4'(START);
+      crossing <= 1'b0;
+      rising   <= 1'b0;
+      stopped  <= 1'b0;
+      floored  <= 1'b0;
+    end else begin
+      crossing <= crossed && !(load || clear);
+      rising   <= up;
+      stopped  <= at_stop;
+      floored  <= floor;
+    end
+
+  always_ff @(posedge clk150 or negedge rst_n)
+    if (!rst_n) begin
+      sum  <= '0;
+      code <= 4'(START);
+    end else if (load || clear) begin
+      sum <= '0;
+      if (load) code <= value;
+    end else if (crossed) begin
+      sum <= '0;
+      if (!at_stop) code <= up ? code + 4'sd1 : code - 4'sd1;
+    end else if (enable && !(LATE_VOTES && crossing))
+      sum <= total;
+
+  always_ff @(posedge clk150 or negedge rst_n)
+    if (!rst_n) begin
       moved   <= 1'b0;
       last_up <= 1'b0;
       turned  <= 1'b0;
@@ -83,27 +112,22 @@ module rx_loop #(
       pushing <= 1'b0;
       quiet   <= '0;
     end else if (load || clear) begin
-      sum     <= '0;
       moved   <= 1'b0;
       turned  <= 1'b0;
       turns   <= '0;
       pushing <= 1'b0;
       quiet   <= '0;
-      if (load) code <= value;
-    end else if (crossed) begin
-      sum     <= '0;
+    end else if (crossing) begin
       quiet   <= '0;
       moved   <= 1'b1;
-      last_up <= up;
-      pushing <= at_stop && !floor;
-      if (moved && up != last_up) turned <= 1'b1;
-      if (floor) begin
+      last_up <= rising;
+      pushing <= stopped && !floored;
+      if (moved && rising != last_up) turned <= 1'b1;
+      if (floored) begin
         if (!settled) turns <= turns + 1'b1;
-      end else if (at_stop || !moved || up == last_up) turns <= '0;
-      else if (!settled)                               turns <= turns + 1'b1;
-      if (!at_stop) code <= up ? code + 4'sd1 : code - 4'sd1;
+      end else if (stopped || !moved || rising == last_up) turns <= '0;
+      else if (!settled)                                    turns <= turns + 1'b1;
     end else if (enable) begin
-      sum <= total;
       if (quiet != 13'(QUIET)) quiet <= quiet + 1'b1;
     end
 

@@ -19,6 +19,7 @@ module rx_prbs #(
   logic [6:0]  state;
   logic [6:0]  next_state;
   logic [14:0] stream;        // oldest first
+  logic [7:0]  wrong;
   logic [3:0]  word_errors;
 
   always_comb begin
@@ -29,7 +30,10 @@ module rx_prbs #(
 
   always_comb begin
     word_errors = '0;
-    for (int k = 0; k < 8; k++) word_errors = word_errors + 4'(stream[7 + k] ^ stream[k] ^ stream[k + 1]);
+    for (int k = 0; k < 8; k++) begin
+      wrong[k]    = stream[7 + k] ^ stream[k] ^ stream[k + 1];
+      word_errors = word_errors + 4'(wrong[k]);
+    end
   end
 
   // A word of eight zeros never occurs in PRBS7, yet it follows from a zero

@@ -10,6 +10,7 @@ module rx_seq (
     input  logic        alpha_settled,
     input  logic        tap_settled,
     input  logic        scan_done,
+    input  logic        cdr_locked,
     input  logic        locked,
     input  logic [3:0]  mismatches,    // PRBS checker, present word
     output logic [2:0]  state,
@@ -19,7 +20,8 @@ module rx_seq (
     output logic        scan_start,
     output logic        scanning,
     output logic        checking,
-    output logic [4:0]  faults,        // {lock_lost, check_timeout, adapt_timeout, cal_timeout, cal_fail}
+    output logic        cdr_enable,
+    output logic [5:0]  faults,        // {cdr_timeout, lock_lost, check_timeout, adapt_timeout, cal_timeout, cal_fail}
     output logic [15:0] settle_words,
     output logic [1:0]  relocks
 );
@@ -34,8 +36,14 @@ module rx_seq (
   localparam int CAL_WORDS = 4096;
   // Beyond the 50,000 words that the settle row allows.
   localparam int ADAPT_WORDS = 65536;
-  // The longest scan is 25 candidates of 13 tests of 40 words (13,000 words).
-  localparam int SCAN_WORDS = 16384;
+  // The longest scan is 37 candidates (three, then two in each of 17 more
+  // rounds) of 13 tests of 40 words with a rest of 32 words between each two
+  // of the 12 edge tests, 872 words a candidate. At most 30 tests wait 248
+  // words more for the CDR after a change of alpha or phase offset: two in
+  // each of the six alpha and six phase rounds, the return to the centre after
+  // each phase round but the last, and the first test when the scan starts
+  // from an alpha other than the loop's. With a word a round that is 39,722.
+  localparam int SCAN_WORDS = 40960;
   // A lock needs 64 clean words. At about one error in 87 bits the expected wait
   // for such a run is this time-out, so a worse link ends in check_timeout.
   localparam int CHECK_WORDS = 4096;
@@ -74,7 +82,7 @@ module rx_seq (
         else if (count == 17'(CAL_WORDS - 1))    next = STOP;
       ADAPT:
         if (hold)                                   next = CHECK;
-        else if (alpha_settled && tap_settled) begin
+        else if (alpha_settled && tap_settled && cdr_locked) begin
           next       = SCAN;
           scan_start = 1'b1;
         end else if (count == 17'(ADAPT_WORDS - 1)) next = STOP;
@@ -94,6 +102,7 @@ module rx_seq (
   assign adapt     = state == ADAPT && !hold;
   assign scanning  = state == SCAN;
   assign checking  = state == CHECK || state == LOCKED;
+  assign cdr_enable = state == ADAPT || state == SCAN || state == CHECK || state == LOCKED;
 
   always_ff @(posedge clk150 or negedge rst_n)
     if (!rst_n) begin
@@ -132,11 +141,11 @@ module rx_seq (
 
       if (next == STOP && state != STOP)
         case (state)
-          CALIBRATE: faults <= cal_done ? 5'b00001 : 5'b00010;
-          ADAPT:     faults <= 5'b00100;
-          SCAN:      faults <= 5'b00100;
-          CHECK:     faults <= 5'b01000;
-          LOCKED:    faults <= 5'b10000;
+          CALIBRATE: faults <= cal_done ? 6'b000001 : 6'b000010;
+          ADAPT:     faults <= cdr_locked ? 6'b000100 : 6'b100000;
+          SCAN:      faults <= 6'b000100;
+          CHECK:     faults <= 6'b001000;
+          LOCKED:    faults <= 6'b010000;
           default: ;
         endcase
     end

@@ -395,7 +395,7 @@ def stated_losses():
 
 def test_every_long_cable_states_its_loss():
     losses = stated_losses()
-    assert {"twinax3m", "twinax14m", "twinax21m", "twinax35m"} <= set(losses)
+    assert {"twinax3m", "twinax5m", "twinax14m", "twinax21m", "twinax35m"} <= set(losses)
     assert None not in losses.values()
 
 

@@ -76,9 +76,15 @@ def test_negative_slack_and_unannotated_nets_are_kept():
 
 
 @pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
-def test_worst_is_the_least_of_each_slack_in_either_order(order):
-    slacks = {"slow": (0.12, 0.30), "fast": (0.95, -0.02)}
-    assert flow.worst({corner: slacks[corner] for corner in order}) == (0.12, -0.02)
+def test_worst_is_the_least_slack_and_the_widest_spread_in_either_order(order):
+    figures = {"slow": (0.12, 0.30, 0.41), "fast": (0.95, -0.02, 0.18)}
+    assert flow.worst({corner: figures[corner] for corner in order}) == (0.12, -0.02, 0.41)
+
+
+@pytest.mark.parametrize("order", [("slow", "fast"), ("fast", "slow")])
+def test_widest_spread_is_kept_where_the_slacks_are_best(order):
+    figures = {"slow": (0.12, 0.01, 0.20), "fast": (0.95, 0.30, 0.33)}
+    assert flow.worst({corner: figures[corner] for corner in order}) == (0.12, 0.01, 0.33)
 
 
 def test_no_corner_fails():
@@ -97,3 +103,46 @@ def test_design_size_is_read():
 def test_missing_or_garbled_size_fails(report):
     with pytest.raises(flow.FlowError):
         flow.design_size(report)
+
+
+# ALPHA SPREAD
+
+SKEWS = """skew slow alpha[0] 1.1272
+skew slow alpha[1] 1.1985
+skew slow alpha[2] 0.4172
+skew fast alpha[0] 0.6000
+"""
+
+
+def test_spread_is_the_widest_skew_into_any_line():
+    assert flow.alpha_spread(SKEWS, "slow") == pytest.approx(1.1985)
+
+
+@pytest.mark.parametrize("lines", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+@pytest.mark.parametrize("widest", [0, 1, 2])
+def test_widest_skew_is_found_on_any_line_in_any_order(lines, widest):
+    skews = {line: 0.25 for line in range(3)}
+    skews[widest] = 0.50
+    text = "".join(f"skew fast alpha[{line}] {skews[line]:.4f}\n" for line in lines)
+    assert flow.alpha_spread(text, "fast") == pytest.approx(0.50)
+
+
+def test_another_corner_is_not_read():
+    with pytest.raises(flow.FlowError):
+        flow.alpha_spread(SKEWS, "fast")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "skew slow alpha[0] 1.1272\nskew slow alpha[1] 1.1985\n",
+    SKEWS + "skew slow alpha[1] 1.1985\n",
+    SKEWS + "skew slow alpha[3] 0.1000\n",
+    SKEWS.replace("alpha[2] 0.4172", "alpha[2]"),
+    SKEWS.replace("alpha[2] 0.4172", "alpha[2] 0.41x"),
+    SKEWS.replace("alpha[2] 0.4172", "alpha[2] nan"),
+    SKEWS.replace("alpha[2] 0.4172", "alpha[2] -0.4172"),
+    SKEWS.replace("alpha[2]", "pi[2]"),
+])
+def test_missing_garbled_repeated_or_negative_skew_fails(text):
+    with pytest.raises(flow.FlowError):
+        flow.alpha_spread(text, "slow")

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 import sys
@@ -27,6 +28,38 @@ def test_lane_stops_without_a_corner(tmp_path):
     assert done.returncode != 0
     assert "lane: SIGNOFF_CORNER not set" in done.stderr
     assert list(tmp_path.iterdir()) == []
+
+
+# A stand-in for the front end with the bias nodes that the start-up sets
+STAND_IN = """.subckt stand_in padp padn vdd vss
+rp padp vcm 1k
+rn padn vcm 1k
+rcm vcm vss 10k
+rtop vdd t<8> 1k
+""" + "".join(f"rt{k} t<{k + 1}> t<{k}> 1k\n" for k in range(8)) + """rbottom t<0> vss 1k
+.ends
+"""
+
+
+def test_benches_of_one_run_simulate_their_own_decks(tmp_path, monkeypatch):
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    deck = ["vdd vdd 0 {vdd}", "vp padp 0 0.35", "vn padn 0 0.25", "xrx padp padn vdd 0 stand_in", ".tran 10p 1n"]
+    found = {}
+    for bench in ("model", "lane"):
+        folder = tmp_path / "spec" / bench / "tt"
+        folder.mkdir(parents=True)
+        monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+        corner = lane.Corner()
+        table = corner.simulate("clock", deck, ["v(xrx.t<4>)"], whole=False, span=1)
+        assert corner.cpu["clock"] > 0
+        found[bench] = table["v(xrx.t<4>)"][-1]
+    assert found["model"] == pytest.approx(0.6, abs=1e-6) and found["lane"] == found["model"]
+    assert sorted(path.name for path in (tmp_path / "spec").iterdir()) == ["lane", "model"]
 
 
 # TRIM LINES
@@ -291,7 +324,8 @@ def test_lane_figures_measure_the_transistor_samples_from_the_thresholds_on_the_
     base[0, 4], base[1, 4] = 0.01, -0.02
     first = {"phase": 0.5 * UI - params.aperture, "pulse": pulse, "timing": lane.Timing(params.aperture, [0, 0], [0, 0]),
              "figures": (None, None, base, None)}
-    logic = {"alpha": 4, "tap": 0, "trim_lines": [0] * 112}
+    # The CDR holds 0.2 UI after the model's choice, still on the staircase's flat main cursor.
+    logic = {"alpha": 4, "tap": 0, "trim_lines": [0] * 112, "held_time": 0.7 * UI}
     model = lane.link.simulate(bits, pulse, params, first["phase"], 4, 0, seed=1).y
     samples = np.array([model + base[np.arange(len(bits)) % 2, 4], model + base[(np.arange(len(bits)) + 1) % 2, 4]])
     worst = next(n for n in range(60, len(bits)) if bits[n] == bits[n - 2])   # 80 mV in the model
@@ -302,10 +336,24 @@ def test_lane_figures_measure_the_transistor_samples_from_the_thresholds_on_the_
     monkeypatch.setattr(lane, "run_samples", lambda tables, vdd, when: samples.copy())
     monkeypatch.setattr(lane, "read_codes", lambda table, vdd: None)
     monkeypatch.setattr(lane, "through_dfe", lambda words, tap, folder: bits)
+    simulate, phases = lane.link.simulate, []
+    monkeypatch.setattr(lane.link, "simulate", lambda bits, pulse, params, phase, *rest, **options:
+                        phases.append(phase) or simulate(bits, pulse, params, phase, *rest, **options))
     figures = lane.lane_figures(LaneCorner(tmp_path), first, {"params": params}, logic, bits, [table, table])
     assert figures["least_margin_model_mv"] == pytest.approx(80, abs=1e-6)
     assert figures["least_margin_mv"] == pytest.approx(50, abs=1e-6)
     assert figures["errors"] == 0 and figures["bits"] == 2 * (lane.LANE_BITS - lane.START_UP)
+    held = 0.7 * UI - params.aperture
+    assert len(phases) == 2 and phases == pytest.approx([held, held], abs=1e-18)
+    assert figures["phase_ps"] == pytest.approx(1e12 * held)
+    assert figures["cdr_phase_ps"] == pytest.approx(1e12 * 0.2 * UI)
+
+
+def test_lane_phase_is_the_held_sample_time_less_the_aperture():
+    first = {"timing": lane.Timing(180e-12, [0, 0], [0, 0])}
+    assert lane.lane_phase(first, {"held_time": 50e-9}) == pytest.approx(50e-9 - 180e-12, abs=1e-21)
+    with pytest.raises(KeyError):
+        lane.lane_phase(first, {"theta": 0.5})
 
 
 # MODEL MARGINS
@@ -359,16 +407,29 @@ def test_model_figures_take_each_cable_at_the_codes_the_logic_trained_to(tmp_pat
                  "training_20db": {"flags": clean | {"locked": 0}, "alpha": 0, "tap": 0}}
     trained_on = {}
 
-    def train(corner, name, params, pulse, phase, trace=False):
-        trained_on[name] = pulse
-        return trainings[name] | {"trim_lines": [0] * 112, "settle_words": 900, "words": 4000, "attempts": 1}
+    def train(corner, name, params, pulse, phase, trace=False, jitter=False):
+        trained_on[name] = (pulse, jitter)
+        # The 14 dB CDR holds 0.1 UI late, on the staircase's flat main cursor; the 20 dB one where it started.
+        late = 0.1 * UI if name == "training" else -0.25 * UI
+        sweeps = [jitter_sweep(hz, failing) for hz, failing in zip(lane.training.JITTER_HZ, (1.0, 0.4))]
+        return trainings[name] | {"trim_lines": [0] * 112, "settle_words": 900, "words": 4000, "attempts": 1,
+                                  "lock_words": 850 if name == "training" else None,
+                                  "held_time": phase + params.aperture + late, "cdr_phase": late} \
+            | ({"jitter": sweeps, "jitter_ui_pp": lane.training.check_jitter({"jitter": sweeps})} if jitter else {})
 
     monkeypatch.setattr(lane, "channel_pulse", lambda corner, cable="twinax10m": pulses[cable])
     monkeypatch.setattr(lane, "train", train)
     first = {"params": params, "pulse": pulses["twinax10m"], "phase": 0.5 * UI - params.aperture,
              "trim": np.zeros((2, 7), dtype=int)}
     figures = lane.model_figures(LaneCorner(tmp_path), first)
-    assert trained_on == {"training": pulses["twinax10m"], "training_20db": pulses[lane.CABLE_20DB]}
+    assert trained_on == {"training": (pulses["twinax10m"], True), "training_20db": (pulses[lane.CABLE_20DB], False)}
+    assert figures["cdr_phase_ps"] == pytest.approx(1e12 * 0.1 * UI)
+    assert figures["cdr_margin_mv"] == pytest.approx(80, abs=1e-6)
+    assert figures["best_phase_margin_mv"] == pytest.approx(80, abs=1e-6)
+    assert figures["cdr_margin_shortfall_mv"] == pytest.approx(0, abs=1e-6)
+    assert figures["lock_words"] == 850
+    assert (figures["jtol_1mhz_ui_pp"], figures["jtol_10mhz_ui_pp"]) == (0.8, 0.315)
+    assert figures["cdr_phase_20db_ps"] == pytest.approx(-1e12 * 0.25 * UI)
     assert figures["margin_shortfall_mv"] == pytest.approx(80, abs=1e-6)
     assert figures["trained_margin_mv"] == pytest.approx(80, abs=1e-6)
     assert (figures["best_alpha"], figures["best_tap"]) == (0, 2)
@@ -380,6 +441,223 @@ def test_model_figures_take_each_cable_at_the_codes_the_logic_trained_to(tmp_pat
                                              offset=lane.OFFSET_ROW)
     assert figures["log10_ber_20db"] > at_choice + 10
     assert figures["locked"] == 1 and figures["settle_words"] == 900
+
+
+# PHASE THE CDR HOLDS
+
+def triangle(peak, dt=UI / 32, height=0.2):
+    """A pulse rising and falling linearly over a UI either side of peak (s), so that the margin at alpha 0 and tap 0
+    is 0.8 V height (1 - 2 |t - peak| / UI): the main cursor loses what the neighbouring cursor gains."""
+    times = np.arange(int(round(3 * UI / dt)) + 1) * dt
+    return lane.channel.Pulse(UI, dt, 0.0, height * np.maximum(0.0, 1 - np.abs(times - peak) / UI), 0.0)
+
+
+@pytest.mark.parametrize("late", [0.25, -0.25])
+def test_phase_figures_known_answer(late):
+    survey = lane.search.Survey(triangle(UI), quiet())
+    found = lane.phase_figures(survey, UI, UI + late * UI, 0, 0, None)
+    assert found["cdr_phase_ps"] == pytest.approx(1e12 * late * UI)
+    assert found["cdr_margin_mv"] == pytest.approx(80, abs=1e-3)
+    assert found["best_phase_margin_mv"] == pytest.approx(160, abs=1e-3)
+    assert found["cdr_margin_shortfall_mv"] == pytest.approx(80, abs=1e-3)
+    assert found["best_phase_ps"] == pytest.approx(0, abs=1e-6)
+
+
+def test_phase_figures_take_the_trained_trims():
+    survey = lane.search.Survey(triangle(UI), quiet())
+    trim = np.zeros((2, 7), dtype=int)
+    trim[0, 3] = 5   # the even bank's tap-0 threshold 20 mV higher
+    found = lane.phase_figures(survey, UI, UI, 0, 0, trim)
+    assert found["cdr_margin_mv"] == pytest.approx(140, abs=1e-3)
+    assert found["cdr_margin_shortfall_mv"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("held, alpha, tap", [(UI + 0.51 * UI, 0, 0), (UI - 0.51 * UI, 0, 0), (np.nan, 0, 0),
+                                              (UI, 8, 0), (UI, 0, 4)])
+def test_phase_figures_refuse_a_phase_off_the_ui_or_codes_out_of_range(held, alpha, tap):
+    survey = lane.search.Survey(triangle(UI), quiet())
+    with pytest.raises(ValueError):
+        lane.phase_figures(survey, UI, held, alpha, tap, None)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_best_sample_time_finds_a_peak_between_grid_phases_either_side(side):
+    # The peak lies half a grid step off the grid, 6.5 steps from the centre, on a pulse fine enough to resolve it.
+    peak = UI + side * 6.5 * UI / 64
+    survey = lane.search.Survey(triangle(peak, dt=UI / 256), quiet(tau_main=1e-14, tau_bank=1e-14))
+    time, widest = lane.search.best_sample_time(survey, UI, 0, 0)
+    assert time == pytest.approx(peak, abs=1e-16)
+    assert widest == pytest.approx(0.16, abs=1e-9)
+
+
+def test_best_sample_time_picks_the_higher_of_two_peaks_either_way_round():
+    for early, late in ((0.1, 0.2), (0.2, 0.1)):
+        first, second = triangle(UI - 0.25 * UI, height=early), triangle(UI + 0.25 * UI, height=late)
+        pulse = lane.channel.Pulse(UI, UI / 32, 0.0, np.maximum(first.volts, second.volts), 0.0)
+        time, _ = lane.search.best_sample_time(lane.search.Survey(pulse, quiet()), UI, 0, 0)
+        assert abs(time - UI) > 0.1 * UI and (time > UI) == (late > early)
+
+
+@pytest.mark.parametrize("centre, alpha, tap", [(np.nan, 0, 0), (UI, -1, 0), (UI, 0, 0.5)])
+def test_best_sample_time_refuses_garbled_input(centre, alpha, tap):
+    survey = lane.search.Survey(triangle(UI), quiet())
+    with pytest.raises(ValueError):
+        lane.search.best_sample_time(survey, centre, alpha, tap)
+
+
+def ramp_front(origin=2e-9):
+    main = np.zeros((64, lane.prbs.PERIOD))
+    main[:, 0] = 0.1
+    described = lane.plant.case(quiet(), main[32], main[32], 1, main_phases=main, bank_phases=main * 0,
+                                phase_origin_s=origin)
+    return lane.plant.from_case(described)
+
+
+@pytest.mark.parametrize("theta, within", [(0.75, 0.75), (1.75, 0.75), (-0.25, 0.75), (0.5, 0.5), (3.0, 0.0)])
+def test_held_time_takes_theta_within_the_ui_of_the_grid(theta, within):
+    assert lane.held_time(ramp_front(), theta) == pytest.approx(2e-9 + within * UI, abs=1e-21)
+
+
+@pytest.mark.parametrize("theta", [None, np.nan, np.inf, "0.5", True])
+def test_held_time_refuses_a_missing_or_garbled_theta(theta):
+    with pytest.raises((ValueError, TypeError)):
+        lane.held_time(ramp_front(), theta)
+
+
+def test_train_writes_phase_tables_centred_on_the_choice_and_a_quarter_ui_early_start(tmp_path, monkeypatch):
+    params, pulse = quiet(), staircase([0.2, 0.1])
+    phase = 0.5 * UI - params.aperture
+    seen = {}
+
+    def fake(case, folder, trace=None, budget=None, jitter=False):
+        seen["front"] = lane.plant.from_case(json.loads(Path(case).read_text()))
+        seen["jitter"] = jitter
+        return {"flags": {"locked": 1}, "settle_words": 900, "alpha": 4, "tap": 0, "trim_codes": [0] * 14,
+                "trim_lines": [0] * 112, "words": 1500, "attempts": 1, "lock_words": 950, "theta": 1.625,
+                "end_theta": 1.6}
+
+    monkeypatch.setattr(lane.training, "train", fake)
+    result = lane.train(LaneCorner(tmp_path), "training", params, pulse, phase, jitter=True)
+    front = seen["front"]
+    assert front.phased and front.start == lane.START_PHASE == 0.25 and seen["jitter"]
+    assert front.sample_time(0.5) == pytest.approx(0.5 * UI, abs=1e-21)
+    assert front.held_phases.shape == (64, lane.prbs.PERIOD)
+    # the mean theta after lock, 1.625 UI from grid index 0, is 0.125 UI past the choice within the UI
+    assert result["held_time"] == pytest.approx(0.625 * UI, abs=1e-21)
+    assert result["cdr_phase"] == pytest.approx(0.125 * UI, abs=1e-21)
+
+
+def test_train_takes_the_last_phase_without_a_lock(tmp_path, monkeypatch):
+    params = quiet()
+    monkeypatch.setattr(lane.training, "train", lambda case, folder, trace=None, budget=None, jitter=False: {
+        "flags": {"locked": 0}, "settle_words": 0, "alpha": 7, "tap": 3, "trim_codes": [0] * 14, "trim_lines": [0] * 112,
+        "words": 65536, "attempts": 3, "lock_words": None, "theta": None, "end_theta": 0.3})
+    result = lane.train(LaneCorner(tmp_path), "training", params, staircase([0.2, 0.1]), 0.5 * UI - params.aperture)
+    assert result["cdr_phase"] == pytest.approx(-0.2 * UI, abs=1e-21)
+
+
+# JITTER TOLERANCE
+
+def jitter_sweep(hz, failing=None, locked=1, **changes):
+    """A sweep that passes every amplitude below failing and fails there with one new mismatch."""
+    steps = []
+    for amplitude in lane.training.JITTER_UI_PP:
+        fails = amplitude == failing
+        steps.append({"ui_pp": amplitude, "words": 1200, "errors_before": 3, "errors_after": 4 if fails else 3,
+                      "lost": False, "cdr_locked": 1})
+        if fails:
+            break
+    return {"hz": hz, "locked": locked, "steps": steps if locked else []} | changes
+
+
+def test_jitter_tolerance_is_the_last_amplitude_before_the_first_failure():
+    assert lane.training.tolerance(jitter_sweep(1e6, 0.8)) == 0.63
+    assert lane.training.tolerance(jitter_sweep(1e6, 0.05)) == 0.0
+    assert lane.training.tolerance(jitter_sweep(1e6)) == 4.0
+    assert lane.training.tolerance(jitter_sweep(1e6, locked=0)) == 0.0
+
+
+def test_jitter_tolerance_stops_at_a_failure_in_the_middle():
+    sweep = jitter_sweep(1e6)
+    sweep["steps"][5]["lost"] = True   # 0.16 UI lost the lock, the rest passed
+    assert lane.training.tolerance(sweep) == 0.125
+    sweep = jitter_sweep(1e6)
+    sweep["steps"][5]["errors_after"] = 2   # a count that fell: the checker restarted
+    assert lane.training.tolerance(sweep) == 0.125
+    sweep = jitter_sweep(1e6)
+    for step in sweep["steps"]:
+        step["errors_before"] = step["errors_after"] = lane.training.SATURATED
+    assert lane.training.tolerance(sweep) == 0.0
+
+
+@pytest.mark.parametrize("garble", ["no count", "text count", "negative", "lost as number", "no lost", "truncated",
+                                    "skipped", "swapped", "steps without lock", "no steps"])
+def test_jitter_tolerance_refuses_a_missing_or_garbled_count(garble):
+    sweep = jitter_sweep(1e6, 0.8)
+    steps = sweep["steps"]
+    if garble == "no count":
+        del steps[3]["errors_after"]
+    elif garble == "text count":
+        steps[3]["errors_before"] = "3"
+    elif garble == "negative":
+        steps[3]["errors_before"] = steps[3]["errors_after"] = -1
+    elif garble == "lost as number":
+        steps[3]["lost"] = 0
+    elif garble == "no lost":
+        del steps[3]["lost"]
+    elif garble == "truncated":
+        del steps[-1]
+    elif garble == "skipped":
+        del steps[2]
+    elif garble == "swapped":
+        steps[2], steps[3] = steps[3], steps[2]
+    elif garble == "steps without lock":
+        sweep["locked"] = 0
+    else:
+        del sweep["steps"]
+    with pytest.raises(lane.training.TrainingError):
+        lane.training.tolerance(sweep)
+
+
+def test_jitter_sweeps_come_at_each_frequency_in_order():
+    sweeps = [jitter_sweep(1e6, 1.0), jitter_sweep(10e6, 0.4)]
+    assert lane.training.check_jitter({"jitter": sweeps}) == [0.8, 0.315]
+    for garbled in (sweeps[::-1], sweeps[:1], [], None):
+        with pytest.raises(lane.training.TrainingError):
+            lane.training.check_jitter({"jitter": garbled})
+    with pytest.raises(lane.training.TrainingError):
+        lane.training.check_jitter({})
+
+
+def test_jitter_hold_is_whole_periods_of_at_least_1024_words_and_8_periods():
+    assert lane.training.hold_words(1e6) == 1200
+    assert lane.training.hold_words(10e6) == 69 * 15
+    assert lane.training.hold_words(100e3) == 8 * 1500
+    with pytest.raises(lane.training.TrainingError):
+        lane.training.hold_words(7e6)
+
+
+def test_jitter_figures_name_each_frequency():
+    assert lane.jitter_figures({"jitter_ui_pp": [0.8, 0.315]}) == {"jtol_1mhz_ui_pp": 0.8, "jtol_10mhz_ui_pp": 0.315}
+    with pytest.raises(ValueError):
+        lane.jitter_figures({"jitter_ui_pp": [0.8]})
+
+
+@pytest.mark.parametrize("changes", [{"theta": None, "flags": {"locked": 1}}, {"theta": float("nan")},
+                                     {"end_theta": None}, {"theta": "0.4"}, {"lock_words": None, "flags": {"locked": 1}}])
+def test_training_phase_refuses_a_missing_or_garbled_theta(changes):
+    result = {"flags": {"locked": 0}, "theta": 0.45, "end_theta": 0.44, "lock_words": 900} | changes
+    with pytest.raises(lane.training.TrainingError):
+        lane.training.check_phase(result)
+
+
+def test_training_phase_takes_no_theta_without_a_lock():
+    result = {"flags": {"locked": 0}, "theta": None, "end_theta": 0.44, "lock_words": None}
+    assert lane.training.check_phase(result) is result
+    missing = dict(result)
+    del missing["end_theta"]
+    with pytest.raises(lane.training.TrainingError, match="end_theta"):
+        lane.training.check_phase(missing)
 
 
 # THRESHOLD SEARCH

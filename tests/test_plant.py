@@ -248,7 +248,7 @@ def test_margins_of_the_committed_cases():
     assert plant.margin_at(load("slow", offsets=False)[0], 4, 0) == pytest.approx(75.5e-3, abs=0.05e-3)
 
 
-@pytest.mark.parametrize("name, cable", [("short", "twinax3m"), ("20db", "twinax14m")])
+@pytest.mark.parametrize("name, cable", [("short", "twinax3m"), ("short5m", "twinax5m"), ("20db", "twinax14m")])
 def test_cable_cases_load_with_an_open_eye_at_their_choice(name, cable):
     front, described = load(name)
     assert described["cable"] == cable
@@ -290,3 +290,290 @@ def test_bathtub_is_lowest_at_the_eye_centre_and_spans_one_ui():
     assert times[centre] == pytest.approx(0.0)
     assert rates[centre] == pytest.approx(search.log10_error_rate(survey, 2 * UI, 0, 0, jitter_rms=0.0))
     assert rates[0] > rates[centre] + 10 and rates[-1] > rates[centre] + 10
+
+
+# PHASE
+
+def phased_front(main_phases, bank_phases=None, start=0.5, **changes):
+    """A noiseless front end on the given phase tables, with its grid origin at zero."""
+    params = Params(noise_rms=np.zeros((2, 7)), **changes)
+    bank_phases = np.zeros((64, PERIOD)) if bank_phases is None else bank_phases
+    return plant.FrontEnd(params, main_phases[32], bank_phases[32], seed=1, phases=(main_phases, bank_phases),
+                          origin=0.0, start=start)
+
+
+def ramp_tables():
+    """Main cursor 62.5 mV times the phase in UI from grid index 0, so y of a bit is +-50 mV times that phase."""
+    main = np.zeros((64, PERIOD))
+    main[:, 0] = 0.0625 * np.arange(64) / 64
+    return main
+
+
+def ones(codes, first):
+    """The codes of the ones among samples first, first + 1 and on."""
+    bits = prbs7(PERIOD)
+    return [code for k, code in enumerate(codes, first) if bits[k % PERIOD]]
+
+
+def test_a_held_value_linear_in_phase_is_interpolated():
+    front = phased_front(ramp_tables())
+    y, sent = plant.phase_outputs(front, 0.8)
+    level = 0.8 * (2.0 * sent - 1.0)
+    assert y[0] == pytest.approx(level * 0.0625 * 0.8, abs=1e-12)
+    # comparator 5 sits at 40 mV, which a one reaches at 0.8 UI, between grid phases 51 and 52
+    below, above = phased_front(ramp_tables(), start=0.799), phased_front(ramp_tables(), start=0.801)
+    assert set(ones(below.word(0, 0, 5, 0, phase=0), 0)) == {0}
+    assert set(ones(above.word(0, 0, 5, 0, phase=0), 0)) == {7}
+
+
+def test_code_zero_at_the_default_start_is_the_chosen_sample_time():
+    main = ramp_tables()
+    main[:, 1] = 0.02
+    fixed = phased_front(main)
+    moving = phased_front(main)
+    for _ in range(40):
+        assert moving.word(3, 0, 0, 0, phase=0) == fixed.word(3, 0, 0, 0)
+    assert moving.theta == 0.5 and fixed.theta is None
+
+
+def test_code_wraps_are_unwrapped_both_ways():
+    front = phased_front(ramp_tables())
+    front.word(0, 0, 0, 0, phase=63)
+    assert front.theta == pytest.approx(0.5 + 63 / 64)
+    front.word(0, 0, 0, 0, phase=0)
+    assert front.theta == pytest.approx(1.5)
+    front.word(0, 0, 0, 0, phase=63)
+    assert front.theta == pytest.approx(0.5 + 63 / 64)
+    front.word(0, 0, 0, 0, phase=0)
+    front.word(0, 0, 0, 0, phase=63)
+    front.word(0, 0, 0, 0, phase=62)
+    assert front.theta == pytest.approx(0.5 + 62 / 64)
+
+
+def test_a_change_of_more_than_half_the_codes_goes_the_short_way():
+    front = phased_front(ramp_tables())
+    front.word(0, 0, 0, 0, phase=0)
+    front.word(0, 0, 0, 0, phase=32)
+    assert front.theta == pytest.approx(1.0)
+    front.word(0, 0, 0, 0, phase=0)
+    front.word(0, 0, 0, 0, phase=33)
+    assert front.theta == pytest.approx(0.5 - 31 / 64)
+    front.word(0, 0, 0, 0, phase=0)
+    assert front.theta == pytest.approx(0.5)
+
+
+def test_the_measured_curve_replaces_the_ideal_one():
+    front = phased_front(ramp_tables())
+    front.curve = np.arange(64) / 64 + 0.01
+    front.word(0, 0, 0, 0, phase=10)
+    assert front.theta == pytest.approx(0.5 + 10 / 64 + 0.01)
+    assert front.sample_time(front.theta) == pytest.approx((0.5 + 10 / 64 + 0.01) * UI)
+
+
+def test_a_faster_far_end_drifts_the_samples_late():
+    front = phased_front(ramp_tables(), start=0.79)
+    front.ppm = 100
+    codes = []
+    for _ in range(25):
+        codes += front.word(0, 0, 5, 0, phase=0)
+    # 1e-4 UI a sample from 0.79 UI puts sample 100 on the 40 mV of comparator 5
+    assert front.theta == pytest.approx(0.79 + 199e-4)
+    assert set(ones(codes[:100], 0)) == {0}
+    assert set(ones(codes[101:], 101)) == {7}
+    front.ppm = -300
+    front.word(0, 0, 5, 0, phase=0)
+    assert front.theta == pytest.approx(0.79 + 200e-4 - 7 * 3e-4)
+
+
+def test_sinusoidal_jitter_has_its_amplitude_and_frequency():
+    front = phased_front(ramp_tables())
+    front.sj_ui_pp = 0.2
+    front.sj_hz = 1.2e9 / 64
+    thetas = []
+    for _ in range(8):
+        front.word(0, 0, 0, 0, phase=0)
+        thetas += list(front.thetas)
+    thetas = np.array(thetas)
+    k = np.arange(64)
+    assert thetas == pytest.approx(0.5 + 0.1 * np.sin(2 * np.pi * k / 64), abs=1e-9)
+    assert thetas.max() - thetas.min() == pytest.approx(0.2, abs=1e-9)
+    front.sj_phase = np.pi / 2
+    front.word(0, 0, 0, 0, phase=0)
+    assert front.thetas[0] == pytest.approx(0.6)
+
+
+def single_cursor_tables():
+    main = np.zeros((64, PERIOD))
+    main[:, 0] = 0.0625
+    return main
+
+
+def test_a_theta_of_one_ui_samples_the_next_bit():
+    bits = prbs7(PERIOD)
+    front = phased_front(single_cursor_tables(), start=1.5)
+    assert front.word(0, 0, 0, 0, phase=0) == [5 if bit else 2 for bit in bits[1:9]]
+    late = phased_front(single_cursor_tables(), start=0.5)
+    late.word(0, 0, 0, 0, phase=63)
+    # code 0 after code 63 is a whole UI after code 0
+    assert late.word(0, 0, 0, 0, phase=0) == [5 if bit else 2 for bit in bits[9:17]]
+    early = phased_front(single_cursor_tables(), start=-0.5)
+    assert early.word(0, 0, 0, 0, phase=0) == [5 if bit else 2 for bit in np.roll(bits, 1)[:8]]
+    # half a step after grid phase 63 is halfway to grid phase 0 of the next bit
+    y, sent = plant.phase_outputs(front, 127 / 128)
+    level = 0.8 * (2.0 * bits - 1.0)
+    assert y[0, :126] == pytest.approx(0.0625 * 0.5 * (level[:126] + level[1:127]))
+    assert list(sent[:PERIOD]) == list(bits)
+
+
+def test_the_receiving_path_keeps_its_parity_and_the_bank_its_bit():
+    bits = prbs7(PERIOD)
+    main = single_cursor_tables()
+    gain = np.array([[1.0] * 8, [0.5] * 8])
+    alpha = np.array([[0.0] + [0.5] * 7, [0.0] + [0.5] * 7])
+    front = phased_front(main, main, start=1.5, gain=gain, alpha=alpha)
+    codes = front.word(4, 0, 0, 0, phase=0)
+    for k, code in enumerate(codes):
+        now, before = 2.0 * bits[k + 1] - 1.0, 2.0 * bits[k] - 1.0
+        # odd samples have half the gain whatever bit they read, and the bank gives the bit before
+        y = (1.0 if k % 2 == 0 else 0.5) * 0.05 * (now - 0.5 * before)
+        assert code == int(np.sum(y > (np.arange(1, 8) - 4) * 0.04)), f"sample {k}"
+
+
+def test_phase_tables_fold_the_pulse_at_each_grid_phase():
+    cursors = np.zeros(300)
+    cursors[[2, 3]] = [0.5, 0.25]
+    pulse = impulse_pulse(cursors, oversample=64)
+    params = Params(tau_main=1e-15, tau_bank=1e-15)
+    main, bank = plant.phase_tables(pulse, params, 2 * UI)
+    assert main.shape == bank.shape == (64, PERIOD)
+    assert main[32, 0] == pytest.approx(0.5) and main[32, 1] == pytest.approx(0.25)
+    # half a UI earlier the held value is halfway up the slope to the main cursor
+    assert main[0, 0] == pytest.approx(0.25, abs=1e-3) and main[0, 1] == pytest.approx(0.375, abs=1e-3)
+    assert bank == pytest.approx(main, abs=1e-3)
+
+
+def test_phase_tables_round_trip_through_a_case():
+    main = ramp_tables()
+    params = Params(noise_rms=np.zeros((2, 7)))
+    described = json.loads(json.dumps(plant.case(params, main[32], main[32], 1, main_phases=main,
+                                                 bank_phases=np.zeros((64, PERIOD)), phase_origin_s=1e-9)))
+    front = plant.from_case(described)
+    assert front.phased
+    assert front.sample_time(0.5) == pytest.approx(1e-9 + 0.5 * UI)
+    plain = plant.from_case({name: value for name, value in described.items() if "phase" not in name})
+    assert not plain.phased
+    with pytest.raises(ValueError, match="without phase tables"):
+        plain.word(0, 0, 0, 0, phase=5)
+    plain.word(0, 0, 0, 0)
+    assert plain.theta is None
+    with pytest.raises(ValueError):
+        plain.sample_time(0.5)
+
+
+@pytest.mark.parametrize("garble", ["no main", "no bank", "no origin", "short", "nan", "text", "ragged"])
+def test_a_missing_or_garbled_phase_table_fails(garble):
+    main = ramp_tables()
+    described = json.loads(json.dumps(plant.case(Params(), main[32], main[32], 1, main_phases=main,
+                                                 bank_phases=main, phase_origin_s=0.0)))
+    if garble == "no main":
+        del described["main_phases"]
+    elif garble == "no bank":
+        del described["bank_phases"]
+    elif garble == "no origin":
+        del described["phase_origin_s"]
+    elif garble == "short":
+        described["bank_phases"] = described["bank_phases"][:63]
+    elif garble == "nan":
+        described["main_phases"][3][5] = float("nan")
+    elif garble == "text":
+        described["main_phases"] = "main"
+    else:
+        described["main_phases"][7] = described["main_phases"][7][:-1]
+    with pytest.raises(ValueError):
+        plant.from_case(described)
+
+
+def test_case_refuses_half_its_phase_tables():
+    with pytest.raises(ValueError):
+        plant.case(Params(), np.zeros(PERIOD), np.zeros(PERIOD), 1, main_phases=ramp_tables())
+
+
+@pytest.mark.parametrize("code", [-1, 64, 2.5])
+def test_word_refuses_a_phase_code_out_of_range(code):
+    with pytest.raises(ValueError):
+        phased_front(ramp_tables()).word(0, 0, 0, 0, phase=code)
+
+
+@pytest.mark.parametrize("curve", [np.arange(63) / 64, np.full(64, np.nan)])
+def test_word_refuses_a_garbled_curve(curve):
+    front = phased_front(ramp_tables())
+    front.curve = curve
+    with pytest.raises(ValueError):
+        front.word(0, 0, 0, 0, phase=0)
+
+
+def test_phase_margins_need_phase_tables():
+    with pytest.raises(ValueError):
+        plant.phase_margins(ideal_front(np.zeros(PERIOD)), 0.5)
+    with pytest.raises(ValueError):
+        plant.best_phase(ideal_front(np.zeros(PERIOD)), 0, 0)
+
+
+# MARGIN OVER PHASE
+
+def peaked_tables(peaks):
+    """Main cursor over the grid that rises to each (grid phase, V) of peaks and falls 1 mV a step from it."""
+    main = np.zeros((64, PERIOD))
+    grid = np.arange(64)
+    main[:, 0] = np.max([height - 1e-3 * np.abs(grid - at) for at, height in peaks], axis=0)
+    return main
+
+
+def test_best_phase_finds_the_higher_peak_either_way_round():
+    first = phased_front(peaked_tables([(20, 0.07), (45, 0.06)]))
+    assert plant.best_phase(first, 0, 0) == (pytest.approx(20 / 64), pytest.approx(0.8 * 0.07))
+    second = phased_front(peaked_tables([(20, 0.06), (45, 0.07)]))
+    assert plant.best_phase(second, 0, 0) == (pytest.approx(45 / 64), pytest.approx(0.8 * 0.07))
+    tied = phased_front(peaked_tables([(20, 0.07), (45, 0.07)]))
+    assert plant.best_phase(tied, 0, 0)[0] == pytest.approx(20 / 64)
+    assert plant.best_phase(phased_front(single_cursor_tables()), 0, 0) == (0.0, pytest.approx(0.05))
+
+
+def test_best_phase_refines_to_a_quarter_step():
+    # a post-cursor that crosses zero a quarter step after grid phase 20 leaves the widest eye there
+    main = np.zeros((64, PERIOD))
+    main[:, 0] = 0.0625
+    main[:, 1] = (np.arange(64) - 20.25) * 1e-3
+    front = phased_front(main)
+    theta, widest = plant.best_phase(front, 0, 0)
+    assert theta == pytest.approx(20.25 / 64)
+    assert widest == pytest.approx(0.05)
+    assert plant.phase_margins(front, 20 / 64)[0, 3] == pytest.approx(0.05 - 0.8 * 0.25e-3)
+
+
+def test_phase_margins_read_trim_lines_and_taps():
+    front = phased_front(single_cursor_tables())
+    table = plant.phase_margins(front, 0.5)
+    assert table.shape == (8, 7)
+    # +-50 mV against comparators 4 - tap and 4 + tap at 40 mV steps
+    assert table[0] == pytest.approx(np.array([-70, -30, 10, 50, 10, -30, -70]) * 1e-3)
+    assert plant.phase_margins(front, 0.5, 1 << 8 * 3)[0, 3] == pytest.approx(46e-3)
+
+
+def test_the_committed_cases_carry_their_chosen_phase_at_grid_index_32():
+    for name in ("tt", "slow", "fast", "calfail", "beyond", "short", "short5m", "20db", "50db"):
+        front, described = load(name, offsets=False)
+        assert front.phased, name
+        assert np.max(np.abs(np.array(described["main_phases"])[32] - described["main"])) <= 0.5e-6
+        assert np.max(np.abs(np.array(described["bank_phases"])[32] - described["bank"])) <= 0.5e-6
+        chosen = 1e-12 * described["choice"]["phase_ps"] + front.params.aperture
+        assert front.sample_time(0.5) == pytest.approx(chosen, abs=1e-15)
+        assert plant.phase_margins(front, 0.5) == pytest.approx(plant.margins(front), abs=20e-6)
+
+
+def test_best_phase_of_the_tt_case():
+    front = load("tt", offsets=False)[0]
+    theta, widest = plant.best_phase(front, 4, 0)
+    assert widest >= plant.margin_at(front, 4, 0)
+    assert theta == pytest.approx(0.449, abs=0.01)
+    assert widest == pytest.approx(75.0e-3, abs=0.05e-3)

@@ -14,12 +14,20 @@ import numpy as np  # noqa: E402
 HERE = Path(__file__).resolve().parent
 
 
+COLUMNS = ("word", "alpha", "tap", "error_sign")
+
+
 def read_trace(path):
+    """The columns that the plot draws; the CDR's phase columns, blank on words sent before the front end samples at
+    a phase, are left to the lock plot."""
     with open(path) as handle:
         rows = list(csv.DictReader(handle))
-    if not rows:
-        raise SystemExit(f"{path} holds no trace")
-    return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    if not rows or any(name not in rows[0] for name in COLUMNS):
+        raise SystemExit(f"{path} holds no trace with the columns {', '.join(COLUMNS)}")
+    try:
+        return {name: np.array([float(row[name]) for row in rows]) for name in COLUMNS}
+    except ValueError:
+        raise SystemExit(f"{path} has a word with a column that is not a number") from None
 
 
 def main():
@@ -49,7 +57,7 @@ def main():
     axis.plot(tub["ui"], np.maximum(tub["log10_ber"], -40), color="tab:blue")
     axis.axhline(-12, color="grey", linewidth=0.6, linestyle="--")
     axis.set_ylim(-40, 0)
-    axis.set_xlabel("sampling time from the chosen phase (UI)")
+    axis.set_xlabel("sampling time from the phase the CDR holds (UI)")
     axis.set_ylabel("log10 error-rate estimate")
     axis.set_title(f"14 dB cable, {tub['corner']}, alpha {tub['alpha']}, tap {tub['tap']} (model, clipped at -40)")
     figure.tight_layout()

@@ -18,22 +18,30 @@ module logic_bench;
   logic         cal;
   logic [2:0]   sel;
   logic [15:0]  reg_rdata;
-  logic [5:0]   flags;
+  logic [6:0]   flags;
   logic         clk150;
+  logic [5:0]   pi;
 
   rx_dig dut (.clk300, .rst_n, .d300, .word, .bits, .alpha, .trim, .cal, .sel, .reg_addr, .reg_wdata, .reg_wr,
-              .reg_rdata, .flags, .clk150);
+              .reg_rdata, .flags, .clk150, .pi);
 
   always #HALF_PERIOD clk300 = ~clk300;
 
   // TRACE PROBES
-  // The training trace reads the tap and the error signs inside the logic; the
+  // The training trace reads the tap and the error signs inside the logic, and
+  // the restart case the sequencer's state and the scan's activity; the other
   // cases read and write registers through the ports alone.
   logic [2:0] tap;
   logic [7:0] above;                  // sign of e(n) of each sample, 1 for positive
+  logic [2:0] state;
+  logic       scan_active;
+  logic       scan_done;
 
-  assign tap   = dut.tap;
-  assign above = dut.lms.above;
+  assign tap         = dut.tap;
+  assign above       = dut.lms.above;
+  assign state       = dut.state;
+  assign scan_active = dut.scan.active;
+  assign scan_done   = dut.scan.done;
 
   // D300
   // The older half of a word goes out on the falling clk300 edge before the

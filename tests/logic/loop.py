@@ -2,6 +2,8 @@ import csv
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from cocotb.triggers import FallingEdge, Timer
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -27,16 +29,21 @@ HOLD = 0b010
 MANUAL_TRIM = 0b100
 START = 0b001
 
-FLAGS = ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout", "locked", "lock_lost")  # flag bit 0 first
-FAULTS = 0b101111
-LOCKED = 0b010000
-INVERT = 0b1000
 SCAN_SCORE = 0x0A
+PHASE = 0x0B
+FREQ = 0x0C
+OFFSET = 0x0D
+
+FLAGS = ("cal_fail", "cal_timeout", "adapt_timeout", "check_timeout", "locked", "lock_lost",
+         "cdr_timeout")  # flag bit 0 first
+FAULTS = 0b1101111
+LOCKED = 0b0010000
+INVERT = 0b1000
 
 AFTER_LOCK = 512  # words checked after lock before a run ends
 TRAININGS = 4     # the first and three restarts after a loss of lock
 
-LONGEST = 16 + 4096 + 65536 + 16384 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
+LONGEST = 16 + 4096 + 65536 + 40960 + 4096 + AFTER_LOCK + 256  # every time-out in turn, and the reads
 
 
 class BenchError(RuntimeError):
@@ -52,6 +59,11 @@ def pack(codes):
 
 def signed3(value):
     return value - 8 if value & 4 else value
+
+
+def signed(value, bits):
+    """A two's complement field of the given width as an int."""
+    return value - (1 << bits) if value >> bits - 1 & 1 else value
 
 
 def decode(code):
@@ -84,6 +96,8 @@ class Bench:
         self.trace = None
         self.rows = []
         self.history = None  # (word, trim lines, flags, cal) of every word once set to a list
+        self.states = None   # (word, sequencer state) of every word once set to a list
+        self.lock_words = None
 
     async def reset(self):
         dut = self.dut
@@ -95,6 +109,7 @@ class Bench:
         await Timer(20, unit="ns")
         dut.rst_n.value = 1
         self.words = 0
+        self.lock_words = None
         await self.step([0] * 8)
 
     async def step(self, codes=None, mirror=False):
@@ -106,17 +121,27 @@ class Bench:
                 raise BenchError("no front end and no codes to send")
             # The margin scan moves trims in adaptation too, so the lines are read every word.
             self.lines = int(dut.trim.value)
-            codes = self.front.word(int(dut.alpha.value), int(dut.cal.value), int(dut.sel.value), self.lines)
+            codes = self.front.word(int(dut.alpha.value), int(dut.cal.value), int(dut.sel.value), self.lines,
+                                    phase=int(dut.pi.value))
             if mirror:
                 codes = [7 - code for code in codes]
         dut.next_word.value = pack(codes)
         self.words += 1
         if self.history is not None:
             self.history.append((self.words, int(dut.trim.value), self.flags(), int(dut.cal.value)))
+        if self.states is not None:
+            self.states.append((self.words, int(dut.state.value)))
         if self.trace_path:
             above = int(dut.above.value)
             mean = (2 * bin(above).count("1") - 8) / 8
-            self.rows.append((self.words, int(dut.alpha.value), signed3(int(dut.tap.value)), mean))
+            theta = self.theta()
+            self.rows.append((self.words, int(dut.alpha.value), signed3(int(dut.tap.value)), mean, int(dut.pi.value),
+                              "" if theta is None else round(theta, 5), int(bool(self.flags() & LOCKED))))
+
+    def theta(self):
+        """Mean theta in UI of the last word's samples, or None when the front end did not sample at a phase."""
+        thetas = getattr(self.front, "thetas", None)
+        return None if thetas is None else float(np.mean(thetas))
 
     async def read(self, address, codes=None):
         """A register read over the port, one word."""
@@ -138,8 +163,9 @@ class Bench:
 
     async def train(self, limit=LONGEST, after_lock=AFTER_LOCK):
         """Runs until a fault flag, or until after_lock words after lock (never with None), and returns the result.
-        A lock that drops before then is waited for again."""
+        A lock that drops before then is waited for again. theta is the mean over the words after lock."""
         locked_at = None
+        thetas = []
         while True:
             await self.step()
             flags = self.flags()
@@ -147,26 +173,33 @@ class Bench:
                 break
             if not flags & LOCKED:
                 locked_at = None
+                thetas = []
             elif locked_at is None:
                 locked_at = self.words
-            elif after_lock is not None and self.words - locked_at >= after_lock:
-                break
+                if self.lock_words is None:
+                    self.lock_words = self.words
+            else:
+                thetas.append(self.theta())
+                if after_lock is not None and self.words - locked_at >= after_lock:
+                    break
             # Every state has its own time-out, so a run this long means the sequencer hung.
             assert self.words <= limit, f"no flag after {self.words} words"
-        return await self.result()
+        theta = None if not thetas or None in thetas else float(np.mean(thetas))
+        return await self.result(theta)
 
-    async def result(self):
+    async def result(self, theta=None):
         flags = self.flags()
         values = {name: await self.read(address) for name, address in
                   (("settle_words", SETTLE_WORDS), ("alpha", ALPHA), ("tap", TAP), ("prbs_errors", PRBS_ERRORS),
-                   ("prbs_words", PRBS_WORDS), ("status", STATUS), ("scan_score", SCAN_SCORE))}
+                   ("prbs_words", PRBS_WORDS), ("status", STATUS), ("scan_score", SCAN_SCORE), ("phase", PHASE),
+                   ("freq", FREQ), ("offset", OFFSET))}
         codes = [await self.read(TRIM + index) for index in range(COMPARATORS)]
         await self.step()
         lines = int(self.dut.trim.value)
         if self.trace_path:
             with open(self.trace_path, "w", newline="") as handle:
                 writer = csv.writer(handle)
-                writer.writerow(["word", "alpha", "tap", "error_sign"])
+                writer.writerow(["word", "alpha", "tap", "error_sign", "pi", "theta", "locked"])
                 writer.writerows(self.rows)
         return {
             "flags": {name: flags >> bit & 1 for bit, name in enumerate(FLAGS)},
@@ -181,4 +214,10 @@ class Bench:
             "state": values["status"] >> 5 & 7,
             "relocks": values["status"] >> 13 & 3,
             "scan_score": values["scan_score"],
+            "pi": values["phase"] & 63,
+            "cdr_locked": values["phase"] >> 8 & 1,
+            "freq": signed(values["freq"], 16),
+            "phase_offset": signed(values["offset"], 5),
+            "lock_words": self.lock_words,
+            "theta": theta,
         }

@@ -18,11 +18,12 @@ module reset_bench;
   logic         cal;
   logic [2:0]   sel;
   logic [15:0]  reg_rdata;
-  logic [5:0]   flags;
+  logic [6:0]   flags;
   logic         clk150;
+  logic [5:0]   pi;
 
   rx_dig dut (.clk300, .rst_n, .d300, .word, .bits, .alpha, .trim, .cal, .sel, .reg_addr, .reg_wdata, .reg_wr,
-              .reg_rdata, .flags, .clk150);
+              .reg_rdata, .flags, .clk150, .pi);
 
   always #HALF_PERIOD clk300 = ~clk300;
 
@@ -34,7 +35,7 @@ module reset_bench;
   task automatic count_unknown();
     unknown += int'($isunknown(word)) + int'($isunknown(bits)) + int'($isunknown(alpha)) + int'($isunknown(trim))
              + int'($isunknown(cal)) + int'($isunknown(sel)) + int'($isunknown(reg_rdata)) + int'($isunknown(flags))
-             + int'($isunknown(clk150));
+             + int'($isunknown(clk150)) + int'($isunknown(pi));
     edges++;
   endtask
 

@@ -18,6 +18,7 @@ Technology, section 1.2).
  800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE, training)
             AC coupled   vcm 0.3 V    (smp)         rx_ladder references (LSB 40 mV)
  bench phases ckp/ckn, ck2, ck4 -- rx_clk (master and its dummy, slave, reset and share phases, comparator clocks)
+ (placed at the phase that rx_dig's CDR holds on the model; pi[5:0] goes to the phase interpolator of the next step)
 ```
 
 ## Training
@@ -49,7 +50,22 @@ lane runs it measures the thresholds in operation with the logic's trims and the
 logic's alpha code, trains the logic again on the model with them, and prints whether that training
 gives the same codes. The model bench skips the calibration walk and prints the thresholds in
 calibration and the trim sign as defaults, because the share-crossing fault reruns it at every
-corner. The sampling phase is the model's eye centre, because the CDR is a later step.
+corner.
+
+## Phase recovery
+
+rx_dig finds its own sampling phase with a baud-rate Mueller-Muller CDR on the codes and the DFE's
+decisions, and drives a 6-bit phase code (64 steps a UI) for a phase interpolator. The loop has a
+proportional path and a frequency integrator, runs from the start of adaptation, and keeps running
+through the margin scan, the PRBS check and lock. The margin scan sets a phase offset on the
+detector beside alpha and tap. The interpolator is ideal on the model in this release: the model's
+front end samples the pulse response at the code's phase, with a frequency offset and sinusoidal
+jitter where a case asks for them. Both the model and the lane bench train the logic from a start a
+quarter UI before the model's eye centre, and the lane runs its bench phases at the phase that the
+CDR holds on the model. The model bench prints the margin there against the best over the UI at the
+same trained codes (`cdr_margin_shortfall_mv`, held by a project goal of 10 mV) and the jitter
+tolerance at 1 and 10 MHz; the logic bench locks from sixteen starting phases across the UI and runs
+100,000 words after lock at +200 and -200 ppm.
 
 ## Results
 
@@ -57,14 +73,15 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit f630723
-(2026-12-22), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS after 47 minutes
-of CI wall time: every row of `signoff/gompae.toml` was met at every corner it holds, the three flow
-rows among them, all eight of its project goals were met, its three planted faults were caught
-(termination width, share crossing, tap sign), and rx_th's own `signoff/rx_th.toml` ended SIGNOFF
-PASS: DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its planted fault
-(a missing via). The project's own items in `signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open. The run of 30c9bc4 before it gave the same figures and stopped on the tap-sign fault, whose
-patch no longer applied after the rewrite of the error signs.
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 24fe479
+(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 99 minutes of CI wall time (41,980 CPU s): all 18 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 99 minutes are over the 60 aimed at (ci_time in `signoff/pending`). The project's own items in
+`signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open.
+The analog blocks have not changed since the run of f630723, and the rows that rest on them alone
+(channel loss, return loss, alpha error, held common mode, offset, offset over temperature, SNDR,
+the clock rows, the rx_th layout, in-place alpha, threshold in calibration, trim step) keep that
+run's figures; the clean-clone run of ad06cc1 printed the same alpha error, return loss, SNDR,
+offset over temperature, trim steps and worst clock-row figures to the digits shown. That run of
+ad06cc1 missed flow_setup_slack by 0.047 ns on the tap loop, which 24fe479 repairs.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -75,32 +92,37 @@ patch no longer applied after the rewrite of the error signs.
 | offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV | offset bench, trim search as the logic does it | schematic |
 | offset over temperature (project goal) | at most 10 mV, 20 mismatch samples at slow | 9.30 mV (trimmed at -40 C, read at 125 C; 5.68 mV the reverse) | offset_temperature bench at ss and 1.14 V | schematic |
 | sndr | at least 16 dB at slow | 19.98 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic, rx_th extracted |
-| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
-| veye_agreement | at most 20% | 9.11 / 3.89 / 9.44 % (model 151.1 / 155.7 / 146.8 mV, transistors 166.2 / 162.0 / 162.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
+| prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane at the phase the CDR holds on the model, on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
+| veye_agreement | at most 20% | 9.47 / 4.59 / 10.38 % (model 148.5 / 151.8 / 144.4 mV, transistors 164.0 / 159.1 / 161.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
 | energy | at most 16 pJ/bit at tt | 5.62 (4.87 / 6.48 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
-| settle | at most 50,000 words | 7,062 / 5,530 / 9,347 words | model bench, rx_dig trained from reset in Icarus on the model of that corner, to the end of the margin scan | model |
-| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
-| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -187.4 / -154.5 / -219.4 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
-| logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 25 cases failed (3 margin misses and 1 listed miss, below), 0 unknown outputs | logic bench: Yosys read, reset test and 25 cocotb cases around the model | RTL and model |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | setup 0.203 ns (slow; 1.099 ns at fast), hold 0.063 ns (slow; 0.073 ns at fast), 0 violations; 10,081 cells, 139,524 um2 | flow bench: rx_dig through the stock OpenROAD flow, timed at slow and at fast, each with its Liberty alone, a 5% derate and the extracted SPEF | routed logic, extracted |
+| settle | at most 50,000 words | 8,386 / 10,293 / 13,294 words | model bench, rx_dig trained from reset in Icarus on the model of that corner with the CDR from a quarter UI early, to the end of the margin scan | model |
+| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes and the CDR's phase, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -186.2 / -135.9 / -213.6 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
+| logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 45 cases failed (9 margin misses and 2 listed misses, below), 0 unknown outputs | logic bench: Yosys, Verilator's lint, reset test and 45 cocotb cases around the model | RTL and model |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | setup 0.266 ns (slow; 0.404 ns at fast), hold 0.067 ns (slow; 0.104 ns at fast), 0 violations; 12,109 cells, 165,622 um2 | flow bench: rx_dig with the CDR through the stock OpenROAD flow, timed at slow and at fast, each with its Liberty alone, a 5% derate and the extracted SPEF | routed logic, extracted |
 | rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
 | rx_clk interlock (project goal) | above 0 ps | 22.9 / 28.2 / 18.6 ps, and 25.4 / 31.7 / 20.4 ps with rx_clk's wiring raised by half; 25.1 / 30.3 / 20.8 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
 | share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.51 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
-| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.6 / 74.9 / 72.2 mV | model bench, noise-free margin on the 14 dB cable at the trained codes against the best of every alpha and tap | model |
-| least margin (project goal) | at least 40 mV | 75.3 / 74.2 / 72.2 mV (model at the same samples 71.3 / 71.9 / 69.6 mV) | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
+| alpha arrival spread (project goal) | at most 0.5 ns | 0.234 ns, worst line and corner | flow bench, from the zero-cycle data checks between the alpha lines | routed logic, extracted |
+| cdr_margin_shortfall (project goal) | at most 10 mV, every corner | 0.02 / 0.07 / 0.07 mV: 74.7 / 74.9 / 72.3 mV at the CDR's phase (-26.5 / -29.7 / -26.1 ps from the model's eye centre) against 74.8 / 74.9 / 72.4 mV at the best phase, trained codes | model bench, noise-free margin on the 14 dB cable | model |
+| cdr_lock_words, cdr_ppm_errors, cdr_ppm_words (project goals) | at most 50,000 words; 0 mismatches in at least 100,000 words | 15,157 words, worst of 16 starting phases; 0 mismatches in 100,000 words after lock at +200 and at -200 ppm | logic bench | RTL and model |
+| lint_yosys, lint_verilator (project goals) | 0 | 0 problems, 0 warnings | logic bench, `check -assert` and `--lint-only -Wall` on rtl/ | RTL |
+| jitter tolerance (printed) | | 0.63 / 0.63 / 0.63 UI pp at 1 MHz, 0.80 / 0.80 / 0.63 UI pp at 10 MHz, the largest sinusoidal jitter tried that kept the lock | model bench, comparator noise alone, no random jitter, 14 dB cable | model |
+| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.7 / 74.9 / 72.3 mV | model bench, noise-free margin on the 14 dB cable at the trained codes and the CDR's phase against the best of every alpha and tap | model |
+| least margin (project goal) | at least 40 mV | 77.0 / 75.7 / 74.0 mV (model at the same samples 72.4 / 73.1 / 70.7 mV), at the CDR's phase, -26.5 / -29.7 / -26.1 ps from the model's eye centre | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
 | thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 4.57 / 2.23 / 7.66 mV | lane bench threshold runs with the logic's trims (all 0) at its alpha code | schematic, rx_th extracted |
 | neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
-| codes the logic found | | alpha 4, tap 0 and every trim at 0 at every corner, settled after 7,062 / 5,530 / 9,347 words | lane bench training | model |
-| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner with the same trims, so measured_training_same is 1 | lane bench, second training | model |
-| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.7 / 43.2 / 40.6 mV, the model's best, heye 0.59 / 0.58 / 0.59 UI | model bench, training_20db | model |
+| codes the logic found | | alpha 4, tap 0 and every trim at 0 at every corner, settled after 8,386 / 10,293 / 13,294 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner with the same trims, so measured_training_same is 1; the CDR then held -14.0 / -37.4 / -32.6 ps from the eye centre | lane bench, second training | model |
+| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.6 / 41.3 / 40.2 mV, the model's best, heye 0.59 / 0.58 / 0.61 UI, CDR margin 0.09 / 2.13 / 0.38 mV short of the best phase | model bench, training_20db | model |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic, before rx_th was drawn |
 | held common mode of the main holds | within 50 mV of vcm | 11.7 to 23.6 / 12.5 to 21.6 / 16.9 to 31.5 mV below | th bench | schematic, rx_th extracted |
 | ckp to master opening | (model input) | 123.1 / 159.0 / 100.5 ps | lane bench clock run | schematic, rx_th extracted |
 | in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
 | threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
 | trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 4.54 / 3.84 / 5.23 CPU s a UI in CI beside the other benches (4.85 / 4.08 / 5.52 in the run of 30c9bc4) | lane bench, both lane runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 7.34 / 6.00 / 8.23 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
 configuration from their extracted layouts, and both meet the alpha row and the clock rows at every
@@ -126,9 +148,13 @@ transient. The error-rate figures are the model's estimates, with each corner's 
 the comparator noise deck, the worst offset that the offset row allows (10 mV) taken against every
 sample, and 2 ps rms of sampling jitter assumed.
 
-In CI the model and lane benches start on the same block decks (clock, alpha and noise), and each of
-those decks is simulated once, by the first bench to claim it, and read by the other from the spec
-folder of the run. In the clean-clone run of f630723 up to 23 ngspice processes ran at once on the 8 cores and more than 8 for about 32 of its 47 minutes (sampled every 5 s). signoff gave the flow bench a slot 16 minutes in, and it ran for 23 minutes beside the lane runs, so the receiver's rows took 40 minutes and its faults 8 more, while rx_th's configuration ran beside them.
+Each bench runs its own block decks: the model and lane benches both simulate their clock, alpha and
+noise decks, and nothing is kept for another bench. rx_th's configuration runs beside the receiver's
+at the same priority, since at a lower one its alpha run at tt passed its 60 minutes in the
+clean-clone run of 6cd9881. Signoff keeps four more runs going than there are cores, so that the flow
+bench, now the longest run (about 25 minutes on three threads of a quiet machine), starts at once; with one run a
+core it started 20 minutes late in the clean-clone run of ad06cc1. The share-crossing fault reruns the
+model bench at slow alone (`settle_slow`).
 
 The flow bench takes rx_dig through the stock OpenROAD flow on the kit's standard cells
 (`flow/config.mk`, constraints in `flow/rx_dig.sdc`), repairing setup at the slow library corner and
@@ -139,39 +165,54 @@ setup at slow by up to 3.5 ns and were rewritten as trees, proven equal to the c
 by induction in Yosys (`doc/failures/logic-word-clock-paths.md`); the logic bench's records are the
 same as before the rewrite.
 
-The logic bench runs Yosys, the reset test in Icarus and 25 cocotb cases on Icarus around the model,
-with fixed seeds. The figures below come from the logic bench of the clean-clone run of f630723
-(142 CPU s); its records equal, case by case, those of the clean-clone run of 56b4bbf, before the loops were rewritten. Margins are the
-model's noise-free margins on the trim lines that the logic holds after training, with each seed's
-comparator offsets (12 mV rms), at the trained codes and at the best alpha and tap.
+The logic bench runs Yosys (with `check -assert`), Verilator's `-Wall` lint, the reset test in Icarus
+and 45 cocotb cases on Icarus around the model, with fixed seeds, in four processes side by side. The
+figures below come from the logic bench in the clean-clone run of 24fe479 (1,271 CPU s, 1,302 s beside
+the other benches). Margins are the model's noise-free margins on the trim lines that
+the logic holds after training, with each seed's comparator offsets (12 mV rms), at the phase that the
+CDR holds (mean over the words checked after lock): at the trained codes against the best alpha and
+tap there, and at the trained codes against the best phase over the UI. Each case's CDR starts a
+quarter UI before the model's eye centre unless the case says otherwise.
 
 | Case | What it asserts | Result |
 |---|---|---|
-| converge_tt, _slow, _fast, each on seeds 7, 11 and 23 | on the 14 dB cable with that corner's block figures: locked with no other flag, settled within 50,000 words, no bit error in the 517 words checked after lock; the margin at the trained codes is printed beside the best | every case locked at alpha 4, tap 0, the model's best, shortfall 0 mV; settled after 10,229 to 13,427 (tt), 5,751 to 9,285 (slow) and 5,449 to 7,782 (fast) words; margins 71.8 to 74.2 / 74.5 to 76.0 / 67.0 to 69.2 mV |
-| converge_20db, seeds 7, 11 and 23 | the same on the 20 dB cable (twinax14m) at tt | locked at alpha 5, tap 0, the model's best, after 7,625 to 11,570 words; margins 41.9 to 42.2 mV |
-| converge_short, seeds 7, 11 and 23 | the same on the 3 m cable (twinax3m, 4.3 dB) at tt | locked at alpha 0, tap 0 after 8,618 to 8,697 words, margin 199.3 to 200.6 mV against 238.3 to 239.6 mV at tap +1: three margin misses (below) |
-| cal_fail | one comparator 90 mV off, beyond the trim range: cal_fail alone, that trim at magnitude 15, every other inside the range | cal_fail after 1,021 words |
-| beyond_reach | the 30 dB cable (twinax21m): adapt_timeout alone | listed miss: locked at alpha 6, tap 0 (below) |
-| eye_closed | the 50 dB cable (twinax35m), closed at every code: adapt_timeout or check_timeout alone | check_timeout after 6,694 words |
-| alpha_pinned | a bank that realises a third of each code's alpha on the 20 dB cable: adapt_timeout with alpha at 7 | adapt_timeout after 66,257 words |
-| error_rate | the 14 dB cable at tt with comparator noise raised to 42 mV rms, about 1e-3 bit errors at the best codes (the noise of seven comparators averages in the count): one fault flag, not locked | lock_lost after three restarts, 15,523 words |
-| relock | a burst of mirrored codes after lock at tt: the lock drops, training restarts and locks again once, with the settle count from reset | relocked, relocks 1, settle_words 23,425 |
-| polarity | the pair swapped and CONTROL bit 3 set: locked, with the margin recorded as in the converging cases | locked at alpha 4, tap 0, the model's best (70.1 mV), scan score 30 |
-| check_timeout | the pair swapped without bit 3: check_timeout alone | check_timeout after 8,453 words |
+| converge_tt, _slow, _fast, each on seeds 7, 11 and 23 | on the 14 dB cable with that corner's block figures: locked with no other flag, settled within 50,000 words, no bit error in the 517 words checked after lock; both margins are recorded | every case locked at alpha 4, tap 0, the best codes at the held phase, with the held phase within 1.1 mV of the best over the UI; settled after 8,884 to 9,053 (tt), 10,421 to 13,395 (slow) and 12,730 to 14,853 (fast) words; margins 72.1 to 74.5 / 74.6 to 76.0 / 67.4 to 69.6 mV |
+| converge_20db, seeds 7, 11 and 23 | the same on the 20 dB cable (twinax14m) at tt | locked at alpha 5, tap 0, the best, after 8,442 to 16,426 words; margins 41.7 to 42.4 mV |
+| converge_short, seeds 7, 11 and 23 | the same on the 3 m cable (twinax3m, 4.3 dB) at tt | locked at alpha 0, tap 0 after 10,819 to 11,073 words, margin 79.0 to 80.4 mV at the held phase against 224.9 to 226.4 mV at the best phase: three margin misses (below) |
+| converge_short5m, seeds 7, 11 and 23 | the same on the 5 m cable (twinax5m, 7.1 dB) at tt | locked at alpha 0, tap 0 after 10,597 to 11,459 words, margin 64.1 to 68.2 mV against 90.7 to 96.4 mV at tap +1 and 141.9 to 143.2 mV at the best phase: three margin misses, each on both figures |
+| cdr_phase_0 to _15 | the tt case with the CDR starting at 16 phases evenly across the UI: locked alone, no bit error; the worst words from reset to lock are printed as `cdr_lock_words` | all locked at alpha 4, tap 0 after 8,771 to 15,157 words, held phase 0.453 to 0.533 UI, within 0.6 mV of the best over the UI |
+| ppm_plus, ppm_minus | the tt case with the far end 200 ppm fast and slow: locked, then 100,000 words after lock with no checker mismatch and no loss of lock, the frequency word within 20% of 200 ppm | 0 and 0 mismatches in 100,000 and 100,000 words; FREQ -6,784 and +6,752 against -6,711 and +6,711 |
+| cdr_out_of_range | the tt case at 1,000 ppm, beyond the frequency word's clamp: cdr_timeout alone | cdr_timeout after 66,260 words, FREQ -16,384 |
+| cal_fail | one comparator 90 mV off, beyond the trim range: cal_fail alone, that trim at magnitude 15, every other inside the range | cal_fail after 1,024 words |
+| beyond_reach | the 30 dB cable (twinax21m): adapt_timeout alone | listed miss: check_timeout at alpha 6, tap -1 (below) |
+| eye_closed | the 50 dB cable (twinax35m), closed at every code: adapt_timeout, check_timeout or cdr_timeout alone, since the CDR cannot lock on a closed eye | cdr_timeout after 66,260 words |
+| alpha_pinned | a bank that realises a third of each code's alpha on the 20 dB cable: adapt_timeout with alpha at 7 | listed miss: cdr_timeout with alpha at 7 (below) |
+| error_rate | the 14 dB cable at tt with comparator noise raised to 42 mV rms, about 1e-3 bit errors at the best codes: one fault flag, not locked | lock_lost after 3 restarts, 33,791 words |
+| relock | a burst of mirrored codes after lock at tt: the lock drops, training restarts and locks again once, with the settle count from reset | relocked, relocks 1, settle_words 17,953 |
+| polarity | the pair swapped and CONTROL bit 3 set: locked, with the margins recorded as in the converging cases | locked at alpha 4, tap 0, the best (71.0 mV), scan score 30 |
+| check_timeout | the pair swapped without bit 3: check_timeout alone | check_timeout after 7,324 words |
 | trim_after_scan | from the end of the scan through CHECK and LOCKED the trim port holds the decode of the calibration codes | passed |
+| restart | a start written to CONTROL in every state of the sequencer, SCAN among them: each training after it locks with the settle count from the start, and after the start in SCAN the scan stays stopped, with no done pulse and alpha and tap unchanged | passed |
+| large_cal_code | a DFE comparator whose calibration ends at -12 steps: the scan's score is not cut by the trim's end stop | passed, score 28 as without the large offset |
 | registers | through the top-level ports only: read-only registers keep their value through a write, writable ones read back, unused addresses read 0, with hold set a written alpha, tap and trim reach their ports and decisions | passed |
 
-The bench prints `failures` (0), `margin_misses` (3) and `listed_misses` (1), and only `failures`
+The bench prints `failures` (0), `margin_misses` (9) and `listed_misses` (2), and only `failures`
 gates CI. A margin miss is a converging case whose trained margin falls more than 10 mV short of the
-model's best, and a listed miss is a failing case kept in the bench with its reason:
+model's best, at the held phase or over phase, and a listed miss is a failing case kept in the bench
+with its reason:
 
-- converge_short_7, _11 and _23 (margin misses): every held sample on the 3 m cable lies beyond the
-  outer comparators, every code is 0 or 7, and the scan gives every candidate its top score, so the
-  logic keeps tap 0 where the model finds tap +1 38 to 40 mV wider
-  (`doc/failures/logic-short-cable-full-scale.md`).
-- beyond_reach (listed miss): with the margin scan the logic locks the 30 dB cable, where the model's
-  noise-free eye is open at alpha 6, tap 0 (11.9 mV with no offsets, 9.1 mV on the trained trims).
-  The case stays, and eye_closed on the 50 dB cable holds the time-out of a channel beyond reach.
+- converge_short_7, _11 and _23 and converge_short5m_7, _11 and _23 (margin misses): every held
+  sample on those cables lies beyond the outer comparators, so every code is 0 or 7 and every term of
+  the phase detector is zero; it sees only the few samples inside the flash's range away from the eye
+  centre and holds the phase late. The scan gives every candidate its top score, so the logic keeps
+  tap 0 where the model finds tap +1 wider on the 5 m cable (`doc/failures/logic-cdr-short-cable.md`,
+  `doc/failures/logic-cdr-short5m.md`, `doc/failures/logic-short-cable-full-scale.md`).
+- beyond_reach (listed miss): on the 30 dB cable the loops settle and the CDR locks, and the training
+  ends in check_timeout at alpha 6, tap -1, not in adapt_timeout. The case stays, and eye_closed on the
+  50 dB cable holds the time-out of a channel beyond reach.
+- alpha_pinned (listed miss): the weak bank leaves a long post-cursor tail that biases the phase
+  detector, the CDR is not locked at the adaptation time-out, and the training ends in cdr_timeout
+  (`doc/failures/logic-cdr-weak-bank.md`).
 
 ## Crossed corners
 
@@ -220,8 +261,8 @@ bench can be run alone, and the plots are drawn from a run's folders:
 | `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 | `make crossed` | runs the clk_timing, th, rl and offset benches at the four crossed corners of `signoff/crossed.toml` |
-| `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 15 minutes on 4 cores) |
-| `make logic` | runs the logic bench alone: Yosys, the reset test and the cocotb cases around the model (about 2 CPU minutes) |
+| `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 25 minutes on three threads of a quiet machine, FLOW_CORES) |
+| `make logic` | runs the logic bench alone: Yosys, Verilator's lint, the reset test and the 45 cocotb cases around the model (about 15 CPU minutes, 4 to 5 minutes on four cores) |
 | `make plots SOURCE='...'` | redraws the plots from the folders that `make check` leaves, with SOURCE printed under each |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
@@ -241,7 +282,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
 | `flow/` | the flow bench `run.py`, its flow settings, timing constraints and timing script, and the kit buffer that carries the word clock |
-| `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, sequencer, offset calibration, trim decode, sign-sign LMS, PRBS checker and registers |
+| `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, Mueller-Muller CDR, sequencer, offset calibration, trim decode, sign-sign LMS, margin scan, PRBS checker and registers |
 | `sizing/` | the gm/ID, capacitance, switch and delay sweeps of sg13_lv and their tables |
 | `signoff/` | the receiver's and rx_th's sign-off configurations, the crossed-corner configuration, the copy of the locked limits, and the open items |
 | `tests/` | unit tests, the cocotb cases and reset testbench of the logic in `tests/logic/`, test inputs in `tests/cases/` (the logic cases with their generator) and planted faults in `tests/faults/` |
@@ -261,6 +302,9 @@ that `make check` leaves.
   `eye.json` that the lane bench leaves in its run folder).
 - `doc/img/rx_th_layout.png`: the drawn rx_th of commit f630723 (`doc/img/layout.py` renders
   `build/gds/rx_th.gds` with KLayout).
+- `doc/img/cdr_lock.png`: the phase that the CDR holds on the model, its code and the equaliser codes
+  from reset to lock, from the model bench at tt in the clean-clone `.ci/run` named under the plot
+  (`doc/img/cdr_lock.py` reads its training trace).
 - `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
   from reset through the sign-sign loops and the margin scan, and the error-rate estimate against the
   sampling time on the 14 dB cable at the trained codes, both from the model bench at tt in the

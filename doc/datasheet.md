@@ -46,6 +46,8 @@ rx_dig takes the demux's four codes a 300 MHz word, makes the last 2:1 step to e
 150 MHz, decides each bit with the one-tap look-ahead DFE and trains the receiver by itself after
 reset. The sequencer runs offset calibration, adaptation, a margin scan and a PRBS7 check in turn,
 each with its own time-out counted in 150 MHz words, and stops with a flag set when a step fails.
+From the start of adaptation a baud-rate Mueller-Muller CDR sets the sampling phase through a 6-bit
+phase code (see Phase recovery below).
 clk150 is an output, and `word`, `bits`, `flags` and the register port are all on it.
 
 - Calibration raises `cal`, which holds the main holds at vcm and ties every reference pair to the
@@ -68,9 +70,15 @@ clk150 is an output, and `word`, `bits`, `flags` and the register port are all o
   then, at the first pitch that errs, a binary search over the trim steps that bring that comparator
   back toward the eye, and the same downward. An edge scores 16 a clean pitch less the trim steps
   needed at the next, two clean pitches being the most scored, and a candidate scores the smaller of
-  its two edges (0 where the nominal thresholds already err). Rounds alternate between the three
-  taps and the three alpha codes around the centre, the centre moves to the best one (a tie keeps it),
-  and two rounds without a move end the scan. The scan then loads its codes into the loops.
+  its two edges (0 where the nominal thresholds already err). Rounds cycle through the three taps,
+  the three alpha codes and three phase offsets (two apart) around the centre, the centre moves to
+  the best one (a tie keeps it), and three rounds without a move end the scan. The edge tests move the
+  thresholds off the data, so the CDR is blind through them, and 24 words with the thresholds back on
+  the data follow each test so that the loop re-tracks. After a change of alpha or phase offset the
+  scan waits 256 words for the CDR to settle on the new lock point. The scan then loads alpha and tap
+  into the loops and the phase offset into its register, only on its done pulse while the sequencer
+  is in SCAN, and it aborts when the sequencer leaves SCAN. A lift beyond a comparator's trim headroom
+  counts as a saturated edge, not as a dirty one.
 - The PRBS7 checker (x^7 + x^6 + 1) runs on the DFE decisions and locks after 64 error-free words.
   Once locked, more than 16 checker mismatches in a window of 1,024 words (about six bit errors, since
   every bit error makes three mismatches) drops the lock and starts training again from the reset
@@ -99,28 +107,72 @@ runs see exactly the calibrated thresholds.
 | trim | out | 112 | ta<3:0> and tb<3:0> of each comparator, as on rx_top |
 | cal, sel | out | 1, 3 | to rx_clk and the comparators, and to both encoders |
 | reg_addr, reg_wdata, reg_wr, reg_rdata | | 6, 16, 1, 16 | register port on clk150, reads one word later |
-| flags | out | 6 | {lock_lost, locked, check_timeout, adapt_timeout, cal_timeout, cal_fail} |
+| flags | out | 7 | {cdr_timeout, lock_lost, locked, check_timeout, adapt_timeout, cal_timeout, cal_fail} |
 | clk150 | out | 1 | word clock, clk300 divided by two |
+| pi | out | 6 | phase interpolator code, 64 steps a UI, on clk150; a rising code delays the sampling instant |
 
 | Time-out | Words | Reason |
 |---|---|---|
 | reset wait | 16 | flushes the gearbox and the DFE |
 | calibration | 4,096 | the longest walk takes 2,807 |
-| adaptation | 65,536 | beyond the 50,000 words that the settle row allows |
-| margin scan | 16,384 | the longest scan is 17 candidates of 13 tests of 40 words (8,840) |
+| adaptation | 65,536 | beyond the 50,000 words that the settle row allows; ends in cdr_timeout when the CDR is not locked then, else in adapt_timeout |
+| margin scan | 40,960 | the longest scan is 37 candidates of 872 words, with 30 waits of 248 words for the CDR (39,722) |
 | PRBS check | 4,096 | a lock needs 64 clean words |
 
 | Address | Register | Access | Reset | Bits |
 |---|---|---|---|---|
 | 0x00 | CONTROL | RW | 0 | 0 restart training (reads 0), 1 hold alpha and tap, 2 manual trim, 3 invert the received polarity |
-| 0x01 | STATUS | RO | 0 | 4:0 flags, 7:5 state (0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 5 scan, 7 stopped), 8 and 9 tap and alpha settled, 10 and 11 tap and alpha pushing at an end stop, 12 lock_lost, 14:13 restarts after a loss of lock |
+| 0x01 | STATUS | RO | 0 | 4:0 flags, 7:5 state (0 wait, 1 calibrate, 2 adapt, 3 check, 4 locked, 5 scan, 7 stopped), 8 and 9 tap and alpha settled, 10 and 11 tap and alpha pushing at an end stop, 12 lock_lost, 14:13 restarts after a loss of lock, 15 cdr_timeout |
 | 0x02, 0x03 | ALPHA, TAP | RW | 0, 0 | code in use, a write loads it (tap in two's complement) |
 | 0x04 | LEVEL | RW | 2 | data level in LSB at the start of adaptation |
 | 0x05, 0x06 | TAP_STEP, ALPHA_STEP | RW | 16, 128 | accumulator thresholds |
 | 0x07 | SETTLE_WORDS | RO | 0 | words from reset release or start to the end of the margin scan |
 | 0x08, 0x09 | PRBS_ERRORS, PRBS_WORDS | RO | 0 | checker mismatches and words checked since lock, saturating |
 | 0x0A | SCAN_SCORE | RO | 0 | score of the codes the scan kept, 16 a comparator pitch |
+| 0x0B | PHASE | RO | 0 | 5:0 phase code, 8 CDR locked, 9 CDR enabled, 10 frequency word at its clamp |
+| 0x0C | FREQ | RO | 0 | CDR frequency word, two's complement, 2^-16 step a word |
+| 0x0D | OFFSET | RW | 0 | 4:0 phase offset, two's complement, -16 to 15; a write loads it, the margin scan sets it |
 | 0x10 to 0x1D | TRIM0 to TRIM13 | RW | 0 | sign-magnitude trim code, even comparators 1 to 7, then odd |
+
+## Phase recovery
+
+rx_dig recovers the sampling phase from the ADC's own codes. A baud-rate Mueller-Muller detector
+works on the centred codes y(n) = 2 code(n) - 7 and the DFE's decisions d(n) = +-1, and sums
+z = y(n) d(n-1) - y(n-1) d(n) over the eight samples of a word. Its mean follows h(1) - h(-1) of the
+equalised response, so the loop locks where the two side cursors are equal. A second-order loop
+turns z into the phase code `pi`, 64 steps a UI, for the phase interpolator. In this release the
+interpolator is ideal on the model, and the transistor lane runs on bench phases placed at the phase
+that the CDR holds on the model.
+
+| Item | Value | Reason |
+|---|---|---|
+| Error | e = z + OFFSET | a positive offset moves the lock point later |
+| Proportional gain | 2^-5 step a word for each unit of e | locks from any phase in a few hundred words |
+| Frequency gain | 2^-13 step a word per word for each unit of e | tracks 200 ppm (0.102 step a word) with little kick from alpha steps |
+| Frequency word | clamped at +-0.25 step a word (about +-490 ppm) | |
+| Phase step | at most one code a word | the code wraps through the UI one step at a time |
+| Lock | two windows of 256 words in a row with the error sum within +-512 and the frequency word within three quarters of its clamp | |
+| Latency | the detector's sum, the error and the phase step are each registered, three words from the codes to the phase code | each add and clamp gets a word clock period at slow |
+
+The lock point moves with alpha, because alpha removes part of h(1): on the 14 dB cable at tt it
+lies 23 steps after the model's eye centre at alpha 0 and 3 steps before it at alpha 4. The loop
+therefore runs from the start of adaptation and follows alpha as it adapts, and adaptation ends only
+once both LMS loops have settled and the CDR is locked. It keeps running through the margin scan,
+the PRBS check and lock. While the scan's edge tests hold the DFE's thresholds off the data, the
+detector is blind and only the frequency word moves the phase. A restart keeps the phase and the
+frequency word, and reset clears them.
+
+The phase offset register biases the detector, and the margin scan sets it beside alpha and tap, so
+that the phase of widest margin can differ from the Mueller-Muller lock point. The lock point is
+judged by margin: the model bench compares the model's noise-free margin at the phase the CDR holds
+with the best over the UI at the same trained codes.
+
+On a short cable the held samples lie beyond the outer comparators, every code is 0 or 7, and every
+term of z is zero, so the detector sees only the few samples that fall inside the flash's range away
+from the eye centre, and the loop settles where those balance. In the logic bench the 3 m and 5 m
+cables lock with no bit error but with the phase late of the best: margins of 61 to 81 mV at the held
+phase against 142 to 226 mV at the best phase (`doc/failures/logic-cdr-short-cable.md` and
+`doc/failures/logic-cdr-short5m.md`). These cases are listed as margin misses.
 
 ## Logic through the flow
 
@@ -143,18 +195,27 @@ failed step fails the bench.
 | word, bits, flags, reg_rdata, alpha, trim, cal, sel | 1.0 ns setup and 0.2 ns hold before the next clk150 at its port | the host's and rx_clk's capture |
 | rst_n | at most one clk300 period to the synchroniser, no hold | asynchronous assertion |
 | Release into clk150 | recovery only | the divider is held in reset, so clk150 has no edge until one clk300 period after the release |
+| rx_gear's pair into the word | hold against the launch one clk300 period after clk150's rising edge | the pair loads only on the clk300 edges at which clk150 falls |
+| alpha lines | each line's latest arrival against every line's earliest, a zero-cycle data check of 0.6 ns less clk150's 0.1 ns setup uncertainty | at most one of rx_clk's captures, a UI apart, can take a code half changed |
 | Port drive and load | sg13g2_buf_4, 10 fF | |
 
 | Figure | slow | fast | Run |
 |---|---|---|---|
-| Worst setup or recovery slack | 0.203 ns | 1.099 ns | sign-off, flow bench |
-| Worst hold or removal slack | 0.063 ns | 0.073 ns | sign-off, flow bench |
+| Worst setup or recovery slack | 0.266 ns | 0.404 ns | sign-off, flow bench |
+| Worst hold or removal slack | 0.067 ns | 0.104 ns | sign-off, flow bench |
 | Detailed-route violations | 0 | | sign-off, flow bench |
-| Standard cells (fill aside), area | 10,081 (828 flops), 139,524 um2 | | sign-off, flow bench |
+| alpha lines' arrival spread, worst line | 0.234 ns | 0.096 ns | sign-off, flow bench |
+| Standard cells (fill aside), area | 12,109, 165,622 um2 | | sign-off, flow bench |
 
 The core is 525 by 522 um at 50% cell utilisation, with the power ring inside the 17.5 um margin.
 Three reductions in the adaptation loops first missed setup at slow by up to 3.5 ns and were
 rewritten as trees proven equal to the chains they replace (`doc/failures/logic-word-clock-paths.md`).
+With the CDR, the scan's trim headroom, the CDR's loop adds, the LMS's slicers and vote counts and the
+checker's count into the scan's score each missed setup at slow by 0.05 to 4.95 ns: each comparator's
+trim room is now formed from its own calibration code, the CDR's error and step, the LMS's votes and
+the checker's count are registered, a loop's settling and quiet counts follow a crossing a word
+later, and alpha leaves from three flops of one clock (`doc/failures/flow-trim-headroom-chain.md`,
+`doc/failures/flow-loop-paths-with-cdr.md`, `doc/failures/flow-alpha-skew.md`).
 
 ![rx_dig layout](img/rx_dig_layout.png)
 
@@ -238,8 +299,9 @@ of 7d1f06f, beside the estimates the schematic carried before the block was draw
 
 rx_th is drawn and every bench simulates its extraction; the other analog blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures come from the whole `.ci/run` on a clean clone of commit f630723, started on
-2026-12-22, which ended SIGNOFF PASS (see the README). The lane ran on the codes that the logic found
+sign-off figures of the lane, model, logic and flow benches come from the whole `.ci/run` on a clean
+clone of commit 24fe479, started on 2026-12-23 (see the README for its verdict and time); those of
+the analog block benches come from the clean-clone run of f630723, whose circuits are unchanged. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
 the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
 
@@ -263,20 +325,23 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 | Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
 | Offset with the trim found at one end of the temperature range and read at the other, worst of 20 samples | | 9.30 mV (5.68 mV the reverse) | | sign-off, offset_temperature bench at ss and 1.14 V | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
-| PRBS7 errors in compared bits, two runs a corner | 0 in 258 | 0 in 258 | 0 in 258 | sign-off, lane bench | schematic, rx_th extracted |
-| Vertical opening at the shared node, transistors and model | 166.2 and 151.1 mV | 162.0 and 155.7 mV | 162.1 and 146.8 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
-| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 75.3 and 71.3 mV | 74.2 and 71.9 mV | 72.2 and 69.6 mV | sign-off, lane bench at alpha 4, tap 0 | schematic, rx_th extracted, and model |
+| PRBS7 errors in compared bits, two runs a corner | 0 in 258 | 0 in 258 | 0 in 258 | sign-off, lane bench at the CDR's phase | schematic, rx_th extracted |
+| Vertical opening at the shared node, transistors and model | 164.0 and 148.5 mV | 159.1 and 151.8 mV | 161.1 and 144.4 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
+| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 77.0 and 72.4 mV | 75.7 and 73.1 mV | 74.0 and 70.7 mV | sign-off, lane bench at alpha 4, tap 0, at the CDR's phase | schematic, rx_th extracted, and model |
 | Thresholds in operation, worst distance from (k-4) LSB | 4.57 mV | 2.23 mV | 7.66 mV | sign-off, lane bench threshold runs | schematic, rx_th extracted |
 | Comparator trim step in place | 3.87 to 4.53 mV | 3.43 to 3.88 mV | 4.57 to 5.08 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
 | Threshold in calibration, from the latch's starting imbalance, even / odd bank | -0.004 / +0.009 trim steps | 0.000 / +0.011 | -0.005 / +0.007 | sign-off, lane bench calibration walk | schematic, rx_th extracted |
+| CDR's phase from the model's eye centre, where the lane runs | -26.5 ps | -29.7 ps | -26.1 ps | sign-off, model bench training (the lane bench runs there) | model |
+| Model margin at the CDR's phase against the best phase, trained codes | 74.7 against 74.8 mV | 74.9 against 74.9 mV | 72.3 against 72.4 mV | sign-off, model bench, noise-free, 14 dB cable | model |
+| Jitter tolerance at 1 and 10 MHz | 0.63 and 0.80 UI pp | 0.63 and 0.80 UI pp | 0.63 and 0.63 UI pp | sign-off, model bench, comparator noise alone, no random jitter | model |
 | Front-end energy | 5.62 pJ/bit | 4.87 pJ/bit | 6.48 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI, in CI | 4.54 s | 3.84 s | 5.23 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
-| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 7,062 words | 5,530 words | 9,347 words | sign-off, model bench | model |
-| Model margin at the trained codes and at the best, 14 dB cable | 74.6 mV | 74.9 mV | 72.2 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
+| Lane CPU a simulated UI, in CI | 7.34 s | 6.00 s | 8.23 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
+| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 8,386 words | 10,293 words | 13,294 words | sign-off, model bench, CDR from a quarter UI early | model |
+| Model margin at the trained codes and at the best, 14 dB cable | 74.7 mV | 74.9 mV | 72.3 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -187.4 | -154.5 | -219.4 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
-| Logic bench cases failed, outputs unknown after reset | 0 of 25 (3 margin misses, 1 listed miss), 0 | | | sign-off, logic bench | RTL and model |
-| rx_dig routed | 10,081 cells (828 flops), 139,524 um2 | setup 0.203 ns, hold 0.063 ns | setup 1.099 ns, hold 0.073 ns | sign-off, flow bench, timed at each library corner alone | routed logic, extracted |
+| log10 error-rate estimate, 20 dB cable | -186.2 | -135.9 | -213.6 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
+| Logic bench cases failed, outputs unknown after reset | 0 of 45 (9 margin misses, 2 listed misses), 0 | | | sign-off, logic bench | RTL and model |
+| rx_dig routed | 12,109 cells, 165,622 um2 | setup 0.266 ns, hold 0.067 ns | setup 0.404 ns, hold 0.104 ns | sign-off, flow bench, timed at each library corner alone | routed logic, extracted |
 | rx_th area and wiring | 11,912 um2 | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c | schematic |
