@@ -1,8 +1,10 @@
 PYTHON ?= python3
-# signoff keeps four more runs going than there are cores, so that the flow bench, the longest run, gets a slot at
-# the start rather than after the specification's own benches; with one run a core it started 20 minutes late in the
-# clean-clone run of ad06cc1. The flow routes on four threads.
-SIGNOFF_JOBS ?= $(shell echo $$(( $$(nproc) + 4 )))
+# signoff runs one bench a core. The lane, model and logic benches start several simulations each, but each of
+# those waits until the machine has a core to spare (benches/cores.py), so the machine stays full without the 40
+# runnable tasks on 8 cores that made every run take 1.7 times its own CPU time. The flow bench stands fourth in
+# signoff/gompae.toml, so it starts at once, and routes on four threads.
+SIGNOFF_JOBS ?= $(shell nproc)
+RX_TH_JOBS ?= 2
 export FLOW_CORES ?= 4
 
 .PHONY: deps layout lane logic flow check test signoff reference sndr-sweep crossed tables plots clean
@@ -31,10 +33,10 @@ check: deps test layout signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-# rx_th's own configuration (DRC, LVS, its alpha and clock rows, three runs at a time) runs beside the receiver's at
+# rx_th's own configuration (DRC, LVS, its alpha and clock rows, two runs at a time) runs beside the receiver's at
 # the same priority: at a lower one its alpha run at tt got a tenth of a core and passed its 60 minutes
 signoff: layout
-	signoff run signoff/rx_th.toml -j 3 > build/rx_th.signoff.log 2>&1 & th=$$!; \
+	signoff run signoff/rx_th.toml -j $(RX_TH_JOBS) > build/rx_th.signoff.log 2>&1 & th=$$!; \
 	signoff run signoff/gompae.toml -j $(SIGNOFF_JOBS); gompae=$$?; \
 	wait $$th; rxth=$$?; cat build/rx_th.signoff.log; \
 	echo "rx_th: exit $$rxth, gompae: exit $$gompae"; test $$gompae -eq 0 -a $$rxth -eq 0

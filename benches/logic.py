@@ -363,10 +363,39 @@ def summary(name, record):
     return text
 
 
+def some_cases(names, out=None):
+    """The named cases alone, with no lint and no reset test: 0 when every one passes or is a listed miss, 1 when
+    one fails, 2 when one can't run. An unknown name can't run."""
+    chosen = [name.strip() for name in names.split(",") if name.strip()]
+    unknown = [name for name in chosen if name not in CASES]
+    if not chosen or unknown:
+        print(f"logic: no such cases: {', '.join(unknown) or names!r}", file=sys.stderr)
+        return 2
+    folder = Path(out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_cases").resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        records = run_cases(folder, chosen, processes=len(chosen))
+        verdict = judge(records, converge=[name for name in MARGINED if name in chosen],
+                        phased=[name for name in PHASED if name in chosen])
+    except BenchError as error:
+        print(f"logic: could not run: {error}", file=sys.stderr)
+        return 2
+    for name, record in records.items():
+        print(f"logic: {summary(name, record)}", file=sys.stderr)
+    for name in verdict["failed"]:
+        print(f"failed {name}")
+    print(f"failures = {len(verdict['failed'])}")
+    return 1 if verdict["failed"] else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Yosys and Verilator lint, reset test and cocotb cases of rx_dig.")
     parser.add_argument("--out", help="work folder (default $SIGNOFF_DIR, else build/logic)")
+    parser.add_argument("--cases", help="only these cocotb cases, by comma; the planted faults' own runs. Prints "
+                                        "'failed NAME' on stdout for each that fails and exits 1 when one fails")
     args = parser.parse_args(argv)
+    if args.cases is not None:
+        return some_cases(args.cases, args.out)
     folder = Path(args.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
     folder.mkdir(parents=True, exist_ok=True)
     log = open(folder / "logic.log", "w")

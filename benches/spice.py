@@ -6,6 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
+import cores
+
 # Lines of an ngspice log that make its results worthless
 FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too small|no such command|"
                    r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
@@ -26,7 +28,9 @@ def run(name, body, folder, includes, minutes=110):
     deck.write_text("\n".join(lines))
     # wait4 gives this run's own CPU time, which stays right when several runs go at once
     with open(folder / f"{name}.log", "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        # It starts only once the machine has a core to spare (benches/cores.py).
+        with cores.admitted():
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         expired = threading.Event()
         timer = threading.Timer(minutes * 60, lambda: (expired.set(), process.kill()))
         timer.start()

@@ -4,11 +4,17 @@ import json
 import math
 import os
 import sys
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 LOGIC = ROOT / "tests" / "logic"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import cores  # noqa: E402
+
 TOP = "logic_bench"
+STARTING = 2.0  # s that a simulation start holds the admission lock, until Icarus is running
 KEYS = ("flags", "settle_words", "alpha", "tap", "trim_codes", "trim_lines", "words", "prbs_errors")
 
 # JITTER TOLERANCE
@@ -52,11 +58,23 @@ def run(simulator, folder, module, cases=None, env=None):
     folder = Path(folder)
     results = folder / f"{module}.xml"
     results.unlink(missing_ok=True)
-    try:
-        simulator.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
-                       testcase=cases, results_xml=str(results), extra_env=env or {}, log_file=folder / f"{module}.log")
-    except Exception as error:
-        raise TrainingError(f"the simulation failed ({error}), see {folder / (module + '.log')}") from None
+    failed = []
+
+    def simulate():
+        try:
+            simulator.test(test_module=module, hdl_toplevel=TOP, build_dir=folder / "build", test_dir=folder,
+                           testcase=cases, results_xml=str(results), extra_env=env or {}, log_file=folder / f"{module}.log")
+        except Exception as error:  # noqa: BLE001, handed to the caller below
+            failed.append(error)
+
+    # The runner starts Icarus and waits for it, so it runs in a thread that starts once the machine has a core to
+    # spare (benches/cores.py), and the start holds the lock until Icarus is under way.
+    worker = threading.Thread(target=simulate)
+    with cores.admitted(settle=STARTING):
+        worker.start()
+    worker.join()
+    if failed:
+        raise TrainingError(f"the simulation failed ({failed[0]}), see {folder / (module + '.log')}") from None
     if not results.exists():
         raise TrainingError(f"the simulation wrote no results, see {folder / (module + '.log')}")
     return get_results(results)

@@ -367,3 +367,22 @@ def test_bench_theta_is_the_mean_of_the_last_word():
     assert loop.Bench(None, SimpleNamespace(thetas=[0.25, 0.75, 1.25, 1.75])).theta() == 1.0
     assert loop.Bench(None, SimpleNamespace(thetas=None)).theta() is None
     assert loop.Bench(None).theta() is None
+
+
+@pytest.mark.parametrize("names", ["", " , ", "converge_tt_7,no_such_case", "nokit"])
+def test_a_fault_run_of_unknown_or_no_cases_cannot_run(tmp_path, names, capsys):
+    assert logic.main(["--cases", names, "--out", str(tmp_path)]) == 2
+    assert "failed" not in capsys.readouterr().out
+
+
+def test_a_fault_run_fails_on_a_failed_case_and_names_it(tmp_path, monkeypatch, capsys):
+    records = {"converge_tt_7": {"status": "pass"}, "converge_short_7": {"status": "fail"}}
+    monkeypatch.setattr(logic, "run_cases", lambda folder, cases, processes: {name: records[name] for name in cases})
+    monkeypatch.setattr(logic, "margin", lambda name, record: {"shortfall_mv": 0.0})
+    monkeypatch.setattr(logic, "phase_margin", lambda name, record: None)
+    monkeypatch.setattr(logic, "summary", lambda name, record: name)
+    assert logic.main(["--cases", "converge_tt_7,converge_short_7", "--out", str(tmp_path)]) == 1
+    out = capsys.readouterr().out
+    assert "failed converge_short_7" in out and "failed converge_tt_7" not in out
+    assert logic.main(["--cases", "converge_tt_7", "--out", str(tmp_path)]) == 0
+    assert "failed" not in capsys.readouterr().out
