@@ -536,13 +536,15 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        figures could rest on another's simulation.
      - serious
      - Each bench runs its own decks and nothing writes a cache. CI time was won back by aiming the
-       share-crossing fault at a settle row at slow alone. rx_th's configuration runs at the same
-       priority beside the receiver's, since at a lower one its alpha run at tt passed its time-out
-       in the clean-clone run of 6cd9881. Signoff keeps four more runs going than there are cores,
-       so that the flow bench starts at once: with one run a core it started 20 minutes late in the
-       clean-clone run of ad06cc1, which took 87 minutes to its faults.
+       share-crossing fault at a settle row at slow alone, by running three logic cases rather than
+       the whole bench under the tap-sign and phase-detector faults, and above all by starting each
+       of the lane, model and logic benches' simulations only while the machine has a core to spare
+       (benches/cores.py): with every run let go at once, up to 40 tasks were runnable on the 8 cores,
+       each simulation took up to twice its own CPU time and an earlier clean-clone run took 99
+       minutes. rx_th's configuration runs two at a time beside the receiver's, at the same priority.
+       The clean-clone run of dadb3e6 took 49 minutes, about 20,900 CPU s.
      - tests/test_lane.py (two benches of one run each run ngspice and leave nothing beside their
-       own folders); the clean-clone runs of CI
+       own folders); tests/test_cores.py; the clean-clone run of dadb3e6 (49 minutes)
    * - R60
      - The scan's lift was clamped at +-15 trim steps without the search knowing, so a DFE
        comparator with a large calibration code read a dirty edge.
@@ -562,8 +564,8 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        arrivals within 0.5 ns of one another, so that at most one of rx_clk's captures, a UI apart,
        can take a code half changed. alpha leaves from three flops of one clock, since behind the
        scan's select its lines missed that check by 0.65 ns in the flow's repair.
-     - flow bench figure alpha_arrival_spread_ns, held by a project goal (0.230 ns in the
-       clean-clone run of ad06cc1)
+     - flow bench figure alpha_arrival_spread_ns, held by a project goal (0.234 ns in the
+       clean-clone run of dadb3e6)
    * - R62
      - Yosys's check -assert reported twelve loops and Verilator's -Wall fourteen warnings, and the
        word clock served as a data enable in rx_gear.

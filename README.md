@@ -73,15 +73,13 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 24fe479
-(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 99 minutes of CI wall time (41,980 CPU s): all 18 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 99 minutes are over the 60 aimed at (ci_time in `signoff/pending`). The project's own items in
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit dadb3e6
+(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 49 minutes of CI wall time (about 20,900 CPU s, read from the machine's runnable count every 10 s): all 18 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 49 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
 `signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open.
 The analog blocks have not changed since the run of f630723, and the rows that rest on them alone
 (channel loss, return loss, alpha error, held common mode, offset, offset over temperature, SNDR,
 the clock rows, the rx_th layout, in-place alpha, threshold in calibration, trim step) keep that
-run's figures; the clean-clone run of ad06cc1 printed the same alpha error, return loss, SNDR,
-offset over temperature, trim steps and worst clock-row figures to the digits shown. That run of
-ad06cc1 missed flow_setup_slack by 0.047 ns on the tap loop, which 24fe479 repairs.
+run's figures, and the run of dadb3e6 printed them again to the digits shown.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -122,7 +120,7 @@ ad06cc1 missed flow_setup_slack by 0.047 ns on the tap loop, which 24fe479 repai
 | in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
 | threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
 | trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 7.34 / 6.00 / 8.23 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 4.23 / 3.38 / 4.81 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
 configuration from their extracted layouts, and both meet the alpha row and the clock rows at every
@@ -149,12 +147,17 @@ the comparator noise deck, the worst offset that the offset row allows (10 mV) t
 sample, and 2 ps rms of sampling jitter assumed.
 
 Each bench runs its own block decks: the model and lane benches both simulate their clock, alpha and
-noise decks, and nothing is kept for another bench. rx_th's configuration runs beside the receiver's
-at the same priority, since at a lower one its alpha run at tt passed its 60 minutes in the
-clean-clone run of 6cd9881. Signoff keeps four more runs going than there are cores, so that the flow
-bench, now the longest run (about 25 minutes on three threads of a quiet machine), starts at once; with one run a
-core it started 20 minutes late in the clean-clone run of ad06cc1. The share-crossing fault reruns the
-model bench at slow alone (`settle_slow`).
+noise decks, and nothing is kept for another bench. signoff runs one bench a core, and rx_th's
+configuration runs two at a time beside the receiver's at the same priority (at a lower one its
+alpha run at tt once passed its 60 minutes). The lane, model and logic benches start several
+simulations each, and each of those starts only while the machine has a core to spare, read from
+the runnable count in /proc/loadavg (`benches/cores.py`): with every run let go at once, up to 40
+tasks were runnable on the 8 cores and each simulation took up to twice its own CPU time, which made
+an earlier clean-clone run take 99 minutes (`doc/failures/ci-oversubscribed-cores.md`). In the run of
+dadb3e6 the flow bench started 9 minutes in and ran beside the deck benches for 19 minutes, the
+specification check, whose last runs were the lane benches', took 44 minutes, and the faults 5 more. The share-crossing fault
+reruns the model bench at slow alone (`settle_slow`), and the tap-sign and phase-detector faults run
+three logic cases (`benches/logic.py --cases`), which both faults fail.
 
 The flow bench takes rx_dig through the stock OpenROAD flow on the kit's standard cells
 (`flow/config.mk`, constraints in `flow/rx_dig.sdc`), repairing setup at the slow library corner and
@@ -167,7 +170,7 @@ same as before the rewrite.
 
 The logic bench runs Yosys (with `check -assert`), Verilator's `-Wall` lint, the reset test in Icarus
 and 45 cocotb cases on Icarus around the model, with fixed seeds, in four processes side by side. The
-figures below come from the logic bench in the clean-clone run of 24fe479 (1,271 CPU s, 1,302 s beside
+figures below come from the logic bench in the clean-clone run of dadb3e6 (535 CPU s, 674 s beside
 the other benches). Margins are the model's noise-free margins on the trim lines that
 the logic holds after training, with each seed's comparator offsets (12 mV rms), at the phase that the
 CDR holds (mean over the words checked after lock): at the trained codes against the best alpha and
@@ -261,8 +264,8 @@ bench can be run alone, and the plots are drawn from a run's folders:
 | `make reference` | runs every solver candidate of the lane decks against a tight reference at every corner (several CPU hours); `doc/solver_reference.md` keeps the comparison |
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 | `make crossed` | runs the clk_timing, th, rl and offset benches at the four crossed corners of `signoff/crossed.toml` |
-| `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 25 minutes on three threads of a quiet machine, FLOW_CORES) |
-| `make logic` | runs the logic bench alone: Yosys, Verilator's lint, the reset test and the 45 cocotb cases around the model (about 15 CPU minutes, 4 to 5 minutes on four cores) |
+| `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 20 minutes on a quiet machine, detailed routing on FLOW_CORES threads) |
+| `make logic` | runs the logic bench alone: Yosys, Verilator's lint, the reset test and the 45 cocotb cases around the model (9 CPU minutes and 11 minutes in the clean-clone run of dadb3e6, beside the other benches) |
 | `make plots SOURCE='...'` | redraws the plots from the folders that `make check` leaves, with SOURCE printed under each |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
@@ -279,7 +282,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
 | `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), and `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction |
-| `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, the SNDR post script and the solver comparison |
+| `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, `cores.py`, which starts their simulations only while the machine has a core to spare, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
 | `flow/` | the flow bench `run.py`, its flow settings, timing constraints and timing script, and the kit buffer that carries the word clock |
 | `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, Mueller-Muller CDR, sequencer, offset calibration, trim decode, sign-sign LMS, margin scan, PRBS checker and registers |

@@ -9,7 +9,8 @@ change. A step from 3 to 4 changes all three lines, and a capture that falls bet
 and the last of them takes a code that is neither, for example 7 or 0. With more than a UI
 between them two captures can do so, one on each side.
 
-In the routed rx_dig of RTL commit 204d7b8, timed one corner at a time, the three lines arrive
+In the routed rx_dig of an intermediate RTL (the alpha lines' data checks in the constraints, the
+trim headroom still one chain; its commit is not in this history), timed one corner at a time, the three lines arrive
 within these windows after the launching edge of clk150 (earliest to latest over both edges, with
 the 5% derate on the whole path):
 
@@ -45,7 +46,7 @@ the selected code, one clk150 cycle later. pi already leaves from registers, and
 on its six lines, timed in the same layout, give it a spread of 0.446 ns at slow and 0.189 ns at
 fast, so a registered alpha is expected to meet 0.5 ns with little to spare at slow.
 
-The data checks alone did not close it: in the flow's repair after clock-tree synthesis (RTL
-commit 1d383f2) the lines still missed them by 0.65 ns behind the select. alpha now leaves from
+The data checks alone did not close it: in the flow's repair after clock-tree synthesis (with
+the trim headroom formed per comparator) the lines still missed them by 0.65 ns behind the select. alpha now leaves from
 three flops of one clock, a word later, which the BLANK words of every test cover; the next flow
 run (outside CI) read a spread of 0.12 ns.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the CDR in rx_dig (RTL of commit 5418e47) the flow bench stopped in timing-driven global
+With the CDR in rx_dig (an intermediate RTL whose commit is not in this history) the flow bench stopped in timing-driven global
 placement, two minutes into the run:
 
     [WARNING ODB-1211] InsertBufferBeforeLoads: Load pin 'gear.clk150_drive.driver/A' is dont_touch.

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the alpha lines' data checks in the constraints and RTL commit 204d7b8, the flow bench stopped
+With the alpha lines' data checks in the constraints and the intermediate RTL of the alpha lines' data checks (its commit is not in this history), the flow bench stopped
 in global routing, 23 minutes into the run:
 
     [ERROR DRT-9419] Inst _18543_ not found in insts_set_

@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the CDR in rx_dig (RTL commit 2547869) the routed layout missed hold at the slow library
+With the CDR in rx_dig (an intermediate RTL whose commit is not in this history) the routed layout missed hold at the slow library
 corner by 0.005 ns, from reg_wdata[0] through its input buffer and a select into a calibration code
 register (calibration.codes[15]). Every other hold and removal check passed, and the fast corner
 kept 0.064 ns.
@@ -18,5 +18,5 @@ in one session and which the bench, timing one corner at a time, does not see.
 
 ## Fix
 
-HOLD_SLACK_MARGIN is 0.10 ns. With RTL commit 204d7b8 the worst hold slack is then 0.100 ns at slow
+HOLD_SLACK_MARGIN is 0.10 ns. With the RTL of the alpha lines' data checks the worst hold slack is then 0.100 ns at slow
 and 0.106 ns at fast.

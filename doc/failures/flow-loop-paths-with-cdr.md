@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the trim headroom formed per comparator (RTL commit 1d383f2), the routed rx_dig still missed
+With the trim headroom formed per comparator (an intermediate RTL whose commit is not in this history), the routed rx_dig still missed
 setup on clk150 at the slow library corner. In the flow's repair on global routes (flow bench runs
 outside CI):
 
@@ -36,7 +36,7 @@ counts, the step compare and the 13-bit quiet count's update behind it.
 - The margin scan takes the checker's count a word late, registered, with its blank a word longer,
   so that it counts the same words as before. The logic bench on that commit (outside CI) failed no
   case.
-- The clean-clone run of that commit (ad06cc1) still missed setup at slow by 0.047 ns, from the
+- A clean-clone run of the next intermediate commit (not in this history either) still missed setup at slow by 0.047 ns, from the
   decided tap through the slicers and the vote count into the tap loop's code and sum. The tap votes
   are now registered as well, and a loop with late votes does not count the word after a crossing,
   whose votes were taken before the step; with that the tap loop settles as before (logic bench
