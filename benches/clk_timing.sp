@@ -196,6 +196,25 @@ xshare_chold8 share_hold 0 cap_cmim w=5u l=5u
 cshare_parasitic share_hold 0 45f
 eshare_difference share_difference 0 share_plate share_hold 1
 
+* RESET TIME CONSTANT
+* A main hold's reset switch into its eight MIM units and the plan's 45 fF of C_P at this corner, with
+* an ideal gate step, set 20 mV above the vcm level as the share replica is.
+vreset_vcm reset_vcm 0 0.29
+vreset_hold_level reset_hold_level 0 0.31
+sreset_hold reset_hold reset_hold_level share_set 0 share_precharge
+vreset_gate reset_gate 0 PWL(0 0 1e-10 0 1.01e-10 {vdd})
+xreset_switch reset_hold reset_gate reset_vcm 0 sg13_lv_nmos w=3u l=0.13u ng=2
+xreset_chold1 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold2 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold3 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold4 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold5 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold6 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold7 reset_hold 0 cap_cmim w=5u l=5u
+xreset_chold8 reset_hold 0 cap_cmim w=5u l=5u
+creset_parasitic reset_hold 0 45f
+ereset_difference reset_difference 0 reset_hold reset_vcm 1
+
 * The operating point comes from a transient start (optran, at the end), as in the th bench: the
 * latches and flops of rx_clk leave the DC solver without a unique state, and gmin and source stepping
 * fail at some corners.
@@ -403,6 +422,27 @@ eshare_difference share_difference 0 share_plate share_hold 1
 .meas tran share_peak param='min(min(min(peak_she2,peak_she1),min(peak_she0,peak_sho2)),min(peak_sho1,peak_sho0))/supply_level'
 .meas tran share_above param='min(min(min(above_she2,above_she1),min(above_she0,above_sho2)),min(above_sho1,above_sho0))'
 .meas tran share_time_constants param='share_above/share_tau'
+
+* RESET GATES
+* Peak and time above 90 % of the supply of each main hold's reset pulse, against the reset time
+* constant. rme's pulse follows the even sample and rmo's the odd one, each rising near the other
+* parity's sample at slow.
+.meas tran reset_1tau when v(reset_difference)='0.02*exp(-1)' fall=1 td=1e-10
+.meas tran reset_3tau when v(reset_difference)='0.02*exp(-3)' fall=1 td=1e-10
+.meas tran reset_tau param='(reset_3tau-reset_1tau)/2'
+.meas tran peak_rme max v(xfe.rme) from={t_even} to={t_even+2*per}
+.meas tran up_rme when v(xfe.rme)=high rise=1 td={t_even}
+.meas tran down_rme when v(xfe.rme)=high fall=1 td={t_even}
+.meas tran above_rme param='down_rme-up_rme'
+.meas tran peak_rmo max v(xfe.rmo) from={t_odd+100p} to={t_odd+2*per}
+.meas tran up_rmo when v(xfe.rmo)=high rise=1 td={t_odd+100p}
+.meas tran down_rmo when v(xfe.rmo)=high fall=1 td={t_odd+100p}
+.meas tran above_rmo param='down_rmo-up_rmo'
+.meas tran reset_peak param='min(peak_rme,peak_rmo)/supply_level'
+.meas tran reset_above param='min(above_rme,above_rmo)'
+.meas tran reset_time_constants param='reset_above/reset_tau'
+.meas tran reset_tau_ps param='1e12*reset_tau'
+.meas tran reset_above_ps param='1e12*reset_above'
 
 * INTERLOCK
 * The least of the margins that order the phases, in ps

@@ -19,6 +19,7 @@ PS = 1e-12
 SAMPLE_DELAY = 60 * PS  # even sampling instant after t_even
 WINDOW_START = -150 * PS  # first source edge, from the even sampling instant
 TAU = 9 * PS  # 1 kohm into 10 fF in series with 90 fF
+RESET_TAU = 50 * PS  # 1 kohm into 50 fF
 
 MARKER = re.compile(r"\* ([A-Z][A-Z0-9 ]*[A-Z0-9])")
 
@@ -108,6 +109,21 @@ def replica_lines(text):
     return kept
 
 
+def reset_replica_lines(text):
+    """The reset replica's gate step, precharge switch and difference source, without its kit devices."""
+    lines = logical_lines(section(text, "RESET TIME CONSTANT"))
+    kept = [line for line in lines if line[:1].lower() in ("v", "e", "s")]
+    needs = {
+        "the gate step": r"(?i)^v\w*\s+reset_gate\s+0\s",
+        "the hold's precharge switch": r"(?i)^s\w*\s+reset_hold\s",
+        "the difference source": r"(?i)^e\w*\s+reset_difference\s+0\s+reset_hold\s+reset_vcm\s",
+    }
+    for what, pattern in needs.items():
+        if not any(re.search(pattern, line) for line in kept):
+            raise ValueError(f"the clk_timing deck's RESET TIME CONSTANT section lacks {what}")
+    return kept
+
+
 # IDEAL PHASES
 
 def default_timeline():
@@ -185,7 +201,7 @@ def fake_front_end(nodes, sources):
     return "\n".join([f".subckt rx_fe {' '.join(ports)} params: clk_wire=1", *sources, *loads, ".ends"])
 
 
-def bench_deck(timeline=None, peaks=None, share_resistance=1e3, missing=(), stuck=(), text=None):
+def bench_deck(timeline=None, peaks=None, share_resistance=1e3, reset_resistance=1e3, missing=(), stuck=(), text=None):
     text = deck_text() if text is None else text
     instance, nodes = front_end_instance(text)
     sources = phase_sources(timeline or default_timeline(), peaks or {}, missing, stuck)
@@ -202,6 +218,10 @@ def bench_deck(timeline=None, peaks=None, share_resistance=1e3, missing=(), stuc
         f".model share_switch sw vt={HALF} vh=0 ron={share_resistance:g} roff=1e15",
         "cshare_plate share_plate 0 10f",
         "cshare_hold share_hold 0 90f",
+        *reset_replica_lines(text),
+        "sreset reset_hold reset_vcm reset_gate 0 reset_switch",
+        f".model reset_switch sw vt={HALF} vh=0 ron={reset_resistance:g} roff=1e15",
+        "creset_hold reset_hold 0 50f",
         *measure_lines(text),
         ".end",
     ]
@@ -291,7 +311,7 @@ def test_measure_lines_run_from_tran_through_interlock():
     assert markers[-1] == "* INTERLOCK"
 
 
-@pytest.mark.parametrize("marker", ["PHASES", "FRONT END", "SHARE TIME CONSTANT", "INTERLOCK"])
+@pytest.mark.parametrize("marker", ["PHASES", "FRONT END", "SHARE TIME CONSTANT", "RESET TIME CONSTANT", "INTERLOCK"])
 def test_missing_marker_fails(marker):
     text = deck_text().replace(f"* {marker}\n", "* \n")
     with pytest.raises(ValueError, match=marker):
@@ -387,13 +407,61 @@ def test_share_tau_doubles_with_resistance(tmp_path):
     assert figure(double, "share_time_constants") / figure(single, "share_time_constants") == pytest.approx(0.5, rel=0.03)
 
 
+# RESET GATES
+
+RESET_GATES = ["rme", "rmo"]
+
+
+def reset_above(timeline, peaks, net):
+    """Seconds a reset gate spends above 90 % of the supply; its pulse may end after the next even sample."""
+    width = (edge_time(timeline, net, "fall") - edge_time(timeline, net, "rise")) % (2 * UI)
+    return width - 2 * EDGE * (HIGH - HALF) / peaks.get(net, VDD)
+
+
+def test_reset_known(tmp_path):
+    peaks = {"rmo": 1.13}
+    timeline = default_timeline()
+    values = run(tmp_path / "run", peaks=peaks)
+    least = min(reset_above(timeline, peaks, net) for net in RESET_GATES)
+    assert least == pytest.approx(reset_above(timeline, peaks, "rmo"))
+    assert figure(values, "reset_peak") == pytest.approx(1.13 / VDD, abs=1e-4)
+    assert figure(values, "reset_tau_ps") == pytest.approx(RESET_TAU / PS, rel=0.05)
+    assert figure(values, "reset_above_ps") == pytest.approx(least / PS, abs=0.5)
+    assert figure(values, "reset_time_constants") == pytest.approx(least / RESET_TAU, rel=0.05)
+
+
+@pytest.mark.parametrize("low, short", [("rme", "rmo"), ("rmo", "rme")])
+def test_reset_picks_least_in_both_orders(tmp_path, low, short):
+    timeline = default_timeline()
+    parity, rise = timeline[short]["rise"]
+    other = "odd" if parity == "even" else "even"
+    timeline = moved(timeline, short, "rise", parity, 600)
+    timeline = moved(timeline, short, "fall", other, -80)  # 153 ps wide at half swing
+    peaks = {low: 1.11}
+    values = run(tmp_path / "run", timeline=timeline, peaks=peaks)
+    above = {net: reset_above(timeline, peaks, net) for net in RESET_GATES}
+    assert min(above, key=above.get) == short
+    assert figure(values, "reset_peak") == pytest.approx(1.11 / VDD, abs=1e-4)
+    assert figure(values, "reset_above_ps") == pytest.approx(above[short] / PS, abs=0.5)
+    assert figure(values, "reset_time_constants") == pytest.approx(above[short] / RESET_TAU, rel=0.05)
+
+
+def test_reset_tau_doubles_with_resistance(tmp_path):
+    single = run(tmp_path / "single", reset_resistance=1e3)
+    double = run(tmp_path / "double", reset_resistance=2e3)
+    assert figure(single, "reset_tau_ps") == pytest.approx(50, rel=0.05)
+    assert figure(double, "reset_tau_ps") == pytest.approx(100, rel=0.05)
+    assert figure(double, "reset_time_constants") / figure(single, "reset_time_constants") == pytest.approx(0.5, rel=0.03)
+
+
 # MISSING AND GARBLED INPUTS
 
 # (how the gate is spoilt, the name its measures carry)
-BAD_GATES = [({"missing": ("she<1>",)}, "she1"), ({"stuck": ("sho<0>",)}, "sho0"), ({"peaks": {"she<0>": 1.0}}, "she0")]
+BAD_GATES = [({"missing": ("she<1>",)}, "she1"), ({"stuck": ("sho<0>",)}, "sho0"), ({"peaks": {"she<0>": 1.0}}, "she0"),
+             ({"stuck": ("rmo",)}, "rmo"), ({"peaks": {"rme": 1.0}}, "rme")]
 
 
-@pytest.mark.parametrize("options, gate", BAD_GATES, ids=["missing", "stuck", "runt"])
+@pytest.mark.parametrize("options, gate", BAD_GATES, ids=["missing", "stuck", "runt", "stuck_reset", "runt_reset"])
 def test_bad_share_gate_fails(tmp_path, options, gate):
     with pytest.raises(RuntimeError) as caught:
         run(tmp_path / "run", **options)

@@ -102,6 +102,7 @@ run's figures, and the run of dadb3e6 printed them again to the digits shown.
 | rx_clk interlock (project goal) | above 0 ps | 22.9 / 28.2 / 18.6 ps, and 25.4 / 31.7 / 20.4 ps with rx_clk's wiring raised by half; 25.1 / 30.3 / 20.8 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
 | share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.51 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
+| main-hold reset gates (printed, no goal yet) | peak at least 0.95 of the supply; above 90% for at least 0.69 reset time constants | peak 1.034 / 1.032 / 1.031 (1.034 / 1.004 / 1.031 raised by half); 2.18 / 0.54 / 4.51 time constants, 2.05 / 0.36 / 4.37 raised by half (time constant 154 / 254 / 103 ps): missed at slow (main_hold_reset_slow) | clk_timing bench, least of rme and rmo against the reset switch into a main hold; signoff sim at each corner on the circuits of dadb3e6 | schematic, rx_th extracted |
 | alpha arrival spread (project goal) | at most 0.5 ns | 0.234 ns, worst line and corner | flow bench, from the zero-cycle data checks between the alpha lines | routed logic, extracted |
 | cdr_margin_shortfall (project goal) | at most 10 mV, every corner | 0.02 / 0.07 / 0.07 mV: 74.7 / 74.9 / 72.3 mV at the CDR's phase (-26.5 / -29.7 / -26.1 ps from the model's eye centre) against 74.8 / 74.9 / 72.4 mV at the best phase, trained codes | model bench, noise-free margin on the 14 dB cable | model |
 | cdr_lock_words, cdr_ppm_errors, cdr_ppm_words (project goals) | at most 50,000 words; 0 mismatches in at least 100,000 words | 15,157 words, worst of 16 starting phases; 0 mismatches in 100,000 words after lock at +200 and at -200 ppm | logic bench | RTL and model |
