@@ -362,6 +362,14 @@ def test_swapped_edge_turns_margin_negative(tmp_path, net, edge, parity, offset,
     assert figure(values, "interlock_margin_ps") == pytest.approx(expected[worst] / PS, abs=1)
 
 
+def check_gates(values, kind, peak, least, tau):
+    """The peak, time constant, time above 90 % and their ratio that the deck prints for the share or reset gates."""
+    assert figure(values, f"{kind}_peak") == pytest.approx(peak / VDD, abs=1e-4)
+    assert figure(values, f"{kind}_tau_ps") == pytest.approx(tau / PS, rel=0.05)
+    assert figure(values, f"{kind}_above_ps") == pytest.approx(least / PS, abs=0.5)
+    assert figure(values, f"{kind}_time_constants") == pytest.approx(least / tau, rel=0.05)
+
+
 # SHARE GATES
 
 def test_share_known(tmp_path):
@@ -370,10 +378,7 @@ def test_share_known(tmp_path):
     values = run(tmp_path / "run", peaks=peaks)
     least = min(time_above(timeline, peaks, net) for net in SHARE_GATES)
     assert least == pytest.approx(time_above(timeline, peaks, "she<2>"))
-    assert figure(values, "share_peak") == pytest.approx(1.11 / VDD, abs=1e-4)
-    assert figure(values, "share_tau_ps") == pytest.approx(TAU / PS, rel=0.05)
-    assert figure(values, "share_above_ps") == pytest.approx(least / PS, abs=0.5)
-    assert figure(values, "share_time_constants") == pytest.approx(least / TAU, rel=0.05)
+    check_gates(values, "share", 1.11, least, TAU)
 
 
 # (gate with the low peak, gate with the short pulse)
@@ -424,10 +429,7 @@ def test_reset_known(tmp_path):
     values = run(tmp_path / "run", peaks=peaks)
     least = min(reset_above(timeline, peaks, net) for net in RESET_GATES)
     assert least == pytest.approx(reset_above(timeline, peaks, "rmo"))
-    assert figure(values, "reset_peak") == pytest.approx(1.13 / VDD, abs=1e-4)
-    assert figure(values, "reset_tau_ps") == pytest.approx(RESET_TAU / PS, rel=0.05)
-    assert figure(values, "reset_above_ps") == pytest.approx(least / PS, abs=0.5)
-    assert figure(values, "reset_time_constants") == pytest.approx(least / RESET_TAU, rel=0.05)
+    check_gates(values, "reset", 1.13, least, RESET_TAU)
 
 
 @pytest.mark.parametrize("low, short", [("rme", "rmo"), ("rmo", "rme")])
@@ -441,9 +443,7 @@ def test_reset_picks_least_in_both_orders(tmp_path, low, short):
     values = run(tmp_path / "run", timeline=timeline, peaks=peaks)
     above = {net: reset_above(timeline, peaks, net) for net in RESET_GATES}
     assert min(above, key=above.get) == short
-    assert figure(values, "reset_peak") == pytest.approx(1.11 / VDD, abs=1e-4)
-    assert figure(values, "reset_above_ps") == pytest.approx(above[short] / PS, abs=0.5)
-    assert figure(values, "reset_time_constants") == pytest.approx(above[short] / RESET_TAU, rel=0.05)
+    check_gates(values, "reset", 1.11, above[short], RESET_TAU)
 
 
 def test_reset_tau_doubles_with_resistance(tmp_path):
