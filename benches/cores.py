@@ -10,6 +10,9 @@ joined the count.
 
 The count is read a few times and its middle value taken, since a single reading catches a run between two steps.
 A count that can't be read is an error, never a free core.
+
+The lane bench's runs are the longest chain of a sign-off run, so they may start while up to SPARE more tasks than
+cores are runnable (the lane bench sets it), and the other benches' runs wait for a core below the count.
 """
 import contextlib
 import fcntl
@@ -25,6 +28,7 @@ READINGS = 5  # readings of the count a decision, READING_GAP apart
 READING_GAP = 0.02  # s
 POLL = 0.5  # s between decisions while the machine is full
 SETTLE = 0.3  # s that a start holds the lock after its process was started
+SPARE = 0  # runnable tasks beyond the cores that this process's starts may add to
 FIELD = re.compile(r"^\s*\S+\s+\S+\s+\S+\s+(\d+)/(\d+)\s+\d+\s*$")
 
 
@@ -68,9 +72,12 @@ def cores():
     return int(given)
 
 
-def free(count, threads=1):
-    """True when a run of threads more leaves no more runnable tasks than cores; a run always fits an idle machine."""
-    return count == 0 or count + threads <= cores()
+def free(count, threads=1, spare=0):
+    """True when a run of threads more leaves no more runnable tasks than cores and spare; a run always fits an idle
+    machine."""
+    if spare < 0:
+        raise CoresError(f"a spare of {spare} tasks is no count")
+    return count == 0 or count + threads <= cores() + spare
 
 
 @contextlib.contextmanager
@@ -81,7 +88,7 @@ def admitted(threads=1, read=None, lock=LOCK, poll=POLL, settle=SETTLE):
     while True:
         with open(lock, "a") as handle:
             fcntl.flock(handle, fcntl.LOCK_EX)
-            if free(busy(read), threads):
+            if free(busy(read), threads, SPARE):
                 try:
                     yield
                 finally:

@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
+import cores  # noqa: E402
 import readout  # noqa: E402
 import sources  # noqa: E402
 import spice  # noqa: E402
@@ -44,6 +45,9 @@ TSTEP_BLOCKS = "10p"
 TSTEP_LANE = "20p"
 START_UP = 8  # bits after the transmitter starts, whose history is the idle line
 PARITY_FIELDS = ("alpha", "gain", "thresholds", "cal_thresholds", "trim_step", "trim_sign", "noise_rms")  # [parity, ...]
+# The lane bench's runs may start with two more tasks runnable than cores, so that its chain of threshold stages and
+# lane runs, the longest of a sign-off run, does not wait behind the shorter benches (benches/cores.py).
+LANE_SPARE = 2
 
 
 class Corner:
@@ -1197,6 +1201,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=["lane", "model"], help="model stops after the block measurements, training and the model's figures")
     mode = parser.parse_args().mode
+    if mode == "lane":
+        cores.SPARE = LANE_SPARE
     corner = Corner()
     try:
         figures = run(corner, mode)

@@ -84,3 +84,22 @@ def test_starts_are_one_at_a_time(monkeypatch, tmp_path):
     for thread in threads:
         thread.join()
     assert most[0] == 1
+
+
+def test_a_spare_lets_a_run_start_beyond_the_cores(monkeypatch):
+    monkeypatch.setenv("GOMPAE_CORES", "4")
+    assert not cores.free(4)
+    assert cores.free(4, spare=1)
+    assert cores.free(5, spare=2)
+    assert not cores.free(6, spare=2)
+    with pytest.raises(cores.CoresError):
+        cores.free(1, spare=-1)
+
+
+def test_the_spare_applies_to_starts(monkeypatch, tmp_path):
+    monkeypatch.setenv("GOMPAE_CORES", "2")
+    monkeypatch.setattr(cores, "SPARE", 2)
+    entered = []
+    with cores.admitted(read=lambda: "0 0 0 4/9 1", lock=tmp_path / "lock", poll=0, settle=0):  # 3 busy
+        entered.append(True)
+    assert entered == [True]

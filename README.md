@@ -152,7 +152,8 @@ noise decks, and nothing is kept for another bench. signoff runs one bench a cor
 configuration runs two at a time beside the receiver's at the same priority (at a lower one its
 alpha run at tt once passed its 60 minutes). The lane, model and logic benches start several
 simulations each, and each of those starts only while the machine has a core to spare, read from
-the runnable count in /proc/loadavg (`benches/cores.py`): with every run let go at once, up to 40
+the runnable count in /proc/loadavg (`benches/cores.py`), the lane bench's with two tasks to spare
+since its chain is the longest: with every run let go at once, up to 40
 tasks were runnable on the 8 cores and each simulation took up to twice its own CPU time, which made
 an earlier clean-clone run take 99 minutes (`doc/failures/ci-oversubscribed-cores.md`). In the run of
 dadb3e6 the flow bench started 9 minutes in and ran beside the deck benches for 19 minutes, the
