@@ -82,7 +82,7 @@ xnb mid b vss vss sg13_lv_nmos w=8u l=0.13u ng=2
 .ends rx_clk_nand2_enable
 
 * Senses that a hold and its bank units are all open. The PMOS stack is wide because its rising
-* edge releases the master and the other parity's track.
+* edge releases the other parity's track.
 .subckt rx_clk_nor4 y a b c d vdd vss
 xpa mid1 a vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4
 xpb mid2 b mid1 vdd sg13_lv_pmos w=12u l=0.13u ng=4

@@ -20,8 +20,9 @@ XMHN vdd rn vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * INPUT STAGE
 * The signal and reference pairs integrate onto da and db, which are held at vss in reset, so q is
 * high when inp - inn exceeds refp - refn. Each pair has its own tail, because the held common mode
-* sits up to 150 mV below the ladder. With 100 mV between them a shared tail gave most of its
-* current to the signal pair and set the thresholds at 0.65 of the reference, against 0.90 now.
+* sits below the ladder's, 12 to 32 mV in place and up to 150 mV before the master's dummy. With
+* 100 mV between them a shared tail gave most of its current to the signal pair and set the
+* thresholds at 0.65 of the reference, against 0.90 now.
 XMTS tails clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMTR tailr clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XM1 da inp tails vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gm/ID 7.5 at |VGS| 0.69 V while integrating, sizing/tables/pmos_pair_tt.csv L=0.13u

@@ -35,12 +35,13 @@ xcn8 holdn vss cap_cmim w=5u l=5u
 * slice subtracts its sample from the main hold that it is put across.
 .subckt rx_th_slice trkp trkn sharep sharen track share vdd vss
 
-* track, w/C close to the slave's so that injection keeps the ratio
+* track, w/C within 20% of the slave's (3 um a unit against 20 um over eight), so that injection
+* nearly keeps the ratio
 xmtp platep track trkp vss sg13_lv_nmos w=3u l=0.13u ng=2
 xmtn platen track trkn vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * share, crossed, drain on the main hold
-xmsp sharen share platep vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 24 ps for one slice into the main hold at slow
+xmsp sharen share platep vss sg13_lv_nmos w=3u l=0.13u ng=2 ; 28 ps for one slice into the main hold at slow
 xmsn sharep share platen vss sg13_lv_nmos w=3u l=0.13u ng=2
 
 * plates

@@ -217,8 +217,9 @@ changed plan was read once more, independently of its drafting.
    * - R23
      - Six time constants cannot be had in the realised windows at slow.
      - serious
-     - The bank has no separate reset and tracks in the main hold's window with a matched time
-       constant, so the shortfall cancels in alpha.
+     - The bank has no separate reset and tracks with a matched time constant, so the shortfall
+       cancels in alpha where both settle. Its window is shorter than the main hold's (264 against
+       345 ps at slow, F5 below), and at slow it does not settle (R63).
      - th bench at slow; benches/blocks/th_track.sp
    * - R24
      - The master's charge lowered the held common mode by 100 to 170 mV, and the outer comparators
@@ -589,3 +590,89 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        With the CDR the short cables also give the phase detector nothing, because every code is 0
        or 7.
      - logic bench margin misses on the 3 m and 5 m cables
+
+Reading of the analog blocks before the phase interpolator
+----------------------------------------------------------
+
+rx_clk, rx_fe, rx_th and rx_comp were read again as they stand at d445fc5, whose circuits are those
+of dadb3e6, against the plan, both reviews, the datasheet and the failure notes. The figures come
+from that run's clk_timing decks, the kit tables, and single-mechanism decks run at one corner
+outside the configuration (ideal phases at the edge times that clk_timing measured, 40 fF standing
+for the comparator gates and route); no lane, th, sndr or offset bench was rerun, and nothing was run
+at fast or at the crossed corners. Nothing read breaks the lane at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Id
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - Calibration runs with the main holds in reset, so the sampling network's own mismatch
+       offset is never trimmed, and the offset bench draws mismatch on rx_comp alone. With the
+       kit's mismatch on rx_th's switches and MIMs the even main hold holds 0.96 mV sigma (worst
+       1.43 mV in 12 seeds) at tt and 0.75 mV (1.13 mV) at slow for a zero input at code 7, on top
+       of a residual that reaches 9.30 mV of the 10 mV budget across temperature.
+     - minor
+     - Open: budget the pedestal in the offset figures, or calibrate through the master and slave
+       with the pads at their common mode.
+     - pending sampling_offset_mismatch
+   * - F2
+     - The comparators' reference storage gates and the bank replicas are MOS capacitors to vdd,
+       and the trim units sit on the logic's trim lines, which the lane drives as ideal levels.
+       Comparator 7 at slow with tb at code 15 moves from 174.95 mV by +0.78 mV for a 20 mV supply
+       dip during its pulse and by +1.46 mV for the same dip on its trim lines.
+     - minor
+     - Open: drive ta and tb from latches on the comparators' own supply, and state the supply
+       that each block's references assume.
+     - pending supply_trim_coupling
+   * - F3
+     - The 3 um main-hold reset leaves 44% of the old sample at slow (54% with the wiring raised by
+       half) and 7.6% at tt; tracking leaves 0.18% of it at slow, in line with the lane's 0.2 to
+       0.6% at code 0. Its junction adds about 1 fF against up to 45 fF of C_P, so the reason for
+       keeping it small is weak.
+     - minor
+     - Open: an 8 to 12 um reset switch with its driver resized and the bank replica retrimmed, or
+       a longer pulse, which ends 323 ps before the hold tracks at slow.
+     - clk_timing rows reset_gate_peak and reset_gate_time_constants (printed, no goal yet);
+       pending main_hold_reset_slow
+   * - F4
+     - The main hold is reset 137 to 263 ps after cke rises, while a comparator may still
+       regenerate, but the offset and resolution benches hold the input through the pulse. With
+       the reset, comparator 7's threshold at slow moves from 115.07 to 114.05 mV and its
+       resolution 1 mV over threshold from 545.4 to 545.9 ps.
+     - note
+     - None to the circuit.
+     - pending offset_bench_input_hold
+   * - F5
+     - The bank does not track in the main hold's window as the datasheet says: 264 / 414 / 520 ps
+       against 345 / 472 / 562 ps (slow / tt / fast), and it starts from its shared value, not from
+       vcm.
+     - note
+     - The datasheet gives the measured windows.
+     - pending bank_memory_slow and model_tracking_windows
+   * - F6
+     - cke falls 106 ps after tme rises at slow (59 at tt, 43 at fast), so the comparators' reset
+       transients land on a main hold that is tracking, with 242 ps left at slow to track them
+       away.
+     - note
+     - None while the memory at code 0 stays under 1%.
+     - the lane's in-place alpha run at slow
+   * - F7
+     - At slow the main hold's track start waits about 156 ps on its pre-driver after the track
+       gate's last input arrives (268 to 270 ps against 426 ps after the sample): one four-high
+       NAND drives inv32, the share gates' first inputs and about 81 um of bank track gate.
+     - note
+     - Open: a small node for the NAND and a separate stage for the bank gates and inv32, with
+       freeze_skew measured again.
+     - clk_timing track_main and freeze_skew at slow
+   * - F8
+     - Four reasons beside devices no longer held: the 150 mV common-mode drop in rx_comp, the
+       24 ps share time in rx_th (27.9 ps measured), the bank switch's w/C against the slave's, and
+       the NOR4 in rx_clk said to release the master.
+     - note
+     - The reasons were restated from the present figures.
+     - none needed

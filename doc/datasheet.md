@@ -23,7 +23,7 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 | Back end | off-chip adaptive digital equaliser | one-tap look-ahead DFE in logic | the residual ISI after alpha is mostly the first post-cursor |
 | Comparator | | StrongARM-type with a PMOS signal pair and a PMOS reference pair, capacitive trim on the integrating nodes | a 0.30 V input common mode is below an NMOS pair's threshold, and the reference pair takes the ladder taps without a resistive input network |
 | Trim decode | | in the logic, which drives each comparator's ta<3:0> and tb<3:0> directly | the 16 decode gates a comparator cost 12.5% of the lane's simulation time and hold no analog function |
-| Bank tracking | separately reset subtracting node | each bank unit freezes on its main hold's own edge and tracks in the main hold's window, with no reset of its own | the main hold and its bank then take the same switch charge and the same tracking shortfall, which cancel in alpha |
+| Bank tracking | separately reset subtracting node | each bank unit freezes on its main hold's own edge and tracks from the end of its own share, with no reset of its own, for 264 / 414 / 520 ps against the main hold's 345 / 472 / 562 ps (slow / tt / fast, clk_timing in the clean-clone run of dadb3e6) | the main hold and its bank then take the same switch charge; their tracking shortfalls cancel in alpha only where both settle, which the bank does not at slow (bank_memory_slow in `signoff/pending`) |
 | Master switch charge | | a half-size dummy on the complementary phase at each track node | the master's channel charge lowered the held common mode by 100 to 170 mV and compressed the outer comparators' thresholds |
 
 ## Ports of rx_top
