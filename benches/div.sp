@@ -169,6 +169,7 @@ foreach case 1 2
   let rail = v(vdd)[0]
   let half = rail / 2
   let ui = 8.333333333333334e-10
+  let near = ui / 4
 
   * first rising edge of ck2 after each release
   meas tran release_first when v(ck2)=$&half rise=1 td=2.9e-09
@@ -181,7 +182,9 @@ foreach case 1 2
   * EDGE WINDOWS
   * Each window holds a run of ckp rising edges from the first one that ck2 follows after a
   * release. Around every edge, within half a cycle either side, ck2 must cross exactly once and
-  * ck4 exactly once on every other edge, and only where ck2 rises.
+  * ck4 exactly once on every other edge, and only where ck2 rises. Each crossing, and ckn's fall,
+  * must also lie within a quarter cycle of ckp's edge, because an output that moves with ckp's
+  * falling edge would otherwise pass at a duty below 50%.
   if $case eq 1
     set windows = ( 1 2 )
   else
@@ -249,7 +252,7 @@ foreach case 1 2
       let skew2 = t2 - tp
       let skewn = tn - tp
       let high_sum = high_sum + tf - tp
-      if (t2 gt late) | (t2b lt late) | (tn gt late)
+      if (abs(t2 - tp) gt near) | (t2b lt late) | (abs(tn - tp) gt near)
         let bad = bad + 1
       end
       if ck2_after gt half
@@ -272,7 +275,7 @@ foreach case 1 2
         else
           let skew4_fall = skew4_fall + (skew4 - skew4_fall) * (skew4 gt skew4_fall)
         end
-        if (t4b lt late) | (ck2_after lt half)
+        if (abs(skew4) gt near) | (t4b lt late) | (ck2_after lt half)
           let bad = bad + 1
         end
       end
