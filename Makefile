@@ -72,6 +72,7 @@ plots: layout
 	$(PYTHON) doc/img/training.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"
 	$(PYTHON) doc/img/cdr_lock.py build/signoff/gompae/spec/model/tt --source "$(SOURCE)"
 	$(PYTHON) doc/img/eye_lane.py build/signoff/gompae/spec/lane/tt/eye.json --source "$(SOURCE)"
+	$(PYTHON) doc/img/pi_linearity.py build/signoff/gompae/spec/pi --source "$(SOURCE)"
 
 clean:
 	rm -rf build
