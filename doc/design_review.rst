@@ -543,9 +543,11 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        (benches/cores.py): with every run let go at once, up to 40 tasks were runnable on the 8 cores,
        each simulation took up to twice its own CPU time and an earlier clean-clone run took 99
        minutes. rx_th's configuration runs two at a time beside the receiver's, at the same priority.
-       The clean-clone run of dadb3e6 took 49 minutes, about 20,900 CPU s.
+       The clean-clone run of dadb3e6 took 49 minutes, about 20,900 CPU s, and that of 3d066ea,
+       with the lane's runs started first and the phase interpolator's and dividers' benches, 45.
      - tests/test_lane.py (two benches of one run each run ngspice and leave nothing beside their
-       own folders); tests/test_cores.py; the clean-clone run of dadb3e6 (49 minutes)
+       own folders); tests/test_cores.py; the clean-clone runs of dadb3e6 (49 minutes) and 3d066ea
+       (45 minutes)
    * - R60
      - The scan's lift was clamped at +-15 trim steps without the search knowing, so a DFE
        comparator with a large calibration code read a dirty edge.
@@ -566,7 +568,7 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        can take a code half changed. alpha leaves from three flops of one clock, since behind the
        scan's select its lines missed that check by 0.65 ns in the flow's repair.
      - flow bench figure alpha_arrival_spread_ns, held by a project goal (0.234 ns in the
-       clean-clone run of dadb3e6)
+       clean-clone runs of dadb3e6 and 3d066ea)
    * - R62
      - Yosys's check -assert reported twelve loops and Verilator's -Wall fourteen warnings, and the
        word clock served as a data enable in rx_gear.

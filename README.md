@@ -18,7 +18,10 @@ Technology, section 1.2).
  800 mVppd  RLGC, 14 dB  ESD, 50 ohm  switch +- main hold Mo + bank Bo -- sop/son -- 7 x rx_comp -- rx_enc -+   (1:2)                     (2:1, DFE, training)
             AC coupled   vcm 0.3 V    (smp)         rx_ladder references (LSB 40 mV)
  bench phases ckp/ckn, ck2, ck4 -- rx_clk (master and its dummy, slave, reset and share phases, comparator clocks)
- (placed at the phase that rx_dig's CDR holds on the model; pi[5:0] goes to the phase interpolator of the next step)
+ (placed at the phase that rx_dig's CDR holds on the model)
+
+ clock path, built and judged as blocks, not yet in the lane:
+ bench I/Q 1.2 GHz (0, 90, 180, 270) -- rx_pi (pi[5:0] from rx_dig, 64 steps a UI) -- ck/ckb -- rx_div (rst_n) -- ckp/ckn, ck2, ck4
 ```
 
 ## Training
@@ -67,19 +70,31 @@ same trained codes (`cdr_margin_shortfall_mv`, held by a project goal of 10 mV) 
 tolerance at 1 and 10 MHz; the logic bench locks from sixteen starting phases across the UI and runs
 100,000 words after lock at +200 and -200 ppm.
 
+The interpolator and the dividers are built in transistors and judged as blocks at every corner, but
+the lane does not run on them yet. rx_pi mixes two adjacent quadrature phases, each slowed into a
+60 fF shaping node, through sixteen tri-state cells a quadrant, and restores and splits the mix into
+ck and ckb. The low quadrant bit is folded into the weights, so a quadrant change moves one cell,
+and the code is retimed on the rising edge of ck, so that a change follows an output edge and the
+next edge is the first at the new code. The pi bench steps the code once every two periods through
+all 64 codes and both wraps and reads the rising edge of ck against the 0 degree input
+(`benches/pi.sp`, written by `benches/pi_deck.py`). rx_div makes ckp/ckn through a copy of its
+flops' slave stage and ck2 and ck4 from two dynamic flops clocked together on ck, with the logic's
+reset retimed by two flops, and its bench drives the loads of rx_clk and rx_demux with a steady run,
+two reset releases and 13 ps phase steps (`benches/div.sp`).
+
 ## Results
 
 Each figure names the run that made it and whether it comes from the model, the schematic or an
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit dadb3e6
-(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 49 minutes of CI wall time (about 20,900 CPU s, read from the machine's runnable count every 10 s): all 18 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 49 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 3d066ea
+(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 45 minutes of CI wall time (about 20,000 CPU s, read from the machine's runnable count every 10 s): all 27 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows and the nine rows of rx_pi and rx_div among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 45 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
 `signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open.
 The analog blocks have not changed since the run of f630723, and the rows that rest on them alone
 (channel loss, return loss, alpha error, held common mode, offset, offset over temperature, SNDR,
 the clock rows, the rx_th layout, in-place alpha, threshold in calibration, trim step) keep that
-run's figures, and the run of dadb3e6 printed them again to the digits shown.
+run's figures, and the run of 3d066ea printed them again to the digits shown.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
@@ -102,7 +117,9 @@ run's figures, and the run of dadb3e6 printed them again to the digits shown.
 | rx_clk interlock (project goal) | above 0 ps | 22.9 / 28.2 / 18.6 ps, and 25.4 / 31.7 / 20.4 ps with rx_clk's wiring raised by half; 25.1 / 30.3 / 20.8 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
 | share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.51 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
-| main-hold reset gates (printed, no goal yet) | peak at least 0.95 of the supply; above 90% for at least 0.69 reset time constants | peak 1.034 / 1.032 / 1.031 (1.034 / 1.004 / 1.031 raised by half); 2.18 / 0.54 / 4.51 time constants, 2.05 / 0.36 / 4.37 raised by half (time constant 154 / 254 / 103 ps): missed at slow (main_hold_reset_slow) | clk_timing bench, least of rme and rmo against the reset switch into a main hold; signoff sim at each corner on the circuits of dadb3e6 | schematic, rx_th extracted |
+| main-hold reset gates (printed, no goal yet) | peak at least 0.95 of the supply; above 90% for at least 0.69 reset time constants | peak 1.034 / 1.032 / 1.031 (1.034 / 1.004 / 1.031 raised by half); 2.18 / 0.54 / 4.51 time constants, 2.05 / 0.36 / 4.37 raised by half (time constant 154 / 254 / 103 ps); with the kit cells extracted peak 1.032 / 1.028 / 1.029 and 2.20 / 0.52 / 4.58: missed at slow (main_hold_reset_slow) | clk_timing bench, least of rme and rmo against the reset switch into a main hold | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
+| pi_dnl, pi_inl, pi_monotonic, pi_glitches | within 0.5 step, within 3 steps, monotonic, 0 edges | DNL 0.136 / 0.192 / 0.216 steps, INL 0.185 / 0.348 / 0.530 steps, monotonic and 0 glitch edges at every corner; 0.97 / 0.74 / 1.22 mW | pi bench: every code up through the wrap and down through it, rising edge of ck against the 0 degree input | schematic |
+| div_edges, div_reset, div_phase_steps, div_skew_ck2, div_skew_ck4 | 0 errors, held, followed, within 13 ps | 0 errors, held and followed at every corner; ck2 +5.6 / +9.0 / -4.7 ps and ck4 +7.1 / +10.5 / +7.1 ps from ckp; 0.43 / 0.37 / 0.48 mW | div bench: rx_div behind ideal interpolator edges in rx_clk's and rx_demux's loads, steady, two reset releases and 13 ps phase steps | schematic |
 | alpha arrival spread (project goal) | at most 0.5 ns | 0.234 ns, worst line and corner | flow bench, from the zero-cycle data checks between the alpha lines | routed logic, extracted |
 | cdr_margin_shortfall (project goal) | at most 10 mV, every corner | 0.02 / 0.07 / 0.07 mV: 74.7 / 74.9 / 72.3 mV at the CDR's phase (-26.5 / -29.7 / -26.1 ps from the model's eye centre) against 74.8 / 74.9 / 72.4 mV at the best phase, trained codes | model bench, noise-free margin on the 14 dB cable | model |
 | cdr_lock_words, cdr_ppm_errors, cdr_ppm_words (project goals) | at most 50,000 words; 0 mismatches in at least 100,000 words | 15,157 words, worst of 16 starting phases; 0 mismatches in 100,000 words after lock at +200 and at -200 ppm | logic bench | RTL and model |
@@ -121,7 +138,7 @@ run's figures, and the run of dadb3e6 printed them again to the digits shown.
 | in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
 | threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
 | trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 4.23 / 3.38 / 4.81 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 4.12 / 3.18 / 4.74 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
 configuration from their extracted layouts, and both meet the alpha row and the clock rows at every
@@ -156,8 +173,9 @@ the runnable count in /proc/loadavg (`benches/cores.py`), the lane bench's with 
 since its chain is the longest: with every run let go at once, up to 40
 tasks were runnable on the 8 cores and each simulation took up to twice its own CPU time, which made
 an earlier clean-clone run take 99 minutes (`doc/failures/ci-oversubscribed-cores.md`). In the run of
-dadb3e6 the flow bench started 9 minutes in and ran beside the deck benches for 19 minutes, the
-specification check, whose last runs were the lane benches', took 44 minutes, and the faults 5 more. The share-crossing fault
+3d066ea the flow bench started 10 minutes in and ran for 23 minutes, the lane benches finished about
+35 minutes in, the model benches, whose runs had waited behind the lane's, last, so that the
+specification check took 41 minutes, and the faults took 4 more. The share-crossing fault
 reruns the model bench at slow alone (`settle_slow`), and the tap-sign and phase-detector faults run
 three logic cases (`benches/logic.py --cases`), which both faults fail.
 
@@ -172,8 +190,8 @@ same as before the rewrite.
 
 The logic bench runs Yosys (with `check -assert`), Verilator's `-Wall` lint, the reset test in Icarus
 and 45 cocotb cases on Icarus around the model, with fixed seeds, in four processes side by side. The
-figures below come from the logic bench in the clean-clone run of dadb3e6 (535 CPU s, 674 s beside
-the other benches). Margins are the model's noise-free margins on the trim lines that
+figures below come from the logic bench in the clean-clone run of 3d066ea (463 CPU s, 1,632 s beside
+the other benches, most of it waiting for cores). Margins are the model's noise-free margins on the trim lines that
 the logic holds after training, with each seed's comparator offsets (12 mV rms), at the phase that the
 CDR holds (mean over the words checked after lock): at the trained codes against the best alpha and
 tap there, and at the trained codes against the best phase over the UI. Each case's CDR starts a
@@ -267,7 +285,7 @@ bench can be run alone, and the plots are drawn from a run's folders:
 | `make sndr-sweep` | runs the sndr bench at slow at 0.75, 0.8, 0.85 and 0.9 of full scale |
 | `make crossed` | runs the clk_timing, th, rl and offset benches at the four crossed corners of `signoff/crossed.toml` |
 | `make flow` | runs the flow bench alone: rx_dig through the stock OpenROAD flow, timed at slow and fast (about 20 minutes on a quiet machine, detailed routing on FLOW_CORES threads) |
-| `make logic` | runs the logic bench alone: Yosys, Verilator's lint, the reset test and the 45 cocotb cases around the model (9 CPU minutes and 11 minutes in the clean-clone run of dadb3e6, beside the other benches) |
+| `make logic` | runs the logic bench alone: Yosys, Verilator's lint, the reset test and the 45 cocotb cases around the model (8 CPU minutes; 27 minutes in the clean-clone run of 3d066ea, most of them waiting for cores beside the other benches) |
 | `make plots SOURCE='...'` | redraws the plots from the folders that `make check` leaves, with SOURCE printed under each |
 
 The project needs these tools, which the machine provides: `signoff` (the project's sign-off
@@ -282,9 +300,9 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 
 | Folder | Contents |
 |---|---|
-| `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
+| `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk, and rx_pi and rx_div, which the lane does not use yet; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
 | `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), and `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction |
-| `benches/` | ngspice bench decks, the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, `cores.py`, which starts their simulations only while the machine has a core to spare, the SNDR post script and the solver comparison |
+| `benches/` | ngspice bench decks (the pi bench written by `pi_deck.py`, with its post script `pi.py`), the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, `cores.py`, which starts their simulations only while the machine has a core to spare, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
 | `flow/` | the flow bench `run.py`, its flow settings, timing constraints and timing script, and the kit buffer that carries the word clock |
 | `rtl/` | SystemVerilog of rx_dig: gearbox, look-ahead DFE, Mueller-Muller CDR, sequencer, offset calibration, trim decode, sign-sign LMS, margin scan, PRBS checker and registers |
@@ -299,20 +317,22 @@ Each plot prints its source under it, and `make plots SOURCE='...'` redraws them
 that `make check` leaves.
 
 - `doc/img/channel_loss.png`: the channel's differential insertion loss (`doc/img/channel_loss.py`,
-  an AC run of `benches/channel_10m.sp` on commit f630723).
+  an AC run of `benches/channel_10m.sp`).
 - `doc/img/eye_model.png`: the model's eye at the equaliser output at tt with its plan parameters
-  (`doc/img/eye_model.py` on commit f630723).
-- `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt in the clean-clone
-  `.ci/run` of commit f630723, transistors beside the model (`doc/img/eye_lane.py` reads the
-  `eye.json` that the lane bench leaves in its run folder).
-- `doc/img/rx_th_layout.png`: the drawn rx_th of commit f630723 (`doc/img/layout.py` renders
-  `build/gds/rx_th.gds` with KLayout).
+  (`doc/img/eye_model.py`).
+- `doc/img/eye_lane.png`: the shared-node samples of the even-start lane run at tt, transistors beside
+  the model (`doc/img/eye_lane.py` reads the `eye.json` that the lane bench leaves in its run folder).
 - `doc/img/cdr_lock.png`: the phase that the CDR holds on the model, its code and the equaliser codes
-  from reset to lock, from the model bench at tt in the clean-clone `.ci/run` named under the plot
-  (`doc/img/cdr_lock.py` reads its training trace).
+  from reset to lock, from the model bench at tt (`doc/img/cdr_lock.py` reads its training trace).
 - `doc/img/training.png` and `doc/img/bathtub.png`: alpha, tap and the mean error sign against words
   from reset through the sign-sign loops and the margin scan, and the error-rate estimate against the
-  sampling time on the 14 dB cable at the trained codes, both from the model bench at tt in the
-  clean-clone `.ci/run` of commit f630723 (`doc/img/training.py` reads its run folder).
-- `doc/img/rx_dig_layout.png`: the routed rx_dig of the flow bench in the clean-clone `.ci/run` of
-  commit f630723 (`doc/img/layout.py` renders the flow's `6_final.gds` with KLayout).
+  sampling time on the 14 dB cable at the trained codes, both from the model bench at tt
+  (`doc/img/training.py` reads its run folder).
+- `doc/img/pi_linearity.png`: rx_pi's DNL and INL over the 64 codes at each corner, from the pi
+  bench's curves (`doc/img/pi_linearity.py`).
+- `doc/img/rx_th_layout.png` and `doc/img/rx_dig_layout.png`: the drawn rx_th and the routed rx_dig of
+  the flow bench (`doc/img/layout.py` renders `build/gds/rx_th.gds` and the flow's `6_final.gds` with
+  KLayout).
+
+All of them were drawn from the clean-clone `.ci/run` of commit 3d066ea, which each plot but the two
+layouts names under it.

@@ -174,6 +174,41 @@ cables lock with no bit error but with the phase late of the best: margins of 61
 phase against 142 to 226 mV at the best phase (`doc/failures/logic-cdr-short-cable.md` and
 `doc/failures/logic-cdr-short5m.md`). These cases are listed as margin misses.
 
+## Phase interpolator and dividers
+
+rx_pi and rx_div are built in transistors and judged as blocks, behind ideal quadrature phases and
+ideal interpolator edges; the lane does not run on them yet. rx_pi takes the four quadrature phases
+at 1.2 GHz and gives ck and ckb at the phase that `pi[5:0]` sets, 13.02 ps a code. Each quadrature
+phase is slowed by a tri-state driver into a 60 fF shaping node, so that the mixed edge stays
+monotonic, and sixteen tri-state cells a quadrant sum an even and an odd node into the mixing node,
+which a restoring inverter and a split turn into ck and ckb. The cells are sized from 1.28 down to
+0.84 times the unit, and the last cell 1.9, to cancel the S-shaped curve of equal cells. The low
+quadrant bit is folded into the weights before the register, so that at a quadrant change only the
+last cell moves, and seven dynamic flops on the rising edge of ck retime the code: a change from
+clk150 follows an output edge, and the next rising edge is the first at the new code.
+
+rx_div buffers ck and ckb into ckp and ckn through a copy of its flops' slave stage and two
+inverters, and makes ck2 and ck4 from two dynamic C2MOS flops that are both clocked on ck, so that
+all four leave on one edge of ck. The logic's reset, active low, is retimed by two flops on ck.
+
+| Figure | tt | slow | fast | Run | Source |
+|---|---|---|---|---|---|
+| rx_pi DNL, worst (row: within 0.5 step) | 0.136 steps | 0.192 steps | 0.216 steps | sign-off, pi bench | schematic |
+| rx_pi INL, worst (row: within 3 steps) | 0.185 steps | 0.348 steps | 0.530 steps | sign-off, pi bench | schematic |
+| rx_pi monotonic, glitch edges through every code and quadrant change | yes, 0 | yes, 0 | yes, 0 | sign-off, pi bench | schematic |
+| rx_pi narrowest output pulse | 354 ps | 329 ps | 388 ps | sign-off, pi bench | schematic |
+| rx_pi power | 0.97 mW | 0.74 mW | 1.22 mW | sign-off, pi bench | schematic |
+| rx_div skew of ck2 and ck4 against ckp, signed worst (rows: within 13 ps) | +5.6 and +7.1 ps | +9.0 and +10.5 ps | -4.7 and +7.1 ps | sign-off, div bench | schematic |
+| rx_div edge errors, reset held, phase steps followed | 0, yes, yes | 0, yes, yes | 0, yes, yes | sign-off, div bench | schematic |
+| rx_div delay from ck to ckp, ckp 10 to 90% rise | 149 ps, 66 ps | 205 ps, 91 ps | 111 ps, 53 ps | sign-off, div bench | schematic |
+| rx_div power | 0.43 mW | 0.37 mW | 0.48 mW | sign-off, div bench | schematic |
+
+Together the two draw 1.40 mW at tt in their own benches, 1.16 pJ/bit against the 1.5 pJ/bit
+allowed them. ck is high for about 55% of the period and its high time moves with the code, and the
+bench judges the rising edges alone (pi_output_duty in `signoff/pending`). At slow the first code of
+a quadrant needs more than two periods to settle, so the figures hold for a logic that moves the
+code at most once a word clock period.
+
 ## Logic through the flow
 
 rx_dig goes through the stock OpenROAD flow on the kit's standard cells with `make flow` (the flow
@@ -300,7 +335,7 @@ of 7d1f06f, beside the estimates the schematic carried before the block was draw
 rx_th is drawn and every bench simulates its extraction; the other analog blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
 sign-off figures of the lane, model, logic and flow benches come from the whole `.ci/run` on a clean
-clone of commit dadb3e6, started on 2026-12-23 (see the README for its verdict and time); those of
+clone of commit 3d066ea, started on 2026-12-23 (see the README for its verdict and time); those of
 the analog block benches come from the clean-clone run of f630723, whose circuits are unchanged. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
 the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
@@ -335,7 +370,7 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 | Model margin at the CDR's phase against the best phase, trained codes | 74.7 against 74.8 mV | 74.9 against 74.9 mV | 72.3 against 72.4 mV | sign-off, model bench, noise-free, 14 dB cable | model |
 | Jitter tolerance at 1 and 10 MHz | 0.63 and 0.80 UI pp | 0.63 and 0.80 UI pp | 0.63 and 0.63 UI pp | sign-off, model bench, comparator noise alone, no random jitter | model |
 | Front-end energy | 5.62 pJ/bit | 4.87 pJ/bit | 6.48 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI, in CI | 4.23 s | 3.38 s | 4.81 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
+| Lane CPU a simulated UI, in CI | 4.12 s | 3.18 s | 4.74 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
 | Alpha and tap settled from reset to the end of the margin scan, logic on the model | 8,386 words | 10,293 words | 13,294 words | sign-off, model bench, CDR from a quarter UI early | model |
 | Model margin at the trained codes and at the best, 14 dB cable | 74.7 mV | 74.9 mV | 72.3 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
@@ -377,3 +412,7 @@ trained codes:
 ![training trace](img/training.png)
 
 ![bathtub](img/bathtub.png)
+
+rx_pi's DNL and INL over the 64 codes at each corner, from the pi bench:
+
+![PI linearity](img/pi_linearity.png)

@@ -37,7 +37,9 @@ and rx_th's configuration two runs.
 In the clean-clone run of dadb3e6 (49 minutes) the deck benches and the flow took most cores in the
 first 20 minutes, the lane benches' threshold stages ran late, and only 2 to 4 cores were busy in the
 last 10 minutes. The lane bench's runs may therefore start with two more tasks runnable than cores,
-so that its chain starts early, and the other benches' runs wait for a core below the count.
+so that its chain starts early, and the other benches' runs wait for a core below the count. The
+clean-clone run of 3d066ea took 45 minutes with it, and its model benches, whose runs then waited
+behind the lane's, finished last.
 
 The tap-sign and phase-detector faults no longer rerun the whole logic bench (about 700 CPU s each)
 but three of its cases, which both faults fail, through a command that signoff also runs once on a
