@@ -15,6 +15,7 @@ sys.path.insert(0, str(BENCHES))
 sys.path.insert(0, str(TESTS))
 from sources import UI, number  # noqa: E402
 from test_channel import run_ngspice  # noqa: E402
+from test_clk_timing import figures, logical_lines  # noqa: E402
 
 VDD = 1.2
 HALF = VDD / 2
@@ -49,17 +50,6 @@ def split_deck(text):
     if not any(line.strip().lower() == ".control" for line in measures):
         raise ValueError("the div deck has no .control section after its .tran line")
     return lines[:starts[0]], measures
-
-
-def logical_lines(lines):
-    """Lines with their + continuations joined."""
-    joined = []
-    for line in lines:
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:].strip()
-        else:
-            joined.append(line.strip())
-    return joined
 
 
 def netlist_sections(text):
@@ -278,17 +268,6 @@ def bench_deck(fake=None, text=None):
 
 
 # RESULTS
-
-def figures(log):
-    """{name: value} of the printed figures, with None for one that is not a number."""
-    found = {}
-    for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)\s*$", log):
-        try:
-            found[name.lower()] = float(value)
-        except ValueError:
-            found[name.lower()] = None
-    return found
-
 
 def run(folder, fake=None, text=None):
     folder.mkdir()
