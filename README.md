@@ -88,8 +88,8 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 3d066ea
-(2026-12-23), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both configurations after 45 minutes of CI wall time (about 20,000 CPU s, read from the machine's runnable count every 10 s): all 27 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows and the nine rows of rx_pi and rx_div among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 45 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 17baf04
+(2026-12-23), with shared/ beside it and an empty HOME, which printed every row's figure as the run of 3d066ea did. It ended SIGNOFF PASS for both configurations after 43 minutes of CI wall time (about 19,200 CPU s, read from the machine's runnable count every 10 s): all 27 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows and the nine rows of rx_pi and rx_div among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 43 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
 `signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open.
 The analog blocks have not changed since the run of f630723, and the rows that rest on them alone
 (channel loss, return loss, alpha error, held common mode, offset, offset over temperature, SNDR,
@@ -138,7 +138,7 @@ run's figures, and the run of 3d066ea printed them again to the digits shown.
 | in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
 | threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
 | trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 4.12 / 3.18 / 4.74 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 3.71 / 3.15 / 4.42 CPU s a UI in CI beside the other benches (4.12 / 3.18 / 4.74 in the run of 3d066ea) | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
 configuration from their extracted layouts, and both meet the alpha row and the clock rows at every

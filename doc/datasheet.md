@@ -335,7 +335,7 @@ of 7d1f06f, beside the estimates the schematic carried before the block was draw
 rx_th is drawn and every bench simulates its extraction; the other analog blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
 sign-off figures of the lane, model, logic and flow benches come from the whole `.ci/run` on a clean
-clone of commit 3d066ea, started on 2026-12-23 (see the README for its verdict and time); those of
+clone of commit 17baf04, started on 2026-12-23, which printed the same figures as that of 3d066ea (see the README for its verdict and time); those of
 the analog block benches come from the clean-clone run of f630723, whose circuits are unchanged. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
 the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
@@ -370,7 +370,7 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 | Model margin at the CDR's phase against the best phase, trained codes | 74.7 against 74.8 mV | 74.9 against 74.9 mV | 72.3 against 72.4 mV | sign-off, model bench, noise-free, 14 dB cable | model |
 | Jitter tolerance at 1 and 10 MHz | 0.63 and 0.80 UI pp | 0.63 and 0.80 UI pp | 0.63 and 0.63 UI pp | sign-off, model bench, comparator noise alone, no random jitter | model |
 | Front-end energy | 5.62 pJ/bit | 4.87 pJ/bit | 6.48 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI, in CI | 4.12 s | 3.18 s | 4.74 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
+| Lane CPU a simulated UI, in CI | 3.71 s | 3.15 s | 4.42 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
 | Alpha and tap settled from reset to the end of the margin scan, logic on the model | 8,386 words | 10,293 words | 13,294 words | sign-off, model bench, CDR from a quarter UI early | model |
 | Model margin at the trained codes and at the best, 14 dB cable | 74.7 mV | 74.9 mV | 72.3 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
 | Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
