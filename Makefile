@@ -1,8 +1,9 @@
 PYTHON ?= python3
 # signoff runs one bench a core. The lane, model and logic benches start several simulations each, but each of
 # those waits until the machine has a core to spare (benches/cores.py), so the machine stays full without the 40
-# runnable tasks on 8 cores that made every run take 1.7 times its own CPU time. The flow bench stands fourth in
-# signoff/gompae.toml, so it starts at once, and routes on four threads.
+# runnable tasks on 8 cores that made every run take 1.7 times its own CPU time. signoff starts the benches in the
+# order of the rows, the flow's last of the locked ones, so the flow bench started 9 to 10 minutes in, and it routes
+# on four threads.
 SIGNOFF_JOBS ?= $(shell nproc)
 RX_TH_JOBS ?= 2
 export FLOW_CORES ?= 4
