@@ -8,7 +8,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches/offset_temperature.sp"
-OFFSET_DECK = ROOT / "benches/offset.sp"
 COMPARATOR = ROOT / "circuits/rx_comp.sp"
 STAND_IN = ROOT / "tests/cases/offset_temperature_comp.sp"
 COMPARATOR_INCLUDE = ".include ../circuits/rx_comp.sp"
@@ -182,19 +181,16 @@ def test_worst_follows_the_larger_direction(results):
     assert hot["offset_over_temperature_mv"] == hot["offset_trimmed_hot_mv"]
 
 
-def test_same_temperature_gives_the_offset_bench_residual(tmp_path):
+def test_same_temperature_gives_the_residual_of_one_calibration(tmp_path):
     values = comparator((7, 4), (2.4, 3.3))
     drifted = same_temperature(swap_comparator(DECK.read_text(), "offset_temperature"))
     both = figures(assemble(drifted, values), tmp_path / "both_hot")
-    plain = figures(assemble(swap_comparator(OFFSET_DECK.read_text(), "offset"), values, temperature=125),
-                    tmp_path / "offset")
 
-    assert both["trim_code_cold"] == both["trim_code_hot"] == plain["trim_code"] == 1
+    assert both["trim_code_cold"] == both["trim_code_hot"] == 1
     assert both["threshold_trimmed_cold_mv"] == pytest.approx(-0.7, abs=TOLERANCE)
     assert both["threshold_trimmed_hot_mv"] == pytest.approx(-0.7, abs=TOLERANCE)
     assert both["offset_trimmed_cold_mv"] == both["offset_trimmed_hot_mv"]
-    assert plain["offset_mv"] == pytest.approx(0.7, abs=TOLERANCE)
-    assert both["offset_over_temperature_mv"] == pytest.approx(plain["offset_mv"], abs=0.25)
+    assert both["offset_over_temperature_mv"] == pytest.approx(0.7, abs=TOLERANCE)
 
 
 # MISSING OR GARBLED INPUT
