@@ -177,8 +177,8 @@ class Calibration:
 # FIGURES
 
 def worst(records):
-    """The worst offset of one sample, {position: (calibration residual, sample's threshold in operation less
-    the mismatch-free one's)} in V: the larger of the residual and the magnitude of the difference, at the
+    """The worst offset of one sample, {position: (calibration residual, threshold in operation less the ideal
+    one)} in V: the larger of the residual and the magnitude of the difference, at the
     position where it is largest. Returns (offset, position, part)."""
     if not records:
         raise OffsetError("no comparator positions to judge")
@@ -227,7 +227,7 @@ def nominal_copy(netlist_text):
 
 def names(set_, position):
     tag = f"{set_}{position}"
-    return {"tag": tag, "inp": f"vip_{tag}", "inn": f"vin_{tag}", "q": f"q_{tag}",
+    return {"tag": tag, "inp": f"vip_{tag}", "inn": f"vin_{tag}", "calp": f"vcp_{tag}", "caln": f"vcn_{tag}", "q": f"q_{tag}",
             "ta": [f"vta{bit}_{tag}" for bit in range(4)], "tb": [f"vtb{bit}_{tag}" for bit in range(4)]}
 
 
@@ -260,6 +260,7 @@ def deck(header, netlist, nominal, vdd, cycles):
         lines += [f"xdrive_{set_} clk_{set_} ckin vdd vss rx_clk_inv24", f"cw_clk_{set_} clk_{set_} vss {CLOCK_WIRE}"]
     lines += ["", "* COMPARATORS",
               "* Each has its own held inputs, eight MIM units a side as a main hold, tracked through a 4u switch.",
+              "* Its calibration inputs sit on its own taps, moved by a source in series only to read its threshold in calibration.",
               "* Both sets share the ladder, so its own mismatch moves a sample and its mismatch-free copy alike."]
     for set_, cell in SETS.items():
         for position in POSITIONS:
@@ -277,7 +278,8 @@ def deck(header, netlist, nominal, vdd, cycles):
                     lines += [f"{source} {side}src{bit}_{tag} 0 dc 0", f"r{side}{bit}_{tag} {side}src{bit}_{tag} {side}{bit}_{tag} 1k",
                               f"cw{side}{bit}_{tag} {side}{bit}_{tag} vss {TRIM_WIRE}"]
             trims = " ".join(f"ta{bit}_{tag}" for bit in (3, 2, 1, 0)) + " " + " ".join(f"tb{bit}_{tag}" for bit in (3, 2, 1, 0))
-            lines += [f"xc_{tag} hp_{tag} hn_{tag} t<{position}> t<{8 - position}> t<4> clk_{set_} cal {trims} "
+            lines += [f"{net['calp']} cp_{tag} t<{position}> dc 0", f"{net['caln']} cn_{tag} t<{8 - position}> dc 0",
+                      f"xc_{tag} hp_{tag} hn_{tag} t<{position}> t<{8 - position}> cp_{tag} cn_{tag} clk_{set_} cal {trims} "
                       f"{net['q']} qb_{tag} vdd vss {cell}",
                       f"cwq_{tag} {net['q']} vss {DECISION_LOAD}", f"cwqb_{tag} qb_{tag} vss {DECISION_LOAD}"]
     saved = " ".join(f"v({names(set_, position)['q']})" for set_ in SETS for position in POSITIONS)
@@ -409,11 +411,13 @@ class Bench:
         for comparator in self.comparators:
             net = comparator.net
             if cal:
-                level, code = comparator.calibration.input, comparator.calibration.code
+                held, level, code = 0.0, comparator.calibration.input, comparator.calibration.code
             else:
-                level, code = comparator.operation.probe, comparator.calibration.kept
-            found[net["inp"]] = vcm + level / 2
-            found[net["inn"]] = vcm - level / 2
+                held, level, code = comparator.operation.probe, 0.0, comparator.calibration.kept
+            found[net["inp"]] = vcm + held / 2
+            found[net["inn"]] = vcm - held / 2
+            found[net["calp"]] = level / 2
+            found[net["caln"]] = -level / 2
             ta, tb = trim_levels(code, self.vdd)
             found |= dict(zip(net["ta"], ta)) | dict(zip(net["tb"], tb))
         return found
@@ -461,10 +465,18 @@ class Bench:
             session.close()
 
     def records(self):
-        """{position: (calibration residual of the sample, its threshold in operation less the mismatch-free one's)}"""
+        """{position: (calibration residual of the sample, its threshold in operation less the ideal one)}. The ideal
+        is the mismatch-free copy's threshold in operation less its own signed residual in calibration, where that
+        copy would decide had its trim left nothing: the copy's rounding to a whole code is no offset of the sample.
+        The trim acts on the signal pair's integrating nodes in both configurations, so a residual in calibration
+        carries over to operation unscaled."""
         by = {(comparator.set_, comparator.position): comparator for comparator in self.comparators}
-        return {position: (by["s", position].calibration.residual,
-                           by["s", position].operation.value - by["n", position].operation.value) for position in POSITIONS}
+        found = {}
+        for position in POSITIONS:
+            sample, nominal = by["s", position], by["n", position]
+            ideal = nominal.operation.value - nominal.calibration.thresholds[nominal.calibration.kept]
+            found[position] = (sample.calibration.residual, sample.operation.value - ideal)
+        return found
 
 
 def report(bench, step):

@@ -16,11 +16,11 @@ rclk clksrc clk 50
 vtrk trksrc 0 pulse({vdd} 0 340p 40p 40p {tpulse+180p} {tper})
 rtrk trksrc trk 50
 
-* HELD INPUTS
-* During calibration the main holds sit at vcm. The bench moves them apart by a slow ramp only to
-* read where the threshold lies.
-vsp srcp 0 pwl(0 {vcm+xstart/2} {ncycle*tper} {vcm+xstop/2})
-vsn srcn 0 pwl(0 {vcm-xstart/2} {ncycle*tper} {vcm-xstop/2})
+* CALIBRATION INPUTS
+* In calibration the signal gates sit on the comparator's own taps. The bench moves them apart by a
+* slow ramp, through a held copy of each tap, only to read where the threshold lies.
+vsp srcp t1 pwl(0 {xstart/2} {ncycle*tper} {xstop/2})
+vsn srcn t7 pwl(0 {-xstart/2} {ncycle*tper} {-xstop/2})
 rsp srcp trkp 50
 rsn srcn trkn 50
 XMTP holdp trk trkp vss sg13_lv_nmos w=4u l=0.13u ng=1
@@ -45,8 +45,7 @@ cwp holdp vss 6f ; estimated wire load
 cwn holdn vss 6f ; estimated wire load
 
 * REFERENCES
-* Ladder taps replaced by sources behind 1 kohm and a decoupling capacitor, since only vmid
-* reaches the reference pair during calibration.
+* Ladder taps replaced by sources behind 1 kohm and a decoupling capacitor
 vtap1 tapsrc1 0 {vcm*0.8}
 vtap4 tapsrc4 0 {vcm}
 vtap7 tapsrc7 0 {vcm*1.2}
@@ -58,9 +57,9 @@ XCT4 t4 vss cap_cmim w=40u l=40u
 XCT7 t7 vss cap_cmim w=40u l=40u
 
 * COMPARATOR IN CALIBRATION
-* Comparator 1 of a bank, whose reference pair is tied to vmid through its cal switches.
+* Comparator 1 of a bank, its held inputs idle at vcm as the main holds are in reset
 vcal cal 0 {vdd}
-xdut holdp holdn t1 t7 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+xdut t4 t4 t1 t7 holdp holdn clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
 
 * TRIM LINES
 * The signed code is decoded as the logic does it: the magnitude goes on ta for a negative code and
@@ -338,7 +337,7 @@ while half < 2
     end
 
     * band edges and the temperature the run saw
-    let vheld = v(holdp) - v(holdn)
+    let vheld = v(holdp) - v(holdn) - v(t1) + v(t7)
     let tnow = tfirst + flip * tp - 5e-12
     let tlast = tnow - tp
     meas tran heldfirst find vheld at=$&tnow

@@ -1,4 +1,4 @@
-.subckt rx_comp inp inn refp refn vmid clk cal ta<3> ta<2> ta<1> ta<0> tb<3> tb<2> tb<1> tb<0> q qb vdd vss
+.subckt rx_comp inp inn refp refn calp caln clk cal ta<3> ta<2> ta<1> ta<0> tb<3> tb<2> tb<1> tb<0> q qb vdd vss
 
 * CLOCK AND CAL INVERTERS
 XMCKP clkb clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -6,11 +6,21 @@ XMCKN clkb clk vss vss sg13_lv_nmos w=1.33u l=0.13u ng=1
 XMCLP calb cal vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 XMCLN calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
-* REFERENCE SWITCHES
-XMSP refp calb rp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMSN refn calb rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMCP vmid cal rp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XMCN vmid cal rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+* INPUT SWITCHES
+* In calibration the signal gates move from the held inputs to calp and caln, which rx_fe ties to the
+* comparator's own taps, so the trim also nulls the gain mismatch between the two pairs that scales
+* each threshold with its reference. The tail step lifts the gate nodes behind these switches, and
+* their resistance mismatch leaves an offset that differs between the two paths. At 1u (1.6 kohm at
+* slow, sizing/tables/switch_slow.csv) it stays near 1 mV sigma.
+XMIP inp calb gp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMIN inn calb gn vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMKP calp cal gp vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMKN caln cal gn vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* REFERENCE SERIES SWITCHES
+* Always on, so the reference gates keep the series resistance they were sized with
+XMSP refp vdd rp vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XMSN refn vdd rn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * Each reference gate carries about 90 fF, like the signal gates on their hold, because the tail
 * step would otherwise lift the small gate nodes behind the switches and shrink the reference by 17%.
@@ -25,8 +35,8 @@ XMHN vdd rn vdd vdd sg13_lv_pmos w=4u l=2u ng=1
 * thresholds at 0.65 of the reference, against 0.90 now.
 XMTS tails clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMTR tailr clkb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-XM1 da inp tails vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gm/ID 7.5 at |VGS| 0.69 V while integrating, sizing/tables/pmos_pair_tt.csv L=0.13u
-XM2 db inn tails vdd sg13_lv_pmos w=2u l=0.13u ng=1
+XM1 da gp tails vdd sg13_lv_pmos w=2u l=0.13u ng=1 ; gm/ID 7.5 at |VGS| 0.69 V while integrating, sizing/tables/pmos_pair_tt.csv L=0.13u
+XM2 db gn tails vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM3 db rp tailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XM4 da rn tailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XMRA da clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1

@@ -23,23 +23,23 @@ xth padp padn sep sen sop son smp smpn tme tmo tbe<2> tbe<1> tbe<0> tbo<2> tbo<1
 
 * EVEN COMPARATORS
 * Comparator c (even k = c + 1, odd k = c - 6) takes ta<3:0> from trim<8c+3:8c> and tb<3:0> from
-* trim<8c+7:8c+4>, the order of the logic's trim port.
-xcqe1 sep sen t<1> t<7> t<4> cke cal trim<3> trim<2> trim<1> trim<0> trim<7> trim<6> trim<5> trim<4> qe1 qbe1 vdd vss rx_comp
-xcqe2 sep sen t<2> t<6> t<4> cke cal trim<11> trim<10> trim<9> trim<8> trim<15> trim<14> trim<13> trim<12> qe2 qbe2 vdd vss rx_comp
-xcqe3 sep sen t<3> t<5> t<4> cke cal trim<19> trim<18> trim<17> trim<16> trim<23> trim<22> trim<21> trim<20> qe3 qbe3 vdd vss rx_comp
-xcqe4 sep sen t<4> t<4> t<4> cke cal trim<27> trim<26> trim<25> trim<24> trim<31> trim<30> trim<29> trim<28> qe4 qbe4 vdd vss rx_comp
-xcqe5 sep sen t<5> t<3> t<4> cke cal trim<35> trim<34> trim<33> trim<32> trim<39> trim<38> trim<37> trim<36> qe5 qbe5 vdd vss rx_comp
-xcqe6 sep sen t<6> t<2> t<4> cke cal trim<43> trim<42> trim<41> trim<40> trim<47> trim<46> trim<45> trim<44> qe6 qbe6 vdd vss rx_comp
-xcqe7 sep sen t<7> t<1> t<4> cke cal trim<51> trim<50> trim<49> trim<48> trim<55> trim<54> trim<53> trim<52> qe7 qbe7 vdd vss rx_comp
+* trim<8c+7:8c+4>, the order of the logic's trim port. Each is calibrated on its own reference taps.
+xcqe1 sep sen t<1> t<7> t<1> t<7> cke cal trim<3> trim<2> trim<1> trim<0> trim<7> trim<6> trim<5> trim<4> qe1 qbe1 vdd vss rx_comp
+xcqe2 sep sen t<2> t<6> t<2> t<6> cke cal trim<11> trim<10> trim<9> trim<8> trim<15> trim<14> trim<13> trim<12> qe2 qbe2 vdd vss rx_comp
+xcqe3 sep sen t<3> t<5> t<3> t<5> cke cal trim<19> trim<18> trim<17> trim<16> trim<23> trim<22> trim<21> trim<20> qe3 qbe3 vdd vss rx_comp
+xcqe4 sep sen t<4> t<4> t<4> t<4> cke cal trim<27> trim<26> trim<25> trim<24> trim<31> trim<30> trim<29> trim<28> qe4 qbe4 vdd vss rx_comp
+xcqe5 sep sen t<5> t<3> t<5> t<3> cke cal trim<35> trim<34> trim<33> trim<32> trim<39> trim<38> trim<37> trim<36> qe5 qbe5 vdd vss rx_comp
+xcqe6 sep sen t<6> t<2> t<6> t<2> cke cal trim<43> trim<42> trim<41> trim<40> trim<47> trim<46> trim<45> trim<44> qe6 qbe6 vdd vss rx_comp
+xcqe7 sep sen t<7> t<1> t<7> t<1> cke cal trim<51> trim<50> trim<49> trim<48> trim<55> trim<54> trim<53> trim<52> qe7 qbe7 vdd vss rx_comp
 
 * ODD COMPARATORS
-xcqo1 sop son t<1> t<7> t<4> cko cal trim<59> trim<58> trim<57> trim<56> trim<63> trim<62> trim<61> trim<60> qo1 qbo1 vdd vss rx_comp
-xcqo2 sop son t<2> t<6> t<4> cko cal trim<67> trim<66> trim<65> trim<64> trim<71> trim<70> trim<69> trim<68> qo2 qbo2 vdd vss rx_comp
-xcqo3 sop son t<3> t<5> t<4> cko cal trim<75> trim<74> trim<73> trim<72> trim<79> trim<78> trim<77> trim<76> qo3 qbo3 vdd vss rx_comp
-xcqo4 sop son t<4> t<4> t<4> cko cal trim<83> trim<82> trim<81> trim<80> trim<87> trim<86> trim<85> trim<84> qo4 qbo4 vdd vss rx_comp
-xcqo5 sop son t<5> t<3> t<4> cko cal trim<91> trim<90> trim<89> trim<88> trim<95> trim<94> trim<93> trim<92> qo5 qbo5 vdd vss rx_comp
-xcqo6 sop son t<6> t<2> t<4> cko cal trim<99> trim<98> trim<97> trim<96> trim<103> trim<102> trim<101> trim<100> qo6 qbo6 vdd vss rx_comp
-xcqo7 sop son t<7> t<1> t<4> cko cal trim<107> trim<106> trim<105> trim<104> trim<111> trim<110>
+xcqo1 sop son t<1> t<7> t<1> t<7> cko cal trim<59> trim<58> trim<57> trim<56> trim<63> trim<62> trim<61> trim<60> qo1 qbo1 vdd vss rx_comp
+xcqo2 sop son t<2> t<6> t<2> t<6> cko cal trim<67> trim<66> trim<65> trim<64> trim<71> trim<70> trim<69> trim<68> qo2 qbo2 vdd vss rx_comp
+xcqo3 sop son t<3> t<5> t<3> t<5> cko cal trim<75> trim<74> trim<73> trim<72> trim<79> trim<78> trim<77> trim<76> qo3 qbo3 vdd vss rx_comp
+xcqo4 sop son t<4> t<4> t<4> t<4> cko cal trim<83> trim<82> trim<81> trim<80> trim<87> trim<86> trim<85> trim<84> qo4 qbo4 vdd vss rx_comp
+xcqo5 sop son t<5> t<3> t<5> t<3> cko cal trim<91> trim<90> trim<89> trim<88> trim<95> trim<94> trim<93> trim<92> qo5 qbo5 vdd vss rx_comp
+xcqo6 sop son t<6> t<2> t<6> t<2> cko cal trim<99> trim<98> trim<97> trim<96> trim<103> trim<102> trim<101> trim<100> qo6 qbo6 vdd vss rx_comp
+xcqo7 sop son t<7> t<1> t<7> t<1> cko cal trim<107> trim<106> trim<105> trim<104> trim<111> trim<110>
 + trim<109> trim<108> qo7 qbo7 vdd vss rx_comp
 
 * ESTIMATED WIRE LOADS

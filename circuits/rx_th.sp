@@ -50,13 +50,13 @@ xcn platen vss cap_cmim w=5u l=5u
 
 * device replica
 * One eighth of the main node's device capacitance that the slice's own switches do not already
-* copy, mostly the comparator gates and their wire. Trimmed in place, behind the pad with rx_clk
-* and the fourteen comparators, so that alpha falls on the code midway between the slow and fast
-* corners (th bench, schematic).
+* copy, mostly the comparators' input switches and gates and their wire. Trimmed in place, behind
+* the pad with rx_clk and the fourteen comparators, so that alpha falls on the code midway between
+* the slow and fast corners (th bench, extracted).
 * The slice's share of the main node's wiring is drawn, not written here: two Metal2 segments per
 * plate in layout/rx_th.py, trimmed with the th bench on the extraction.
-xmgp vdd platep vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
-xmgn vdd platen vdd vdd sg13_lv_pmos w=1.14u l=0.13u ng=1
+xmgp vdd platep vdd vdd sg13_lv_pmos w=3.1u l=0.13u ng=1
+xmgn vdd platen vdd vdd sg13_lv_pmos w=3.1u l=0.13u ng=1
 .ends rx_th_slice
 
 * TRACK-AND-HOLD WITH ALPHA BANKS

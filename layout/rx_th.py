@@ -29,13 +29,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 
+REPLICA_W = 3.1    # width of a plate's pmos replica, um, as xmgp in the schematic
+
 # Kit PCells: name in the GDS, PCell, parameters (strings, as the PCells take them)
 DEVICES = {
     "nmos_w80_ng20": ("nmos", {"w": "80u", "l": "0.13u", "ng": "20"}),  # master
     "nmos_w40_ng10": ("nmos", {"w": "40u", "l": "0.13u", "ng": "10"}),  # master dummy
     "nmos_w20_ng4": ("nmos", {"w": "20u", "l": "0.13u", "ng": "4"}),    # slave
     "nmos_w3_ng2": ("nmos", {"w": "3u", "l": "0.13u", "ng": "2"}),      # reset, bank track and share
-    "pmos_w1p14": ("pmos", {"w": "1.14u", "l": "0.13u", "ng": "1"}),    # bank device replica
+    "pmos_replica": ("pmos", {"w": f"{REPLICA_W}u", "l": "0.13u", "ng": "1"}),  # bank device replica
     "cmim_5x5": ("cmim", {"w": "5u", "l": "5u"}),                       # capacitor unit
 }
 
@@ -83,7 +85,7 @@ HALF_Y = (23.0, -23.0)
 STACK = ["trkn", "vss1", "hp", "vss3", "rp", "vss5", "rp2", "vss7", "tb0", "vss9", "tb1", "vss11", "tb2",
          "vss13", "sh0", "vss15", "sh1", "vss17", "sh2", "vss19", "vdd", "vss", "rn2", "vss22", "rn",
          "vss24", "hn", "vss26", "trkp"]
-REPLICA = (11.3, 11.3)   # lengths of a plate's two replica segments, um, trimmed in place (th bench, extracted)
+REPLICA = (13.5, 13.5)   # lengths of a plate's two replica segments, um, trimmed in place (th bench, extracted)
 YS = {name: round(0.35 * (len(STACK) - 1) - 0.7 * j, 3) for j, name in enumerate(STACK)}
 HS0 = YS["trkn"] - 0.05   # half-slice origin above the stack centre
 MIM_EDGE = HS0 + 5.9      # MIM unit edge nearest the stack
@@ -197,7 +199,8 @@ def unit_stub(f, cx, edge):
 def half_slice(f, x, nets, dev, ys):
     """Track and share switches and pmos replica of one bank plate, above the stack (flip the frame
     for below). nets: trk, tgt (the hold node it is shared onto), tb, sh; ys: bus y by name."""
-    n3, p1 = dev["nmos_w3_ng2"], dev["pmos_w1p14"]
+    n3, p1 = dev["nmos_w3_ng2"], dev["pmos_replica"]
+    w = REPLICA_W
     hs = HS0
     mt, ms, mg = x + 0.3, x + 2.5, x + 4.9
     g = Frame(f.cell, f.X, f.Y + f.s * (hs + 1.2), f.s)      # devices' own frame: Activ from y = 0
@@ -222,20 +225,20 @@ def half_slice(f, x, nets, dev, ys):
     # pmos replica: stripes and ntap on vdd by a Metal1 bar below, gate pad above to the plate bar
     g.rect("m1", mg + 0.07, -0.25, x + 6.50, 0.05)
     ntap_x = x + 6.07
-    g.rect("act", ntap_x, 0.0, ntap_x + 0.5, 1.14)
-    g.rect("m1", ntap_x + 0.07, -0.25, ntap_x + 0.43, 1.14)
-    for cy in (0.16, 0.52, 0.88):
-        g.sq("cnt", ntap_x + 0.25, cy, 0.16)
-    g.rect("nw", mg - 0.31, -0.31, ntap_x + 0.74, 1.45)
-    g.rect("gp", mg + 0.255, 1.30, mg + 0.555, 1.67)
-    g.sq("cnt", mg + 0.405, 1.52, 0.16)
-    g.rect("m1", mg + 0.255, 1.37, mg + 0.555, 1.67)
-    via12(g, mg + 0.405, 1.52)
+    g.rect("act", ntap_x, 0.0, ntap_x + 0.5, w)
+    g.rect("m1", ntap_x + 0.07, -0.25, ntap_x + 0.43, w)
+    for k in range(int((w - 0.42) / 0.36) + 1):
+        g.sq("cnt", ntap_x + 0.25, q(0.16 + 0.36 * k), 0.16)
+    g.rect("nw", mg - 0.31, -0.31, ntap_x + 0.74, w + 0.31)
+    g.rect("gp", mg + 0.255, w + 0.16, mg + 0.555, w + 0.53)
+    g.sq("cnt", mg + 0.405, w + 0.38, 0.16)
+    g.rect("m1", mg + 0.255, w + 0.23, mg + 0.555, w + 0.53)
+    via12(g, mg + 0.405, w + 0.38)
     via12(g, ntap_x + 0.25 - 0.0, -0.10)
     via23(g, ntap_x + 0.25, -0.10)
     # plate bar: track drain, share source, pmos gate; Via2/Via3 up to the unit's Metal4 strap
     g.rect("m2", mt + stripe_x(1) - 0.15, 1.05, mg + 0.56, 1.35)
-    g.rect("m2", mg + 0.25, 1.05, mg + 0.56, 1.67)
+    g.rect("m2", mg + 0.25, 1.05, mg + 0.56, w + 0.53)
     via23(g, x + 2.45, 1.2)            # Via2 beside Via3, their Metal3 pads overlapping
     via34(g, x + 2.1, 1.2)
     rows = ("rp", "rp2") if f.s > 0 else ("rn", "rn2")

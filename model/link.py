@@ -146,7 +146,8 @@ def dfe(codes, tap, previous=0):
 def calibrate(params):
     """Signed trim steps [parity, k-1] that offset calibration settles on, and the comparators it fails on.
 
-    With cal high every comparator sees zero against its threshold in calibration, and the walk starts at
+    With cal high every comparator has its own reference taps on both of its pairs, so its decision turns on
+    its threshold in calibration alone, the input offset at which it would reverse at trim 0. The walk starts at
     trim 0 and steps the way the majority of decisions pushes until the majority reverses between two
     adjacent codes. It keeps the code whose threshold lies nearer zero, which is the code nearer an even split
     whatever the noise. A tie keeps the code reached first, the one of smaller magnitude. The lane bench

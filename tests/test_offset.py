@@ -250,7 +250,8 @@ def benches(tmp_path_factory):
     for name, gain in (("gain_high", 1.05), ("gain_low", 0.95)):
         folder = tmp_path_factory.mktemp(name)
         spiceinit(folder)
-        header, nets = netlist(folder, stand_in(5.3, gain, 5.3, 2.0), stand_in(0.0, 1.0, 0.0, 2.0))
+        # The mismatch-free copy keeps code 0 with 0.9 mV left, which the ideal threshold takes back out.
+        header, nets = netlist(folder, stand_in(5.3, gain, 5.3, 2.0), stand_in(0.9, 1.0, 0.9, 2.0))
         bench = offset.Bench(folder, header, nets, 1.2, nominal="")
         bench.run(folder / "ngspice.log")
         found[name] = bench
@@ -265,6 +266,7 @@ def test_bench_finds_the_stand_ins_codes_and_residual(benches):
                 assert comparator.calibration.residual == pytest.approx(0.7e-3, abs=0.3e-3)
             else:
                 assert comparator.calibration.kept == 0
+                assert comparator.calibration.thresholds[0] == pytest.approx(0.9e-3, abs=0.3e-3)
 
 
 @pytest.mark.parametrize("name, gain", [("gain_high", 1.05), ("gain_low", 0.95)])

@@ -51,8 +51,8 @@ xladder vcm t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss rx_ladder
 
 * BANK
 * Every trim at code 0, its eight lines driven low through 1 kohm as the logic drives them.
-.subckt comp_untrimmed inp inn refp refn vmid clk cal q qb vdd vss
-xcomp inp inn refp refn vmid clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+.subckt comp_untrimmed inp inn refp refn clk cal q qb vdd vss
+xcomp inp inn refp refn refp refn clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
 rta3 ta3 vss 1k
 rta2 ta2 vss 1k
 rta1 ta1 vss 1k
@@ -63,13 +63,13 @@ rtb1 tb1 vss 1k
 rtb0 tb0 vss 1k
 .ends comp_untrimmed
 vcal cal 0 0
-xc1 sep sen t1 t7 t4 clk cal q1 qb1 vdd vss comp_untrimmed
-xc2 sep sen t2 t6 t4 clk cal q2 qb2 vdd vss comp_untrimmed
-xc3 sep sen t3 t5 t4 clk cal q3 qb3 vdd vss comp_untrimmed
-xc4 sep sen t4 t4 t4 clk cal q4 qb4 vdd vss comp_untrimmed
-xc5 sep sen t5 t3 t4 clk cal q5 qb5 vdd vss comp_untrimmed
-xc6 sep sen t6 t2 t4 clk cal q6 qb6 vdd vss comp_untrimmed
-xc7 sep sen t7 t1 t4 clk cal q7 qb7 vdd vss comp_untrimmed
+xc1 sep sen t1 t7 clk cal q1 qb1 vdd vss comp_untrimmed
+xc2 sep sen t2 t6 clk cal q2 qb2 vdd vss comp_untrimmed
+xc3 sep sen t3 t5 clk cal q3 qb3 vdd vss comp_untrimmed
+xc4 sep sen t4 t4 clk cal q4 qb4 vdd vss comp_untrimmed
+xc5 sep sen t5 t3 clk cal q5 qb5 vdd vss comp_untrimmed
+xc6 sep sen t6 t2 clk cal q6 qb6 vdd vss comp_untrimmed
+xc7 sep sen t7 t1 clk cal q7 qb7 vdd vss comp_untrimmed
 
 * encoder inputs and wire
 xl1 l1 q1 vdd vss sg13g2_inv_1

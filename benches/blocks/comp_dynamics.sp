@@ -52,7 +52,7 @@ xladder vcm t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss rx_ladder
 * Comparator 4 of a bank on its own supply vddc, which gives the energy. Its trim is at code 0, the
 * eight lines driven low through 1 kohm.
 vcal cal 0 0
-xdut holdp holdn t4 t4 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vddc vss rx_comp
+xdut holdp holdn t4 t4 t4 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vddc vss rx_comp
 rta3 ta3 vss 1k
 rta2 ta2 vss 1k
 rta1 ta1 vss 1k

@@ -11,12 +11,15 @@ vcm vcm 0 {vcm}
 
 * INPUT STAGE REPLICA
 * The pairs and tail of rx_comp frozen halfway through integration, with the integrating nodes held
-* at vint through noiseless resistors. The noise they carry is referred to inp.
+* at vint through noiseless resistors. The noise they carry is referred to inp. The signal gates sit
+* behind their input switches, whose own noise is counted too.
 vnin nin vcm dc 0 ac 1
+xrip rgp vdd nin vss sg13_lv_nmos w=1u l=0.13u ng=1
+xrin rgn vdd vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
 xrts rtails vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 xrtr rtailr vss vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xr1 rda nin rtails vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xr2 rdb vcm rtails vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xr1 rda rgp rtails vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xr2 rdb rgn rtails vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xr3 rdb vcm rtailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xr4 rda vcm rtailr vdd sg13_lv_pmos w=2u l=0.13u ng=1
 vint vintn 0 {vint}
@@ -29,7 +32,7 @@ rlb rdb vintn 1k noisy=0
 vclk clksrc 0 pulse(0 {vdd} 100p 40p 40p 800p 1.6667n)
 rclk clksrc clk 50
 vcal cal 0 0
-xdut vcm vcm vcm vcm vcm clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+xdut vcm vcm vcm vcm vcm vcm clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
 rta3 ta3 vss 1k
 rta2 ta2 vss 1k
 rta1 ta1 vss 1k
@@ -40,9 +43,9 @@ rtb1 tb1 vss 1k
 rtb0 tb0 vss 1k
 
 * INPUT CAPACITANCE
-* Another copy in reset, as its gate sits on the shared node while the bank shares.
+* Another copy in reset, as its input switch and gate sit on the shared node while the bank shares.
 vcin cin vcm dc 0 ac 1
-xcin cin vcm vcm vcm vcm vss cal cta3 cta2 cta1 cta0 ctb3 ctb2 ctb1 ctb0 cq cqb vdd vss rx_comp
+xcin cin vcm vcm vcm vcm vcm vss cal cta3 cta2 cta1 cta0 ctb3 ctb2 ctb1 ctb0 cq cqb vdd vss rx_comp
 rcta3 cta3 vss 1k
 rcta2 cta2 vss 1k
 rcta1 cta1 vss 1k

@@ -52,7 +52,7 @@ xladder vcm t8 t7 t6 t5 t4 t3 t2 t1 t0 vdd vss rx_ladder
 
 * DEVICE UNDER TEST
 vcal cal 0 0
-xdut holdp holdn t4 t4 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
+xdut holdp holdn t4 t4 t4 t4 clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss rx_comp
 
 * TRIM LINES
 * Decoded from the signed code as the logic does it: the magnitude goes on ta for a negative code and

@@ -1,14 +1,14 @@
 * Ideal stand-in for rx_comp, included by tests/test_offset_temperature.py in place of circuits/rx_comp.sp
 * The test sets comp_offset_cold, comp_offset_hot, comp_step_cold and comp_step_hot (V at -40 C and
 * 125 C, taken as straight lines in between) and comp_trim_wired (1, or 0 for trim lines that are lost).
-.subckt rx_comp inp inn refp refn vmid clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss
+.subckt rx_comp inp inn refp refn calp caln clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss
 
 * TRIM CODE
 * Signed and in units, with a unit on tb raising the threshold as the trim capacitors do.
 bcode code vss v = comp_trim_wired * (8*v(tb3, ta3) + 4*v(tb2, ta2) + 2*v(tb1, ta1) + v(tb0, ta0)) / v(vdd, vss)
 
 * DECISION
-bdecide decided vss v = v(vdd, vss) * (0.5 + 0.5 * tanh((v(inp, inn)
+bdecide decided vss v = v(vdd, vss) * (0.5 + 0.5 * tanh((v(calp, caln) - v(refp, refn)
 + + comp_offset_cold + (comp_offset_hot - comp_offset_cold) * (temper + 40) / 165
 + - (comp_step_cold + (comp_step_hot - comp_step_cold) * (temper + 40) / 165) * v(code, vss)) / 10u))
 
