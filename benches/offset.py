@@ -23,7 +23,7 @@ CLOCK_RISE = 420e-12
 PULSE = 800e-12
 HOLD_START = 340e-12
 TRACK_START = 1360e-12
-TSTEP = "10p"  # as the lane's block decks, within 0.43 mV of the tight reference (doc/solver_reference.md)
+TSTEP = "10p"  # every threshold within 0.13 mV of a reltol 1e-4, 2 ps reference run (doc/solver_reference.md)
 WARM_UP = 2  # cycles after the operating point whose decisions are not used
 SETTLE = 1  # cycles after cal changes whose decisions are not used
 
@@ -241,13 +241,15 @@ def trim_levels(code, vdd):
     return (bits, zeros) if code > 0 else (zeros, bits)
 
 
-def deck(header, netlist, nominal, vdd, cycles):
+def deck(header, netlist, nominal, vdd, cycles, positions=POSITIONS):
     vcm = vdd / 4
     lines = [f".include {header}", f".include {netlist}", f".include {nominal}", "",
              "vdd vdd 0 {vdd}", "vss vss 0 0", "",
              "* REFERENCES",
              "vcm vcmsrc 0 {vdd/4}", f"rcm vcmsrc vcm {VCM_SOURCE}",
              "xladder vcm t<8> t<7> t<6> t<5> t<4> t<3> t<2> t<1> t<0> vdd vss rx_ladder", "",
+             "* TEMPERATURE PROBE",
+             "btemperature temperature 0 v = temper", "",
              "* CLOCKS",
              "* The comparator clock comes from rx_clk's final inverter, one for each set of seven.",
              f"vck cksrc 0 pulse({{vdd}} 0 {number(CLOCK_RISE - EDGE / 2)} {number(EDGE)} {number(EDGE)} {number(PULSE)} {number(PERIOD)})",
@@ -263,7 +265,7 @@ def deck(header, netlist, nominal, vdd, cycles):
               "* Its calibration inputs sit on its own taps, moved by a source in series only to read its threshold in calibration.",
               "* Both sets share the ladder, so its own mismatch moves a sample and its mismatch-free copy alike."]
     for set_, cell in SETS.items():
-        for position in POSITIONS:
+        for position in positions:
             net = names(set_, position)
             tag = net["tag"]
             lines += [f"{net['inp']} ip_{tag} 0 dc {number(vcm)}", f"{net['inn']} in_{tag} 0 dc {number(vcm)}",
@@ -282,7 +284,7 @@ def deck(header, netlist, nominal, vdd, cycles):
                       f"xc_{tag} hp_{tag} hn_{tag} t<{position}> t<{8 - position}> cp_{tag} cn_{tag} clk_{set_} cal {trims} "
                       f"{net['q']} qb_{tag} vdd vss {cell}",
                       f"cwq_{tag} {net['q']} vss {DECISION_LOAD}", f"cwqb_{tag} qb_{tag} vss {DECISION_LOAD}"]
-    saved = " ".join(f"v({names(set_, position)['q']})" for set_ in SETS for position in POSITIONS)
+    saved = " ".join(["v(temperature)"] + [f"v({names(set_, position)['q']})" for set_ in SETS for position in positions])
     lines += ["", f".save {saved}", f".tran {TSTEP} {number((cycles + 1) * PERIOD)}", ".end", ""]
     return "\n".join(["* offset"] + lines)
 
@@ -300,7 +302,9 @@ class Session:
     """One ngspice run driven line by line through its standard input, so that a transient can be stopped at
     each decision, read, and resumed with other source values."""
 
-    def __init__(self, deck_path, log_path, timeout=1800):
+    def __init__(self, deck_path, log_path, temperature=None, timeout=1800):
+        """temperature, where given, replaces the corner's before the transient starts."""
+        self.temperature = temperature
         self.log = open(log_path, "w")
         self.count = 0
         self.started = False
@@ -338,7 +342,13 @@ class Session:
         return text
 
     def advance(self, moment):
-        self.send(["delete all", f"stop when time > {number(moment)}", "resume" if self.started else "run"])
+        if self.started:
+            start = ["resume"]
+        elif self.temperature is None:
+            start = ["run"]
+        else:
+            start = [f"option temp={number(self.temperature)}", "run"]
+        self.send(["delete all", f"stop when time > {number(moment)}", *start])
         self.started = True
 
     def read(self, vectors, moment):
@@ -390,16 +400,18 @@ def plan_threshold(position, vdd):
 
 
 class Bench:
-    def __init__(self, folder, header, netlist, vdd, max_cycles=80, nominal=None):
+    def __init__(self, folder, header, netlist, vdd, positions=POSITIONS, name="offset", max_cycles=80, nominal=None):
         """nominal, where given, is the text of rx_comp_nominal in place of the copy made from the netlist."""
-        self.folder, self.vdd, self.max_cycles = Path(folder), vdd, max_cycles
+        self.folder, self.vdd, self.positions, self.max_cycles = Path(folder), vdd, tuple(positions), max_cycles
+        if not self.positions or any(position not in POSITIONS for position in self.positions):
+            raise OffsetError(f"comparator positions must be among 1 to 7, not {positions}")
         path = self.folder / "rx_comp_nominal.spice"
         path.write_text(nominal_copy(Path(netlist).read_text()) if nominal is None else nominal)
-        nominal = path
-        self.deck_path = self.folder / "offset.sp"
-        self.deck_path.write_text(deck(header, netlist, nominal, vdd, max_cycles))
-        self.comparators = [Comparator(set_, position) for set_ in SETS for position in POSITIONS]
+        self.deck_path = self.folder / f"{name}.sp"
+        self.deck_path.write_text(deck(header, netlist, path, vdd, max_cycles, self.positions))
+        self.comparators = [Comparator(set_, position) for set_ in SETS for position in self.positions]
         self.cycle = 0
+        self.cycles = 0
         self.applied = {}
 
     def read_time(self, cycle):
@@ -429,38 +441,67 @@ class Bench:
         self.applied |= changed
 
     def decide(self, session):
-        """Runs to the next read and returns each comparator's decision of this cycle."""
+        """Runs to the next read and returns each comparator's decision of this cycle. The first read of a
+        session also checks that the circuit runs at the session's temperature."""
         if self.cycle >= self.max_cycles:
             raise OffsetError(f"the searches did not finish within {self.max_cycles} comparator cycles")
         moment = self.read_time(self.cycle)
         session.advance(moment)
-        values = session.read([f"v({comparator.net['q']})" for comparator in self.comparators], moment)
+        vectors = [f"v({comparator.net['q']})" for comparator in self.comparators]
+        values = session.read(vectors + ["v(temperature)"] * (self.cycle == 0), moment)
+        if self.cycle == 0 and session.temperature is not None and abs(values["v(temperature)"] - session.temperature) > 0.01:
+            raise OffsetError(f"the circuit runs at {values['v(temperature)']:g} C in place of {session.temperature:g} C")
         self.cycle += 1
-        return [values[f"v({comparator.net['q']})"] > DECIDED * self.vdd for comparator in self.comparators]
+        self.cycles += 1
+        return [values[vector] > DECIDED * self.vdd for vector in vectors]
+
+    def open(self, log, temperature=None):
+        self.cycle, self.applied = 0, {}
+        return Session(self.deck_path, log, temperature)
+
+    def calibrate(self, session):
+        self.apply(session, cal=True)
+        for _ in range(WARM_UP):
+            self.decide(session)
+        while not all(comparator.calibration.done for comparator in self.comparators):
+            for comparator, decision in zip(self.comparators, self.decide(session)):
+                if not comparator.calibration.done:
+                    comparator.calibration.take(decision)
+            self.apply(session, cal=True)
+
+    def operate(self, session, settle):
+        for comparator in self.comparators:
+            centre = plan_threshold(comparator.position, self.vdd)
+            comparator.operation = Threshold(centre - OPERATION_WINDOW, centre + OPERATION_WINDOW)
+        self.apply(session, cal=False)
+        for _ in range(settle):
+            self.decide(session)
+        while not all(comparator.operation.done for comparator in self.comparators):
+            for comparator, decision in zip(self.comparators, self.decide(session)):
+                if not comparator.operation.done:
+                    comparator.operation.take(decision)
+            self.apply(session, cal=False)
 
     def run(self, log):
-        session = Session(self.deck_path, log)
+        """Calibration and then operation in one transient at the corner's temperature."""
+        session = self.open(log)
         try:
-            self.apply(session, cal=True)
-            for _ in range(WARM_UP):
-                self.decide(session)
-            while not all(comparator.calibration.done for comparator in self.comparators):
-                for comparator, decision in zip(self.comparators, self.decide(session)):
-                    if not comparator.calibration.done:
-                        comparator.calibration.take(decision)
-                self.apply(session, cal=True)
-            self.calibration_cycles = self.cycle
-            for comparator in self.comparators:
-                centre = plan_threshold(comparator.position, self.vdd)
-                comparator.operation = Threshold(centre - OPERATION_WINDOW, centre + OPERATION_WINDOW)
-            self.apply(session, cal=False)
-            for _ in range(SETTLE):
-                self.decide(session)
-            while not all(comparator.operation.done for comparator in self.comparators):
-                for comparator, decision in zip(self.comparators, self.decide(session)):
-                    if not comparator.operation.done:
-                        comparator.operation.take(decision)
-                self.apply(session, cal=False)
+            self.calibrate(session)
+            self.operate(session, SETTLE)
+        finally:
+            session.close()
+
+    def across(self, log, found_at, read_at):
+        """Calibration at one temperature, and operation at another with the codes found, each in a transient
+        of its own."""
+        session = self.open(f"{log}_calibration.log", found_at)
+        try:
+            self.calibrate(session)
+        finally:
+            session.close()
+        session = self.open(f"{log}_operation.log", read_at)
+        try:
+            self.operate(session, WARM_UP)
         finally:
             session.close()
 
@@ -472,26 +513,67 @@ class Bench:
         carries over to operation unscaled."""
         by = {(comparator.set_, comparator.position): comparator for comparator in self.comparators}
         found = {}
-        for position in POSITIONS:
+        for position in self.positions:
             sample, nominal = by["s", position], by["n", position]
             ideal = nominal.operation.value - nominal.calibration.thresholds[nominal.calibration.kept]
             found[position] = (sample.calibration.residual, sample.operation.value - ideal)
         return found
 
 
-def report(bench, step):
+def report(bench, step, prefix=""):
     lines = []
     for comparator in bench.comparators:
         calibration = comparator.calibration
         thresholds = ", ".join(f"code {code:+d} {1e3 * value:+.2f} mV" for code, value in calibration.thresholds.items())
-        lines.append(f"{comparator.set_}{comparator.position}: walk {[code for code, _ in calibration.walk]}, "
+        lines.append(f"{prefix}{comparator.set_}{comparator.position}: walk {[code for code, _ in calibration.walk]}, "
                      f"calibration {thresholds}, kept {calibration.kept:+d}, in operation {1e3 * comparator.operation.value:+.3f} mV")
         step(lines[-1])
     return lines
 
 
+def sample(bench, position):
+    return next(c for c in bench.comparators if c.set_ == "s" and c.position == position)
+
+
+def at_corner(folder, header, netlist, vdd, positions, step):
+    bench = Bench(folder, header, netlist, vdd, positions)
+    bench.run(folder / "ngspice.log")
+    report(bench, step)
+    records = bench.records()
+    offset, position, part = worst(records)
+    figures = {"offset_mv": 1e3 * offset, "offset_position": position, "offset_in_operation": int(part == "operation"),
+               "offset_operation_mv": 1e3 * max(abs(difference) for _, difference in records.values()),
+               "offset_calibration_mv": 1e3 * max(residual for residual, _ in records.values()),
+               "trim_step_mv": 1e3 * sum(comparator.calibration.step for comparator in bench.comparators) / len(bench.comparators),
+               "cycles": bench.cycles}
+    return figures | {f"trim_code_{position}": sample(bench, position).calibration.kept for position in bench.positions}
+
+
+def over_temperature(folder, header, netlist, vdd, positions, temperatures, step):
+    """Each comparator calibrated at one end of the temperature range and read in operation at the other, both
+    ways, each against its mismatch-free copy taken the same way."""
+    cold, hot = sorted(temperatures)
+    figures, worst_found = {}, 0.0
+    for found_at, read_at, name in ((cold, hot, "cold_to_hot"), (hot, cold, "hot_to_cold")):
+        bench = Bench(folder, header, netlist, vdd, positions, name=name)
+        bench.across(folder / name, found_at, read_at)
+        report(bench, step, f"{name}: ")
+        offset, _, _ = worst(bench.records())
+        worst_found = max(worst_found, offset)
+        figures[f"offset_{name}_mv"] = 1e3 * offset
+        first = bench.positions[0]
+        figures[f"trim_code_{name.split('_')[0]}"] = sample(bench, first).calibration.kept
+        figures[f"nominal_trim_code_{name.split('_')[0]}"] = next(
+            c for c in bench.comparators if c.set_ == "n" and c.position == first).calibration.kept
+        figures["cycles"] = figures.get("cycles", 0) + bench.cycles
+    return {"offset_over_temperature_mv": 1e3 * worst_found} | figures
+
+
 def main():
-    argparse.ArgumentParser(description="comparator offset after trim, in calibration and in operation").parse_args()
+    parser = argparse.ArgumentParser(description="comparator offset after trim, in calibration and in operation")
+    parser.add_argument("--positions", default=",".join(map(str, POSITIONS)), help="comparator positions, as 1,7")
+    parser.add_argument("--temperatures", help="two temperatures in C, as -40,125: calibrate at one, read at the other")
+    arguments = parser.parse_args()
     missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER") if not os.environ.get(name)]
     if missing:
         sys.exit(f"offset: {', '.join(missing)} not set; run it through signoff")
@@ -501,25 +583,21 @@ def main():
     def step(text):
         print(f"offset {corner}: {text}", file=sys.stderr, flush=True)
 
-    started = time.process_time(), os.times()
+    started = os.times()
     try:
-        bench = Bench(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
-        bench.run(folder / "ngspice.log")
-        report(bench, step)
-        records = bench.records()
-        offset, position, part = worst(records)
+        positions = [int(word) for word in arguments.positions.split(",")]
+        common = (folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), positions)
+        if arguments.temperatures:
+            temperatures = [float(word) for word in arguments.temperatures.split(",")]
+            if len(temperatures) != 2 or temperatures[0] == temperatures[1]:
+                raise ValueError(f"need two different temperatures, not {arguments.temperatures}")
+            figures = over_temperature(*common, temperatures, step)
+        else:
+            figures = at_corner(*common, step)
     except (OffsetError, OSError, ValueError) as error:
         sys.exit(f"offset: {error}")
     used = os.times()
-    cpu = used.children_user + used.children_system - started[1].children_user - started[1].children_system
-    figures = {"offset_mv": 1e3 * offset, "offset_position": position, "offset_in_operation": int(part == "operation"),
-               "offset_operation_mv": 1e3 * max(abs(difference) for _, difference in records.values()),
-               "offset_calibration_mv": 1e3 * max(residual for residual, _ in records.values()),
-               "trim_step_mv": 1e3 * sum(comparator.calibration.step for comparator in bench.comparators) / len(bench.comparators),
-               "cycles": bench.cycle, "cpu_s": cpu}
-    for position in POSITIONS:
-        sample = next(c for c in bench.comparators if c.set_ == "s" and c.position == position)
-        figures[f"trim_code_{position}"] = sample.calibration.kept
+    figures["cpu_s"] = used.children_user + used.children_system - started.children_user - started.children_system
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -240,8 +240,8 @@ def netlist(folder, sample, nominal):
     return folder / "header.spice", folder / "netlist.spice"
 
 
-def stand_in(cal_mv, gain, operation_mv, step_mv):
-    return {"cal": f"{cal_mv}m", "gain": gain, "operation": f"{operation_mv}m", "step": f"{step_mv}m"}
+def stand_in(cal_mv, gain, operation_mv, step_mv, drift_uv=0):
+    return {"cal": f"{cal_mv}m", "gain": gain, "operation": f"{operation_mv}m", "step": f"{step_mv}m", "drift": f"{drift_uv}u"}
 
 
 @pytest.fixture(scope="module")
@@ -279,3 +279,62 @@ def test_bench_reads_the_gain_error_in_operation(benches, name, gain):
     assert part == "operation"
     assert position == (1 if gain > 1 else 7)
     assert value == pytest.approx(6.7e-3, abs=0.4e-3)
+
+
+# ACROSS THE TEMPERATURE RANGE
+
+# (sample drift, mismatch-free drift) in uV a degree, then the offsets in mV of calibration at -40 C read at
+# 125 C and the reverse. The sample sits at 5.3 mV and its copy at 0 mV at 27 C, both with a 2 mV step, so
+# the sample keeps code 2 at -40 C (-0.71 mV left) and code 4 at 125 C (+0.24 mV), and its copy keeps code 0
+# with -0.67 and +0.98 mV: the sample moves 3.3 mV against its copy over the range.
+DRIFTS = {"sample_rises": ((30, 10), (2.59, -3.06)), "sample_falls": ((-30, -10), (-3.99, 3.66))}
+
+
+@pytest.fixture(scope="module")
+def crossings(tmp_path_factory):
+    found = {}
+    for name, ((sample_drift, nominal_drift), _) in DRIFTS.items():
+        folder = tmp_path_factory.mktemp(name)
+        spiceinit(folder)
+        header, nets = netlist(folder, stand_in(5.3, 1.0, 5.3, 2.0, sample_drift), stand_in(0.0, 1.0, 0.0, 2.0, nominal_drift))
+        found[name] = {}
+        for found_at, read_at, way in ((-40.0, 125.0, "cold_to_hot"), (125.0, -40.0, "hot_to_cold")):
+            bench = offset.Bench(folder, header, nets, 1.2, positions=(1,), name=way, nominal="")
+            bench.across(folder / way, found_at, read_at)
+            found[name][way] = bench
+    return found
+
+
+@pytest.mark.parametrize("name", DRIFTS)
+def test_offset_across_temperature_is_against_the_copy_taken_the_same_way(crossings, name):
+    _, expected = DRIFTS[name]
+    for way, value in zip(("cold_to_hot", "hot_to_cold"), expected):
+        (_, difference), = crossings[name][way].records().values()
+        assert difference == pytest.approx(value * 1e-3, abs=0.3e-3)
+
+
+def test_offset_across_temperature_keeps_the_codes_of_the_calibrating_end(crossings):
+    codes = {way: {c.set_: c.calibration.kept for c in bench.comparators} for way, bench in crossings["sample_rises"].items()}
+    assert codes == {"cold_to_hot": {"s": 2, "n": 0}, "hot_to_cold": {"s": 4, "n": 0}}
+
+
+def test_a_temperature_that_never_reaches_the_circuit_fails(tmp_path, monkeypatch):
+    spiceinit(tmp_path)
+    header, nets = netlist(tmp_path, stand_in(5.3, 1.0, 5.3, 2.0), stand_in(0.0, 1.0, 0.0, 2.0))
+    bench = offset.Bench(tmp_path, header, nets, 1.2, positions=(1,), nominal="")
+    advance = offset.Session.advance
+
+    def without_temperature(session, moment):
+        session.temperature, wanted = None, session.temperature
+        try:
+            advance(session, moment)
+        finally:
+            session.temperature = wanted
+    monkeypatch.setattr(offset.Session, "advance", without_temperature)
+    with pytest.raises(offset.OffsetError, match="runs at 27 C in place of -40 C"):
+        bench.across(tmp_path / "lost", -40.0, 125.0)
+
+
+def test_positions_outside_the_bank_are_refused(tmp_path):
+    with pytest.raises(offset.OffsetError, match="positions"):
+        offset.Bench(tmp_path, tmp_path / "header.spice", COMPARATOR, 1.2, positions=(0, 8))

@@ -1,6 +1,7 @@
 * Ideal stand-in for rx_comp, included by tests/test_offset.py in place of circuits/rx_comp.sp
-* The test renames the parameters set_cal, set_gain, set_operation and set_step for each copy: the
-* threshold in calibration, and in operation the reference's gain and an offset, and the trim step.
+* The test renames the parameters set_cal, set_gain, set_operation, set_step and set_drift for each copy:
+* the threshold in calibration, and in operation the reference's gain and an offset, the trim step, and a
+* drift in V a degree from 27 C that both offsets take.
 .subckt rx_comp inp inn refp refn calp caln clk cal ta3 ta2 ta1 ta0 tb3 tb2 tb1 tb0 q qb vdd vss
 
 * TRIM CODE
@@ -9,7 +10,8 @@ bcode code vss v = (8*v(ta3, tb3) + 4*v(ta2, tb2) + 2*v(ta1, tb1) + v(ta0, tb0))
 
 * DECISION
 * In calibration the input is the calibration pair against the reference pair, as rx_comp's signal gates see it.
-bthreshold threshold vss v = (v(cal) > v(vdd)/2 ? set_cal : set_gain * v(refp, refn) + set_operation) - set_step * v(code)
+bthreshold threshold vss v = (v(cal) > v(vdd)/2 ? set_cal : set_gain * v(refp, refn) + set_operation)
++ + set_drift * (temper - 27) - set_step * v(code)
 binput input vss v = v(cal) > v(vdd)/2 ? v(calp, caln) - v(refp, refn) : v(inp, inn)
 bdecide decided vss v = v(vdd, vss) * (0.5 + 0.5 * tanh((v(input) - v(threshold)) / 10u))
 

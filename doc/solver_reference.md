@@ -99,3 +99,18 @@ after the fix.
 configuration in `build/reference`), two ngspice runs at a time unless `--runs-at-once` says otherwise, and writes the table to
 `build/reference/comparison.md`. It takes several CPU hours, most of it in the lane references, and is not
 part of CI. `--corners`, `--kinds` and `--settings` choose a part of it.
+
+## Offset bench
+
+The offset bench runs its own transient, so its step was held to a reference of its own: one mismatch
+sample at tt (seed 1, schematic, the circuits of commit 06e030d) with reltol 1e-4 and a 2 ps step, and
+the same sample at 10 and 20 ps with the default reltol. The searches are adaptive, so a setting that
+moves one decision can walk a comparator to another code.
+
+| Setting | Largest difference from the reference, 14 thresholds in operation | In calibration | Worst offset | CPU s |
+|---|---|---|---|---|
+| reference: reltol 1e-4, 2 ps | | | 2.75 mV | 308 |
+| 10 ps | 0 mV, every code the same | 0.13 mV | 2.75 mV | 84 |
+| 20 ps | 3.56 mV, two comparators at another code | 0.62 mV | 3.13 mV | 52 |
+
+The bench keeps 10 ps.
