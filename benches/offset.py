@@ -459,28 +459,25 @@ class Bench:
         self.cycle, self.applied = 0, {}
         return Session(self.deck_path, log, temperature)
 
-    def calibrate(self, session):
-        self.apply(session, cal=True)
-        for _ in range(WARM_UP):
+    def search(self, session, cal, settle, part):
+        """Comparator cycles until the search that part picks from each comparator is done everywhere."""
+        self.apply(session, cal)
+        for _ in range(settle):
             self.decide(session)
-        while not all(comparator.calibration.done for comparator in self.comparators):
+        while not all(part(comparator).done for comparator in self.comparators):
             for comparator, decision in zip(self.comparators, self.decide(session)):
-                if not comparator.calibration.done:
-                    comparator.calibration.take(decision)
-            self.apply(session, cal=True)
+                if not part(comparator).done:
+                    part(comparator).take(decision)
+            self.apply(session, cal)
+
+    def calibrate(self, session):
+        self.search(session, True, WARM_UP, lambda comparator: comparator.calibration)
 
     def operate(self, session, settle):
         for comparator in self.comparators:
             centre = plan_threshold(comparator.position, self.vdd)
             comparator.operation = Threshold(centre - OPERATION_WINDOW, centre + OPERATION_WINDOW)
-        self.apply(session, cal=False)
-        for _ in range(settle):
-            self.decide(session)
-        while not all(comparator.operation.done for comparator in self.comparators):
-            for comparator, decision in zip(self.comparators, self.decide(session)):
-                if not comparator.operation.done:
-                    comparator.operation.take(decision)
-            self.apply(session, cal=False)
+        self.search(session, False, settle, lambda comparator: comparator.operation)
 
     def run(self, log):
         """Calibration and then operation in one transient at the corner's temperature."""

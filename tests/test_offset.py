@@ -1,3 +1,4 @@
+import contextlib
 import os
 import shutil
 import sys
@@ -181,24 +182,26 @@ def spiceinit(folder):
     os.environ["SPICE_USERINIT_DIR"] = str(folder)
 
 
-def test_session_fails_on_a_broken_deck(tmp_path):
-    spiceinit(tmp_path)
-    deck = tmp_path / "broken.sp"
-    deck.write_text("* broken\nr1 a 0 1k\nxbad a b nosuchcell\n.tran 1p 1n\n.end\n")
-    session = offset.Session(deck, tmp_path / "broken.log")
+@contextlib.contextmanager
+def session_on(folder, name, text):
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    session = offset.Session(deck, folder / f"{name}.log")
     try:
-        with pytest.raises(offset.OffsetError):
-            session.advance(0.5e-9)
+        yield session
     finally:
         session.close()
 
 
+def test_session_fails_on_a_broken_deck(tmp_path):
+    with session_on(tmp_path, "broken", "* broken\nr1 a 0 1k\nxbad a b nosuchcell\n.tran 1p 1n\n.end\n") as session:
+        with pytest.raises(offset.OffsetError):
+            session.advance(0.5e-9)
+
+
 def test_session_refuses_output_without_the_values(tmp_path):
-    spiceinit(tmp_path)
-    deck = tmp_path / "rc.sp"
-    deck.write_text("* rc\nv1 a 0 pwl(0 0 1p 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 5n\n.end\n")
-    session = offset.Session(deck, tmp_path / "rc.log")
-    try:
+    with session_on(tmp_path, "rc", "* rc\nv1 a 0 pwl(0 0 1p 1)\nr1 a b 1k\nc1 b 0 1p\n.tran 10p 5n\n.end\n") as session:
         session.advance(2e-9)
         assert session.read(["v(b)"], 2e-9)["v(b)"] == pytest.approx(1 - 2.718281828 ** -2, abs=1e-3)
         with pytest.raises(offset.OffsetError, match="nosuchnet"):
@@ -206,8 +209,6 @@ def test_session_refuses_output_without_the_values(tmp_path):
         session.send = lambda commands: "read0 = garbled\n"
         with pytest.raises(offset.OffsetError, match="no value of v\\(b\\)"):
             session.read(["v(b)"], 2e-9)
-    finally:
-        session.close()
 
 
 def test_session_fails_when_ngspice_ends(tmp_path):
