@@ -678,3 +678,10 @@ at fast or at the crossed corners. Nothing read breaks the lane at the three cor
      - note
      - The reasons were restated from the present figures.
      - none needed
+   * - F9
+     - Calibration at zero input left the two pairs' gain mismatch untrimmed: 11.25 mV in
+       operation at fast.
+     - serious
+     - Calibration on each comparator's own taps through 1u input switches, with the bank replica
+       retrimmed.
+     - offset bench, every position in operation

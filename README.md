@@ -55,6 +55,26 @@ gives the same codes. The model bench skips the calibration walk and prints the 
 calibration and the trim sign as defaults, because the share-crossing fault reruns it at every
 corner.
 
+## Offset calibration
+
+Each comparator is calibrated on its own reference. With cal high its input switches take the signal
+gates off the held inputs and put them on the taps that its reference pair sees, so both pairs weigh
+the same voltage and the trim walk nulls the decision at the comparator's threshold itself, the gain
+mismatch between the two pairs included. With cal low the signal gates return to the held inputs. A
+calibration at zero input, as the comparator had before, left that gain mismatch untrimmed, and the
+outer comparators' thresholds in operation sat up to 11.25 mV from their mismatch-free copies at fast
+(`doc/failures/comp-gain-mismatch-in-operation.md`).
+
+The offset bench (`benches/offset.py`) judges the offset row in operation. One ngspice transient,
+driven through its standard input, holds the seven positions of a bank on their own tracked main holds
+and ladder taps, and a mismatch-free copy of each (the kit's mm_ok=0 on every transistor of rx_comp).
+The bench walks every comparator as rx_walk does, searches the thresholds in calibration of the two
+codes where its decision reverses and keeps the nearer, and then searches its threshold in operation
+at that code. The row takes the worse of the residual in calibration and the threshold in operation
+less the ideal one, which is the copy's threshold in operation less its own residual in calibration.
+With `--temperatures` the same bench calibrates comparator 1 and its copy at one end of the
+temperature range and reads them in operation at the other, both ways (offset_over_temperature).
+
 ## Phase recovery
 
 rx_dig finds its own sampling phase with a baud-rate Mueller-Muller CDR on the codes and the DFE's
@@ -243,28 +263,27 @@ The receiver's blocks were also run outside CI at the crossings that the specifi
 allow: slow and cold (ss, 1.14 V, -40 C, wcs), fast and hot at low supply (ff, 1.14 V, 125 C, bcs),
 and the passives against the transistors (ss with bcs at 1.14 V and 125 C, ff with wcs at 1.26 V and
 -40 C). `make crossed` runs the clk_timing, th, rl and offset benches there from
-`signoff/crossed.toml`; the locked corners are unchanged. Only the clk_timing bench was run on
-rx_clk with its wire loads (`signoff sim signoff/crossed.toml clk_timing` on commit 77811e7, rx_th
-extracted), before its bank track gates were widened in commit 11c9565; the other rows ran on the circuits before commit d43ea79, with rx_th as a schematic, and stand as of
-that commit until `make crossed` is run again.
+`signoff/crossed.toml`; the locked corners are unchanged. The clk_timing, th, rl and offset rows below
+come from `make crossed` on commit 3db1fdd (rx_th extracted, the other blocks as schematics, 20
+mismatch samples a corner for the offset); the other rows ran on the circuits before commit d43ea79,
+with rx_th as a schematic, or on the comparator of commit 06e030d where the row says so.
 
 | Bench | Worst figure at the crossings | Limit or plan | Run |
 |---|---|---|---|
-| clk_timing | least interlock margin 20.0 ps (ff with wcs), share gates at 1.018 of the supply or more and above 90% of it for 5.7 share time constants or more (5.68 at fast, hot and low); slow and cold now finds its operating point by a transient start | margins above zero, peak 0.95, 4 time constants | commit 77811e7 |
-| th, alpha_error | 0.0078 at slow and cold on all codes, 0.0013 to 0.0069 on codes 0 and 7 at the other three | 0.04 | before d43ea79 |
-| rl, return_loss | 17.78 to 18.48 dB | at least 14 dB | before d43ea79 |
+| clk_timing | least interlock margin 18.5 ps (ff with wcs; 32.3 ps at slow and cold, 22.6 ps fast, hot and low, 28.2 ps ss with bcs), share gates at 1.018 of the supply or more and above 90% of it for 5.68 share time constants or more | margins above zero, peak 0.95, 4 time constants | commit 3db1fdd |
+| th, alpha_error | 0.0157 (ff with wcs), 0.0156 fast, hot and low, 0.0047 slow and cold, 0.0050 ss with bcs | 0.04 | commit 3db1fdd |
+| rl, return_loss | 16.56 to 17.14 dB | at least 14 dB | commit 3db1fdd |
+| offset, 20 samples | 4.00 mV slow and cold, 4.19 mV fast, hot and low, 4.63 mV ss with bcs, 3.50 mV ff with wcs, every worst one in operation | at most 10 mV | commit 3db1fdd |
 | sndr | 19.0 to 20.0 dB | at least 16 dB | before d43ea79 |
-| offset, 20 samples | 1.44 mV at slow and cold | at most 10 mV | before d43ea79 |
 | enc_codes, demux_order | no wrong code or word | | before d43ea79 |
-| comp_threshold | trim step 2.4 mV at slow and cold (range about +-36 mV), 0.5 to 1.5 mV of decision memory | plan 4 mV +-30% | before d43ea79 |
-| comp_dynamics | 811 ps to resolve 1 mV at slow and cold | | before d43ea79 |
+| comp_threshold | trim step 2.27 mV at slow and cold (codes 15 at +33.4 and -34.6 mV) | plan 4 mV +-30% | comparator of 06e030d |
+| comp_dynamics | 813 ps to resolve 1 mV at slow and cold | | comparator of 06e030d |
 | rx_clk alpha steps (a scratch deck that steps alpha through rx_clk, not kept in the project) | every share follows the code two captures later at slow and cold and at fast, hot and low | | d43ea79 |
 
-rx_comp, rx_enc and rx_demux have not changed since those runs; rx_th, rx_clk and the shared-node
-route have. Three things stand in `signoff/pending`: the trim step at slow and cold
-(trim_step_slow_cold), rx_clk's block benches that still take a DC operating point and find none at
-slow and cold (clk_slow_cold_operating_point), and clk_alpha.sp, which takes its alpha change time
-from the supply and so misses its target at fast, hot and low supply (clk_alpha_bench_fast_hot_low).
+Three things stand in `signoff/pending`: the trim step at slow and cold (trim_step_slow_cold), rx_clk's
+block benches that still take a DC operating point and find none at slow and cold
+(clk_slow_cold_operating_point), and clk_alpha.sp, which takes its alpha change time from the supply
+and so misses its target at fast, hot and low supply (clk_alpha_bench_fast_hot_low).
 
 ## Using it
 

@@ -22,6 +22,7 @@ Communications. We keep its two-tap partial analog equaliser and change the rest
 | ADC | 6-bit flash at 400 MHz | 3-bit flash, two ways at 600 MHz each | a NRZ eye after the partial equaliser and a one-tap DFE needs about 3 bits |
 | Back end | off-chip adaptive digital equaliser | one-tap look-ahead DFE in logic | the residual ISI after alpha is mostly the first post-cursor |
 | Comparator | | StrongARM-type with a PMOS signal pair and a PMOS reference pair, capacitive trim on the integrating nodes | a 0.30 V input common mode is below an NMOS pair's threshold, and the reference pair takes the ladder taps without a resistive input network |
+| Comparator calibration | | each comparator on its own reference taps: input switches move the signal gates from the held inputs to the taps that its reference pair sees | a threshold is the reference scaled by the gain ratio of the two pairs, and a calibration at zero input left that ratio's mismatch untrimmed, up to 11.25 mV at the outer comparators at fast (`doc/failures/comp-gain-mismatch-in-operation.md`) |
 | Trim decode | | in the logic, which drives each comparator's ta<3:0> and tb<3:0> directly | the 16 decode gates a comparator cost 12.5% of the lane's simulation time and hold no analog function |
 | Bank tracking | separately reset subtracting node | each bank unit freezes on its main hold's own edge and tracks from the end of its own share, with no reset of its own, for 264 / 414 / 520 ps against the main hold's 345 / 472 / 562 ps (slow / tt / fast, clk_timing in the clean-clone run of dadb3e6) | the main hold and its bank then take the same switch charge; their tracking shortfalls cancel in alpha only where both settle, which the bank does not at slow (bank_memory_slow in `signoff/pending`) |
 | Master switch charge | | a half-size dummy on the complementary phase at each track node | the master's channel charge lowered the held common mode by 100 to 170 mV and compressed the outer comparators' thresholds |
@@ -50,8 +51,8 @@ From the start of adaptation a baud-rate Mueller-Muller CDR sets the sampling ph
 phase code (see Phase recovery below).
 clk150 is an output, and `word`, `bits`, `flags` and the register port are all on it.
 
-- Calibration raises `cal`, which holds the main holds at vcm and ties every reference pair to the
-  middle tap. `sel` puts comparator k of each bank on its bank's codes, and the 5-bit sign-magnitude
+- Calibration raises `cal`, which holds the main holds at vcm and moves every comparator's signal
+  gates onto its own reference taps, so that each decides its own reference against itself. `sel` puts comparator k of each bank on its bank's codes, and the 5-bit sign-magnitude
   trim of both comparators k walks from 0, 64 decisions a code after an 8-word blank, until the
   majority of decisions reverses. The code nearer an even split is kept (the earlier one on a tie),
   and a walk that reaches magnitude 15 with the majority still pushing outward sets cal_fail.
@@ -338,7 +339,7 @@ sign-off figures of the lane, model, logic and flow benches come from the whole 
 clone of commit 17baf04, started on 2026-12-23, which printed the same figures as that of 3d066ea (see the README for its verdict and time); those of
 the analog block benches come from the clean-clone run of f630723, whose circuits are unchanged. The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
-the commit that its row names; rx_comp, rx_enc and rx_demux have not changed since those runs.
+the commit that its row names; rx_enc and rx_demux have not changed since those runs, and rx_comp's rows come from its present circuit.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
@@ -379,12 +380,12 @@ the commit that its row names; rx_comp, rx_enc and rx_demux have not changed sin
 | rx_dig routed | 12,109 cells, 165,622 um2 | setup 0.266 ns, hold 0.067 ns | setup 0.404 ns, hold 0.104 ns | sign-off, flow bench, timed at each library corner alone | routed logic, extracted |
 | rx_th area and wiring | 11,912 um2 | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
-| Comparator trim step | 3.77 mV | 3.31 mV | 4.38 mV | comp_threshold block bench on commit 2736d3c | schematic |
-| Comparator resolution, 1 mV | 498 ps | 703 ps | 351 ps | comp_dynamics block bench on commit 2736d3c | schematic |
-| Comparator input noise | 1.09 mV | | | comp_noise block bench on commit 2736d3c, and the lane bench's noise run in CI | schematic |
+| Comparator trim step | 3.63 mV | 3.21 mV | 4.19 mV | comp_threshold block bench on commit 06e030d | schematic |
+| Comparator resolution, 1 mV | 499 ps | 704 ps | 352 ps | comp_dynamics block bench on commit 06e030d | schematic |
+| Comparator input noise, input switches included | 1.17 mV | | | comp_noise block bench on commit 06e030d, and the lane bench's noise run in CI | schematic |
 | Encoder settling | 460 ps | 655 ps | 340 ps | enc_codes block bench on commit 2736d3c | schematic |
 | rx_clk power | 5.55 mW | 4.78 mW | 6.42 mW | clk_timing block bench on commit d43ea79, before rx_clk carried wire loads | schematic |
-| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 51 each, 144 each, 176, 552 | | | ngspice netlist expansion on commit ed8fe7b; rx_clk keeps its count (two inverters a side added to its delay line, two removed) | schematic |
+| Transistors: rx_comp, rx_enc, rx_demux, rx_clk | 53 each, 144 each, 176, 552 | | | ngspice netlist expansion on commit ed8fe7b, and rx_comp counted on 06e030d (four input switches added, the two vmid switches gone); rx_clk keeps its count (two inverters a side added to its delay line, two removed) | schematic |
 | Device instances of rx_top (transistors and kit resistors) | 1,893 | | | ngspice netlist expansion on commit ed8fe7b | schematic, before rx_th was drawn |
 | rx_th devices | 224 transistors (one a finger) and 60 MIM units, against 96 transistors and 60 units in its schematic | | | extraction through signoff | extracted layout |
 
