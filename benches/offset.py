@@ -30,8 +30,8 @@ SETTLE = 1  # cycles after cal changes whose decisions are not used
 # SEARCH
 POSITIONS = tuple(range(1, 8))
 TRIM_RANGE = 15
-CAL_WINDOW = 8e-3  # V either side of zero input, where the thresholds of the two codes of a reversal lie
-OPERATION_WINDOW = 24e-3  # V either side of (k-4) LSB
+CAL_WINDOW = 6.4e-3  # V either side of zero input, where the thresholds of the two codes of a reversal lie
+OPERATION_WINDOW = 12.8e-3  # V either side of (k-4) LSB; with RESOLUTION, seven probes
 RESOLUTION = 0.2e-3  # V, the widest bracket a threshold search stops at
 MAX_WIDENINGS = 2  # times a search window may move out by its own width before the search fails
 DECIDED = 0.5  # of the supply, between a decision of 0 and of 1

@@ -105,11 +105,17 @@ def flip_point(codes, decided):
     return direction * threshold_from_decisions(direction * codes, decided), direction
 
 
+# With a trim unit on one side the latch reverses up to about 0.02 of a code from the zero of its starting
+# imbalance (slow corner, comparator 2 at code 1)
+AGREEMENT = 0.05
+
+
 def interpolated_flip(codes, decided, imbalance):
     """Where a comparator's decision reverses along a walk of trim codes, to a fraction of a code: the zero of the
     latch's starting imbalance (positive where it decides 1), interpolated between the two adjacent codes where it
     changes sign, and the direction as flip_point gives it. The imbalance must agree with every decision and change
-    sign exactly once."""
+    sign exactly once, but within AGREEMENT of a code's imbalance step from zero the starting imbalance no longer
+    decides alone, and a decision that disagrees there puts the flip at that code."""
     codes = np.asarray(codes, dtype=float)
     imbalance = np.asarray(imbalance, dtype=float)
     decided = np.asarray(decided)
@@ -122,9 +128,13 @@ def interpolated_flip(codes, decided, imbalance):
     codes, imbalance, decided = codes[order], imbalance[order], decided[order]
     if np.any(np.diff(codes) <= 0):
         raise ReadoutError("a walk visits each code once")
-    if np.any((imbalance > 0) != (decided == 1)):
+    disagree = (imbalance > 0) != (decided == 1)
+    step = np.median(np.abs(np.diff(imbalance)))
+    near = np.abs(imbalance) <= AGREEMENT * step
+    if np.any(disagree & ~near):
         raise ReadoutError("the latch's imbalance and the decision disagree in sign at code "
-                           f"{codes[(imbalance > 0) != (decided == 1)][0]:g}")
+                           f"{codes[disagree & ~near][0]:g}")
+    imbalance = np.where(disagree, np.where(decided == 1, 1e-12, -1e-12) * step, imbalance)
     changes = np.flatnonzero(np.diff(np.sign(imbalance)) != 0)
     if len(changes) != 1:
         raise ReadoutError(f"the latch's imbalance changes sign {len(changes)} times along the walk")

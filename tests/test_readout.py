@@ -190,6 +190,20 @@ def test_interpolated_flip_refuses_a_disagreeing_or_garbled_walk():
         readout.interpolated_flip(codes, np.ones(15, dtype=int), np.full(15, 1e-3))
 
 
+def test_interpolated_flip_puts_a_near_disagreement_at_its_code():
+    codes = np.arange(-7, 8)
+    imbalance = 4.9e-3 * (codes - 0.983)
+    decided = (codes >= 2).astype(int)
+    flip, direction = readout.interpolated_flip(codes, decided, imbalance)
+    assert direction == 1 and flip == pytest.approx(1.0, abs=1e-6)
+    falling = -imbalance
+    flip, direction = readout.interpolated_flip(codes, 1 - decided, falling)
+    assert direction == -1 and flip == pytest.approx(1.0, abs=1e-6)
+    far = 4.9e-3 * (codes - 0.9)
+    with pytest.raises(readout.ReadoutError, match="disagree in sign at code 1"):
+        readout.interpolated_flip(codes, decided, far)
+
+
 def test_pulsed_sees_a_pulse_only_inside_its_window():
     time = np.linspace(0, 10e-9, 1001)
     gate = np.where((time > 2e-9) & (time < 2.3e-9), 1.2, 0.0)
