@@ -25,9 +25,11 @@ logic: deps
 flow:
 	signoff sim signoff/gompae.toml flow --out build/flow
 
-# The GDS of rx_th, built from its script and never committed
+# The GDS of rx_th, built from its script and never committed, and the latch-up rule LU.b read on every
+# part of each N+ Activ (the kit's deck, which signoff runs, flags only an N+ Activ that no tie reaches)
 layout: deps
 	$(PYTHON) layout/rx_th.py build/gds/rx_th.gds
+	$(PYTHON) layout/latchup.py build/gds/rx_th.gds
 
 check: deps test layout signoff
 

@@ -382,6 +382,15 @@ def build(out):
             drop(fr, t["hold_r"], base + yb_r, ys[hold] * fr.s)
             via23(fr, t["hold_r"], ys[hold] * fr.s)
             via23(g, t["vcm"], ya_r)
+            # substrate tie on vss beside the slave switch: its far end lies 20.7 um from the stack's
+            # tie, and LU.b asks every part of an N+ Activ within 20 um of one
+            g.rect("act", 21.55, 0.0, 21.85, 5.0)
+            g.rect("psd", 21.52, -0.03, 21.88, 5.03)
+            g.rect("m1", 21.55, 0.0, 21.85, 5.0)
+            for k in range(13):
+                g.sq("cnt", 21.7, q(0.3 + 0.36 * k), 0.16)
+            via12(g, 21.7, 2.5)
+            via23(g, 21.7, 2.5)
         base = HS0 + 1.2
         for key in ("tm", "rm"):
             drop(f, t[key], base - 0.36, -(base - 0.36))
@@ -391,9 +400,9 @@ def build(out):
     base = HS0 + 1.2 + 0.3
     top.add(gdstk.rectangle((q(t["vcm"] - 0.1), q(HALF_Y[1] - base)), (q(t["vcm"] + 0.1), q(HALF_Y[0] + base)), *L["m3"]))
     label("m3", t["vcm"], 0.0, "vcm")
-    for Y in HALF_Y:
-        yss = [Y + v for k, v in YS.items() if k.startswith("vss")]
-        top.add(gdstk.rectangle((q(x_head + 0.1), q(min(yss))), (q(x_head + 0.3), q(max(yss))), *L["m3"]))
+    for Y in HALF_Y:   # the head's vss line, through the stack to the ties beside the slave switches
+        ytie = HS0 + 1.2 + 2.5
+        top.add(gdstk.rectangle((q(x_head + 0.1), q(Y - ytie)), (q(x_head + 0.3), q(Y + ytie)), *L["m3"]))
     yv = [Y + YS["vdd"] for Y in HALF_Y]
     top.add(gdstk.rectangle((q(x_vdd - 0.15), q(min(yv))), (q(x_vdd + 0.15), q(max(yv))), *L["m4"]))
     ytop = HALF_Y[0] + MIM_EDGE + 5.6

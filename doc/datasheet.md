@@ -301,6 +301,9 @@ on the kit's PCells (`make layout` writes `build/gds/rx_th.gds`, which is not co
 `signoff/rx_th.toml` checks it alone: the kit's DRC deck finds no violation, Magic and netgen match it
 to `circuits/rx_th.sp` (156 devices after merging, 27 ports), and its capacitance extraction is the
 rx_th that every bench of both configurations simulates. It is 134.6 by 88.5 um (11,912 um2).
+`make layout` reads the latch-up rule LU.b on every part of each N+ Activ (`layout/latchup.py`), where
+the kit's deck flags only an N+ Activ that no substrate tie reaches at all: every part lies within
+17.2 um of a tie, against 20 um (the far end of a bank switch from its half's stack tie).
 
 ![rx_th layout](img/rx_th_layout.png)
 
@@ -315,7 +318,9 @@ vss lines. Each bank plate carries its own track and share switches, its pmos de
 Metal2 segments of the hold bus's own line between the same shields, as its eighth of the hold node's
 wiring; their length was trimmed in place with the th bench on the extraction
 (`doc/failures/th-layout-hold-wiring.md`). The masters and their dummies sit at the left between the
-halves, the slave and reset switches at the left end of each half.
+halves, with a substrate tie on vss beside them, and the slave and reset switches at the left end of
+each half, each slave switch with a tie of its own beside it, joined to the stack's vss lines by a
+Metal3 line.
 
 Wiring capacitance of the shared nodes and bank plates, from the extraction in the clean-clone run
 of 7d1f06f, beside the estimates the schematic carried before the block was drawn (written by
