@@ -320,7 +320,7 @@ sign-off. `SIGNOFF OPEN` means that everything that failed is on the list of ope
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block: rx_pad, rx_th, rx_ladder, rx_comp, rx_enc, rx_demux, rx_clk, and rx_pi and rx_div, which the lane does not use yet; `rx_fe.sp` and `rx_top.sp` only wire them together with estimated wire loads |
-| `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), and `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction |
+| `layout/` | `rx_th.py`, the gdstk script that draws rx_th on the kit's PCells (`make layout`), `caps.py`, which reads the wiring capacitance of its shared nodes and plates from the extraction, and `latchup.py`, which `make layout` runs to read the latch-up rule LU.b on every part of each N+ Activ |
 | `benches/` | ngspice bench decks (the pi bench written by `pi_deck.py`, with its post script `pi.py`), the channel (and its 20 dB and 30 dB versions) and bench transmitter, the lane and model bench script `lane.py`, the logic bench `logic.py` and its training runner `training.py`, `cores.py`, which starts their simulations only while the machine has a core to spare, the SNDR post script and the solver comparison |
 | `model/` | the bit-by-bit link model in Python, and `plant.py`, the word-by-word front end that answers the logic in cocotb |
 | `flow/` | the flow bench `run.py`, its flow settings, timing constraints and timing script, and the kit buffer that carries the word clock |
