@@ -64,11 +64,27 @@ class Corner:
 
     def simulate(self, name, lines, vectors, whole, span):
         """Runs a deck of span UI and returns its waveforms by the names asked for, with the front end's nets
-        under their own names."""
+        under their own names. A front-end deck whose start-up transient finds no operating point runs again
+        with the next step of START_STEPS; its CPU time counts every attempt."""
         names = [probe(vector, whole) if vector in SHARED else vector for vector in vectors]
         self.step(f"{name}: {span:.0f} UI of the {'whole lane' if whole else 'front end'}")
-        body = "\n".join(lines + save(names, f"{name}.txt", whole))
-        _, self.cpu[name] = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
+        steps = START_STEPS[whole]
+        self.cpu[name] = 0.0
+        for attempt, start in enumerate(steps):
+            body = "\n".join(lines + save(names, f"{name}.txt", whole, start))
+            try:
+                _, cpu = spice.run(name, body, self.folder, [self.header, self.netlist, *CIRCUITS])
+            except spice.StartError as error:
+                self.cpu[name] += error.cpu
+                if attempt + 1 == len(steps):
+                    raise
+                kept = self.folder / f"{name}.start{start}.log"
+                (self.folder / f"{name}.log").replace(kept)
+                self.step(f"{name}: no operating point from the start-up transient in {start} steps ({kept.name}); "
+                          f"again in {steps[attempt + 1]} steps")
+                continue
+            self.cpu[name] += cpu
+            break
         self.step(f"{name}: done in {self.cpu[name]:.0f} CPU s")
         table = spice.read_table(self.folder / f"{name}.txt", ["time", *map(column, names)])
         return {vector: table[column(name)] for vector, name in zip(["time", *vectors], ["time", *names])}
@@ -195,7 +211,15 @@ def transmitter(bits=None, levels=None, start=0.0, through_channel=True, common=
     return lines + ["xtx emfp emfn padp padn bench_tx"]
 
 
-def save(vectors, file, whole):
+# Steps of the start-up transient, tried in turn. On the front-end decks it only finds the operating point: at
+# fast, alpha6 on one extraction of rx_th found none in 1 ns steps, ngspice's initial timepoint failing in KLU and
+# in Sparse alike, and ran in 0.5 and in 2 ns steps, whose waveforms agree within 0.05 mV from 3 ns on and to the
+# digit from 6 ns (doc/failures/lane-start-up-operating-point.md). The whole lane's 3 ns start was not compared
+# at another step, so it has one.
+START_STEPS = {False: ("1n", "2n", "500p"), True: ("10p",)}
+
+
+def save(vectors, file, whole, start=None):
     """Start-up and the waveforms to keep. The latches of the clock and demux blocks defeat ngspice's gmin and
     source stepping, so the operating point comes from a transient. The whole lane's is 3 ns long, with the bias
     nodes set where the ratiometric pad divider and ladder hold them (vcm at vdd/4 and 20 mV taps of vdd/60),
@@ -212,7 +236,8 @@ def save(vectors, file, whole):
     # bus net as redirections.
     return [".options klu", ".save " + " ".join(vectors), ".ic " + " ".join(bias), ".control", "set wr_singlescale",
             "set wr_vecnames", "option numdgt=15",
-            "optran 0 0 0 10p 3n 0" if whole else "optran 0 0 0 1n 300n 0", "run", f"wrdata {file} all", ".endc"]
+            f"optran 0 0 0 {start or START_STEPS[whole][0]} {'3n' if whole else '300n'} 0", "run", f"wrdata {file} all",
+            ".endc"]
 
 
 # READING THE RUNS

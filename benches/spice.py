@@ -13,10 +13,20 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|Timestep too 
                    r"Unable to open input file|Too (few|many) parameters for subcircuit|could not find a valid modelname|"
                    r"unknown subckt|doAnalyses: .*|is not a valid .* line", re.I | re.M)
 MEASURE_FAILED = re.compile(r"^\s*\.?meas\w*\s+\w+\s+(\S+).*failed!", re.I | re.M)
+# The start-up transient (optran) found no operating point
+START_FAILED = re.compile(r"Transient op failed", re.I)
 
 
 class SimulationError(RuntimeError):
     pass
+
+
+class StartError(SimulationError):
+    """ngspice found no operating point in its start-up transient; cpu holds the CPU seconds the run spent."""
+
+    def __init__(self, message, cpu):
+        super().__init__(message)
+        self.cpu = cpu
 
 
 def run(name, body, folder, includes, minutes=110):
@@ -43,6 +53,8 @@ def run(name, body, folder, includes, minutes=110):
     log = (folder / f"{name}.log").read_text(errors="replace")
     cpu = usage.ru_utime + usage.ru_stime
     fatal = FATAL.findall(log) and [line for line in log.splitlines() if FATAL.search(line)]
+    if (returncode != 0 or fatal) and START_FAILED.search(log):
+        raise StartError(f"{name}: no operating point from the start-up transient; see {folder / (name + '.log')}", cpu)
     if returncode != 0 or fatal:
         raise SimulationError(f"{name}: ngspice failed (exit {returncode}): {(fatal or ['no message'])[0][:200]}; see {folder / (name + '.log')}")
     if failed := MEASURE_FAILED.findall(log):

@@ -1,5 +1,6 @@
 import json
 import os
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -60,6 +61,68 @@ def test_benches_of_one_run_simulate_their_own_decks(tmp_path, monkeypatch):
         found[bench] = table["v(xrx.t<4>)"][-1]
     assert found["model"] == pytest.approx(0.6, abs=1e-6) and found["lane"] == found["model"]
     assert sorted(path.name for path in (tmp_path / "spec").iterdir()) == ["lane", "model"]
+
+
+
+def stand_in_corner(tmp_path, monkeypatch, failing, message="Error: Transient op failed, timestep too small"):
+    """A corner on the stand-in front end whose ngspice prints message and exits 1 for a deck whose start-up
+    transient takes one of the failing steps, and runs the others."""
+    real = shutil.which("ngspice")
+    assert real, "ngspice must be on PATH"
+    tool = tmp_path / "bin" / "ngspice"
+    tool.parent.mkdir()
+    tool.write_text("#!/bin/sh\n"
+                    f"for step in {' '.join(failing)}; do\n"
+                    '  if grep -q "^optran 0 0 0 $step " "$2"; then\n'
+                    f'    echo "Note: Transient op started"; echo "{message}"; exit 1\n'
+                    "  fi\n"
+                    "done\n"
+                    f'exec "{real}" "$@"\n')
+    tool.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tool.parent}:{os.environ['PATH']}")
+    (tmp_path / "header.spice").write_text(".param vdd=1.2\n")
+    (tmp_path / "cells.spice").write_text(STAND_IN)
+    folder = tmp_path / "run"
+    folder.mkdir()
+    for name, value in (("SIGNOFF_HEADER", tmp_path / "header.spice"), ("SIGNOFF_NETLIST", tmp_path / "cells.spice"),
+                        ("SIGNOFF_DIR", folder), ("SIGNOFF_VDD", "1.2"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    return lane.Corner()
+
+
+STAND_IN_DECK = ["vdd vdd 0 {vdd}", "vp padp 0 0.35", "vn padn 0 0.25", "xrx padp padn vdd 0 stand_in", ".tran 10p 1n"]
+
+
+def test_a_failed_start_runs_again_at_the_next_step(tmp_path, monkeypatch):
+    corner = stand_in_corner(tmp_path, monkeypatch, ["1n"])
+    table = corner.simulate("clock", STAND_IN_DECK, ["v(xrx.t<4>)"], whole=False, span=1)
+    assert table["v(xrx.t<4>)"][-1] == pytest.approx(0.6, abs=1e-6)
+    assert corner.cpu["clock"] > 0
+    assert "Transient op failed" in (corner.folder / "clock.start1n.log").read_text()
+    assert "optran 0 0 0 2n 300n 0" in (corner.folder / "clock.sp").read_text()
+    assert "again in 2n steps" in (corner.folder / "lane.log").read_text()
+
+
+def test_a_start_that_fails_at_every_step_fails(tmp_path, monkeypatch):
+    corner = stand_in_corner(tmp_path, monkeypatch, lane.START_STEPS[False])
+    with pytest.raises(lane.spice.StartError):
+        corner.simulate("clock", STAND_IN_DECK, ["v(xrx.t<4>)"], whole=False, span=1)
+    assert sorted(path.name for path in corner.folder.glob("clock.start*.log")) == ["clock.start1n.log", "clock.start2n.log"]
+
+
+def test_the_whole_lane_start_is_not_retried(tmp_path, monkeypatch):
+    corner = stand_in_corner(tmp_path, monkeypatch, ["10p"])
+    with pytest.raises(lane.spice.StartError):
+        corner.simulate("lane", STAND_IN_DECK, ["v(xrx.t<4>)"], whole=True, span=1)
+    assert not list(corner.folder.glob("lane.start*.log"))
+
+
+def test_another_failure_is_not_retried(tmp_path, monkeypatch):
+    corner = stand_in_corner(tmp_path, monkeypatch, ["1n"], message="doAnalyses: TRAN:  Timestep too small")
+    with pytest.raises(lane.spice.SimulationError) as failure:
+        corner.simulate("clock", STAND_IN_DECK, ["v(xrx.t<4>)"], whole=False, span=1)
+    assert not isinstance(failure.value, lane.spice.StartError)
+    assert not list(corner.folder.glob("clock.start*.log"))
 
 
 # TRIM LINES
