@@ -382,20 +382,23 @@ rows below; a finding still open names its key in ``signoff/pending``.
        receiver's configuration. The lane's in-place alpha run, whose steps are three samples apart,
        read code 7 up to 0.944 at slow, because a bank keeps part of its shared value over its
        shorter track window there. With the bank track gates' enable-side PMOS doubled the bank
-       tracks 264 ps at slow against 247 ps, and code 7 reads up to 0.921; that stays open.
-     - th bench row alpha_error in both configurations (0.0130 / 0.0092 / 0.0171 and 0.0131 / 0.0097
-       / 0.0174 in the clean-clone run of f630723); the lane bench's in-place alpha run at every
-       corner (0.0178 / 0.0456 / 0.0190, pending lane_in_place_alpha_slow and bank_memory_slow);
+       tracks 264 ps at slow against 247 ps, and code 7 reads up to 0.930 in the clean-clone run of
+       074d4a7; that stays open.
+     - th bench row alpha_error in both configurations (0.0116 / 0.0127 / 0.0140 and 0.0116 / 0.0134
+       / 0.0143 in the clean-clone run of 074d4a7); the lane bench's in-place alpha run at every
+       corner (0.0164 / 0.0546 / 0.0161, pending lane_in_place_alpha_slow and bank_memory_slow);
        doc/failures/clk-bank-window-slow.md
    * - R44
      - The comparator trim is calibrated at one temperature, and at ss its step moves from 2.40 to
        3.31 mV between -40 and 125 C.
      - serious
      - An offset case calibrates at -40 C and reads at 125 C at ss and 1.14 V, and the reverse. The
-       worst of 20 samples is 9.30 mV, within the 10 mV row with almost no margin. Three trims were
+       worst of 20 samples was 9.30 mV, within the 10 mV row with almost no margin. Three trims were
        tried in place of the PMOS units; the best, a switched 0.35 fF linear unit, needs a drawn
-       capacitor and is not in the product.
-     - offset_temperature bench, row offset_over_temperature at slow;
+       capacitor and is not in the product. With each comparator calibrated on its own taps and read
+       in operation against its mismatch-free copy, the worst is 6.40 mV in the clean-clone run of
+       074d4a7.
+     - offset bench with --temperatures, row offset_over_temperature at slow;
        doc/failures/trim-over-temperature.md; pending trim_step_slow_cold
    * - R45
      - clk150 reached no port, so a host could not clock the register port.
@@ -545,6 +548,8 @@ The findings R58 to R64 are below; a finding still open names its key in ``signo
        minutes. rx_th's configuration runs two at a time beside the receiver's, at the same priority.
        The clean-clone run of dadb3e6 took 49 minutes, about 20,900 CPU s, and that of 3d066ea,
        with the lane's runs started first and the phase interpolator's and dividers' benches, 45.
+       That of 074d4a7, with the offset bench reading every position in operation (about 8,000
+       CPU s), took 79 minutes (pending ci_time).
      - tests/test_lane.py (two benches of one run each run ngspice and leave nothing beside their
        own folders); tests/test_cores.py; the clean-clone runs of dadb3e6 (49 minutes) and 3d066ea
        (45 minutes)
@@ -617,7 +622,8 @@ at fast or at the crossed corners. Nothing read breaks the lane at the three cor
        offset is never trimmed, and the offset bench draws mismatch on rx_comp alone. With the
        kit's mismatch on rx_th's switches and MIMs the even main hold holds 0.96 mV sigma (worst
        1.43 mV in 12 seeds) at tt and 0.75 mV (1.13 mV) at slow for a zero input at code 7, on top
-       of a residual that reaches 9.30 mV of the 10 mV budget across temperature.
+       of a residual that reaches 6.40 mV of the 10 mV budget across temperature (clean-clone run
+       of 074d4a7).
      - minor
      - Open: budget the pedestal in the offset figures, or calibrate through the master and slave
        with the pads at their common mode.
@@ -685,3 +691,11 @@ at fast or at the crossed corners. Nothing read breaks the lane at the three cor
      - Calibration on each comparator's own taps through 1u input switches, with the bank replica
        retrimmed.
      - offset bench, every position in operation
+   * - F10
+     - The far end of each main hold's slave switch lay 20.7 um from a substrate tie, beyond the
+       20 um of LU.b; the kit's deck, which flags only an N+ Activ that no tie reaches at all,
+       passed it.
+     - serious
+     - A substrate tie on vss beside each slave switch; the farthest part of an N+ Activ now lies
+       17.2 um from a tie.
+     - layout/latchup.py in make layout, on every part of each N+ Activ; tests/test_latchup.py

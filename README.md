@@ -108,57 +108,61 @@ Each figure names the run that made it and whether it comes from the model, the 
 extracted layout. rx_th is drawn: every bench of both configurations simulates its layout's
 capacitance extraction (Magic, through signoff), while the other analog blocks are schematics, so
 "schematic, rx_th extracted" below means those schematics around the extracted rx_th. Unless a row
-says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 17baf04
-(2026-12-23), with shared/ beside it and an empty HOME, which printed every row's figure as the run of 3d066ea did. It ended SIGNOFF PASS for both configurations after 43 minutes of CI wall time (about 19,200 CPU s, read from the machine's runnable count every 10 s): all 27 rows of `signoff/gompae.toml` were met at every corner they hold, the three flow rows and the nine rows of rx_pi and rx_div among them, all 15 project goals were met, its four planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at every corner, and its missing-via fault. CI's 43 minutes are within 60 but over the 30 aimed at (ci_time in `signoff/pending`). The project's own items in
-`signoff/pending` (keys with no colon) are not judged by signoff, and CI prints them; they stay open.
-The analog blocks have not changed since the run of f630723, and the rows that rest on them alone
-(channel loss, return loss, alpha error, held common mode, offset, offset over temperature, SNDR,
-the clock rows, the rx_th layout, in-place alpha, threshold in calibration, trim step) keep that
-run's figures, and the run of 3d066ea printed them again to the digits shown.
+says otherwise, the figures come from the whole `.ci/run` on a clean clone of commit 074d4a7
+(2026-12-25), with shared/ beside it and an empty HOME. It ended SIGNOFF PASS for both
+configurations after 79 minutes of CI wall time (about 35,300 CPU s, read from the machine's runnable
+count every 10 s): all 27 rows of `signoff/gompae.toml` were met at every corner they hold, the three
+flow rows and the nine rows of rx_pi and rx_div among them, all 15 project goals were met, its four
+planted faults were caught (termination width, share crossing, tap sign, phase-detector sign), and
+rx_th's own `signoff/rx_th.toml` passed DRC, LVS, extraction, its alpha row and its clock rows at
+every corner, and its missing-via fault. `make layout` in the same run read LU.b on every part of
+each N+ Activ of rx_th. CI's 79 minutes are within 120 but over the 30 aimed at (ci_time in
+`signoff/pending`). The project's own items in `signoff/pending` (keys with no colon) are not judged
+by signoff, and CI prints them; they stay open.
 
 | Row | Limit | Figure (tt / slow / fast) | Run | Source |
 |---|---|---|---|---|
 | channel_loss | 14 to 14.5 dB at 600 MHz | 14.25 dB | channel bench | channel netlist |
-| return_loss | at least 14 dB to 600 MHz | 17.40 / 16.82 / 17.40 dB | rl bench, rx_th at code 7 tracking | schematic, rx_th extracted |
-| alpha_error | at most 0.04 | 0.0130 / 0.0092 / 0.0171 (code 7 0.862 / 0.884 / 0.858 even) | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
-| alpha_error of rx_th's own configuration | at most 0.04 | 0.0131 / 0.0097 / 0.0174 | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
-| offset | at most 10 mV, 20 mismatch samples | 2.15 / 1.85 / 2.42 mV | offset bench, trim search as the logic does it | schematic |
-| offset over temperature (project goal) | at most 10 mV, 20 mismatch samples at slow | 9.30 mV (trimmed at -40 C, read at 125 C; 5.68 mV the reverse) | offset_temperature bench at ss and 1.14 V | schematic |
+| return_loss | at least 14 dB to 600 MHz | 17.27 / 16.73 / 17.27 dB | rl bench, rx_th at code 7 tracking | schematic, rx_th extracted |
+| alpha_error | at most 0.04 | 0.0116 / 0.0127 / 0.0140 (code 7 0.864 / 0.888 / 0.861 even) | th bench, rx_th driven by rx_clk behind the pad, real comparators | schematic, rx_th extracted |
+| alpha_error of rx_th's own configuration | at most 0.04 | 0.0116 / 0.0134 / 0.0143 | th bench in `signoff/rx_th.toml`, where the kit's standard cells inside rx_clk are simulated from their extracted layouts | schematic, rx_th and the kit cells extracted |
+| offset | at most 10 mV, 20 mismatch samples | 3.70 / 5.25 / 3.50 mV, each worst one in operation (residual in calibration at most 2.25 / 1.95 / 2.45 mV) | offset bench, the seven positions of a bank against their mismatch-free copies | schematic |
+| offset over temperature (project goal) | at most 10 mV, 20 mismatch samples at slow | 6.40 mV (calibrated at -40 C, read in operation at 125 C; 5.75 mV the reverse) | offset bench with `--temperatures`, comparator 1 at ss and 1.14 V | schematic |
 | sndr | at least 16 dB at slow | 19.98 dB at 0.90 full scale | sndr bench, 128 samples of a 590.6 MHz tone, alpha 0 | schematic, rx_th extracted |
 | prbs_errors, prbs_bits | 0 errors, at least 127 bits | 0 / 0 / 0 errors in 258 / 258 / 258 compared bits (274 simulated, two runs with bit 0 on each path) | lane bench, whole transistor lane at the phase the CDR holds on the model, on the logic's codes, codes through the DFE RTL | schematic, rx_th extracted |
-| veye_agreement | at most 20% | 9.47 / 4.59 / 10.38 % (model 148.5 / 151.8 / 144.4 mV, transistors 164.0 / 159.1 / 161.1 mV) | lane bench, even start | schematic, rx_th extracted, and model |
+| veye_agreement | at most 20% | 9.10 / 4.75 / 10.64 % (model 148.9 / 147.4 / 142.8 mV, transistors 163.8 / 154.7 / 159.8 mV) | lane bench, even start | schematic, rx_th extracted, and model |
 | energy | at most 16 pJ/bit at tt | 5.62 (4.87 / 6.48 at slow / fast) pJ/bit | lane bench, even start | schematic, rx_th extracted |
-| settle | at most 50,000 words | 8,386 / 10,293 / 13,294 words | model bench, rx_dig trained from reset in Icarus on the model of that corner with the CDR from a quarter UI early, to the end of the margin scan | model |
-| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.72 UI | model bench, at the trained codes and the CDR's phase, comparator noise 1.09 / 1.26 / 0.97 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
-| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -186.2 / -135.9 / -213.6 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
+| settle | at most 50,000 words | 8,827 / 12,442 / 15,890 words | model bench, rx_dig trained from reset in Icarus on the model of that corner with the CDR from a quarter UI early, to the end of the margin scan | model |
+| heye (stretch) | at least 0.35 UI at a 1e-12 estimate, 14 dB cable | 0.72 / 0.70 / 0.70 UI | model bench, at the trained codes and the CDR's phase, comparator noise 1.17 / 1.35 / 1.04 mV rms plus a 10 mV offset, 2 ps rms jitter assumed | model |
+| ber_20db (stretch) | log10 estimate at most -12, 20 dB cable | -163.1 / -118.4 / -188.2 | model bench, at the codes the logic trained to on the 20 dB cable (twinax14m, 19.95 dB), alpha 5, tap 0 at every corner, same noise, offset and jitter | model |
 | logic_failures, logic_reset | 0 cases, 0 unknown outputs | 0 of 45 cases failed (9 margin misses and 2 listed misses, below), 0 unknown outputs | logic bench: Yosys, Verilator's lint, reset test and 45 cocotb cases around the model | RTL and model |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0 ns, at least 0 ns, 0 | setup 0.266 ns (slow; 0.404 ns at fast), hold 0.067 ns (slow; 0.104 ns at fast), 0 violations; 12,109 cells, 165,622 um2 | flow bench: rx_dig with the CDR through the stock OpenROAD flow, timed at slow and at fast, each with its Liberty alone, a 5% derate and the extracted SPEF | routed logic, extracted |
-| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex) | extracted layout |
+| rx_th layout | DRC and LVS | no DRC violation in the kit's deck, every part of each N+ Activ within 17.2 um of a substrate tie (LU.b: 20 um), 156 devices and 27 ports matched, 11,912 um2 | `signoff/rx_th.toml` (drc, lvs, pex), and `layout/latchup.py` in `make layout` | extracted layout |
 | rx_clk interlock (project goal) | above 0 ps | 22.9 / 28.2 / 18.6 ps, and 25.4 / 31.7 / 20.4 ps with rx_clk's wiring raised by half; 25.1 / 30.3 / 20.8 ps with the kit cells extracted | clk_timing bench, in place at alpha 7, both parities | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | share gate peak (project goal) | at least 0.95 of the supply | 1.026 / 1.026 / 1.024, and 1.026 / 1.025 / 1.023 raised by half; 1.023 / 1.023 / 1.021 with the kit cells extracted | clk_timing bench, least of the six share gates | as above |
 | share gate time above 90% (project goal) | at least 4 share time constants | 6.73 / 5.75 / 7.19, and 7.03 / 6.01 / 7.51 raised by half; 6.54 / 5.79 / 6.74 with the kit cells extracted (time constant 16.8 / 27.9 / 11.1 ps) | clk_timing bench, least of the six gates against one bank unit shared into a main hold | as above |
-| main-hold reset gates (printed, no goal yet) | peak at least 0.95 of the supply; above 90% for at least 0.69 reset time constants | peak 1.034 / 1.032 / 1.031 (1.034 / 1.004 / 1.031 raised by half); 2.18 / 0.54 / 4.51 time constants, 2.05 / 0.36 / 4.37 raised by half (time constant 154 / 254 / 103 ps); with the kit cells extracted peak 1.032 / 1.028 / 1.029 and 2.20 / 0.52 / 4.58: missed at slow (main_hold_reset_slow) | clk_timing bench, least of rme and rmo against the reset switch into a main hold | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
+| main-hold reset gates (printed, no goal yet) | peak at least 0.95 of the supply; above 90% for at least 0.69 reset time constants | peak 1.034 / 1.032 / 1.031 (1.034 / 1.004 / 1.031 raised by half); 2.18 / 0.54 / 4.51 time constants, 2.05 / 0.36 / 4.37 raised by half (time constant 154 / 254 / 103 ps); with the kit cells extracted peak 1.032 / 1.028 / 1.029 and 2.19 / 0.52 / 4.58: missed at slow (main_hold_reset_slow) | clk_timing bench, least of rme and rmo against the reset switch into a main hold | schematic, rx_th extracted (and the kit cells, in rx_th's configuration) |
 | pi_dnl, pi_inl, pi_monotonic, pi_glitches | within 0.5 step, within 3 steps, monotonic, 0 edges | DNL 0.136 / 0.192 / 0.216 steps, INL 0.185 / 0.348 / 0.530 steps, monotonic and 0 glitch edges at every corner; 0.97 / 0.74 / 1.22 mW | pi bench: every code up through the wrap and down through it, rising edge of ck against the 0 degree input | schematic |
 | div_edges, div_reset, div_phase_steps, div_skew_ck2, div_skew_ck4 | 0 errors, held, followed, within 13 ps | 0 errors, held and followed at every corner; ck2 +5.6 / +9.0 / -4.7 ps and ck4 +7.1 / +10.5 / +7.1 ps from ckp; 0.43 / 0.37 / 0.48 mW | div bench: rx_div behind ideal interpolator edges in rx_clk's and rx_demux's loads, steady, two reset releases and 13 ps phase steps | schematic |
 | alpha arrival spread (project goal) | at most 0.5 ns | 0.234 ns, worst line and corner | flow bench, from the zero-cycle data checks between the alpha lines | routed logic, extracted |
-| cdr_margin_shortfall (project goal) | at most 10 mV, every corner | 0.02 / 0.07 / 0.07 mV: 74.7 / 74.9 / 72.3 mV at the CDR's phase (-26.5 / -29.7 / -26.1 ps from the model's eye centre) against 74.8 / 74.9 / 72.4 mV at the best phase, trained codes | model bench, noise-free margin on the 14 dB cable | model |
+| cdr_margin_shortfall (project goal) | at most 10 mV, every corner | 0.04 / 0.17 / 0.05 mV: 74.5 / 73.7 / 72.1 mV at the CDR's phase (-27.6 / -40.9 / -32.1 ps from the model's eye centre) against 74.5 / 73.9 / 72.2 mV at the best phase, trained codes | model bench, noise-free margin on the 14 dB cable | model |
 | cdr_lock_words, cdr_ppm_errors, cdr_ppm_words (project goals) | at most 50,000 words; 0 mismatches in at least 100,000 words | 15,157 words, worst of 16 starting phases; 0 mismatches in 100,000 words after lock at +200 and at -200 ppm | logic bench | RTL and model |
 | lint_yosys, lint_verilator (project goals) | 0 | 0 problems, 0 warnings | logic bench, `check -assert` and `--lint-only -Wall` on rtl/ | RTL |
 | jitter tolerance (printed) | | 0.63 / 0.63 / 0.63 UI pp at 1 MHz, 0.80 / 0.80 / 0.63 UI pp at 10 MHz, the largest sinusoidal jitter tried that kept the lock | model bench, comparator noise alone, no random jitter, 14 dB cable | model |
-| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.7 / 74.9 / 72.3 mV | model bench, noise-free margin on the 14 dB cable at the trained codes and the CDR's phase against the best of every alpha and tap | model |
-| least margin (project goal) | at least 40 mV | 77.0 / 75.7 / 74.0 mV (model at the same samples 72.4 / 73.1 / 70.7 mV), at the CDR's phase, -26.5 / -29.7 / -26.1 ps from the model's eye centre | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
-| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 4.57 / 2.23 / 7.66 mV | lane bench threshold runs with the logic's trims (all 0) at its alpha code | schematic, rx_th extracted |
+| margin shortfall (project goal) | at most 10 mV | 0 / 0 / 0 mV: trained alpha 4, tap 0 at every corner, the model's best, 74.5 / 73.7 / 72.1 mV | model bench, noise-free margin on the 14 dB cable at the trained codes and the CDR's phase against the best of every alpha and tap | model |
+| least margin (project goal) | at least 40 mV | 76.8 / 76.1 / 74.5 mV (model at the same samples 72.2 / 73.4 / 70.8 mV), at the CDR's phase, -19.9 / -49.5 / -38.9 ps from the model's eye centre | lane bench, least distance of the shared-node samples of both runs from the threshold in operation that the DFE decides on, at the logic's codes and trims | schematic, rx_th extracted |
+| thresholds in operation (project goal) | within 10 mV of (k-4) LSB | 6.24 / 3.01 / 9.41 mV | lane bench threshold runs with the logic's trims at its alpha code | schematic, rx_th extracted |
 | neighbour taps (project goal) | 0 errors | 0 / 0 / 0 errors at taps -1 and 1, 258 bits each | lane bench, the lane's codes through the DFE RTL at each neighbouring tap that the model predicts open | schematic, rx_th extracted, and RTL |
-| codes the logic found | | alpha 4, tap 0 and every trim at 0 at every corner, settled after 8,386 / 10,293 / 13,294 words | lane bench training | model |
-| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner with the same trims, so measured_training_same is 1; the CDR then held -14.0 / -37.4 / -32.6 ps from the eye centre | lane bench, second training | model |
-| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.6 / 41.3 / 40.2 mV, the model's best, heye 0.59 / 0.58 / 0.61 UI, CDR margin 0.09 / 2.13 / 0.38 mV short of the best phase | model bench, training_20db | model |
+| codes the logic found | | alpha 4, tap 0 at every corner, trims +1 at positions 1 and 2 and -1 at 6 and 7 of both banks (and +1 at position 3 of the odd bank at slow), settled after 12,875 / 8,800 / 8,966 words | lane bench training | model |
+| training on the measured thresholds | same codes | alpha 4, tap 0 at every corner; the same trims at tt and fast, and at slow +1 at position 3 of the even bank as well, so measured_training_same is 1 / 0 / 1; the CDR then held -27.1 / -45.5 / -47.8 ps from the eye centre | lane bench, second training | model |
+| 20 dB cable, trained codes | | alpha 5, tap 0 at every corner, locked, margin 41.5 / 41.2 / 40.3 mV, the model's best, heye 0.59 / 0.56 / 0.59 UI, CDR margin 0.09 / 1.89 / 0.33 mV short of the best phase | model bench, training_20db | model |
 | sndr beside the row | | 16.75 / 18.59 / 19.59 dB at 0.75 / 0.80 / 0.85 full scale | make sndr-sweep at slow on commit 0d6997b's circuits | schematic, before rx_th was drawn |
-| held common mode of the main holds | within 50 mV of vcm | 11.7 to 23.6 / 12.5 to 21.6 / 16.9 to 31.5 mV below | th bench | schematic, rx_th extracted |
+| held common mode of the main holds | within 50 mV of vcm | 10.5 to 22.0 / 11.6 to 20.3 / 15.3 to 29.4 mV below | th bench | schematic, rx_th extracted |
 | ckp to master opening | (model input) | 123.1 / 159.0 / 100.5 ps | lane bench clock run | schematic, rx_th extracted |
-| in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0178 / 0.0456 / 0.0190 (code 7 0.861 and 0.857, 0.903 and 0.921, 0.858 and 0.856; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
-| threshold in calibration | (model input) | -0.004 / 0.000 / -0.005 trim steps on the even bank, +0.009 / +0.011 / +0.007 on the odd | lane bench calibration walk, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
-| trim step | (model input) | 3.87 to 4.53 / 3.43 to 3.88 / 4.57 to 5.08 mV | lane bench trim-step runs | schematic, rx_th extracted |
-| lane CPU | at most 10 CPU s a simulated UI | 3.71 / 3.15 / 4.42 CPU s a UI in CI beside the other benches (4.12 / 3.18 / 4.74 in the run of 3d066ea) | lane bench, both lane runs | schematic, rx_th extracted |
+| in-place alpha, worst of codes and parities | within 0.04 of code/8 | 0.0164 / 0.0546 / 0.0161 (code 7 0.863 and 0.859, 0.912 and 0.930, 0.862 and 0.859; open at slow) | lane bench alpha run, code held 3.5 UI ahead, steps three samples apart | schematic, rx_th extracted |
+| threshold in calibration | (model input) | positions 1 to 7 from +1.31 to -1.31 / +1.42 to -1.41 / +1.10 to -1.10 trim steps (position 4 at +0.002 / +0.003 / +0.002), the two banks within 0.006 of each other | lane bench calibration walk on each comparator's own taps, the zero of each latch's starting imbalance between the two codes where its decision reverses | schematic, rx_th extracted |
+| trim step | (model input) | 3.77 to 4.40 / 3.34 to 3.84 / 4.31 to 4.93 mV | lane bench trim-step runs | schematic, rx_th extracted |
+| lane CPU | at most 10 CPU s a simulated UI | 5.57 / 4.55 / 6.34 CPU s a UI in CI beside the other benches | lane bench, both lane runs | schematic, rx_th extracted |
 
 The receiver's configuration simulates rx_clk's kit cells from the kit's SPICE and rx_th's own
 configuration from their extracted layouts, and both meet the alpha row and the clock rows at every
@@ -167,15 +171,16 @@ it raised by half, and in rx_th's with the kit cells extracted. The bank track g
 PMOS were doubled in this run's circuits, so that the bank tracks 264 ps at slow against 247 ps
 before, at a cost of 1.5 to 2.7 ps of interlock margin (`doc/failures/clk-bank-window-slow.md`).
 
-One figure stays open. The lane's in-place alpha at slow reads code 7 0.028 and 0.046 above 7/8 on
-its even and odd banks, where the th bench reads 0.884 and 0.878: the lane's alpha run steps the pads
-three samples apart, and a bank, which has no reset and tracks for 264 ps at slow, keeps 3 to 8% of
-its shared value into the next sample it takes. The lane still keeps 74 mV of least margin there.
-The thresholds in operation now meet their goal at every corner: the bench had placed each
-comparator's threshold in calibration midway between the two codes where its decision reverses, which
-made every comparator a tie in the model and let the logic trim half of them a step outward; it now
-reads the zero of the latch's starting imbalance, a hundredth of a step from code 0
-(`doc/failures/threshold-in-operation-fast.md`).
+One figure stays open. The lane's in-place alpha at slow reads code 7 0.037 and 0.055 above 7/8 on
+its even and odd banks, where the th bench reads 0.888 and 0.883: the lane's alpha run steps the pads
+three samples apart, and a bank, which has no reset and tracks for 264 ps at slow, keeps part of its
+shared value into the next sample it takes (bank_memory_slow in `signoff/pending`). The lane still
+keeps 76 mV of least margin there. The thresholds in operation meet their goal at every corner, with
+the least room at fast (9.41 mV against 10). Each comparator is calibrated on its own reference taps,
+and the bench reads its threshold in calibration as the zero of the latch's starting imbalance between
+the two codes where its decision reverses; the outer positions sit 0.9 to 1.4 trim steps from their
+taps, and the logic trims positions 1, 2, 6 and 7 a step (`doc/failures/threshold-in-operation-fast.md`,
+`doc/failures/comp-gain-mismatch-in-operation.md`).
 
 The lane's codes come from the logic trained on a model with each comparator's measured threshold in
 calibration and the plan's thresholds in operation and trim step, and the least-margin goal is judged
@@ -193,9 +198,12 @@ the runnable count in /proc/loadavg (`benches/cores.py`), the lane bench's with 
 since its chain is the longest: with every run let go at once, up to 40
 tasks were runnable on the 8 cores and each simulation took up to twice its own CPU time, which made
 an earlier clean-clone run take 99 minutes (`doc/failures/ci-oversubscribed-cores.md`). In the run of
-3d066ea the flow bench started 10 minutes in and ran for 23 minutes, the lane benches finished about
-35 minutes in, the model benches, whose runs had waited behind the lane's, last, so that the
-specification check took 41 minutes, and the faults took 4 more. The share-crossing fault
+074d4a7 the offset bench's 60 transients (20 samples a corner, 100 to 160 CPU s each) ran from the start,
+beside the lane's runs, and ended 47 minutes in, the lane benches 53 to 62 minutes in, and the model benches, whose runs waited
+behind the lane's, last at 71 minutes, so that the specification check took 72 minutes, and the
+faults took 6 more. The lane bench's decks take their operating point from a start-up transient, and a
+front-end deck whose start finds none runs again in 2 ns, then 0.5 ns steps, as alpha6 did at fast in
+the lane and model benches of this run (`doc/failures/lane-start-up-operating-point.md`). The share-crossing fault
 reruns the model bench at slow alone (`settle_slow`), and the tap-sign and phase-detector faults run
 three logic cases (`benches/logic.py --cases`), which both faults fail.
 

@@ -323,38 +323,37 @@ each half, each slave switch with a tie of its own beside it, joined to the stac
 Metal3 line.
 
 Wiring capacitance of the shared nodes and bank plates, from the extraction in the clean-clone run
-of 7d1f06f, beside the estimates the schematic carried before the block was drawn (written by
+of 074d4a7, beside the estimates the schematic carried before the block was drawn (written by
 `python3 layout/caps.py` from a bench's `cells.spice`; device and MIM capacitance not included):
 
 | node | wiring, fF | of which to vss, fF | schematic estimate, fF |
 |---|---|---|---|
-| sep | 60.9 | 41.6 | 4.0 |
-| sen | 61.4 | 40.4 | 4.0 |
-| sop | 61.3 | 40.3 | 4.0 |
-| son | 61.0 | 41.7 | 4.0 |
-| trkp | 83.1 | 45.1 | 8.0 |
-| trkn | 82.0 | 41.8 | 8.0 |
-| bank plates (28), least to most | 10.59 to 10.70 | 7.21 to 7.42 | 0.5 |
+| sep | 61.0 | 41.4 | 4.0 |
+| sen | 61.5 | 40.2 | 4.0 |
+| sop | 61.4 | 40.2 | 4.0 |
+| son | 61.1 | 41.5 | 4.0 |
+| trkp | 83.5 | 45.5 | 8.0 |
+| trkn | 82.3 | 42.3 | 8.0 |
+| bank plates (28), least to most | 11.94 to 12.10 | 8.30 to 8.55 | 0.5 |
 
 ## Figures
 
 rx_th is drawn and every bench simulates its extraction; the other analog blocks are schematics.
 "schematic, rx_th extracted" marks a figure of those schematics around the extracted rx_th. The
-sign-off figures of the lane, model, logic and flow benches come from the whole `.ci/run` on a clean
-clone of commit 17baf04, started on 2026-12-23, which printed the same figures as that of 3d066ea (see the README for its verdict and time); those of
-the analog block benches come from the clean-clone run of f630723, whose circuits are unchanged. The lane ran on the codes that the logic found
+sign-off figures come from the whole `.ci/run` on a clean clone of commit 074d4a7, started on
+2026-12-25 (see the README for its verdict and time). The lane ran on the codes that the logic found
 on the model at each corner. The block benches are single runs outside the configuration, each on
 the commit that its row names; rx_enc and rx_demux have not changed since those runs, and rx_comp's rows come from its present circuit.
 
 | Figure | tt | slow | fast | Run | Source |
 |---|---|---|---|---|---|
 | Channel loss at 600 MHz | 14.25 dB | | | sign-off, channel bench | channel netlist |
-| Return loss, worst to 600 MHz | 17.40 dB | 16.82 dB | 17.40 dB | sign-off, rl bench | schematic, rx_th extracted |
-| Realised alpha error, rx_clk phases behind the pad | 0.0130 | 0.0092 | 0.0171 | sign-off, th bench | schematic, rx_th extracted |
-| The same with the kit cells in rx_clk extracted | 0.0131 | 0.0097 | 0.0174 | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
+| Return loss, worst to 600 MHz | 17.27 dB | 16.73 dB | 17.27 dB | sign-off, rl bench | schematic, rx_th extracted |
+| Realised alpha error, rx_clk phases behind the pad | 0.0116 | 0.0127 | 0.0140 | sign-off, th bench | schematic, rx_th extracted |
+| The same with the kit cells in rx_clk extracted | 0.0116 | 0.0134 | 0.0143 | sign-off, th bench in rx_th's own configuration | schematic, rx_th and kit cells extracted |
 | The same with rx_clk's wiring raised by half | | | 0.0131 | th bench at clk_wire=1.5, signoff sim on the circuits of 77811e7, before the bank track gates were widened | schematic, rx_th extracted |
-| Held common mode below vcm | 11.7 to 23.6 mV | 12.5 to 21.6 mV | 16.9 to 31.5 mV | sign-off, th bench | schematic, rx_th extracted |
-| Realised alpha error in the lane bench (code 7 even and odd) | 0.0178 (0.861, 0.857) | 0.0456 (0.903, 0.921) | 0.0190 (0.858, 0.856) | sign-off, lane bench alpha run | schematic, rx_th extracted |
+| Held common mode below vcm | 10.5 to 22.0 mV | 11.6 to 20.3 mV | 15.3 to 29.4 mV | sign-off, th bench | schematic, rx_th extracted |
+| Realised alpha error in the lane bench (code 7 even and odd) | 0.0164 (0.863, 0.859) | 0.0546 (0.912, 0.930) | 0.0161 (0.862, 0.859) | sign-off, lane bench alpha run | schematic, rx_th extracted |
 | ckp to master opening | 123.1 ps | 159.0 ps | 100.5 ps | sign-off, lane bench | schematic, rx_th extracted |
 | Least rx_clk interlock margin | 22.9 ps | 28.2 ps | 18.6 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
 | The same with the wiring raised by half, and with the kit cells extracted | 25.4, 25.1 ps | 31.7, 30.3 ps | 20.4, 20.8 ps | sign-off, clk_timing bench in both configurations | as above |
@@ -363,27 +362,27 @@ the commit that its row names; rx_enc and rx_demux have not changed since those 
 | Share time constant, one bank unit into a main hold | 16.8 ps | 27.9 ps | 11.1 ps | sign-off, clk_timing bench replica | kit devices |
 | Main hold and bank freeze skew | 7.7 ps | 11.1 ps | 5.3 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
 | Tracking window, bank / main hold | 414 / 472 ps | 264 / 345 ps | 520 / 562 ps | sign-off, clk_timing bench | schematic, rx_th extracted |
-| Comparator offset after trim, worst of 20 samples | 2.15 mV | 1.85 mV | 2.42 mV | sign-off, offset bench | schematic |
-| Offset with the trim found at one end of the temperature range and read at the other, worst of 20 samples | | 9.30 mV (5.68 mV the reverse) | | sign-off, offset_temperature bench at ss and 1.14 V | schematic |
+| Comparator offset in operation after calibration, worst of 20 samples and seven positions | 3.70 mV | 5.25 mV | 3.50 mV | sign-off, offset bench, against each position's mismatch-free copy | schematic |
+| Offset with the trim found at one end of the temperature range and read in operation at the other, worst of 20 samples | | 6.40 mV (5.75 mV the reverse) | | sign-off, offset bench with `--temperatures`, comparator 1 at ss and 1.14 V | schematic |
 | SNDR, 0.9 full scale at 590.6 MHz, alpha 0 | | 19.98 dB | | sign-off, sndr bench | schematic, rx_th extracted |
 | PRBS7 errors in compared bits, two runs a corner | 0 in 258 | 0 in 258 | 0 in 258 | sign-off, lane bench at the CDR's phase | schematic, rx_th extracted |
-| Vertical opening at the shared node, transistors and model | 164.0 and 148.5 mV | 159.1 and 151.8 mV | 161.1 and 144.4 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
-| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 77.0 and 72.4 mV | 75.7 and 73.1 mV | 74.0 and 70.7 mV | sign-off, lane bench at alpha 4, tap 0, at the CDR's phase | schematic, rx_th extracted, and model |
-| Thresholds in operation, worst distance from (k-4) LSB | 4.57 mV | 2.23 mV | 7.66 mV | sign-off, lane bench threshold runs | schematic, rx_th extracted |
-| Comparator trim step in place | 3.87 to 4.53 mV | 3.43 to 3.88 mV | 4.57 to 5.08 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
-| Threshold in calibration, from the latch's starting imbalance, even / odd bank | -0.004 / +0.009 trim steps | 0.000 / +0.011 | -0.005 / +0.007 | sign-off, lane bench calibration walk | schematic, rx_th extracted |
-| CDR's phase from the model's eye centre, where the lane runs | -26.5 ps | -29.7 ps | -26.1 ps | sign-off, model bench training (the lane bench runs there) | model |
-| Model margin at the CDR's phase against the best phase, trained codes | 74.7 against 74.8 mV | 74.9 against 74.9 mV | 72.3 against 72.4 mV | sign-off, model bench, noise-free, 14 dB cable | model |
+| Vertical opening at the shared node, transistors and model | 163.8 and 148.9 mV | 154.7 and 147.4 mV | 159.8 and 142.8 mV | sign-off, lane bench | schematic, rx_th extracted, and model |
+| Least margin to the DFE's thresholds in operation, both runs, transistors and model | 76.8 and 72.2 mV | 76.1 and 73.4 mV | 74.5 and 70.8 mV | sign-off, lane bench at alpha 4, tap 0, at the CDR's phase | schematic, rx_th extracted, and model |
+| Thresholds in operation, worst distance from (k-4) LSB | 6.24 mV | 3.01 mV | 9.41 mV | sign-off, lane bench threshold runs | schematic, rx_th extracted |
+| Comparator trim step in place | 3.77 to 4.40 mV | 3.34 to 3.84 mV | 4.31 to 4.93 mV | sign-off, lane bench trim-step runs | schematic, rx_th extracted |
+| Threshold in calibration on each comparator's own taps, from the latch's starting imbalance, positions 1 to 7 | +1.31 to -1.31 trim steps | +1.42 to -1.41 | +1.10 to -1.10 | sign-off, lane bench calibration walk, both banks within 0.006 step | schematic, rx_th extracted |
+| CDR's phase from the model's eye centre | -27.6 ps | -40.9 ps | -32.1 ps | sign-off, model bench training | model |
+| Model margin at the CDR's phase against the best phase, trained codes | 74.5 against 74.5 mV | 73.7 against 73.9 mV | 72.1 against 72.2 mV | sign-off, model bench, noise-free, 14 dB cable | model |
 | Jitter tolerance at 1 and 10 MHz | 0.63 and 0.80 UI pp | 0.63 and 0.80 UI pp | 0.63 and 0.63 UI pp | sign-off, model bench, comparator noise alone, no random jitter | model |
 | Front-end energy | 5.62 pJ/bit | 4.87 pJ/bit | 6.48 pJ/bit | sign-off, lane bench | schematic, rx_th extracted |
-| Lane CPU a simulated UI, in CI | 3.71 s | 3.15 s | 4.42 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
-| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 8,386 words | 10,293 words | 13,294 words | sign-off, model bench, CDR from a quarter UI early | model |
-| Model margin at the trained codes and at the best, 14 dB cable | 74.7 mV | 74.9 mV | 72.3 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
-| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.72 UI | sign-off, model bench, noise 1.09 / 1.26 / 0.97 mV plus a 10 mV offset, 2 ps jitter assumed | model |
-| log10 error-rate estimate, 20 dB cable | -186.2 | -135.9 | -213.6 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
+| Lane CPU a simulated UI, in CI | 5.57 s | 4.55 s | 6.34 s | the lane bench in CI beside the other benches | schematic, rx_th extracted |
+| Alpha and tap settled from reset to the end of the margin scan, logic on the model | 8,827 words | 12,442 words | 15,890 words | sign-off, model bench, CDR from a quarter UI early | model |
+| Model margin at the trained codes and at the best, 14 dB cable | 74.5 mV | 73.7 mV | 72.1 mV | sign-off, model bench, noise-free, alpha 4, tap 0, equal to the best | model |
+| Horizontal opening at a 1e-12 estimate, 14 dB cable | 0.72 UI | 0.70 UI | 0.70 UI | sign-off, model bench, noise 1.17 / 1.35 / 1.04 mV plus a 10 mV offset, 2 ps jitter assumed | model |
+| log10 error-rate estimate, 20 dB cable | -163.1 | -118.4 | -188.2 | sign-off, model bench, at the codes trained on that cable (alpha 5, tap 0), same noise, offset and jitter | model |
 | Logic bench cases failed, outputs unknown after reset | 0 of 45 (9 margin misses, 2 listed misses), 0 | | | sign-off, logic bench | RTL and model |
 | rx_dig routed | 12,109 cells, 165,622 um2 | setup 0.266 ns, hold 0.067 ns | setup 0.404 ns, hold 0.104 ns | sign-off, flow bench, timed at each library corner alone | routed logic, extracted |
-| rx_th area and wiring | 11,912 um2 | | | sign-off, drawn checks of rx_th's own configuration | extracted layout |
+| rx_th area, and the farthest part of an N+ Activ from a substrate tie (LU.b: 20 um) | 11,912 um2, 17.2 um | | | sign-off, drawn checks of rx_th's own configuration, and `layout/latchup.py` in `make layout` | extracted layout, and the GDS |
 | SNDR at 0.75 / 0.8 / 0.85 full scale | | 16.75 / 18.59 / 19.59 dB | | make sndr-sweep, commit 0d6997b | schematic |
 | Comparator trim step | 3.63 mV | 3.21 mV | 4.19 mV | comp_threshold block bench on commit 06e030d | schematic |
 | Comparator resolution, 1 mV | 499 ps | 704 ps | 352 ps | comp_dynamics block bench on commit 06e030d | schematic |

@@ -39,4 +39,4 @@ The noise deck's replica now has its signal gates behind the input switches, and
 
 ## Status
 
-Offset bench on commit 06e030d (schematic, 20 samples): 3.63 mV at tt and 3.44 mV at fast, all within the residual of one trim step and the switches' 1 mV.
+Offset bench on commit 06e030d (schematic, 20 samples): 3.63 mV at tt and 3.44 mV at fast, all within the residual of one trim step and the switches' 1 mV. In the clean-clone run of 074d4a7 (schematic, 20 samples a corner): 3.70 / 5.25 / 3.50 mV at tt / slow / fast, each worst one in operation, with the residual in calibration at most 2.25 / 1.95 / 2.45 mV; offset_over_temperature 6.40 mV at slow (5.75 mV the reverse); the lane's thresholds in operation 6.24 / 3.01 / 9.41 mV from (k-4) LSB. At the crossed corners (make crossed on commit 3db1fdd): 4.00 mV slow and cold, 4.19 mV fast, hot and low, 4.63 mV ss with bcs, 3.50 mV ff with wcs.

@@ -37,4 +37,4 @@ The attempts are variants of rx_comp simulated outside the project, and circuits
 
 ## Status
 
-The row held with the PMOS units (9.30 mV at 20 samples), with almost no margin. Since each comparator is calibrated on its own taps, the row is read in operation against the mismatch-free copy taken the same way (see Comparator: offset in operation beyond the row at fast), and the offset bench gives 7.88 mV at 20 samples at slow on commit 3db1fdd. The switched linear capacitor of attempt 3 is the best candidate for the product, but it needs a drawn unit capacitor. The remaining residual of about 6 mV comes from the offset change of individual samples. A calibration repeated in operation would remove it, which no choice of trim element does.
+The row held with the PMOS units (9.30 mV at 20 samples), with almost no margin. Since each comparator is calibrated on its own taps, the row is read in operation against the mismatch-free copy taken the same way (see Comparator: offset in operation beyond the row at fast), and the offset bench gives 7.88 mV at 20 samples at slow on commit 3db1fdd and 6.40 mV in the clean-clone run of 074d4a7, on the same comparator, whose offset bench searches narrower windows (from commit 513e187); what moved the worst sample by 1.5 mV between the two was not looked into. The switched linear capacitor of attempt 3 is the best candidate for the product, but it needs a drawn unit capacitor. The remaining residual of about 6 mV comes from the offset change of individual samples. A calibration repeated in operation would remove it, which no choice of trim element does.
