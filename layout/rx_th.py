@@ -15,7 +15,7 @@ n hold node, so that every alpha is a ratio of units in one row. Every unit is w
 TopMetal1 stub, TopVia1 onto a Metal5 island, Via4 and a Metal4 strap into the band. Each bank
 plate has its own track and share switches and its pmos replica between its unit and the stack.
 The masters and their dummies sit at the left, between the halves, the slave and reset switches of
-each main hold at the left end of its half.
+each main hold at the left end of its half, each slave switch beside a substrate tie of its own.
 
 Layers: buses Metal2 horizontal, drops Metal3 vertical, unit straps Metal4, the MIM bottom plates
 a Metal5 plane on vss. Each hold bus runs between two vss lines, and each bank plate carries two
